@@ -1,0 +1,56 @@
+# ------------------------------------------------------------------------------
+# Makefile   JESCA netlists, co-simulation build, benches and tests
+# ------------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := jesca_bias jesca_opamp jesca_trimdac jesca_capnet jesca_clkgen
+CONFIG   := signoff/jesca.toml
+
+.PHONY: all netlists cosim tt test clean tools
+
+all: netlists cosim
+
+tools:
+	@for tool in xschem ngspice verilator signoff python3; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+# ---------------------------------------------------------------- netlists
+netlists: $(CELLS:%=build/xschem/%.spice)
+
+build/xschem/%.spice: cells/%.sch
+	@command -v xschem >/dev/null || { echo "missing tool: xschem"; exit 1; }
+	@test -f $(XSCHEMRC) || { echo "missing xschemrc: $(XSCHEMRC)"; exit 1; }
+	@mkdir -p build/xschem "$${HOME:-/tmp}/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------- co-simulation
+# The trim logic runs inside ngspice through d_cosim and a Verilator library.
+# Verilator is used, not Icarus, because the Icarus shim hangs on a second
+# analysis in one ngspice process and prints time-reversal errors at start-up.
+TRIM_SOURCES := bench/jesca_trim_cosim.sv rtl/jesca_trim.sv
+TRIM_VL_PARAMS ?=
+
+cosim: build/trim_cosim_vl.so
+
+# vlnggen names its library after the first *.v argument, so .sv sources give a bare ".so"
+build/trim_cosim_vl.so: $(TRIM_SOURCES)
+	@for tool in verilator ngspice; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@rm -rf build/trim_vl && mkdir -p build/trim_vl
+	cd build/trim_vl && ngspice vlnggen -- --timing -Wno-fatal --top-module jesca_trim_cosim \
+	  $(TRIM_VL_PARAMS) $(addprefix ../../,$(TRIM_SOURCES)) > vlnggen.log 2>&1
+	@test -f build/trim_vl/.so || { cat build/trim_vl/vlnggen.log; echo "vlnggen made no library"; exit 1; }
+	mv build/trim_vl/.so $@
+
+# ---------------------------------------------------------------- runs
+tt: netlists cosim
+	signoff sim $(CONFIG) settle_fast --corner tt
+
+test: netlists cosim
+	python3 -m pytest -q tests
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,78 @@
+* startup: bias start-up after a supply ramp and from a forced zero state
+* ------------------------------------------------------------------------------
+* startup.sp   constant-gm core current against its operating point
+* ------------------------------------------------------------------------------
+* The target is the core current of an operating point taken with the start-up
+* device opened by alter, so a core held up by the start-up branch, or one that
+* never leaves zero, cannot meet it. The operating points take the supply's DC
+* value and the transients its ramp. Three transients follow from all nodes at
+* zero (uic): a 1 us ramp, a 100 us ramp, and the full supply at once.
+
+.include ../netlist/jesca_stage.spice
+
+.param tramp=1u
+vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+vgnd vss 0 0
+
+vvcm vcm_s 0 0.3
+rvcm vcm_s vcm 200
+vvref vref_s 0 0.6
+rvref vref_s vref 50
+vvin vin_s 0 0.6
+rvin vin_s vin 500
+rclk clk vss 1k
+vfast fast_s 0 {fast*vdd}
+rfast fast_s fast 1k
+rtrim trim vss 1k
+rc5 code5 vdd 1k
+rc4 code4 vss 1k
+rc3 code3 vss 1k
+rc2 code2 vss 1k
+rc1 code1 vss 1k
+rc0 code0 vss 1k
+
+xdut vdd vss vin vref vcm clk fast trim code5 code4 code3 code2 code1 code0
++ out cmp p1 p2 p2b jesca_stage
+xload out vss cap_cmim w=52e-6 l=52e-6
+
+.save @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]
+.save @n.xdut.xbias.xms.nsg13_lv_nmos[ids] @n.xdut.xbias.xmpu.nsg13_lv_pmos[ids] v(vdd)
+
+.control
+* operating point with the start-up device open
+op
+alter @n.xdut.xbias.xms.nsg13_lv_nmos[mult] = 1e-6
+op
+let core_ref_ua = (@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]) * 1e6
+print core_ref_ua
+set core_ref = $&core_ref_ua
+alter @n.xdut.xbias.xms.nsg13_lv_nmos[mult] = 1
+
+* 1 us ramp
+alterparam tramp=1u
+reset
+tran 10n 11u 0 10n uic
+let core = (@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]) * 1e6
+let branch = (abs(@n.xdut.xbias.xms.nsg13_lv_nmos[ids]) + abs(@n.xdut.xbias.xmpu.nsg13_lv_pmos[ids])) * 1e6
+let target = core * 0 + $core_ref
+wrdata ramp1.txt core branch target
+
+* 100 us ramp
+alterparam tramp=100u
+reset
+tran 50n 110u 0 50n uic
+let core = (@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]) * 1e6
+let branch = (abs(@n.xdut.xbias.xms.nsg13_lv_nmos[ids]) + abs(@n.xdut.xbias.xmpu.nsg13_lv_pmos[ids])) * 1e6
+let target = core * 0 + $core_ref
+wrdata ramp100.txt core branch target
+
+* supply present, core forced to zero
+alterparam tramp=10p
+reset
+tran 10n 10u 0 10n uic
+let core = (@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]) * 1e6
+let branch = (abs(@n.xdut.xbias.xms.nsg13_lv_nmos[ids]) + abs(@n.xdut.xbias.xmpu.nsg13_lv_pmos[ids])) * 1e6
+let target = core * 0 + $core_ref
+wrdata zero.txt core branch target
+.endc
+.end
