@@ -1,9 +1,15 @@
-* dac: trim range and step of the offset DAC, referred to the op-amp input
+* dac: trim end points and mean step of the offset DAC, at the op-amp input
 * ------------------------------------------------------------------------------
-* dac.sp   end codes in the sample-phase loop, both ranges
+* dac.sp   codes 0, 32 and 63 in the sample-phase loop, both ranges
 * ------------------------------------------------------------------------------
-* In the sample phase the op-amp is in unity gain, so out - vcm is its input
-* offset. The end codes give the span, and the step is the span over 63.
+* In the sample phase the op-amp is in unity gain, so out - vcm is its offset
+* with the DAC's share, at the held (trim low) side of the half unit. Code c
+* cancels an input offset of -(out - vcm) at that code, to within half a step,
+* so the trim window runs from -off(63) - lsb/2 to -off(0) + lsb/2. Its ends
+* are printed as magnitudes: trim_neg for the negative end, trim_pos for the
+* positive end. The op-amp's systematic offset is in off()
+* and uses range, as it does in the part. The mean step is the span over 63;
+* off_mid is the offset at the middle code.
 
 .include static_stage.spice
 
@@ -14,37 +20,57 @@ rfast fast_s fast 1k
 vjoin out a 0
 
 .control
-* fast range
+* ---------------------------------------------------------------- fast range
 alterparam fastlevel=1
+alterparam code=32
+reset
+op
+let mid = v(out) - v(vcm)
+set mid_v = $&mid
 alterparam code=0
 reset
 op
 let low = v(out) - v(vcm)
-set fast_low = $&low
+set low_v = $&low
 alterparam code=63
 reset
 op
 let high = v(out) - v(vcm)
-let range_fast_mv = (high - $fast_low) / 2 * 1e3
-let lsb_fast_mv = (high - $fast_low) / 63 * 1e3
-set range_fast = $&range_fast_mv
+let lsb_fast_mv = (high - $low_v) / 63 * 1e3
+let trim_neg_fast_mv = high * 1e3 + lsb_fast_mv / 2
+let trim_pos_fast_mv = -$low_v * 1e3 + lsb_fast_mv / 2
+let off_mid_fast_mv = $mid_v * 1e3
 set lsb_fast = $&lsb_fast_mv
+set trim_neg_fast = $&trim_neg_fast_mv
+set trim_pos_fast = $&trim_pos_fast_mv
+set off_mid_fast = $&off_mid_fast_mv
 
-* slow range
+* ---------------------------------------------------------------- slow range
 alterparam fastlevel=0
+alterparam code=32
+reset
+op
+let mid = v(out) - v(vcm)
+set mid_v = $&mid
 alterparam code=0
 reset
 op
 let low = v(out) - v(vcm)
-set slow_low = $&low
+set low_v = $&low
 alterparam code=63
 reset
 op
 let high = v(out) - v(vcm)
-let range_slow_mv = (high - $slow_low) / 2 * 1e3
-let lsb_slow_mv = (high - $slow_low) / 63 * 1e3
-let range_fast_mv = $range_fast
+let lsb_slow_mv = (high - $low_v) / 63 * 1e3
+let trim_neg_slow_mv = high * 1e3 + lsb_slow_mv / 2
+let trim_pos_slow_mv = -$low_v * 1e3 + lsb_slow_mv / 2
+let off_mid_slow_mv = $mid_v * 1e3
+
 let lsb_fast_mv = $lsb_fast
-print range_fast_mv lsb_fast_mv range_slow_mv lsb_slow_mv
+let trim_neg_fast_mv = $trim_neg_fast
+let trim_pos_fast_mv = $trim_pos_fast
+let off_mid_fast_mv = $off_mid_fast
+print trim_neg_fast_mv trim_pos_fast_mv lsb_fast_mv off_mid_fast_mv
+print trim_neg_slow_mv trim_pos_slow_mv lsb_slow_mv off_mid_slow_mv
 .endc
 .end

@@ -66,8 +66,9 @@ xw5 out vss cparasitic c=40f
 xw6 x   vss cparasitic c=10f
 
 * x has no DC path in the amplify phase; this noiseless resistor sets the
-* operating point against the leakage into x, which 1e11 ohm could not hold.
-* With 2.7 pF on x its corner is near 60 Hz, far below every figure but the
-* loop gain at low frequency, which no row uses.
-.param rdcval=1e9
+* operating point against the leakage into x, which is near a nanoampere at
+* 70 C. With 2.7 pF on x its corner is near 6 kHz, far below the unity-gain
+* frequencies; the open-loop gain is read from the voltage injection, which it
+* does not touch.
+.param rdcval=1e7
 rdc out x {rdcval} noisy=0

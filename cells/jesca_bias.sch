@@ -42,7 +42,7 @@ T {R = n VT ln K / I, about 50 kohm} 240 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -540 0 0 {name=R1 w=0.5e-6 l=105e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -570 0 1 {name=l25 lab=ns2}
 C {lab_pin.sym} 200 -510 0 1 {name=l26 lab=vss}
-T {start-up: su is high only while nb1 is near zero; the pull-up takes about 10 nA once running} 400 -960 0 0 0.2 0.2 {}
+T {start-up: su is high only while nb1 is near zero; the pull-up, two 100 um devices in series gated by vcn, draws under 0.5 % of the core once running} 400 -1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -700 0 0 {name=Ms l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -700 0 0 {name=l27 lab=su}
 C {lab_pin.sym} 520 -730 0 1 {name=l28 lab=vpc}
@@ -50,9 +50,14 @@ C {lab_pin.sym} 520 -700 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 520 -670 0 1 {name=l30 lab=nb1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -900 0 0 {name=Mpu l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -900 0 0 {name=l31 lab=vcn}
-C {lab_pin.sym} 720 -930 0 1 {name=l32 lab=vdd}
+C {lab_pin.sym} 720 -930 0 1 {name=l32 lab=pum}
 C {lab_pin.sym} 720 -900 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 720 -870 0 1 {name=l34 lab=su}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -1040 0 0 {name=Mpu2 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 -1040 0 0 {name=l133 lab=vcn}
+C {lab_pin.sym} 720 -1070 0 1 {name=l134 lab=vdd}
+C {lab_pin.sym} 720 -1040 0 1 {name=l135 lab=vdd}
+C {lab_pin.sym} 720 -1010 0 1 {name=l136 lab=pum}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -700 0 0 {name=Mpd l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 -700 0 0 {name=l35 lab=nb1}
 C {lab_pin.sym} 720 -730 0 1 {name=l36 lab=su}
@@ -96,12 +101,22 @@ C {lab_pin.sym} 1480 -560 0 0 {name=l63 lab=vbn}
 C {lab_pin.sym} 1520 -590 0 1 {name=l64 lab=cbp}
 C {lab_pin.sym} 1520 -560 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 1520 -530 0 1 {name=l66 lab=vss}
-T {vcn: self-cascode replica of the current buffer over a triode device} 1700 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -900 0 0 {name=Mcn l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 -900 0 0 {name=l67 lab=vbp}
-C {lab_pin.sym} 1820 -930 0 1 {name=l68 lab=vdd}
-C {lab_pin.sym} 1820 -900 0 1 {name=l69 lab=vdd}
-C {lab_pin.sym} 1820 -870 0 1 {name=l70 lab=vcn}
+T {vcn: self-cascode replica of the current buffer over a triode device, fed from the core like vbn; fed from vbp it started in 10 us at ss, -10 C, since the vbp leg's cascode hangs on vcn} 1700 -1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -900 0 0 {name=Mcna l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 -900 0 0 {name=l67 lab=vpc}
+C {lab_pin.sym} 1720 -930 0 1 {name=l68 lab=vdd}
+C {lab_pin.sym} 1720 -900 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} 1720 -870 0 1 {name=l70 lab=vcn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -960 0 0 {name=Mcnb l=2u w=4u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 -960 0 0 {name=l125 lab=vpc}
+C {lab_pin.sym} 1920 -990 0 1 {name=l126 lab=vdd}
+C {lab_pin.sym} 1920 -960 0 1 {name=l127 lab=vdd}
+C {lab_pin.sym} 1920 -930 0 1 {name=l128 lab=lcn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -840 0 0 {name=Mscn l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 -840 0 0 {name=l129 lab=fastb}
+C {lab_pin.sym} 1920 -870 0 1 {name=l130 lab=lcn}
+C {lab_pin.sym} 1920 -840 0 1 {name=l131 lab=vdd}
+C {lab_pin.sym} 1920 -810 0 1 {name=l132 lab=vcn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -700 0 0 {name=Mdn l=0.5u w=3.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 -700 0 0 {name=l71 lab=vcn}
 C {lab_pin.sym} 1820 -730 0 1 {name=l72 lab=vcn}
@@ -133,8 +148,10 @@ C {lab_pin.sym} 2080 -560 0 0 {name=l91 lab=vbn}
 C {lab_pin.sym} 2120 -590 0 1 {name=l92 lab=ccp}
 C {lab_pin.sym} 2120 -560 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 2120 -530 0 1 {name=l94 lab=vss}
-T {DAC reference: 0.15 of the core always, 0.63 more in the fast range; ratio 5.4 holds the LSB near 0.49 mV in both ranges} 2300 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -700 0 0 {name=Mia l=2u w=0.615u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {DAC reference, LSB = 2 Iu / gm1: the pair's gm1 moves less over corners than the core current, so the reference mirrors are long,
+narrow devices whose current ratio to the core falls from ss, -10 C to ff, 70 C; Mia alone sets the slow-range LSB, Mib adds
+the fast range and is longer because the fast pair's gm1 moves least. Sizes fitted on the three corners for 0.476 to 0.500 mV.} 2300 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -700 0 0 {name=Mia l=6.5u w=1.29u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 -700 0 0 {name=l95 lab=nb1}
 C {lab_pin.sym} 2420 -730 0 1 {name=l96 lab=idac}
 C {lab_pin.sym} 2420 -700 0 1 {name=l97 lab=vss}
@@ -144,7 +161,7 @@ C {lab_pin.sym} 2580 -700 0 0 {name=l99 lab=fast}
 C {lab_pin.sym} 2620 -730 0 1 {name=l100 lab=idac}
 C {lab_pin.sym} 2620 -700 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 2620 -670 0 1 {name=l102 lab=ib}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -560 0 0 {name=Mib l=2u w=2.58u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -560 0 0 {name=Mib l=9.5u w=1.85u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2580 -560 0 0 {name=l103 lab=nb1}
 C {lab_pin.sym} 2620 -590 0 1 {name=l104 lab=ib}
 C {lab_pin.sym} 2620 -560 0 1 {name=l105 lab=vss}
