@@ -151,7 +151,7 @@ C {lab_pin.sym} 2120 -530 0 1 {name=l94 lab=vss}
 T {DAC reference, LSB = 2 Iu / gm1: the pair's gm1 moves less over corners than the core current, so the reference mirrors are long,
 narrow devices whose current ratio to the core falls from ss, -10 C to ff, 70 C; Mia alone sets the slow-range LSB, Mib adds
 the fast range and is longer because the fast pair's gm1 moves least. Sizes fitted on the three corners for 0.476 to 0.500 mV.} 2300 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -700 0 0 {name=Mia l=6.5u w=1.29u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -700 0 0 {name=Mia l=6.5u w=1.275u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 -700 0 0 {name=l95 lab=nb1}
 C {lab_pin.sym} 2420 -730 0 1 {name=l96 lab=idac}
 C {lab_pin.sym} 2420 -700 0 1 {name=l97 lab=vss}

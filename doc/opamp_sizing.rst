@@ -9,9 +9,9 @@ The op-amp is a PMOS-input folded cascode followed by a PMOS common-source
 stage. The NMOS cascode M4b is the common-gate current buffer: Cc runs from its
 source (net trimn, the folding node) to the output, so the compensation current
 reaches the first-stage output o1 through the cascode and there is no
-feed-forward path to the output. The brief *Optimized current-buffer
-compensation of two-stage CMOS op-amps* (a transactions brief), Section II,
-equations (10a) to (14), gives the pole pair and the compensation capacitor.
+feed-forward path to the output. The paper *Optimized current-buffer
+compensation of two-stage CMOS op-amps*, Section II, equations (10a) to (14),
+gives the pole pair and the compensation capacitor.
 Device sizes and their reasons are in the schematic (cells/jesca_opamp.sch).
 
 2 Values read from the netlist
@@ -54,9 +54,9 @@ gm1 / (2 pi Cc) = 72 MHz.
    ==============  ========  ======  ====================================
 
 The real part of the pair is z w0 = gmb (CL + Cc) / (2 CL Cc). Keeping it above
-the unity-gain frequency of the loop is the condition that the brief places
+the unity-gain frequency of the loop is the condition that the paper places
 after (10b): gmb > 2 gm1 CL / (CL + Cc), which is 0.71 mS for the sample phase.
-gmb is 0.859 mS (gmb / gm1 = 1.61, near the brief's ratio of 2, which would
+gmb is 0.859 mS (gmb / gm1 = 1.61, near the paper's ratio of 2, which would
 cost another 40 uA of cascode current in each branch).
 
 4 Compensation capacitor
@@ -90,3 +90,31 @@ ADC load in place.
 The amplify-phase loop gives a closed-loop time constant of
 1 / (2 pi 12.7 MHz) = 12.5 ns in the fast range, or 86 ns for 6.9 time
 constants (0.1 %).
+
+6 Trim timing
+=============
+
+During the search the op-amp runs open loop as the comparator, and each
+decision waits for its output to leave the rail where the previous code left
+it. The logic runs at 20 MHz and waits 600 cycles (30 us) a decision in the
+fast range and 4,000 cycles (200 us) in the slow range, after a bias wait of
+2,000 cycles. A search of eight decisions (six bits and the checks at C - 1
+and C + 2) therefore ends after 0.34 ms (fast) or 1.70 ms (slow) from reset.
+
+One seed of each range was timed with
+``signoff sim signoff/jesca.toml trim --corner tt --samples 2 -j 2`` on this
+machine's cores, one ngspice thread a run. Every search ended with done high
+and fail low.
+
+.. table:: Trim bench time for one seed, search and hold runs together
+
+   ======  ==========  ==========================  ========================
+   Range   Wall time   Codes found (two seeds)     Largest trimmed offset
+   ======  ==========  ==========================  ========================
+   fast    21 s        26, 31                      0.196 mV
+   slow    42 s        27, 32                      0.319 mV
+   ======  ==========  ==========================  ========================
+
+The trimmed-offset row runs 20 seeds in two ranges at the typical corner,
+which is 40 searches and about 21 CPU minutes, inside the budget of one CPU
+minute a search.

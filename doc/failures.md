@@ -43,3 +43,46 @@ The first op-amp sizing gave 61 dB at tt against the specification's 66 dB.
 
 - Cause: the thin-oxide NMOS devices have an intrinsic gain of 15 to 35 at these drain voltages, whatever the length (gm/gds 20 at L = 0.5 um and 29 at L = 2 um, 0.3 V across the device). The folding sinks and the output sink therefore set both stage gains.
 - Fix: sinks at L = 2 um, the PMOS mirror at L = 0.4 um and the cascode at L = 0.5 um give 68 dB (fast) and 75 dB (slow) at tt. At ff, 1.32 V, 70 C the fast range still reaches only 59 dB in scratch runs, so the dc_gain row stays open; a cascoded folding sink is the next step.
+
+## 7 Cascode biases kicked by the output step
+
+In the first settle runs the fast-range output step pulled vcn and vcp through the gate-drain capacitance of the op-amp cascodes, and their recovery showed as a slow tail inside the settling window.
+
+- Cause: the self-cascode bias legs are high-impedance nodes carrying a few microamperes, and a small decoupling capacitor only stretched the recovery.
+- Fix: 4 pF MOS decoupling capacitors on vcn and vcp in jesca_bias, which make the kick smaller rather than slower. The settle benches of the CI run give the result at each corner.
+
+## 8 Slow start of vcn at ss, -10 C
+
+With the vcn leg fed from vbp, the startup bench at ss_cold took about 10 us for the op-amp biases to reach their final values, against the 5 us row.
+
+- Cause: the vbp leg's cascode is biased from vcn, so vcn waited on vbp and vbp on vcn, and the loop started only through leakage.
+- Fix: the vcn leg is fed from the core like vbn. The startup bench at ss_cold then gave 2.96 us (slow range) and 2.77 us (fast range).
+
+## 9 Start-up detector current at ff, 70 C
+
+After fix 5 the detector still drew 1.01 % of the core current at ff_hot in the startup bench, against the 1 % limit of the start-up check.
+
+- Cause: one 100 um pull-up device leaks more at 70 C and 1.32 V than its gate drive suggests.
+- Fix: the pull-up became two 100 um devices in series, both gated by vcn, which brings the detector under 0.5 % of the core.
+
+## 10 Bistable latch in an operating point
+
+A first trim bench read the held code's offset from `op` analyses. The clock generator's flip-flop, which ends the trim hold, came up in either state from one run to the next, so the offset was read in the wrong phase.
+
+- Cause: an operating point keeps no state of a latch, and ngspice picks whichever solution its iteration reaches first.
+- Fix: the trim and dac benches that need the clock generator run short transients that start the clock high and drop it, so the hold ends at the start of a sample phase as in operation.
+
+## 11 Parameters pasted into behavioural sources
+
+An expression `v=1-holdphase*v(b5)` in a B-source of the trim bench gave wrong codes once the parameter held an expression.
+
+- Cause: ngspice's numparam pastes a parameter's value into a B-source as text, so operator precedence changed.
+- Fix: every parameter inside a B-source expression is bracketed.
+
+## 12 Trim DAC step out of its window at the corners
+
+The first DAC reference (mirrors of W 0.615 um and 2.58 um, L 2 um, from the core) gave an LSB of 0.493 mV (fast) and 0.487 mV (slow) at tt, but 0.360 and 0.309 mV at ss_cold and 0.649 and 0.673 mV at ff_hot (dac bench at each corner). The trim range at ss_cold was 11.4 mV (fast) and 9.7 mV (slow), against 15 mV.
+
+- Cause: the LSB is 2 Iu / gm1. The core current moves to 0.71 and 1.39 times its typical value at ss_cold and ff_hot, and narrow short mirrors follow it, while gm1 moves only to 0.80 and 1.20 (fast) or 0.75 and 1.31 (slow).
+- Fix, first attempt: long narrow reference mirrors whose current ratio to the core falls from ss_cold to ff_hot (Mia W 1.29 um L 6.5 um, Mib 4 x W 1.85 um L 9.5 um). The dac bench met every figure except the slow-range LSB at ss_cold, 0.503 mV.
+- Fix, second attempt: Mia narrowed to 1.275 um, which moves the slow-range LSB down by 1.3 %. The dac bench then gave 0.478 to 0.498 mV (fast) and 0.483 to 0.495 mV (slow) over the three corners, with both ends of the trim range beyond 15.1 mV. The window is 0.476 to 0.500 mV, so the fast range keeps about 2 uV of margin at tt and ss_cold, and mismatch of the reference mirrors is not yet run.
