@@ -25,7 +25,29 @@ JESCA is a switched-capacitor gain stage of +4 and ADC driver for the ECG and PP
 
 ## 2 Results
 
-RESULTS_TABLE
+The table below gives each row of the specification from the CI run of commit 9fd21e4 (`.ci/run` in a clean clone, 4 min 47 s on 8 cores), which ended in SIGNOFF OPEN. Every figure is the worst over the row's corners (tt, ss_cold and ff_hot unless noted) and mismatch samples, simulated on the schematic netlists with estimated wire loads. Nothing is drawn or extracted yet.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| settle_fast, 0.1 % on the 4 pF ADC capacitor | at most 150 ns | 116.7 ns | ss_cold | met |
+| settle_slow | at most 1500 ns | 658.6 ns | ff_hot | met |
+| settle_fast_100 (stretch) | at most 100 ns | 116.7 ns | ss_cold | missed |
+| gain | 3.96 to 4.04 | 3.984 | ff_hot | met |
+| stage_tt, whole stage with the trim logic | at most 1 % | 0.176 % | tt | met |
+| phase_margin | at least 55 deg | 64.0 deg | ff_hot, fast, beta 1 | met |
+| dc_gain | at least 66 dB | 60.0 dB | ff_hot, fast, beta 0.2 | missed, pending |
+| offset_trimmed, 20 seeds | at most 1 mV | 0.512 mV | tt, fast | met |
+| offset_untrimmed (stretch), sigma of 20 seeds | reported | 1.79 mV | tt, slow | measured |
+| idd_fast | at most 700 uA | 374.0 uA | tt | met |
+| idd_slow | at most 80 uA | 50.4 uA | tt | met |
+| startup | at most 5 us | 2.96 us | ss_cold, slow | met |
+| noise_slow (stretch) | at most 150 uV | 110.1 uV | ff_hot | met |
+| dac_lsb_fast / dac_lsb_slow | at most 0.5 mV | 0.498 / 0.495 mV | ss_cold | met |
+| dac_trim_neg_fast / dac_trim_neg_slow | at least 15 mV | 15.45 / 15.58 mV | tt | met |
+| dac_trim_pos_fast / dac_trim_pos_slow | at least 15 mV | 15.17 / 15.35 mV | tt | met |
+| model_fast, model_slow | at most 15 % | not built | | pending |
+| logic_bench, logic_reset | 0 | not built | | pending |
+| flow_violations, flow_setup, flow_hold | 0, slack at least 0 | not built | | pending |
 
 ## 3 Use
 
