@@ -7,9 +7,9 @@
 * cancels an input offset of -(out - vcm) at that code, to within half a step,
 * so the trim window runs from -off(63) - lsb/2 to -off(0) + lsb/2. Its ends
 * are printed as magnitudes: trim_neg for the negative end, trim_pos for the
-* positive end. The op-amp's systematic offset is in off()
-* and uses range, as it does in the part. The mean step is the span over 63;
-* off_mid is the offset at the middle code.
+* positive end. The op-amp's systematic offset is in off() and uses range, as
+* it does in the part. The mean step is the span over 63, and off_mid is the
+* offset at the middle code.
 
 .include static_stage.spice
 
@@ -40,10 +40,7 @@ let lsb_fast_mv = (high - $low_v) / 63 * 1e3
 let trim_neg_fast_mv = high * 1e3 + lsb_fast_mv / 2
 let trim_pos_fast_mv = -$low_v * 1e3 + lsb_fast_mv / 2
 let off_mid_fast_mv = $mid_v * 1e3
-set lsb_fast = $&lsb_fast_mv
-set trim_neg_fast = $&trim_neg_fast_mv
-set trim_pos_fast = $&trim_pos_fast_mv
-set off_mid_fast = $&off_mid_fast_mv
+print trim_neg_fast_mv trim_pos_fast_mv lsb_fast_mv off_mid_fast_mv
 
 * ---------------------------------------------------------------- slow range
 alterparam fastlevel=0
@@ -65,12 +62,6 @@ let lsb_slow_mv = (high - $low_v) / 63 * 1e3
 let trim_neg_slow_mv = high * 1e3 + lsb_slow_mv / 2
 let trim_pos_slow_mv = -$low_v * 1e3 + lsb_slow_mv / 2
 let off_mid_slow_mv = $mid_v * 1e3
-
-let lsb_fast_mv = $lsb_fast
-let trim_neg_fast_mv = $trim_neg_fast
-let trim_pos_fast_mv = $trim_pos_fast
-let off_mid_fast_mv = $off_mid_fast
-print trim_neg_fast_mv trim_pos_fast_mv lsb_fast_mv off_mid_fast_mv
 print trim_neg_slow_mv trim_pos_slow_mv lsb_slow_mv off_mid_slow_mv
 .endc
 .end
