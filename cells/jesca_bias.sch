@@ -42,7 +42,7 @@ T {R = n VT ln K / I, about 50 kohm} 240 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -540 0 0 {name=R1 w=0.5e-6 l=105e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -570 0 1 {name=l25 lab=ns2}
 C {lab_pin.sym} 200 -510 0 1 {name=l26 lab=vss}
-T {start-up: su is high only while nb1 is near zero; the pull-up, two 100 um devices in series gated by vcn, draws under 0.5 % of the core once running} 400 -1120 0 0 0.2 0.2 {}
+T {start-up: su is high only while nb1 is near zero; the pull-up, two 100 um devices in series gated by vcn, draws 0.5 % of the core at ff, 70 C once running} 400 -1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -700 0 0 {name=Ms l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -700 0 0 {name=l27 lab=su}
 C {lab_pin.sym} 520 -730 0 1 {name=l28 lab=vpc}

@@ -60,23 +60,23 @@ With the vcn leg fed from vbp, the startup bench at ss_cold took about 10 us for
 
 ## 9 Start-up detector current at ff, 70 C
 
-After fix 5 the detector still drew 1.01 % of the core current at ff_hot in the startup bench, against the 1 % limit of the start-up check.
+After the fix of Section 5 the detector still drew 1.01 % of the core current at ff_hot in the startup bench, against the 1 % limit of the start-up check.
 
 - Cause: one 100 um pull-up device leaks more at 70 C and 1.32 V than its gate drive suggests.
-- Fix: the pull-up became two 100 um devices in series, both gated by vcn, which brings the detector under 0.5 % of the core.
+- Fix: the pull-up became two 100 um devices in series, both gated by vcn. In the startup bench at ff_hot the detector then settles at 0.50 % of the core (slow range) and 0.10 % (fast range), at the end of the 100 us ramp.
 
 ## 10 Bistable latch in an operating point
 
-A first trim bench read the held code's offset from `op` analyses. The clock generator's flip-flop, which ends the trim hold, came up in either state from one run to the next, so the offset was read in the wrong phase.
+The trim hold is ended by the clock generator's flip-flop, and an operating point can't tell which of its two stable states the latch holds, so an offset read from `op` with the held code could be taken in the wrong phase.
 
-- Cause: an operating point keeps no state of a latch, and ngspice picks whichever solution its iteration reaches first.
-- Fix: the trim and dac benches that need the clock generator run short transients that start the clock high and drop it, so the hold ends at the start of a sample phase as in operation.
+- Cause: an operating point keeps no state of a latch, and ngspice settles on whichever solution its iteration reaches.
+- Fix: the trim bench reads the held code's offset from short transients that start the clock high and drop it, so the hold ends at the start of a sample phase as in operation.
 
 ## 11 Parameters pasted into behavioural sources
 
-An expression `v=1-holdphase*v(b5)` in a B-source of the trim bench gave wrong codes once the parameter held an expression.
+The code pins of the trim bench are B-sources that mix the logic's outputs and the held code through parameters (for example 1 - holdphase times v(b5)).
 
-- Cause: ngspice's numparam pastes a parameter's value into a B-source as text, so operator precedence changed.
+- Cause: ngspice's numparam pastes a parameter's value into a B-source as text, so an unbracketed expression loses its grouping.
 - Fix: every parameter inside a B-source expression is bracketed.
 
 ## 12 Trim DAC step out of its window at the corners
