@@ -6,8 +6,8 @@ S {}
 E {}
 T {jesca_opamp.sch  two-stage op-amp, current-buffer compensated} -200 -900 0 0 0.4 0.4 {}
 T {Currents are for the fast range; the slow range runs every branch at one eighth.} -200 -860 0 0 0.25 0.25 {}
-T {tail 60 uA, six vbp units} 40 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M0 l=0.5u w=8u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+T {tail 80 uA, eight vbp units} 40 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M0 l=0.5u w=8u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -600 0 0 {name=l1 lab=vbp}
 C {lab_pin.sym} 20 -630 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -600 0 1 {name=l3 lab=vdd}
