@@ -6,8 +6,10 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := jesca_bias jesca_opamp jesca_trimdac jesca_capnet jesca_clkgen
 CONFIG   := signoff/jesca.toml
+MAGICRC  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS  := jesca_opamp jesca_trimdac
 
-.PHONY: all netlists cosim tt test clean tools
+.PHONY: all netlists cosim layout tt test clean tools
 
 all: netlists cosim
 
@@ -43,6 +45,20 @@ build/trim_cosim_vl.so: $(TRIM_SOURCES)
 	  $(TRIM_VL_PARAMS) $(addprefix ../../,$(TRIM_SOURCES)) > vlnggen.log 2>&1
 	@test -f build/trim_vl/.so || { cat build/trim_vl/vlnggen.log; echo "vlnggen made no library"; exit 1; }
 	mv build/trim_vl/.so $@
+
+# ---------------------------------------------------------------- layout
+# Each script runs in a folder of its own under build/layout and writes CELL.gds
+# there; Magic's subcells stay beside it and nothing of it is committed.
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@command -v magic >/dev/null || { echo "missing tool: magic"; exit 1; }
+	@test -f $(MAGICRC) || { echo "missing magicrc: $(MAGICRC)"; exit 1; }
+	@rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< < /dev/null > magic.log 2>&1 \
+	  || { tail -20 magic.log; echo "magic failed on $<"; exit 1; }
+	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; echo "$< wrote no $*.gds"; exit 1; }
+	cp build/layout/$*/$*.gds $@
 
 # ---------------------------------------------------------------- runs
 tt: netlists cosim
