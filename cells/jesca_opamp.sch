@@ -12,7 +12,7 @@ C {lab_pin.sym} -20 -600 0 0 {name=l1 lab=vbp}
 C {lab_pin.sym} 20 -630 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -600 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -570 0 1 {name=l4 lab=tail}
-T {input pair, gm 0.55 mS at 30 uA, gm/Id near 18; bulk on its own well at tail} -360 -480 0 0 0.2 0.2 {}
+T {input pair, gm1 0.64 mS at 40 uA; bulk on its own well at tail} -360 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -400 0 0 {name=M1a l=0.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -220 -400 0 0 {name=l5 lab=inn}
 C {lab_pin.sym} -180 -430 0 1 {name=l6 lab=tail}
@@ -23,35 +23,35 @@ C {lab_pin.sym} 180 -400 0 0 {name=l9 lab=inp}
 C {lab_pin.sym} 220 -430 0 1 {name=l10 lab=tail}
 C {lab_pin.sym} 220 -400 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 220 -370 0 1 {name=l12 lab=trimn}
-T {current buffer: common-gate cascode, gmb near 2 gm1 at 55 uA} -360 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=M4a l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {current buffer: common-gate cascode, gmb 1.6 gm1 at 60 uA} -360 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=M4a l=0.5u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 -200 0 0 {name=l13 lab=vcn}
 C {lab_pin.sym} -180 -230 0 1 {name=l14 lab=o1a}
 C {lab_pin.sym} -180 -200 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} -180 -170 0 1 {name=l16 lab=trimp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M4b l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M4b l=0.5u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -200 0 0 {name=l17 lab=vcn}
 C {lab_pin.sym} 220 -230 0 1 {name=l18 lab=o1}
 C {lab_pin.sym} 220 -200 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 220 -170 0 1 {name=l20 lab=trimn}
-T {folding sinks, nine vbn units (90 uA); L 2u because the thin-oxide NMOS output resistance is poor} -360 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M3a l=2u w=16u ng=2 m=9 model=sg13_lv_nmos spiceprefix=X}
+T {folding sinks, ten vbn units (100 uA)} -360 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M3a l=2u w=16u ng=2 m=10 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 0 0 0 {name=l21 lab=vbn}
 C {lab_pin.sym} -180 -30 0 1 {name=l22 lab=trimp}
 C {lab_pin.sym} -180 0 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} -180 30 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M3b l=2u w=16u ng=2 m=9 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M3b l=2u w=16u ng=2 m=10 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 0 0 0 {name=l25 lab=vbn}
 C {lab_pin.sym} 220 -30 0 1 {name=l26 lab=trimn}
 C {lab_pin.sym} 220 0 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 220 30 0 1 {name=l28 lab=vss}
-T {mirror, same L and density as M7 so o1 sits at o1a} 480 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=M5a l=0.4u w=21u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror near the density of M7, so o1 sits at o1a; more gate area lowers the mirror pole below the phase-margin budget} 480 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=M5a l=0.4u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -600 0 0 {name=l29 lab=o1a}
 C {lab_pin.sym} 620 -630 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 620 -600 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 620 -570 0 1 {name=l32 lab=ma}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=M5b l=0.4u w=21u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=M5b l=0.4u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -600 0 0 {name=l33 lab=o1a}
 C {lab_pin.sym} 820 -630 0 1 {name=l34 lab=vdd}
 C {lab_pin.sym} 820 -600 0 1 {name=l35 lab=vdd}
@@ -67,20 +67,25 @@ C {lab_pin.sym} 780 -400 0 0 {name=l41 lab=vcp}
 C {lab_pin.sym} 820 -430 0 1 {name=l42 lab=mb}
 C {lab_pin.sym} 820 -400 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 820 -370 0 1 {name=l44 lab=o1}
-T {second stage, 150 uA, gm2 1.5 mS; kept small to hold Co1 near 0.15 pF} 1000 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -600 0 0 {name=M7 l=0.4u w=52u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second stage, 160 uA; narrow so that vdd - o1 holds the mirror and its cascode at ff, 1.32 V, 70 C} 1000 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -600 0 0 {name=M7 l=0.4u w=26u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 -600 0 0 {name=l45 lab=o1}
 C {lab_pin.sym} 1120 -630 0 1 {name=l46 lab=vdd}
 C {lab_pin.sym} 1120 -600 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 1120 -570 0 1 {name=l48 lab=out}
-T {output sink, fifteen vbn units} 1000 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=M8 l=2u w=16u ng=2 m=15 model=sg13_lv_nmos spiceprefix=X}
+T {output sink, sixteen vbn units as a stacked pair (48 over 24 units); the lower half works in triode and lifts the output resistance 2.2 times} 1000 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=M8 l=2u w=16u ng=2 m=48 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 0 0 0 {name=l49 lab=vbn}
 C {lab_pin.sym} 1120 -30 0 1 {name=l50 lab=out}
 C {lab_pin.sym} 1120 0 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 1120 30 0 1 {name=l52 lab=vss}
-T {Cc 1.18 pF from the cascode source: GBW = gm1 / (2 pi Cc) near 73 MHz; bottom plate on the driven output} 700 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=Cc model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1120 30 0 1 {name=l52 lab=s8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 120 0 0 {name=M9 l=2u w=16u ng=2 m=24 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 120 0 0 {name=l65 lab=vbn}
+C {lab_pin.sym} 1120 90 0 1 {name=l66 lab=s8}
+C {lab_pin.sym} 1120 120 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 1120 150 0 1 {name=l68 lab=vss}
+T {Cc 1.1 pF from the cascode source, GBW = gm1 / (2 pi Cc); bottom plate on the driven output} 700 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=Cc model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -230 0 1 {name=l53 lab=trimn}
 C {lab_pin.sym} 1000 -170 0 1 {name=l54 lab=out}
 T {estimated wire loads} 1300 -460 0 0 0.2 0.2 {}
