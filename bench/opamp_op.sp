@@ -9,8 +9,9 @@
 * ground by cshort (and o1 by choldo1 for the folding node). xcref is a copy of Cc, read the same way, so that Cc can be
 * taken off the folding node.
 *
-* The margin is Vds - Vdsat of every op-amp device except M9, the lower half of
-* the stacked output sink, which works in triode by design. Each range has its
+* The margin is Vds - Vdsat of every op-amp device except those that work in
+* triode by design: M9 and M10, the lower rows of the stacked output sink, and
+* Mr, the resistor of its gate filter. Each range has its
 * own operating point; a loop that did not settle (out more than 20 mV from
 * vcm, or o1 outside the rails) reads an undefined vector, so the run fails
 * rather than keeping a figure of the other range.
@@ -30,7 +31,7 @@ choldo1 xopamp.o1 vss {choldo1}
 
 * Cc copy, same size as in the op-amp
 vcref cref 0 dc 0 ac 1
-xcref cref 0 cap_cmim w=27e-6 l=27e-6
+xcref cref 0 cap_cmim w=28e-6 l=28e-6
 
 .control
 * ---------------------------------------------------------------- fast range

@@ -73,19 +73,30 @@ C {lab_pin.sym} 1080 -600 0 0 {name=l45 lab=o1}
 C {lab_pin.sym} 1120 -630 0 1 {name=l46 lab=vdd}
 C {lab_pin.sym} 1120 -600 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 1120 -570 0 1 {name=l48 lab=out}
-T {output sink, sixteen vbn units as a stacked pair (48 over 24 units); the lower half works in triode and lifts the output resistance 2.2 times} 1000 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=M8 l=2u w=16u ng=2 m=48 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 0 0 0 {name=l49 lab=vbn}
+T {output sink, sixteen vbn units as one composite device of three stacked rows (80, 40 and 40 units); the lower rows work in triode and lift the output resistance about 3.4 times} 1000 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=M8 l=2u w=16u ng=2 m=80 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 0 0 0 {name=l49 lab=vbn8}
 C {lab_pin.sym} 1120 -30 0 1 {name=l50 lab=out}
 C {lab_pin.sym} 1120 0 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1120 30 0 1 {name=l52 lab=s8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 120 0 0 {name=M9 l=2u w=16u ng=2 m=24 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 120 0 0 {name=l65 lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 120 0 0 {name=M9 l=2u w=16u ng=2 m=40 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 120 0 0 {name=l65 lab=vbn8}
 C {lab_pin.sym} 1120 90 0 1 {name=l66 lab=s8}
 C {lab_pin.sym} 1120 120 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 1120 150 0 1 {name=l68 lab=vss}
-T {Cc 1.1 pF from the cascode source, GBW = gm1 / (2 pi Cc); bottom plate on the driven output} 700 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=Cc model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1120 150 0 1 {name=l68 lab=s9}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 240 0 0 {name=M10 l=2u w=16u ng=2 m=40 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 240 0 0 {name=l69 lab=vbn8}
+C {lab_pin.sym} 1120 210 0 1 {name=l70 lab=s9}
+C {lab_pin.sym} 1120 240 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 1120 270 0 1 {name=l72 lab=vss}
+T {gate filter of the output sink: the output step kicks the gates through their overlap, and without it the kick reaches vbn and every bias leg, which left a 40 ns tail in the settling} 1300 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 140 0 0 {name=Mr l=12u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 140 0 0 {name=l73 lab=vdd}
+C {lab_pin.sym} 1420 110 0 1 {name=l74 lab=vbn}
+C {lab_pin.sym} 1420 140 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 1420 170 0 1 {name=l76 lab=vbn8}
+T {Cc 1.18 pF from the cascode source, GBW = gm1 / (2 pi Cc), set by the phase margin at ff, 1.32 V, 70 C; bottom plate on the driven output} 700 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=Cc model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -230 0 1 {name=l53 lab=trimn}
 C {lab_pin.sym} 1000 -170 0 1 {name=l54 lab=out}
 T {estimated wire loads} 1300 -460 0 0 0.2 0.2 {}
