@@ -38,10 +38,15 @@ let phase = 180/pi*cph(loopgain)
 let openloop = db(-ac1.v(a)/(ac1.v(x)-ac1.v(vcm)))
 
 meas ac a0_db find openloop at=10
+
+* stage gains, for the second stage's own figure
+let stage1 = db(ac1.v(xopamp.o1)/(ac1.v(x)-ac1.v(vcm)))
+meas ac a1_db find stage1 at=10
+let a2_db = a0_db - a1_db
 meas ac ugf_hz when magnitude=0 fall=1
 meas ac phase_ugf find phase when magnitude=0 fall=1
 let pm_deg = 180 + phase_ugf
 let ugf_mhz = ugf_hz / 1e6
-print pm_deg ugf_mhz
+print pm_deg ugf_mhz a2_db
 .endc
 .end
