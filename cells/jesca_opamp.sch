@@ -90,7 +90,7 @@ C {lab_pin.sym} 1120 210 0 1 {name=l70 lab=s9}
 C {lab_pin.sym} 1120 240 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1120 270 0 1 {name=l72 lab=vss}
 T {gate filter of the output sink: the output step kicks the gates through their overlap, and without it the kick reaches vbn and every bias leg, which left a 40 ns tail in the settling} 1300 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 140 0 0 {name=Mr l=12u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 140 0 0 {name=Mr l=48u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 140 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1420 110 0 1 {name=l74 lab=vbn}
 C {lab_pin.sym} 1420 140 0 1 {name=l75 lab=vss}
@@ -99,22 +99,6 @@ T {Cc 1.18 pF from the cascode source, GBW = gm1 / (2 pi Cc), set by the phase m
 C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=Cc model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -230 0 1 {name=l53 lab=trimn}
 C {lab_pin.sym} 1000 -170 0 1 {name=l54 lab=out}
-T {estimated wire loads} 1300 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 -400 0 0 {name=Cw1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1300 -430 0 1 {name=l55 lab=trimn}
-C {lab_pin.sym} 1300 -370 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 -400 0 0 {name=Cw2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 -430 0 1 {name=l57 lab=trimp}
-C {lab_pin.sym} 1400 -370 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 -400 0 0 {name=Cw3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1500 -430 0 1 {name=l59 lab=o1}
-C {lab_pin.sym} 1500 -370 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 -400 0 0 {name=Cw4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1600 -430 0 1 {name=l61 lab=out}
-C {lab_pin.sym} 1600 -370 0 1 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 -400 0 0 {name=Cw5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1700 -430 0 1 {name=l63 lab=inn}
-C {lab_pin.sym} 1700 -370 0 1 {name=l64 lab=vss}
 C {iopin.sym} -600 -700 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -680 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -660 0 0 {name=p3 lab=inp}
