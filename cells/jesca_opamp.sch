@@ -12,7 +12,7 @@ C {lab_pin.sym} -20 -600 0 0 {name=l1 lab=vbp}
 C {lab_pin.sym} 20 -630 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -600 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -570 0 1 {name=l4 lab=tail}
-T {input pair, gm 0.55 mS at 30 uA, gm/Id near 18; bulk on its own well at tail} -360 -480 0 0 0.2 0.2 {}
+T {input pair, gm1 0.64 mS at 40 uA; bulk on its own well at tail} -360 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -400 0 0 {name=M1a l=0.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -220 -400 0 0 {name=l5 lab=inn}
 C {lab_pin.sym} -180 -430 0 1 {name=l6 lab=tail}
@@ -23,35 +23,35 @@ C {lab_pin.sym} 180 -400 0 0 {name=l9 lab=inp}
 C {lab_pin.sym} 220 -430 0 1 {name=l10 lab=tail}
 C {lab_pin.sym} 220 -400 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 220 -370 0 1 {name=l12 lab=trimn}
-T {current buffer: common-gate cascode, gmb near 2 gm1 at 55 uA} -360 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=M4a l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {current buffer: common-gate cascode, gmb 1.4 gm1, above the damping bound 2 gm1 CL / (CL + Cc); wider devices load the folding node and cost phase margin} -360 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=M4a l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 -200 0 0 {name=l13 lab=vcn}
 C {lab_pin.sym} -180 -230 0 1 {name=l14 lab=o1a}
 C {lab_pin.sym} -180 -200 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} -180 -170 0 1 {name=l16 lab=trimp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M4b l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M4b l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -200 0 0 {name=l17 lab=vcn}
 C {lab_pin.sym} 220 -230 0 1 {name=l18 lab=o1}
 C {lab_pin.sym} 220 -200 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 220 -170 0 1 {name=l20 lab=trimn}
-T {folding sinks, nine vbn units (90 uA); L 2u because the thin-oxide NMOS output resistance is poor} -360 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M3a l=2u w=16u ng=2 m=9 model=sg13_lv_nmos spiceprefix=X}
+T {folding sinks, ten vbn units (100 uA)} -360 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M3a l=2u w=16u ng=2 m=10 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 0 0 0 {name=l21 lab=vbn}
 C {lab_pin.sym} -180 -30 0 1 {name=l22 lab=trimp}
 C {lab_pin.sym} -180 0 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} -180 30 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M3b l=2u w=16u ng=2 m=9 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M3b l=2u w=16u ng=2 m=10 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 0 0 0 {name=l25 lab=vbn}
 C {lab_pin.sym} 220 -30 0 1 {name=l26 lab=trimn}
 C {lab_pin.sym} 220 0 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 220 30 0 1 {name=l28 lab=vss}
-T {mirror, same L and density as M7 so o1 sits at o1a} 480 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=M5a l=0.4u w=21u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror near the density of M7, so o1 sits at o1a; more gate area lowers the mirror pole below the phase-margin budget} 480 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=M5a l=0.4u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -600 0 0 {name=l29 lab=o1a}
 C {lab_pin.sym} 620 -630 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 620 -600 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 620 -570 0 1 {name=l32 lab=ma}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=M5b l=0.4u w=21u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=M5b l=0.4u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -600 0 0 {name=l33 lab=o1a}
 C {lab_pin.sym} 820 -630 0 1 {name=l34 lab=vdd}
 C {lab_pin.sym} 820 -600 0 1 {name=l35 lab=vdd}
@@ -67,38 +67,38 @@ C {lab_pin.sym} 780 -400 0 0 {name=l41 lab=vcp}
 C {lab_pin.sym} 820 -430 0 1 {name=l42 lab=mb}
 C {lab_pin.sym} 820 -400 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 820 -370 0 1 {name=l44 lab=o1}
-T {second stage, 150 uA, gm2 1.5 mS; kept small to hold Co1 near 0.15 pF} 1000 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -600 0 0 {name=M7 l=0.4u w=52u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second stage, 160 uA; narrow so that vdd - o1 holds the mirror and its cascode at ff, 1.32 V, 70 C} 1000 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -600 0 0 {name=M7 l=0.4u w=26u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 -600 0 0 {name=l45 lab=o1}
 C {lab_pin.sym} 1120 -630 0 1 {name=l46 lab=vdd}
 C {lab_pin.sym} 1120 -600 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 1120 -570 0 1 {name=l48 lab=out}
-T {output sink, fifteen vbn units} 1000 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=M8 l=2u w=16u ng=2 m=15 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 0 0 0 {name=l49 lab=vbn}
+T {output sink, sixteen vbn units as one composite device of three stacked rows (80, 40 and 40 units); the lower rows work in triode and lift the output resistance about 3.4 times} 1000 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=M8 l=2u w=16u ng=2 m=80 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 0 0 0 {name=l49 lab=vbn8}
 C {lab_pin.sym} 1120 -30 0 1 {name=l50 lab=out}
 C {lab_pin.sym} 1120 0 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 1120 30 0 1 {name=l52 lab=vss}
-T {Cc 1.18 pF from the cascode source: GBW = gm1 / (2 pi Cc) near 73 MHz; bottom plate on the driven output} 700 -280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 30 0 1 {name=l52 lab=s8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 120 0 0 {name=M9 l=2u w=16u ng=2 m=40 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 120 0 0 {name=l65 lab=vbn8}
+C {lab_pin.sym} 1120 90 0 1 {name=l66 lab=s8}
+C {lab_pin.sym} 1120 120 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 1120 150 0 1 {name=l68 lab=s9}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 240 0 0 {name=M10 l=2u w=16u ng=2 m=40 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 240 0 0 {name=l69 lab=vbn8}
+C {lab_pin.sym} 1120 210 0 1 {name=l70 lab=s9}
+C {lab_pin.sym} 1120 240 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 1120 270 0 1 {name=l72 lab=vss}
+T {gate filter of the output sink: the output step kicks the gates through their overlap, and without it the kick reaches vbn and every bias leg, which left a 40 ns tail in the settling} 1300 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 140 0 0 {name=Mr l=48u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 140 0 0 {name=l73 lab=vdd}
+C {lab_pin.sym} 1420 110 0 1 {name=l74 lab=vbn}
+C {lab_pin.sym} 1420 140 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 1420 170 0 1 {name=l76 lab=vbn8}
+T {Cc 1.18 pF from the cascode source, GBW = gm1 / (2 pi Cc), set by the phase margin at ff, 1.32 V, 70 C; bottom plate on the driven output} 700 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=Cc model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -230 0 1 {name=l53 lab=trimn}
 C {lab_pin.sym} 1000 -170 0 1 {name=l54 lab=out}
-T {estimated wire loads} 1300 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 -400 0 0 {name=Cw1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1300 -430 0 1 {name=l55 lab=trimn}
-C {lab_pin.sym} 1300 -370 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 -400 0 0 {name=Cw2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 -430 0 1 {name=l57 lab=trimp}
-C {lab_pin.sym} 1400 -370 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 -400 0 0 {name=Cw3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1500 -430 0 1 {name=l59 lab=o1}
-C {lab_pin.sym} 1500 -370 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 -400 0 0 {name=Cw4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1600 -430 0 1 {name=l61 lab=out}
-C {lab_pin.sym} 1600 -370 0 1 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 -400 0 0 {name=Cw5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1700 -430 0 1 {name=l63 lab=inn}
-C {lab_pin.sym} 1700 -370 0 1 {name=l64 lab=vss}
 C {iopin.sym} -600 -700 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -680 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -660 0 0 {name=p3 lab=inp}
