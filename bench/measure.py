@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# measure.py   settling time and gain from a clocked transient
+# measure.py   settling, gain and droop from a clocked transient
 # ------------------------------------------------------------------------------
 """Reads ngspice wrdata columns (time, clock, output) and prints name = value lines."""
 
@@ -96,6 +96,53 @@ def settle(time, clock, output, step, band, input_step):
     return max(times), gain
 
 
+def slope_beside_tail(time, signal, points=60):
+    """Slope of a line fitted together with one decaying exponential, so that the last of
+    the settling tail is not read as droop. The time constant is searched up to a third of
+    the record, where the exponential still differs from the line."""
+    span = time[-1] - time[0]
+    if span <= 0 or len(time) < 10:
+        raise MeasureError("too few points to fit a droop")
+    scaled = (time - time[0]) / span
+    centre = signal - numpy.mean(signal)
+
+    def fit(log_tau):
+        columns = [numpy.ones_like(scaled), scaled]
+        if log_tau is not None:
+            columns.append(numpy.exp(-scaled / numpy.exp(log_tau)))
+        basis = numpy.column_stack(columns)
+        weights, *_ = numpy.linalg.lstsq(basis, centre, rcond=None)
+        return float(numpy.sum((basis @ weights - centre) ** 2)), weights[1] / span
+
+    # coarse grid, then a golden-section search between the best point's neighbours
+    grid = numpy.linspace(numpy.log(1e-3), numpy.log(1 / 3), points)
+    residuals = [fit(log_tau)[0] for log_tau in grid]
+    best = int(numpy.argmin(residuals))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, points - 1)]
+    ratio = (numpy.sqrt(5) - 1) / 2
+    for _ in range(40):
+        first, second = high - ratio * (high - low), low + ratio * (high - low)
+        if fit(first)[0] < fit(second)[0]:
+            high = second
+        else:
+            low = first
+    line_only = fit(None)
+    with_tail = fit(0.5 * (low + high))
+    return (line_only if line_only[0] <= with_tail[0] else with_tail)[1]
+
+
+def droop(time, clock, output, share=0.5):
+    """Largest output slope (V/s, magnitude) over the last share of every amplify phase after the first."""
+    windows = amplify_windows(time, clock)
+    if len(windows) < 3:
+        raise MeasureError(f"only {len(windows)} amplify phases were recorded")
+    slopes = []
+    for start, stop in windows[1:]:
+        inside = (time >= stop - share * (stop - start)) & (time <= stop)
+        slopes.append(abs(slope_beside_tail(time[inside], output[inside])))
+    return max(slopes)
+
+
 def start_time(time, core, branch, target, ramp_end, tolerance=0.02, branch_share=0.01):
     """Time after ramp_end from which the core current stays within tolerance of its target
     and the start-up branch under branch_share of the core current. The end of the record if never."""
@@ -148,6 +195,7 @@ def main(argv):
             worst, gain = settle(time, clock, output, args.step, args.band, args.input_step)
             print(f"t_settle_ns = {worst * 1e9:.4f}")
             print(f"gain = {gain:.5f}")
+            print(f"droop_mv_us = {droop(time, clock, output) * 1e-3:.5f}")
         elif args.kind == "stage":
             time, (clock, output, done) = read_wrdata(args.path, 3)
             gain, error = stage_gain(time, clock, output, done, args.input_step)

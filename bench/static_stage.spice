@@ -3,10 +3,9 @@
 * ------------------------------------------------------------------------------
 * The leaf cells are placed one by one so a bench can put a probe between the
 * op-amp output (a) and the rest of the loop (out). The including deck drives
-* fast and amp, and joins a to out. The phases come from the bench as static
-* levels, 0 V on amp for the sample phase and vdd for the amplify phase: in an
-* operating point the trim-hold flip-flop of the clock generator is bistable,
-* so it is left out of these benches.
+* fast and amp, and joins a to out. amp is the static clock level, 0 V for the
+* sample phase and vdd for the amplify phase, and reaches the clock generator
+* through the same 1 kohm as in the clocked benches.
 
 .include adc_load.spice
 
@@ -41,21 +40,35 @@ rc2 c2 code2 1k
 rc1 c1 code1 1k
 rc0 c0 code0 1k
 
-* ---------------------------------------------------------------- phases
-ep1   p1   vss vdd amp 1
-ep1b  p1b  vss amp vss 1
-ep1e  p1e  vss vdd amp 1
-ep1eb p1eb vss amp vss 1
-ep2   p2   vss amp vss 1
-ep2b  p2b  vss vdd amp 1
-vtr   tr   vss 0
-etrb  trb  vss vdd vss 1
+* ---------------------------------------------------------------- clock
+* The trim-hold flip-flop is bistable under a static clock. Its state is the
+* one that every clock edge leaves with trim low (hold released). The stage's
+* operating point is only found by gmin stepping, which drops node sets, so
+* the two storage nodes are also tied through 1 kohm to the level they hold.
+* The ties carry no current in that state (a few nA at ff, 1.32 V, 70 C).
+rclk amp clk 1k
+rholdq  xclk.q  vss 1k
+rholdm1 xclk.m1 vss 1k
+* sample-phase levels of the other clock generator nodes
+.nodeset v(p1)={vdd} v(p1b)=0 v(p1e)={vdd} v(p1eb)=0
++ v(p2)=0 v(p2b)={vdd} v(tr)=0 v(trb)={vdd}
++ v(xclk.a1)={vdd} v(xclk.a2)=0 v(xclk.a3)={vdd} v(xclk.b1)=0
++ v(xclk.b2)={vdd} v(xclk.b3)=0 v(xclk.e1)=0 v(xclk.hold)=0
++ v(xclk.holdb)={vdd} v(xclk.m1)=0 v(xclk.m2)={vdd} v(xclk.mfb)=0
++ v(xclk.n_a11)={vdd} v(xclk.n_a12)={vdd} v(xclk.n_b11)={vdd} v(xclk.n_b12)=0
++ v(xclk.n_en)=0 v(xclk.n_h1)={vdd} v(xclk.n_m2)={vdd} v(xclk.n_s2)=0
++ v(xclk.q)=0 v(xclk.r1)=0 v(xclk.r2)={vdd} v(xclk.s1)={vdd}
++ v(xclk.sfb)={vdd} v(xclk.t_p1)={vdd} v(xclk.t_p1b)=0 v(xclk.t_p1e)={vdd}
++ v(xclk.t_p1eb)=0 v(xclk.t_p2)=0 v(xclk.t_p2b)={vdd} v(xclk.trimb)={vdd}
++ v(xclk.u_p1)=0 v(xclk.u_p1b)={vdd} v(xclk.u_p1e)=0 v(xclk.u_p1eb)={vdd}
++ v(xclk.u_p2)={vdd} v(xclk.u_p2b)=0
 
 * ---------------------------------------------------------------- leaf cells
 xbias  vdd vss fast vbp vbn vcp vcn idac jesca_bias
 xdac   vdd vss code5 code4 code3 code2 code1 code0 trim idac trimp trimn jesca_trimdac
 xopamp vdd vss vcm x a trimp trimn vbp vbn vcp vcn jesca_opamp
 xcap   vdd vss vin vref vcm x out p1 p1b p1e p1eb p2 p2b tr trb jesca_capnet
+xclk   vdd vss clk trim p1 p1b p1e p1eb p2 p2b tr trb jesca_clkgen
 xcmp   cmp out trim vdd vss sg13g2_and2_1
 xadc   vdd vss out p1 p2 p2b vcm adc_load
 xw1 vbn vss cparasitic c=15f
@@ -64,6 +77,8 @@ xw3 vcn vss cparasitic c=15f
 xw4 vcp vss cparasitic c=15f
 xw5 out vss cparasitic c=40f
 xw6 x   vss cparasitic c=10f
+xw7 p2  vss cparasitic c=20f
+xw8 p2b vss cparasitic c=20f
 
 * x has no DC path in the amplify phase; this noiseless resistor sets the
 * operating point against the leakage into x, which is near a nanoampere at

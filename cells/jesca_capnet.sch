@@ -73,37 +73,25 @@ C {lab_pin.sym} 1180 570 0 1 {name=l26 lab=vdd}
 T {vref to b PMOS, 0.8 ns with Cs} 1100 620 0 0 0.2 0.2 {}
 T {Feedback and trim switches} 0 770 0 0 0.4 0.4 {}
 L 4 0 810 2780 810 {}
-T {MPFB never conducts with x at vcm, so it is kept small. MDFB and MDTR take back the channel charge of MNFB and MNTR.} 0 830 0 0 0.25 0.25 {}
+T {x has no DC path in the amplify phase, so nothing on x may leak: no PMOS drain (its well is at vdd) and no thin-oxide gate held on (about 0.4 nA/um2 of tunnelling at ff, 1.32 V, 70 C). MDFB is therefore a thick-oxide device, sized in simulation to null the injection of MNFB at tt. MNTR needs no dummy, because the first sample phase after a trim resets x.} 0 830 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 970 0 0 {name=MNFB l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 940 0 1 {name=l27 lab=out}
 C {lab_pin.sym} 60 970 0 0 {name=l28 lab=p1e}
 C {lab_pin.sym} 100 1000 0 1 {name=l29 lab=x}
 C {lab_pin.sym} 100 970 0 1 {name=l30 lab=vss}
 T {x to out, small for injection} 20 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 970 0 0 {name=MPFB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 460 1000 0 1 {name=l31 lab=out}
-C {lab_pin.sym} 420 970 0 0 {name=l32 lab=p1eb}
-C {lab_pin.sym} 460 940 0 1 {name=l33 lab=x}
-C {lab_pin.sym} 460 970 0 1 {name=l34 lab=vdd}
-T {x to out, off at vcm} 380 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 970 0 0 {name=MDFB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 970 0 0 {name=MDFB l=0.45u w=2.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 940 0 1 {name=l35 lab=x}
 C {lab_pin.sym} 780 970 0 0 {name=l36 lab=p1eb}
 C {lab_pin.sym} 820 1000 0 1 {name=l37 lab=x}
 C {lab_pin.sym} 820 970 0 1 {name=l38 lab=vss}
-T {dummy, half of MNFB} 740 1020 0 0 0.2 0.2 {}
+T {dummy, thick oxide, half the charge of MNFB} 740 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 970 0 0 {name=MNTR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 940 0 1 {name=l39 lab=vcm}
 C {lab_pin.sym} 1140 970 0 0 {name=l40 lab=tr}
 C {lab_pin.sym} 1180 1000 0 1 {name=l41 lab=x}
 C {lab_pin.sym} 1180 970 0 1 {name=l42 lab=vss}
 T {x to vcm in trim} 1100 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 970 0 0 {name=MDTR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1540 940 0 1 {name=l43 lab=x}
-C {lab_pin.sym} 1500 970 0 0 {name=l44 lab=trb}
-C {lab_pin.sym} 1540 1000 0 1 {name=l45 lab=x}
-C {lab_pin.sym} 1540 970 0 1 {name=l46 lab=vss}
-T {dummy, half of MNTR} 1460 1020 0 0 0.2 0.2 {}
 T {Wire loads} 0 1170 0 0 0.4 0.4 {}
 L 4 0 1210 2780 1210 {}
 C {sg13g2_pr/cap_cpara.sym} 80 1340 0 0 {name=CX model=cparasitic C=10f spiceprefix=X}

@@ -85,6 +85,54 @@ def test_settle_unsettled_output_reports_the_whole_phase():
     assert worst >= 0.99 * PERIOD / 2 - 1e-9
 
 
+# ---------------------------------------------------------------- droop
+def drooping_record(slopes, tau=10e-9, periods=6):
+    """As clocked_record, with the output moving at slopes[k] (V/s) through amplify phase k."""
+    time, clock, output = clocked_record([tau], periods=periods)
+    for period in range(periods):
+        start = period * PERIOD + PERIOD / 2
+        inside = (time >= start) & (time < start + PERIOD / 2)
+        output[inside] += slopes[period % len(slopes)] * (time[inside] - start)
+    return time, clock, output
+
+
+def test_droop_known_slope_beside_a_settling_tail():
+    time, clock, output = drooping_record([-300.0])
+    assert measure.droop(time, clock, output) == pytest.approx(300.0, rel=0.03)
+
+
+def test_droop_is_a_magnitude_of_either_sign():
+    for slope in (-300.0, 300.0):
+        time, clock, output = drooping_record([slope])
+        assert measure.droop(time, clock, output) == pytest.approx(300.0, rel=0.03)
+
+
+def test_droop_reads_no_slope_from_the_tail_alone():
+    time, clock, output = drooping_record([0.0], tau=20e-9)
+    assert measure.droop(time, clock, output) < 5.0
+
+
+def test_droop_takes_the_worst_phase_in_either_order():
+    for slopes in ([-100.0, -300.0], [-300.0, -100.0]):
+        time, clock, output = drooping_record(slopes)
+        assert measure.droop(time, clock, output) == pytest.approx(300.0, rel=0.03)
+
+
+def test_droop_printed_in_mv_per_us(tmp_path):
+    path = tmp_path / "settle.txt"
+    write_wrdata(path, *drooping_record([-300.0]))
+    done = subprocess.run([sys.executable, SCRIPT, "settle", str(path)], capture_output=True, text=True)
+    assert done.returncode == 0
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["droop_mv_us"]) == pytest.approx(0.3, rel=0.03)
+
+
+def test_droop_needs_three_phases():
+    time, clock, output = drooping_record([-300.0], periods=2)
+    with pytest.raises(measure.MeasureError):
+        measure.droop(time, clock, output)
+
+
 # ---------------------------------------------------------------- start-up
 def start_record(delay, end=10e-6, dt=10e-9, branch_level=0.001, target=2.35):
     time = numpy.arange(0, end, dt)
@@ -121,14 +169,14 @@ def test_start_worst_record_in_either_order(tmp_path):
 # ---------------------------------------------------------------- bad input
 def test_missing_file_fails(tmp_path):
     done = subprocess.run([sys.executable, SCRIPT, "settle", str(tmp_path / "none.txt")], capture_output=True, text=True)
-    assert done.returncode != 0 and "t_settle_ns" not in done.stdout
+    assert done.returncode != 0 and "t_settle_ns" not in done.stdout and "droop_mv_us" not in done.stdout
 
 
 def test_garbled_file_fails(tmp_path):
     path = tmp_path / "garbled.txt"
     path.write_text("time clock output\n1 2 x\n")
     done = subprocess.run([sys.executable, SCRIPT, "settle", str(path)], capture_output=True, text=True)
-    assert done.returncode != 0 and "t_settle_ns" not in done.stdout
+    assert done.returncode != 0 and "t_settle_ns" not in done.stdout and "droop_mv_us" not in done.stdout
 
 
 def test_wrong_columns_fail(tmp_path):
