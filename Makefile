@@ -9,7 +9,7 @@ CONFIG   := signoff/jesca.toml
 MAGICRC  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS  := jesca_opamp jesca_trimdac
 
-.PHONY: all netlists cosim layout tt test clean tools
+.PHONY: all netlists cosim layout tt test clean tools crossings kit-rules
 
 all: netlists cosim
 
@@ -67,6 +67,15 @@ tt: netlists cosim
 test: netlists cosim
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------- crossings
+# Short benches at the crossings of the specification's ranges, by hand and
+# never in CI. Each line of doc/crossings.md names the command that made it.
+CROSSINGS := crossings/jesca_crossings.toml
+
+crossings: netlists
+	@command -v signoff >/dev/null || { echo "missing tool: signoff"; exit 1; }
+	python3 crossings/crossings.py --config $(CROSSINGS) --out build/crossings --doc doc/crossings.md
 
 clean:
 	rm -rf build
