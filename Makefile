@@ -68,6 +68,15 @@ test: netlists cosim
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
 
+# ---------------------------------------------------------------- kit rules
+# LU.b and the wide-metal spacing rules, measured by the project's own script.
+# KIT_RULES_GDS may name other layouts; each is checked in its only top cell.
+KIT_RULES_GDS ?= $(LAYOUTS:%=build/layout/%.gds)
+
+kit-rules: $(KIT_RULES_GDS)
+	@python3 -c "import klayout.db" || { echo "missing Python module: klayout"; exit 1; }
+	@status=0; for gds in $^; do python3 layout/kit_rules.py $$gds || status=1; done; exit $$status
+
 # ---------------------------------------------------------------- crossings
 # Short benches at the crossings of the specification's ranges, by hand and
 # never in CI. Each line of doc/crossings.md names the command that made it.
