@@ -49,6 +49,11 @@ rc0 c0 code0 1k
 rclk amp clk 1k
 rholdq  xclk.q  vss 1k
 rholdm1 xclk.m1 vss 1k
+
+* With the clock generator in place, gmin stepping fails at tt, 1.08 V, -10 C
+* with bcs passives unless every node has a shunt; 1 pS moves nothing that
+* these benches read.
+.option rshunt=1e12
 * sample-phase levels of the other clock generator nodes
 .nodeset v(p1)={vdd} v(p1b)=0 v(p1e)={vdd} v(p1eb)=0
 + v(p2)=0 v(p2b)={vdd} v(tr)=0 v(trb)={vdd}
