@@ -89,7 +89,9 @@ def wide_spacing(metal, dbu, width, run, space, source=None):
 
 
 def latchup(layout, top, dbu):
-    """Parts of N+ area in the p-well farther than LU_B_DISTANCE from every substrate tie."""
+    """Parts of N+ area in the p-well farther than LU_B_DISTANCE from every substrate tie.
+    Every part of an area must be in reach, which is stricter than the kit deck's test of
+    whole polygons."""
     chip = kdb.Region(top.bbox())
     digisub = region(layout, top, DIGISUB)
     digisub_gap = digisub - digisub.sized(-1)
