@@ -9,7 +9,7 @@ CONFIG   := signoff/jesca.toml
 MAGICRC  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS  := jesca_opamp jesca_trimdac
 
-.PHONY: all netlists cosim layout tt test clean tools
+.PHONY: all netlists cosim layout tt test clean tools crossings kit-rules
 
 all: netlists cosim
 
@@ -67,6 +67,24 @@ tt: netlists cosim
 test: netlists cosim
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------- kit rules
+# LU.b and the wide-metal spacing rules, measured by the project's own script.
+# KIT_RULES_GDS may name other layouts; each is checked in its only top cell.
+KIT_RULES_GDS ?= $(LAYOUTS:%=build/layout/%.gds)
+
+kit-rules: $(KIT_RULES_GDS)
+	@python3 -c "import klayout.db" || { echo "missing Python module: klayout"; exit 1; }
+	@status=0; for gds in $^; do python3 layout/kit_rules.py $$gds || status=1; done; exit $$status
+
+# ---------------------------------------------------------------- crossings
+# Short benches at the crossings of the specification's ranges, by hand and
+# never in CI. Each line of doc/crossings.md names the command that made it.
+CROSSINGS := crossings/jesca_crossings.toml
+
+crossings: netlists
+	@command -v signoff >/dev/null || { echo "missing tool: signoff"; exit 1; }
+	python3 crossings/crossings.py --config $(CROSSINGS) --out build/crossings --doc doc/crossings.md
 
 clean:
 	rm -rf build
