@@ -148,24 +148,6 @@ C {lab_pin.sym} 2080 -560 0 0 {name=l91 lab=vbn}
 C {lab_pin.sym} 2120 -590 0 1 {name=l92 lab=ccp}
 C {lab_pin.sym} 2120 -560 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 2120 -530 0 1 {name=l94 lab=vss}
-T {DAC reference, LSB = 2 Iu / gm1: the pair's gm1 moves less over corners than the core current, so the reference mirrors are long,
-narrow devices whose current ratio to the core falls from ss, -10 C to ff, 70 C; Mia alone sets the slow-range LSB, Mib adds
-the fast range and is longer because the fast pair's gm1 moves least. Sizes fitted on the three corners for 0.476 to 0.500 mV.} 2300 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -700 0 0 {name=Mia l=6.5u w=1.275u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2380 -700 0 0 {name=l95 lab=nb1}
-C {lab_pin.sym} 2420 -730 0 1 {name=l96 lab=idac}
-C {lab_pin.sym} 2420 -700 0 1 {name=l97 lab=vss}
-C {lab_pin.sym} 2420 -670 0 1 {name=l98 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -700 0 0 {name=Msi l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2580 -700 0 0 {name=l99 lab=fast}
-C {lab_pin.sym} 2620 -730 0 1 {name=l100 lab=idac}
-C {lab_pin.sym} 2620 -700 0 1 {name=l101 lab=vss}
-C {lab_pin.sym} 2620 -670 0 1 {name=l102 lab=ib}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -560 0 0 {name=Mib l=9.5u w=1.85u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2580 -560 0 0 {name=l103 lab=nb1}
-C {lab_pin.sym} 2620 -590 0 1 {name=l104 lab=ib}
-C {lab_pin.sym} 2620 -560 0 1 {name=l105 lab=vss}
-C {lab_pin.sym} 2620 -530 0 1 {name=l106 lab=vss}
 T {cascode-bias decoupling, 4 pF each: a step of out kicks vcn and vcp through the cascodes, and a small decap only stretches the recovery into the settling window} 1700 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -340 0 0 {name=Mcdn l=10u w=34u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 -340 0 0 {name=l117 lab=vcn}
@@ -201,3 +183,293 @@ C {opin.sym} -600 -920 0 0 {name=p5 lab=vbn}
 C {opin.sym} -600 -900 0 0 {name=p6 lab=vcp}
 C {opin.sym} -600 -880 0 0 {name=p7 lab=vcn}
 C {iopin.sym} -600 -860 0 0 {name=p8 lab=idac}
+T {DAC reference} 2400 -1220 0 0 0.3 0.3 {}
+T {flat current: npn13G2 1:8 pair, Vbe / R1 + dVbe / R0 forced by an NMOS-input amplifier through PMOS pass devices} 2400 -1180 0 0 0.2 0.2 {}
+T {R0 sets the PTAT share (about 0.36) so that dV falls 4 % from -10 to 70 C, which holds the step flat; all resistors are rhigh, so dV is a resistor ratio times Vbe} 2400 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -1000 0 0 {name=Pf1 l=20u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 -1000 0 0 {name=l201 lab=vgf}
+C {lab_pin.sym} 2420 -1030 0 1 {name=l202 lab=vdd}
+C {lab_pin.sym} 2420 -1000 0 1 {name=l203 lab=vdd}
+C {lab_pin.sym} 2420 -970 0 1 {name=l204 lab=fx}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -1000 0 0 {name=Pf2 l=20u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 -1000 0 0 {name=l205 lab=vgf}
+C {lab_pin.sym} 2620 -1030 0 1 {name=l206 lab=vdd}
+C {lab_pin.sym} 2620 -1000 0 1 {name=l207 lab=vdd}
+C {lab_pin.sym} 2620 -970 0 1 {name=l208 lab=fy}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -1000 0 0 {name=Pf3 l=20u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2780 -1000 0 0 {name=l209 lab=vgf}
+C {lab_pin.sym} 2820 -1030 0 1 {name=l210 lab=vdd}
+C {lab_pin.sym} 2820 -1000 0 1 {name=l211 lab=vdd}
+C {lab_pin.sym} 2820 -970 0 1 {name=l212 lab=dvp}
+C {sg13g2_pr/npn13G2.sym} 2400 -800 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2420 -830 0 1 {name=l213 lab=fx}
+C {lab_pin.sym} 2380 -800 0 0 {name=l214 lab=fx}
+C {lab_pin.sym} 2420 -770 0 1 {name=l215 lab=vss}
+C {lab_pin.sym} 2420 -800 0 1 {name=l216 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2600 -650 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 2620 -680 0 1 {name=l217 lab=fz}
+C {lab_pin.sym} 2580 -650 0 0 {name=l218 lab=fz}
+C {lab_pin.sym} 2620 -620 0 1 {name=l219 lab=vss}
+C {lab_pin.sym} 2620 -650 0 1 {name=l220 lab=vss}
+C {sg13g2_pr/rhigh.sym} 2300 -800 0 0 {name=R1a w=0.5e-6 l=550e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2300 -830 0 1 {name=l221 lab=fx}
+C {lab_pin.sym} 2300 -770 0 1 {name=l222 lab=vss}
+C {sg13g2_pr/rhigh.sym} 2700 -800 0 0 {name=R1b w=0.5e-6 l=550e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2700 -830 0 1 {name=l223 lab=fy}
+C {lab_pin.sym} 2700 -770 0 1 {name=l224 lab=vss}
+C {sg13g2_pr/rhigh.sym} 2600 -800 0 0 {name=R0 w=0.5e-6 l=113e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 -830 0 1 {name=l225 lab=fy}
+C {lab_pin.sym} 2600 -770 0 1 {name=l226 lab=fz}
+T {dV = 15 mV across Rdv, common level near vcm} 2800 -880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2800 -800 0 0 {name=Rdv w=2e-6 l=44.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 -830 0 1 {name=l227 lab=dvp}
+C {lab_pin.sym} 2800 -770 0 1 {name=l228 lab=dvn}
+C {sg13g2_pr/rhigh.sym} 2800 -650 0 0 {name=Rcm w=0.5e-6 l=130e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 -680 0 1 {name=l229 lab=dvn}
+C {lab_pin.sym} 2800 -620 0 1 {name=l230 lab=vss}
+T {forcing amplifier, tail from the core so it does not follow the range} 3000 -1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -800 0 0 {name=Nfa l=10u w=10u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3080 -800 0 0 {name=l231 lab=fy}
+C {lab_pin.sym} 3120 -830 0 1 {name=l232 lab=fda}
+C {lab_pin.sym} 3120 -800 0 1 {name=l233 lab=vss}
+C {lab_pin.sym} 3120 -770 0 1 {name=l234 lab=fta}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -800 0 0 {name=Nfb l=10u w=10u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3280 -800 0 0 {name=l235 lab=fx}
+C {lab_pin.sym} 3320 -830 0 1 {name=l236 lab=vgf}
+C {lab_pin.sym} 3320 -800 0 1 {name=l237 lab=vss}
+C {lab_pin.sym} 3320 -770 0 1 {name=l238 lab=fta}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -650 0 0 {name=Nft l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3180 -650 0 0 {name=l239 lab=nb1}
+C {lab_pin.sym} 3220 -680 0 1 {name=l240 lab=fta}
+C {lab_pin.sym} 3220 -650 0 1 {name=l241 lab=vss}
+C {lab_pin.sym} 3220 -620 0 1 {name=l242 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -1000 0 0 {name=Pfa l=12u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3080 -1000 0 0 {name=l243 lab=fda}
+C {lab_pin.sym} 3120 -1030 0 1 {name=l244 lab=vdd}
+C {lab_pin.sym} 3120 -1000 0 1 {name=l245 lab=vdd}
+C {lab_pin.sym} 3120 -970 0 1 {name=l246 lab=fda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -1000 0 0 {name=Pfb l=12u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3280 -1000 0 0 {name=l247 lab=fda}
+C {lab_pin.sym} 3320 -1030 0 1 {name=l248 lab=vdd}
+C {lab_pin.sym} 3320 -1000 0 1 {name=l249 lab=vdd}
+C {lab_pin.sym} 3320 -970 0 1 {name=l250 lab=vgf}
+T {start-up: pulls vgf down while fx is low} 3500 -1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -1000 0 0 {name=Pfs2 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3480 -1000 0 0 {name=l251 lab=vss}
+C {lab_pin.sym} 3520 -1030 0 1 {name=l252 lab=vdd}
+C {lab_pin.sym} 3520 -1000 0 1 {name=l253 lab=vdd}
+C {lab_pin.sym} 3520 -970 0 1 {name=l254 lab=fsm}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -880 0 0 {name=Pfs1 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3480 -880 0 0 {name=l255 lab=vss}
+C {lab_pin.sym} 3520 -910 0 1 {name=l256 lab=fsm}
+C {lab_pin.sym} 3520 -880 0 1 {name=l257 lab=vdd}
+C {lab_pin.sym} 3520 -850 0 1 {name=l258 lab=fsu}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -750 0 0 {name=Nfs1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3480 -750 0 0 {name=l259 lab=fx}
+C {lab_pin.sym} 3520 -780 0 1 {name=l260 lab=fsu}
+C {lab_pin.sym} 3520 -750 0 1 {name=l261 lab=vss}
+C {lab_pin.sym} 3520 -720 0 1 {name=l262 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -750 0 0 {name=Nfs2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3680 -750 0 0 {name=l263 lab=fsu}
+C {lab_pin.sym} 3720 -780 0 1 {name=l264 lab=vgf}
+C {lab_pin.sym} 3720 -750 0 1 {name=l265 lab=vss}
+C {lab_pin.sym} 3720 -720 0 1 {name=l266 lab=vss}
+T {input replica: one vbp unit as tail, each side sixteen M1-shaped segments (W 120u, 12 fingers of 10u, L 0.5u) in series,} 4000 -1180 0 0 0.2 0.2 {}
+T {so the pair current density of M1 at 1/8 of its tail; bulk on the tail as M1} 4000 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -1050 0 0 {name=Mrt l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 -1050 0 0 {name=l267 lab=vbp}
+C {lab_pin.sym} 4020 -1080 0 1 {name=l268 lab=vdd}
+C {lab_pin.sym} 4020 -1050 0 1 {name=l269 lab=vdd}
+C {lab_pin.sym} 4020 -1020 0 1 {name=l270 lab=rt}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -950 0 0 {name=Mra0 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 -950 0 0 {name=l271 lab=dvn}
+C {lab_pin.sym} 4020 -980 0 1 {name=l272 lab=rt}
+C {lab_pin.sym} 4020 -950 0 1 {name=l273 lab=rt}
+C {lab_pin.sym} 4020 -920 0 1 {name=l274 lab=ra0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -850 0 0 {name=Mra1 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 -850 0 0 {name=l275 lab=dvn}
+C {lab_pin.sym} 4020 -880 0 1 {name=l276 lab=ra0}
+C {lab_pin.sym} 4020 -850 0 1 {name=l277 lab=rt}
+C {lab_pin.sym} 4020 -820 0 1 {name=l278 lab=ra1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -750 0 0 {name=Mra2 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 -750 0 0 {name=l279 lab=dvn}
+C {lab_pin.sym} 4020 -780 0 1 {name=l280 lab=ra1}
+C {lab_pin.sym} 4020 -750 0 1 {name=l281 lab=rt}
+C {lab_pin.sym} 4020 -720 0 1 {name=l282 lab=ra2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -650 0 0 {name=Mra3 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 -650 0 0 {name=l283 lab=dvn}
+C {lab_pin.sym} 4020 -680 0 1 {name=l284 lab=ra2}
+C {lab_pin.sym} 4020 -650 0 1 {name=l285 lab=rt}
+C {lab_pin.sym} 4020 -620 0 1 {name=l286 lab=ra3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -550 0 0 {name=Mra4 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 -550 0 0 {name=l287 lab=dvn}
+C {lab_pin.sym} 4020 -580 0 1 {name=l288 lab=ra3}
+C {lab_pin.sym} 4020 -550 0 1 {name=l289 lab=rt}
+C {lab_pin.sym} 4020 -520 0 1 {name=l290 lab=ra4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -450 0 0 {name=Mra5 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 -450 0 0 {name=l291 lab=dvn}
+C {lab_pin.sym} 4020 -480 0 1 {name=l292 lab=ra4}
+C {lab_pin.sym} 4020 -450 0 1 {name=l293 lab=rt}
+C {lab_pin.sym} 4020 -420 0 1 {name=l294 lab=ra5}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -350 0 0 {name=Mra6 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 -350 0 0 {name=l295 lab=dvn}
+C {lab_pin.sym} 4020 -380 0 1 {name=l296 lab=ra5}
+C {lab_pin.sym} 4020 -350 0 1 {name=l297 lab=rt}
+C {lab_pin.sym} 4020 -320 0 1 {name=l298 lab=ra6}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -250 0 0 {name=Mra7 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 -250 0 0 {name=l299 lab=dvn}
+C {lab_pin.sym} 4020 -280 0 1 {name=l300 lab=ra6}
+C {lab_pin.sym} 4020 -250 0 1 {name=l301 lab=rt}
+C {lab_pin.sym} 4020 -220 0 1 {name=l302 lab=ra7}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -150 0 0 {name=Mra8 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 -150 0 0 {name=l303 lab=dvn}
+C {lab_pin.sym} 4020 -180 0 1 {name=l304 lab=ra7}
+C {lab_pin.sym} 4020 -150 0 1 {name=l305 lab=rt}
+C {lab_pin.sym} 4020 -120 0 1 {name=l306 lab=ra8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -50 0 0 {name=Mra9 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 -50 0 0 {name=l307 lab=dvn}
+C {lab_pin.sym} 4020 -80 0 1 {name=l308 lab=ra8}
+C {lab_pin.sym} 4020 -50 0 1 {name=l309 lab=rt}
+C {lab_pin.sym} 4020 -20 0 1 {name=l310 lab=ra9}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 50 0 0 {name=Mra10 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 50 0 0 {name=l311 lab=dvn}
+C {lab_pin.sym} 4020 20 0 1 {name=l312 lab=ra9}
+C {lab_pin.sym} 4020 50 0 1 {name=l313 lab=rt}
+C {lab_pin.sym} 4020 80 0 1 {name=l314 lab=ra10}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 150 0 0 {name=Mra11 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 150 0 0 {name=l315 lab=dvn}
+C {lab_pin.sym} 4020 120 0 1 {name=l316 lab=ra10}
+C {lab_pin.sym} 4020 150 0 1 {name=l317 lab=rt}
+C {lab_pin.sym} 4020 180 0 1 {name=l318 lab=ra11}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 250 0 0 {name=Mra12 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 250 0 0 {name=l319 lab=dvn}
+C {lab_pin.sym} 4020 220 0 1 {name=l320 lab=ra11}
+C {lab_pin.sym} 4020 250 0 1 {name=l321 lab=rt}
+C {lab_pin.sym} 4020 280 0 1 {name=l322 lab=ra12}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 350 0 0 {name=Mra13 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 350 0 0 {name=l323 lab=dvn}
+C {lab_pin.sym} 4020 320 0 1 {name=l324 lab=ra12}
+C {lab_pin.sym} 4020 350 0 1 {name=l325 lab=rt}
+C {lab_pin.sym} 4020 380 0 1 {name=l326 lab=ra13}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 450 0 0 {name=Mra14 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 450 0 0 {name=l327 lab=dvn}
+C {lab_pin.sym} 4020 420 0 1 {name=l328 lab=ra13}
+C {lab_pin.sym} 4020 450 0 1 {name=l329 lab=rt}
+C {lab_pin.sym} 4020 480 0 1 {name=l330 lab=ra14}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 550 0 0 {name=Mra15 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 550 0 0 {name=l331 lab=dvn}
+C {lab_pin.sym} 4020 520 0 1 {name=l332 lab=ra14}
+C {lab_pin.sym} 4020 550 0 1 {name=l333 lab=rt}
+C {lab_pin.sym} 4020 580 0 1 {name=l334 lab=ra}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -950 0 0 {name=Mrb0 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 -950 0 0 {name=l335 lab=dvp}
+C {lab_pin.sym} 4220 -980 0 1 {name=l336 lab=rt}
+C {lab_pin.sym} 4220 -950 0 1 {name=l337 lab=rt}
+C {lab_pin.sym} 4220 -920 0 1 {name=l338 lab=rb0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -850 0 0 {name=Mrb1 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 -850 0 0 {name=l339 lab=dvp}
+C {lab_pin.sym} 4220 -880 0 1 {name=l340 lab=rb0}
+C {lab_pin.sym} 4220 -850 0 1 {name=l341 lab=rt}
+C {lab_pin.sym} 4220 -820 0 1 {name=l342 lab=rb1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -750 0 0 {name=Mrb2 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 -750 0 0 {name=l343 lab=dvp}
+C {lab_pin.sym} 4220 -780 0 1 {name=l344 lab=rb1}
+C {lab_pin.sym} 4220 -750 0 1 {name=l345 lab=rt}
+C {lab_pin.sym} 4220 -720 0 1 {name=l346 lab=rb2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -650 0 0 {name=Mrb3 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 -650 0 0 {name=l347 lab=dvp}
+C {lab_pin.sym} 4220 -680 0 1 {name=l348 lab=rb2}
+C {lab_pin.sym} 4220 -650 0 1 {name=l349 lab=rt}
+C {lab_pin.sym} 4220 -620 0 1 {name=l350 lab=rb3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -550 0 0 {name=Mrb4 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 -550 0 0 {name=l351 lab=dvp}
+C {lab_pin.sym} 4220 -580 0 1 {name=l352 lab=rb3}
+C {lab_pin.sym} 4220 -550 0 1 {name=l353 lab=rt}
+C {lab_pin.sym} 4220 -520 0 1 {name=l354 lab=rb4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -450 0 0 {name=Mrb5 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 -450 0 0 {name=l355 lab=dvp}
+C {lab_pin.sym} 4220 -480 0 1 {name=l356 lab=rb4}
+C {lab_pin.sym} 4220 -450 0 1 {name=l357 lab=rt}
+C {lab_pin.sym} 4220 -420 0 1 {name=l358 lab=rb5}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -350 0 0 {name=Mrb6 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 -350 0 0 {name=l359 lab=dvp}
+C {lab_pin.sym} 4220 -380 0 1 {name=l360 lab=rb5}
+C {lab_pin.sym} 4220 -350 0 1 {name=l361 lab=rt}
+C {lab_pin.sym} 4220 -320 0 1 {name=l362 lab=rb6}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -250 0 0 {name=Mrb7 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 -250 0 0 {name=l363 lab=dvp}
+C {lab_pin.sym} 4220 -280 0 1 {name=l364 lab=rb6}
+C {lab_pin.sym} 4220 -250 0 1 {name=l365 lab=rt}
+C {lab_pin.sym} 4220 -220 0 1 {name=l366 lab=rb7}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -150 0 0 {name=Mrb8 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 -150 0 0 {name=l367 lab=dvp}
+C {lab_pin.sym} 4220 -180 0 1 {name=l368 lab=rb7}
+C {lab_pin.sym} 4220 -150 0 1 {name=l369 lab=rt}
+C {lab_pin.sym} 4220 -120 0 1 {name=l370 lab=rb8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -50 0 0 {name=Mrb9 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 -50 0 0 {name=l371 lab=dvp}
+C {lab_pin.sym} 4220 -80 0 1 {name=l372 lab=rb8}
+C {lab_pin.sym} 4220 -50 0 1 {name=l373 lab=rt}
+C {lab_pin.sym} 4220 -20 0 1 {name=l374 lab=rb9}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 50 0 0 {name=Mrb10 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 50 0 0 {name=l375 lab=dvp}
+C {lab_pin.sym} 4220 20 0 1 {name=l376 lab=rb9}
+C {lab_pin.sym} 4220 50 0 1 {name=l377 lab=rt}
+C {lab_pin.sym} 4220 80 0 1 {name=l378 lab=rb10}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 150 0 0 {name=Mrb11 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 150 0 0 {name=l379 lab=dvp}
+C {lab_pin.sym} 4220 120 0 1 {name=l380 lab=rb10}
+C {lab_pin.sym} 4220 150 0 1 {name=l381 lab=rt}
+C {lab_pin.sym} 4220 180 0 1 {name=l382 lab=rb11}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 250 0 0 {name=Mrb12 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 250 0 0 {name=l383 lab=dvp}
+C {lab_pin.sym} 4220 220 0 1 {name=l384 lab=rb11}
+C {lab_pin.sym} 4220 250 0 1 {name=l385 lab=rt}
+C {lab_pin.sym} 4220 280 0 1 {name=l386 lab=rb12}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 350 0 0 {name=Mrb13 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 350 0 0 {name=l387 lab=dvp}
+C {lab_pin.sym} 4220 320 0 1 {name=l388 lab=rb12}
+C {lab_pin.sym} 4220 350 0 1 {name=l389 lab=rt}
+C {lab_pin.sym} 4220 380 0 1 {name=l390 lab=rb13}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 450 0 0 {name=Mrb14 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 450 0 0 {name=l391 lab=dvp}
+C {lab_pin.sym} 4220 420 0 1 {name=l392 lab=rb13}
+C {lab_pin.sym} 4220 450 0 1 {name=l393 lab=rt}
+C {lab_pin.sym} 4220 480 0 1 {name=l394 lab=rb14}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 550 0 0 {name=Mrb15 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 550 0 0 {name=l395 lab=dvp}
+C {lab_pin.sym} 4220 520 0 1 {name=l396 lab=rb14}
+C {lab_pin.sym} 4220 550 0 1 {name=l397 lab=rt}
+C {lab_pin.sym} 4220 580 0 1 {name=l398 lab=rb}
+T {loads: the b side is mirrored into the a side, whose excess is the replica output} 4500 -1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -800 0 0 {name=Mlb l=20u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4480 -800 0 0 {name=l399 lab=rb}
+C {lab_pin.sym} 4520 -830 0 1 {name=l400 lab=rb}
+C {lab_pin.sym} 4520 -800 0 1 {name=l401 lab=vss}
+C {lab_pin.sym} 4520 -770 0 1 {name=l402 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 -800 0 0 {name=Mla l=20u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4680 -800 0 0 {name=l403 lab=rb}
+C {lab_pin.sym} 4720 -830 0 1 {name=l404 lab=ra}
+C {lab_pin.sym} 4720 -800 0 1 {name=l405 lab=vss}
+C {lab_pin.sym} 4720 -770 0 1 {name=l406 lab=vss}
+T {output mirror, both sides cascoded at vcn to keep the Vds equal} 4900 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -900 0 0 {name=Mdc l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4880 -900 0 0 {name=l407 lab=vcn}
+C {lab_pin.sym} 4920 -930 0 1 {name=l408 lab=ra}
+C {lab_pin.sym} 4920 -900 0 1 {name=l409 lab=vss}
+C {lab_pin.sym} 4920 -870 0 1 {name=l410 lab=rdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -750 0 0 {name=Mdo l=20u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4880 -750 0 0 {name=l411 lab=ra}
+C {lab_pin.sym} 4920 -780 0 1 {name=l412 lab=rdd}
+C {lab_pin.sym} 4920 -750 0 1 {name=l413 lab=vss}
+C {lab_pin.sym} 4920 -720 0 1 {name=l414 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 -900 0 0 {name=Mdc2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5080 -900 0 0 {name=l415 lab=vcn}
+C {lab_pin.sym} 5120 -930 0 1 {name=l416 lab=idac}
+C {lab_pin.sym} 5120 -900 0 1 {name=l417 lab=vss}
+C {lab_pin.sym} 5120 -870 0 1 {name=l418 lab=rdo}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 -750 0 0 {name=Mdo2 l=20u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5080 -750 0 0 {name=l419 lab=ra}
+C {lab_pin.sym} 5120 -780 0 1 {name=l420 lab=rdo}
+C {lab_pin.sym} 5120 -750 0 1 {name=l421 lab=vss}
+C {lab_pin.sym} 5120 -720 0 1 {name=l422 lab=vss}
