@@ -184,8 +184,9 @@ C {opin.sym} -600 -900 0 0 {name=p6 lab=vcp}
 C {opin.sym} -600 -880 0 0 {name=p7 lab=vcn}
 C {iopin.sym} -600 -860 0 0 {name=p8 lab=idac}
 T {DAC reference} 2400 -1220 0 0 0.3 0.3 {}
-T {flat current: npn13G2 1:8 pair, Vbe / R1 + dVbe / R0 forced by an NMOS-input amplifier through PMOS pass devices} 2400 -1180 0 0 0.2 0.2 {}
-T {R0 sets the PTAT share (about 0.36) so that dV falls 4 % from -10 to 70 C, which holds the step flat; all resistors are rhigh, so dV is a resistor ratio times Vbe} 2400 -1160 0 0 0.2 0.2 {}
+T {flat current: npn13G2 pair 1:8, Vbe / R1 + dVbe / R0, forced by an NMOS-input amplifier through PMOS pass devices} 2400 -1180 0 0 0.2 0.2 {}
+T {R0 sets the PTAT share near 0.36, so dV falls 4 % from -10 to 70 C, which holds the step flat in both ranges} 2400 -1160 0 0 0.2 0.2 {}
+T {all resistors are rhigh, so dV is a resistor ratio times Vbe and dVbe; self-heating is off because the operating point fails on it (under 1 uA, it is negligible)} 2400 -1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -1000 0 0 {name=Pf1 l=20u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -1000 0 0 {name=l201 lab=vgf}
 C {lab_pin.sym} 2420 -1030 0 1 {name=l202 lab=vdd}
@@ -201,12 +202,12 @@ C {lab_pin.sym} 2780 -1000 0 0 {name=l209 lab=vgf}
 C {lab_pin.sym} 2820 -1030 0 1 {name=l210 lab=vdd}
 C {lab_pin.sym} 2820 -1000 0 1 {name=l211 lab=vdd}
 C {lab_pin.sym} 2820 -970 0 1 {name=l212 lab=dvp}
-C {sg13g2_pr/npn13G2.sym} 2400 -800 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 2400 -800 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 2420 -830 0 1 {name=l213 lab=fx}
 C {lab_pin.sym} 2380 -800 0 0 {name=l214 lab=fx}
 C {lab_pin.sym} 2420 -770 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 2420 -800 0 1 {name=l216 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2600 -650 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/npn13G2.sym} 2600 -650 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx="8 selft=0"}
 C {lab_pin.sym} 2620 -680 0 1 {name=l217 lab=fz}
 C {lab_pin.sym} 2580 -650 0 0 {name=l218 lab=fz}
 C {lab_pin.sym} 2620 -620 0 1 {name=l219 lab=vss}
@@ -220,11 +221,11 @@ C {lab_pin.sym} 2700 -770 0 1 {name=l224 lab=vss}
 C {sg13g2_pr/rhigh.sym} 2600 -800 0 0 {name=R0 w=0.5e-6 l=113e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 -830 0 1 {name=l225 lab=fy}
 C {lab_pin.sym} 2600 -770 0 1 {name=l226 lab=fz}
-T {dV = 15 mV across Rdv, common level near vcm} 2800 -880 0 0 0.2 0.2 {}
+T {dV near 16 mV, common level at vcm} 2800 -880 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2800 -800 0 0 {name=Rdv w=2e-6 l=44.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -830 0 1 {name=l227 lab=dvp}
 C {lab_pin.sym} 2800 -770 0 1 {name=l228 lab=dvn}
-C {sg13g2_pr/rhigh.sym} 2800 -650 0 0 {name=Rcm w=0.5e-6 l=130e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2800 -650 0 0 {name=Rcm w=0.5e-6 l=186e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -680 0 1 {name=l229 lab=dvn}
 C {lab_pin.sym} 2800 -620 0 1 {name=l230 lab=vss}
 T {forcing amplifier, tail from the core so it does not follow the range} 3000 -1100 0 0 0.2 0.2 {}
@@ -274,8 +275,8 @@ C {lab_pin.sym} 3680 -750 0 0 {name=l263 lab=fsu}
 C {lab_pin.sym} 3720 -780 0 1 {name=l264 lab=vgf}
 C {lab_pin.sym} 3720 -750 0 1 {name=l265 lab=vss}
 C {lab_pin.sym} 3720 -720 0 1 {name=l266 lab=vss}
-T {input replica: one vbp unit as tail, each side sixteen M1-shaped segments (W 120u, 12 fingers of 10u, L 0.5u) in series,} 4000 -1180 0 0 0.2 0.2 {}
-T {so the pair current density of M1 at 1/8 of its tail; bulk on the tail as M1} 4000 -1160 0 0 0.2 0.2 {}
+T {input replica: one vbp unit as tail, each side 16 M1-shaped segments (12 fingers of 10u, L 0.5u) in series,} 4000 -1180 0 0 0.2 0.2 {}
+T {which is the current density of M1 at 1/8 of its tail; bulk on the tail as M1} 4000 -1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -1050 0 0 {name=Mrt l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3980 -1050 0 0 {name=l267 lab=vbp}
 C {lab_pin.sym} 4020 -1080 0 1 {name=l268 lab=vdd}
@@ -441,35 +442,55 @@ C {lab_pin.sym} 4180 550 0 0 {name=l395 lab=dvp}
 C {lab_pin.sym} 4220 520 0 1 {name=l396 lab=rb14}
 C {lab_pin.sym} 4220 550 0 1 {name=l397 lab=rt}
 C {lab_pin.sym} 4220 580 0 1 {name=l398 lab=rb}
-T {loads: the b side is mirrored into the a side, whose excess is the replica output} 4500 -1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -800 0 0 {name=Mlb l=20u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4480 -800 0 0 {name=l399 lab=rb}
-C {lab_pin.sym} 4520 -830 0 1 {name=l400 lab=rb}
-C {lab_pin.sym} 4520 -800 0 1 {name=l401 lab=vss}
-C {lab_pin.sym} 4520 -770 0 1 {name=l402 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4700 -800 0 0 {name=Mla l=20u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4680 -800 0 0 {name=l403 lab=rb}
-C {lab_pin.sym} 4720 -830 0 1 {name=l404 lab=ra}
-C {lab_pin.sym} 4720 -800 0 1 {name=l405 lab=vss}
-C {lab_pin.sym} 4720 -770 0 1 {name=l406 lab=vss}
-T {output mirror, both sides cascoded at vcn to keep the Vds equal} 4900 -1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -900 0 0 {name=Mdc l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4880 -900 0 0 {name=l407 lab=vcn}
-C {lab_pin.sym} 4920 -930 0 1 {name=l408 lab=ra}
-C {lab_pin.sym} 4920 -900 0 1 {name=l409 lab=vss}
-C {lab_pin.sym} 4920 -870 0 1 {name=l410 lab=rdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -750 0 0 {name=Mdo l=20u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4880 -750 0 0 {name=l411 lab=ra}
-C {lab_pin.sym} 4920 -780 0 1 {name=l412 lab=rdd}
-C {lab_pin.sym} 4920 -750 0 1 {name=l413 lab=vss}
-C {lab_pin.sym} 4920 -720 0 1 {name=l414 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5100 -900 0 0 {name=Mdc2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5080 -900 0 0 {name=l415 lab=vcn}
-C {lab_pin.sym} 5120 -930 0 1 {name=l416 lab=idac}
-C {lab_pin.sym} 5120 -900 0 1 {name=l417 lab=vss}
-C {lab_pin.sym} 5120 -870 0 1 {name=l418 lab=rdo}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5100 -750 0 0 {name=Mdo2 l=20u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5080 -750 0 0 {name=l419 lab=ra}
-C {lab_pin.sym} 5120 -780 0 1 {name=l420 lab=rdo}
-C {lab_pin.sym} 5120 -750 0 1 {name=l421 lab=vss}
-C {lab_pin.sym} 5120 -720 0 1 {name=l422 lab=vss}
+T {loads: the b side is mirrored into the a side, whose excess is the replica output;} 4500 -1180 0 0 0.2 0.2 {}
+T {every leg is cascoded from ncasc so the mirrors see equal drain voltages} 4500 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -1050 0 0 {name=Pcb l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4480 -1050 0 0 {name=l399 lab=vbp}
+C {lab_pin.sym} 4520 -1080 0 1 {name=l400 lab=vdd}
+C {lab_pin.sym} 4520 -1050 0 1 {name=l401 lab=vdd}
+C {lab_pin.sym} 4520 -1020 0 1 {name=l402 lab=ncasc}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -900 0 0 {name=Ncb l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4480 -900 0 0 {name=l403 lab=ncasc}
+C {lab_pin.sym} 4520 -930 0 1 {name=l404 lab=ncasc}
+C {lab_pin.sym} 4520 -900 0 1 {name=l405 lab=vss}
+C {lab_pin.sym} 4520 -870 0 1 {name=l406 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 -900 0 0 {name=Mcb l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4680 -900 0 0 {name=l407 lab=ncasc}
+C {lab_pin.sym} 4720 -930 0 1 {name=l408 lab=rb}
+C {lab_pin.sym} 4720 -900 0 1 {name=l409 lab=vss}
+C {lab_pin.sym} 4720 -870 0 1 {name=l410 lab=lbs}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 -750 0 0 {name=Mlb l=20u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4680 -750 0 0 {name=l411 lab=rb}
+C {lab_pin.sym} 4720 -780 0 1 {name=l412 lab=lbs}
+C {lab_pin.sym} 4720 -750 0 1 {name=l413 lab=vss}
+C {lab_pin.sym} 4720 -720 0 1 {name=l414 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -900 0 0 {name=Mca l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4880 -900 0 0 {name=l415 lab=ncasc}
+C {lab_pin.sym} 4920 -930 0 1 {name=l416 lab=ra}
+C {lab_pin.sym} 4920 -900 0 1 {name=l417 lab=vss}
+C {lab_pin.sym} 4920 -870 0 1 {name=l418 lab=las}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -750 0 0 {name=Mla l=20u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4880 -750 0 0 {name=l419 lab=rb}
+C {lab_pin.sym} 4920 -780 0 1 {name=l420 lab=las}
+C {lab_pin.sym} 4920 -750 0 1 {name=l421 lab=vss}
+C {lab_pin.sym} 4920 -720 0 1 {name=l422 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 -900 0 0 {name=Mdc l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5080 -900 0 0 {name=l423 lab=ncasc}
+C {lab_pin.sym} 5120 -930 0 1 {name=l424 lab=ra}
+C {lab_pin.sym} 5120 -900 0 1 {name=l425 lab=vss}
+C {lab_pin.sym} 5120 -870 0 1 {name=l426 lab=rdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 -750 0 0 {name=Mdo l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5080 -750 0 0 {name=l427 lab=ra}
+C {lab_pin.sym} 5120 -780 0 1 {name=l428 lab=rdd}
+C {lab_pin.sym} 5120 -750 0 1 {name=l429 lab=vss}
+C {lab_pin.sym} 5120 -720 0 1 {name=l430 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5300 -900 0 0 {name=Mdc2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5280 -900 0 0 {name=l431 lab=ncasc}
+C {lab_pin.sym} 5320 -930 0 1 {name=l432 lab=idac}
+C {lab_pin.sym} 5320 -900 0 1 {name=l433 lab=vss}
+C {lab_pin.sym} 5320 -870 0 1 {name=l434 lab=rdo}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5300 -750 0 0 {name=Mdo2 l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5280 -750 0 0 {name=l435 lab=ra}
+C {lab_pin.sym} 5320 -780 0 1 {name=l436 lab=rdo}
+C {lab_pin.sym} 5320 -750 0 1 {name=l437 lab=vss}
+C {lab_pin.sym} 5320 -720 0 1 {name=l438 lab=vss}

@@ -1,0 +1,24 @@
+* dacref: flat voltage of the trim DAC reference
+* ------------------------------------------------------------------------------
+* dacref.sp   dV across Rdv and the npn13G2 forcing loop, fast range
+* ------------------------------------------------------------------------------
+* dV sets the DAC step through the input replica, so a forcing loop that has
+* lost its headroom shows here first: at ss, 1.08 V, -10 C the npn13G2 base-
+* emitter voltage leaves the PMOS pass devices about 0.35 V.
+
+.include static_stage.spice
+
+vamp amp 0 0
+vfast fast_s 0 {vdd}
+rfast fast_s fast 1k
+vjoin out a 0
+
+.control
+op
+let dv_mv = (v(xbias.dvp) - v(xbias.dvn)) * 1e3
+let vbe_mv = v(xbias.fx) * 1e3
+let force_mv = (v(xbias.fy) - v(xbias.fx)) * 1e3
+let pass_mv = (v(vdd) - v(xbias.fx)) * 1e3
+print dv_mv vbe_mv force_mv pass_mv
+.endc
+.end
