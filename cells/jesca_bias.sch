@@ -202,295 +202,346 @@ C {lab_pin.sym} 2780 -1000 0 0 {name=l209 lab=vgf}
 C {lab_pin.sym} 2820 -1030 0 1 {name=l210 lab=vdd}
 C {lab_pin.sym} 2820 -1000 0 1 {name=l211 lab=vdd}
 C {lab_pin.sym} 2820 -970 0 1 {name=l212 lab=dvp}
-C {sg13g2_pr/npn13G2.sym} 2400 -800 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
-C {lab_pin.sym} 2420 -830 0 1 {name=l213 lab=fx}
-C {lab_pin.sym} 2380 -800 0 0 {name=l214 lab=fx}
-C {lab_pin.sym} 2420 -770 0 1 {name=l215 lab=vss}
-C {lab_pin.sym} 2420 -800 0 1 {name=l216 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2600 -650 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx="8 selft=0"}
-C {lab_pin.sym} 2620 -680 0 1 {name=l217 lab=fz}
-C {lab_pin.sym} 2580 -650 0 0 {name=l218 lab=fz}
-C {lab_pin.sym} 2620 -620 0 1 {name=l219 lab=vss}
-C {lab_pin.sym} 2620 -650 0 1 {name=l220 lab=vss}
-C {sg13g2_pr/rhigh.sym} 2300 -800 0 0 {name=R1a w=0.5e-6 l=550e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2300 -830 0 1 {name=l221 lab=fx}
-C {lab_pin.sym} 2300 -770 0 1 {name=l222 lab=vss}
-C {sg13g2_pr/rhigh.sym} 2700 -800 0 0 {name=R1b w=0.5e-6 l=550e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2700 -830 0 1 {name=l223 lab=fy}
-C {lab_pin.sym} 2700 -770 0 1 {name=l224 lab=vss}
-C {sg13g2_pr/rhigh.sym} 2600 -800 0 0 {name=R0 w=0.5e-6 l=113e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2600 -830 0 1 {name=l225 lab=fy}
-C {lab_pin.sym} 2600 -770 0 1 {name=l226 lab=fz}
+C {sg13g2_pr/npn13G2.sym} 2100 -650 0 0 {name=Q1a model=npn13G2 spiceprefix=X Nx="4 selft=0"}
+C {lab_pin.sym} 2120 -680 0 1 {name=l213 lab=fx}
+C {lab_pin.sym} 2080 -650 0 0 {name=l214 lab=fx}
+C {lab_pin.sym} 2120 -620 0 1 {name=l215 lab=vss}
+C {lab_pin.sym} 2120 -650 0 1 {name=l216 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2000 -650 0 0 {name=Q1b model=npn13G2 spiceprefix=X Nx="4 selft=0"}
+C {lab_pin.sym} 2020 -680 0 1 {name=l217 lab=fx}
+C {lab_pin.sym} 1980 -650 0 0 {name=l218 lab=fx}
+C {lab_pin.sym} 2020 -620 0 1 {name=l219 lab=vss}
+C {lab_pin.sym} 2020 -650 0 1 {name=l220 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2600 -500 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx="8 selft=0"}
+C {lab_pin.sym} 2620 -530 0 1 {name=l221 lab=fz}
+C {lab_pin.sym} 2580 -500 0 0 {name=l222 lab=fz}
+C {lab_pin.sym} 2620 -470 0 1 {name=l223 lab=vss}
+C {lab_pin.sym} 2620 -500 0 1 {name=l224 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2700 -500 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx="8 selft=0"}
+C {lab_pin.sym} 2720 -530 0 1 {name=l225 lab=fz}
+C {lab_pin.sym} 2680 -500 0 0 {name=l226 lab=fz}
+C {lab_pin.sym} 2720 -470 0 1 {name=l227 lab=vss}
+C {lab_pin.sym} 2720 -500 0 1 {name=l228 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2800 -500 0 0 {name=Q2c model=npn13G2 spiceprefix=X Nx="8 selft=0"}
+C {lab_pin.sym} 2820 -530 0 1 {name=l229 lab=fz}
+C {lab_pin.sym} 2780 -500 0 0 {name=l230 lab=fz}
+C {lab_pin.sym} 2820 -470 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 2820 -500 0 1 {name=l232 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2900 -500 0 0 {name=Q2d model=npn13G2 spiceprefix=X Nx="8 selft=0"}
+C {lab_pin.sym} 2920 -530 0 1 {name=l233 lab=fz}
+C {lab_pin.sym} 2880 -500 0 0 {name=l234 lab=fz}
+C {lab_pin.sym} 2920 -470 0 1 {name=l235 lab=vss}
+C {lab_pin.sym} 2920 -500 0 1 {name=l236 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3000 -500 0 0 {name=Q2e model=npn13G2 spiceprefix=X Nx="8 selft=0"}
+C {lab_pin.sym} 3020 -530 0 1 {name=l237 lab=fz}
+C {lab_pin.sym} 2980 -500 0 0 {name=l238 lab=fz}
+C {lab_pin.sym} 3020 -470 0 1 {name=l239 lab=vss}
+C {lab_pin.sym} 3020 -500 0 1 {name=l240 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3100 -500 0 0 {name=Q2f model=npn13G2 spiceprefix=X Nx="8 selft=0"}
+C {lab_pin.sym} 3120 -530 0 1 {name=l241 lab=fz}
+C {lab_pin.sym} 3080 -500 0 0 {name=l242 lab=fz}
+C {lab_pin.sym} 3120 -470 0 1 {name=l243 lab=vss}
+C {lab_pin.sym} 3120 -500 0 1 {name=l244 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3200 -500 0 0 {name=Q2g model=npn13G2 spiceprefix=X Nx="8 selft=0"}
+C {lab_pin.sym} 3220 -530 0 1 {name=l245 lab=fz}
+C {lab_pin.sym} 3180 -500 0 0 {name=l246 lab=fz}
+C {lab_pin.sym} 3220 -470 0 1 {name=l247 lab=vss}
+C {lab_pin.sym} 3220 -500 0 1 {name=l248 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3300 -500 0 0 {name=Q2h model=npn13G2 spiceprefix=X Nx="8 selft=0"}
+C {lab_pin.sym} 3320 -530 0 1 {name=l249 lab=fz}
+C {lab_pin.sym} 3280 -500 0 0 {name=l250 lab=fz}
+C {lab_pin.sym} 3320 -470 0 1 {name=l251 lab=vss}
+C {lab_pin.sym} 3320 -500 0 1 {name=l252 lab=vss}
+C {sg13g2_pr/rhigh.sym} 2300 -800 0 0 {name=R1a w=0.5e-6 l=700e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2300 -830 0 1 {name=l253 lab=fx}
+C {lab_pin.sym} 2300 -770 0 1 {name=l254 lab=vss}
+C {sg13g2_pr/rhigh.sym} 2700 -800 0 0 {name=R1b w=0.5e-6 l=700e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2700 -830 0 1 {name=l255 lab=fy}
+C {lab_pin.sym} 2700 -770 0 1 {name=l256 lab=vss}
+C {sg13g2_pr/rhigh.sym} 2600 -800 0 0 {name=R0 w=1e-6 l=226e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 -830 0 1 {name=l257 lab=fy}
+C {lab_pin.sym} 2600 -770 0 1 {name=l258 lab=fz}
 T {dV near 16 mV, common level at vcm} 2800 -880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2800 -800 0 0 {name=Rdv w=2e-6 l=44.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2800 -830 0 1 {name=l227 lab=dvp}
-C {lab_pin.sym} 2800 -770 0 1 {name=l228 lab=dvn}
+C {sg13g2_pr/rhigh.sym} 2800 -800 0 0 {name=Rdv w=8e-6 l=218e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 -830 0 1 {name=l259 lab=dvp}
+C {lab_pin.sym} 2800 -770 0 1 {name=l260 lab=dvn}
 C {sg13g2_pr/rhigh.sym} 2800 -650 0 0 {name=Rcm w=0.5e-6 l=186e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2800 -680 0 1 {name=l229 lab=dvn}
-C {lab_pin.sym} 2800 -620 0 1 {name=l230 lab=vss}
+C {lab_pin.sym} 2800 -680 0 1 {name=l261 lab=dvn}
+C {lab_pin.sym} 2800 -620 0 1 {name=l262 lab=vss}
 T {forcing amplifier, tail from the core so it does not follow the range} 3000 -1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -800 0 0 {name=Nfa l=10u w=10u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3080 -800 0 0 {name=l231 lab=fy}
-C {lab_pin.sym} 3120 -830 0 1 {name=l232 lab=fda}
-C {lab_pin.sym} 3120 -800 0 1 {name=l233 lab=vss}
-C {lab_pin.sym} 3120 -770 0 1 {name=l234 lab=fta}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -800 0 0 {name=Nfb l=10u w=10u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3280 -800 0 0 {name=l235 lab=fx}
-C {lab_pin.sym} 3320 -830 0 1 {name=l236 lab=vgf}
-C {lab_pin.sym} 3320 -800 0 1 {name=l237 lab=vss}
-C {lab_pin.sym} 3320 -770 0 1 {name=l238 lab=fta}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -800 0 0 {name=Nfa l=10u w=10u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3080 -800 0 0 {name=l263 lab=fy}
+C {lab_pin.sym} 3120 -830 0 1 {name=l264 lab=fda}
+C {lab_pin.sym} 3120 -800 0 1 {name=l265 lab=vss}
+C {lab_pin.sym} 3120 -770 0 1 {name=l266 lab=fta}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -800 0 0 {name=Nfb l=10u w=10u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3280 -800 0 0 {name=l267 lab=fx}
+C {lab_pin.sym} 3320 -830 0 1 {name=l268 lab=vgf}
+C {lab_pin.sym} 3320 -800 0 1 {name=l269 lab=vss}
+C {lab_pin.sym} 3320 -770 0 1 {name=l270 lab=fta}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -650 0 0 {name=Nft l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3180 -650 0 0 {name=l239 lab=nb1}
-C {lab_pin.sym} 3220 -680 0 1 {name=l240 lab=fta}
-C {lab_pin.sym} 3220 -650 0 1 {name=l241 lab=vss}
-C {lab_pin.sym} 3220 -620 0 1 {name=l242 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -1000 0 0 {name=Pfa l=12u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3080 -1000 0 0 {name=l243 lab=fda}
-C {lab_pin.sym} 3120 -1030 0 1 {name=l244 lab=vdd}
-C {lab_pin.sym} 3120 -1000 0 1 {name=l245 lab=vdd}
-C {lab_pin.sym} 3120 -970 0 1 {name=l246 lab=fda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -1000 0 0 {name=Pfb l=12u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3280 -1000 0 0 {name=l247 lab=fda}
-C {lab_pin.sym} 3320 -1030 0 1 {name=l248 lab=vdd}
-C {lab_pin.sym} 3320 -1000 0 1 {name=l249 lab=vdd}
-C {lab_pin.sym} 3320 -970 0 1 {name=l250 lab=vgf}
+C {lab_pin.sym} 3180 -650 0 0 {name=l271 lab=nb1}
+C {lab_pin.sym} 3220 -680 0 1 {name=l272 lab=fta}
+C {lab_pin.sym} 3220 -650 0 1 {name=l273 lab=vss}
+C {lab_pin.sym} 3220 -620 0 1 {name=l274 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -1000 0 0 {name=Pfa l=12u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3080 -1000 0 0 {name=l275 lab=fda}
+C {lab_pin.sym} 3120 -1030 0 1 {name=l276 lab=vdd}
+C {lab_pin.sym} 3120 -1000 0 1 {name=l277 lab=vdd}
+C {lab_pin.sym} 3120 -970 0 1 {name=l278 lab=fda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -1000 0 0 {name=Pfb l=12u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3280 -1000 0 0 {name=l279 lab=fda}
+C {lab_pin.sym} 3320 -1030 0 1 {name=l280 lab=vdd}
+C {lab_pin.sym} 3320 -1000 0 1 {name=l281 lab=vdd}
+C {lab_pin.sym} 3320 -970 0 1 {name=l282 lab=vgf}
 T {start-up: pulls vgf down while fx is low} 3500 -1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -1000 0 0 {name=Pfs2 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3480 -1000 0 0 {name=l251 lab=vss}
-C {lab_pin.sym} 3520 -1030 0 1 {name=l252 lab=vdd}
-C {lab_pin.sym} 3520 -1000 0 1 {name=l253 lab=vdd}
-C {lab_pin.sym} 3520 -970 0 1 {name=l254 lab=fsm}
+C {lab_pin.sym} 3480 -1000 0 0 {name=l283 lab=vss}
+C {lab_pin.sym} 3520 -1030 0 1 {name=l284 lab=vdd}
+C {lab_pin.sym} 3520 -1000 0 1 {name=l285 lab=vdd}
+C {lab_pin.sym} 3520 -970 0 1 {name=l286 lab=fsm}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -880 0 0 {name=Pfs1 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3480 -880 0 0 {name=l255 lab=vss}
-C {lab_pin.sym} 3520 -910 0 1 {name=l256 lab=fsm}
-C {lab_pin.sym} 3520 -880 0 1 {name=l257 lab=vdd}
-C {lab_pin.sym} 3520 -850 0 1 {name=l258 lab=fsu}
+C {lab_pin.sym} 3480 -880 0 0 {name=l287 lab=vss}
+C {lab_pin.sym} 3520 -910 0 1 {name=l288 lab=fsm}
+C {lab_pin.sym} 3520 -880 0 1 {name=l289 lab=vdd}
+C {lab_pin.sym} 3520 -850 0 1 {name=l290 lab=fsu}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -750 0 0 {name=Nfs1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3480 -750 0 0 {name=l259 lab=fx}
-C {lab_pin.sym} 3520 -780 0 1 {name=l260 lab=fsu}
-C {lab_pin.sym} 3520 -750 0 1 {name=l261 lab=vss}
-C {lab_pin.sym} 3520 -720 0 1 {name=l262 lab=vss}
+C {lab_pin.sym} 3480 -750 0 0 {name=l291 lab=fx}
+C {lab_pin.sym} 3520 -780 0 1 {name=l292 lab=fsu}
+C {lab_pin.sym} 3520 -750 0 1 {name=l293 lab=vss}
+C {lab_pin.sym} 3520 -720 0 1 {name=l294 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -750 0 0 {name=Nfs2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3680 -750 0 0 {name=l263 lab=fsu}
-C {lab_pin.sym} 3720 -780 0 1 {name=l264 lab=vgf}
-C {lab_pin.sym} 3720 -750 0 1 {name=l265 lab=vss}
-C {lab_pin.sym} 3720 -720 0 1 {name=l266 lab=vss}
+C {lab_pin.sym} 3680 -750 0 0 {name=l295 lab=fsu}
+C {lab_pin.sym} 3720 -780 0 1 {name=l296 lab=vgf}
+C {lab_pin.sym} 3720 -750 0 1 {name=l297 lab=vss}
+C {lab_pin.sym} 3720 -720 0 1 {name=l298 lab=vss}
 T {input replica: one vbp unit as tail, each side 16 M1-shaped segments (12 fingers of 10u, L 0.5u) in series,} 4000 -1180 0 0 0.2 0.2 {}
 T {which is the current density of M1 at 1/8 of its tail; bulk on the tail as M1} 4000 -1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -1050 0 0 {name=Mrt l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 -1050 0 0 {name=l267 lab=vbp}
-C {lab_pin.sym} 4020 -1080 0 1 {name=l268 lab=vdd}
-C {lab_pin.sym} 4020 -1050 0 1 {name=l269 lab=vdd}
-C {lab_pin.sym} 4020 -1020 0 1 {name=l270 lab=rt}
+C {lab_pin.sym} 3980 -1050 0 0 {name=l299 lab=vbp}
+C {lab_pin.sym} 4020 -1080 0 1 {name=l300 lab=vdd}
+C {lab_pin.sym} 4020 -1050 0 1 {name=l301 lab=vdd}
+C {lab_pin.sym} 4020 -1020 0 1 {name=l302 lab=rt}
+T {slow range only: a sliver of tail that lifts the slow step 2.5 %, so both ranges centre in one window} 3700 -1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -1200 0 0 {name=Msx l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3680 -1200 0 0 {name=l303 lab=fast}
+C {lab_pin.sym} 3720 -1230 0 1 {name=l304 lab=vdd}
+C {lab_pin.sym} 3720 -1200 0 1 {name=l305 lab=vdd}
+C {lab_pin.sym} 3720 -1170 0 1 {name=l306 lab=rxs}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -1050 0 0 {name=Mrx l=0.5u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3680 -1050 0 0 {name=l307 lab=vbp}
+C {lab_pin.sym} 3720 -1080 0 1 {name=l308 lab=rxs}
+C {lab_pin.sym} 3720 -1050 0 1 {name=l309 lab=vdd}
+C {lab_pin.sym} 3720 -1020 0 1 {name=l310 lab=rt}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -950 0 0 {name=Mra0 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 -950 0 0 {name=l271 lab=dvn}
-C {lab_pin.sym} 4020 -980 0 1 {name=l272 lab=rt}
-C {lab_pin.sym} 4020 -950 0 1 {name=l273 lab=rt}
-C {lab_pin.sym} 4020 -920 0 1 {name=l274 lab=ra0}
+C {lab_pin.sym} 3980 -950 0 0 {name=l311 lab=dvn}
+C {lab_pin.sym} 4020 -980 0 1 {name=l312 lab=rt}
+C {lab_pin.sym} 4020 -950 0 1 {name=l313 lab=rt}
+C {lab_pin.sym} 4020 -920 0 1 {name=l314 lab=ra0}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -850 0 0 {name=Mra1 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 -850 0 0 {name=l275 lab=dvn}
-C {lab_pin.sym} 4020 -880 0 1 {name=l276 lab=ra0}
-C {lab_pin.sym} 4020 -850 0 1 {name=l277 lab=rt}
-C {lab_pin.sym} 4020 -820 0 1 {name=l278 lab=ra1}
+C {lab_pin.sym} 3980 -850 0 0 {name=l315 lab=dvn}
+C {lab_pin.sym} 4020 -880 0 1 {name=l316 lab=ra0}
+C {lab_pin.sym} 4020 -850 0 1 {name=l317 lab=rt}
+C {lab_pin.sym} 4020 -820 0 1 {name=l318 lab=ra1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -750 0 0 {name=Mra2 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 -750 0 0 {name=l279 lab=dvn}
-C {lab_pin.sym} 4020 -780 0 1 {name=l280 lab=ra1}
-C {lab_pin.sym} 4020 -750 0 1 {name=l281 lab=rt}
-C {lab_pin.sym} 4020 -720 0 1 {name=l282 lab=ra2}
+C {lab_pin.sym} 3980 -750 0 0 {name=l319 lab=dvn}
+C {lab_pin.sym} 4020 -780 0 1 {name=l320 lab=ra1}
+C {lab_pin.sym} 4020 -750 0 1 {name=l321 lab=rt}
+C {lab_pin.sym} 4020 -720 0 1 {name=l322 lab=ra2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -650 0 0 {name=Mra3 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 -650 0 0 {name=l283 lab=dvn}
-C {lab_pin.sym} 4020 -680 0 1 {name=l284 lab=ra2}
-C {lab_pin.sym} 4020 -650 0 1 {name=l285 lab=rt}
-C {lab_pin.sym} 4020 -620 0 1 {name=l286 lab=ra3}
+C {lab_pin.sym} 3980 -650 0 0 {name=l323 lab=dvn}
+C {lab_pin.sym} 4020 -680 0 1 {name=l324 lab=ra2}
+C {lab_pin.sym} 4020 -650 0 1 {name=l325 lab=rt}
+C {lab_pin.sym} 4020 -620 0 1 {name=l326 lab=ra3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -550 0 0 {name=Mra4 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 -550 0 0 {name=l287 lab=dvn}
-C {lab_pin.sym} 4020 -580 0 1 {name=l288 lab=ra3}
-C {lab_pin.sym} 4020 -550 0 1 {name=l289 lab=rt}
-C {lab_pin.sym} 4020 -520 0 1 {name=l290 lab=ra4}
+C {lab_pin.sym} 3980 -550 0 0 {name=l327 lab=dvn}
+C {lab_pin.sym} 4020 -580 0 1 {name=l328 lab=ra3}
+C {lab_pin.sym} 4020 -550 0 1 {name=l329 lab=rt}
+C {lab_pin.sym} 4020 -520 0 1 {name=l330 lab=ra4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -450 0 0 {name=Mra5 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 -450 0 0 {name=l291 lab=dvn}
-C {lab_pin.sym} 4020 -480 0 1 {name=l292 lab=ra4}
-C {lab_pin.sym} 4020 -450 0 1 {name=l293 lab=rt}
-C {lab_pin.sym} 4020 -420 0 1 {name=l294 lab=ra5}
+C {lab_pin.sym} 3980 -450 0 0 {name=l331 lab=dvn}
+C {lab_pin.sym} 4020 -480 0 1 {name=l332 lab=ra4}
+C {lab_pin.sym} 4020 -450 0 1 {name=l333 lab=rt}
+C {lab_pin.sym} 4020 -420 0 1 {name=l334 lab=ra5}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -350 0 0 {name=Mra6 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 -350 0 0 {name=l295 lab=dvn}
-C {lab_pin.sym} 4020 -380 0 1 {name=l296 lab=ra5}
-C {lab_pin.sym} 4020 -350 0 1 {name=l297 lab=rt}
-C {lab_pin.sym} 4020 -320 0 1 {name=l298 lab=ra6}
+C {lab_pin.sym} 3980 -350 0 0 {name=l335 lab=dvn}
+C {lab_pin.sym} 4020 -380 0 1 {name=l336 lab=ra5}
+C {lab_pin.sym} 4020 -350 0 1 {name=l337 lab=rt}
+C {lab_pin.sym} 4020 -320 0 1 {name=l338 lab=ra6}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -250 0 0 {name=Mra7 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 -250 0 0 {name=l299 lab=dvn}
-C {lab_pin.sym} 4020 -280 0 1 {name=l300 lab=ra6}
-C {lab_pin.sym} 4020 -250 0 1 {name=l301 lab=rt}
-C {lab_pin.sym} 4020 -220 0 1 {name=l302 lab=ra7}
+C {lab_pin.sym} 3980 -250 0 0 {name=l339 lab=dvn}
+C {lab_pin.sym} 4020 -280 0 1 {name=l340 lab=ra6}
+C {lab_pin.sym} 4020 -250 0 1 {name=l341 lab=rt}
+C {lab_pin.sym} 4020 -220 0 1 {name=l342 lab=ra7}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -150 0 0 {name=Mra8 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 -150 0 0 {name=l303 lab=dvn}
-C {lab_pin.sym} 4020 -180 0 1 {name=l304 lab=ra7}
-C {lab_pin.sym} 4020 -150 0 1 {name=l305 lab=rt}
-C {lab_pin.sym} 4020 -120 0 1 {name=l306 lab=ra8}
+C {lab_pin.sym} 3980 -150 0 0 {name=l343 lab=dvn}
+C {lab_pin.sym} 4020 -180 0 1 {name=l344 lab=ra7}
+C {lab_pin.sym} 4020 -150 0 1 {name=l345 lab=rt}
+C {lab_pin.sym} 4020 -120 0 1 {name=l346 lab=ra8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -50 0 0 {name=Mra9 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 -50 0 0 {name=l307 lab=dvn}
-C {lab_pin.sym} 4020 -80 0 1 {name=l308 lab=ra8}
-C {lab_pin.sym} 4020 -50 0 1 {name=l309 lab=rt}
-C {lab_pin.sym} 4020 -20 0 1 {name=l310 lab=ra9}
+C {lab_pin.sym} 3980 -50 0 0 {name=l347 lab=dvn}
+C {lab_pin.sym} 4020 -80 0 1 {name=l348 lab=ra8}
+C {lab_pin.sym} 4020 -50 0 1 {name=l349 lab=rt}
+C {lab_pin.sym} 4020 -20 0 1 {name=l350 lab=ra9}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 50 0 0 {name=Mra10 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 50 0 0 {name=l311 lab=dvn}
-C {lab_pin.sym} 4020 20 0 1 {name=l312 lab=ra9}
-C {lab_pin.sym} 4020 50 0 1 {name=l313 lab=rt}
-C {lab_pin.sym} 4020 80 0 1 {name=l314 lab=ra10}
+C {lab_pin.sym} 3980 50 0 0 {name=l351 lab=dvn}
+C {lab_pin.sym} 4020 20 0 1 {name=l352 lab=ra9}
+C {lab_pin.sym} 4020 50 0 1 {name=l353 lab=rt}
+C {lab_pin.sym} 4020 80 0 1 {name=l354 lab=ra10}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 150 0 0 {name=Mra11 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 150 0 0 {name=l315 lab=dvn}
-C {lab_pin.sym} 4020 120 0 1 {name=l316 lab=ra10}
-C {lab_pin.sym} 4020 150 0 1 {name=l317 lab=rt}
-C {lab_pin.sym} 4020 180 0 1 {name=l318 lab=ra11}
+C {lab_pin.sym} 3980 150 0 0 {name=l355 lab=dvn}
+C {lab_pin.sym} 4020 120 0 1 {name=l356 lab=ra10}
+C {lab_pin.sym} 4020 150 0 1 {name=l357 lab=rt}
+C {lab_pin.sym} 4020 180 0 1 {name=l358 lab=ra11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 250 0 0 {name=Mra12 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 250 0 0 {name=l319 lab=dvn}
-C {lab_pin.sym} 4020 220 0 1 {name=l320 lab=ra11}
-C {lab_pin.sym} 4020 250 0 1 {name=l321 lab=rt}
-C {lab_pin.sym} 4020 280 0 1 {name=l322 lab=ra12}
+C {lab_pin.sym} 3980 250 0 0 {name=l359 lab=dvn}
+C {lab_pin.sym} 4020 220 0 1 {name=l360 lab=ra11}
+C {lab_pin.sym} 4020 250 0 1 {name=l361 lab=rt}
+C {lab_pin.sym} 4020 280 0 1 {name=l362 lab=ra12}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 350 0 0 {name=Mra13 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 350 0 0 {name=l323 lab=dvn}
-C {lab_pin.sym} 4020 320 0 1 {name=l324 lab=ra12}
-C {lab_pin.sym} 4020 350 0 1 {name=l325 lab=rt}
-C {lab_pin.sym} 4020 380 0 1 {name=l326 lab=ra13}
+C {lab_pin.sym} 3980 350 0 0 {name=l363 lab=dvn}
+C {lab_pin.sym} 4020 320 0 1 {name=l364 lab=ra12}
+C {lab_pin.sym} 4020 350 0 1 {name=l365 lab=rt}
+C {lab_pin.sym} 4020 380 0 1 {name=l366 lab=ra13}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 450 0 0 {name=Mra14 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 450 0 0 {name=l327 lab=dvn}
-C {lab_pin.sym} 4020 420 0 1 {name=l328 lab=ra13}
-C {lab_pin.sym} 4020 450 0 1 {name=l329 lab=rt}
-C {lab_pin.sym} 4020 480 0 1 {name=l330 lab=ra14}
+C {lab_pin.sym} 3980 450 0 0 {name=l367 lab=dvn}
+C {lab_pin.sym} 4020 420 0 1 {name=l368 lab=ra13}
+C {lab_pin.sym} 4020 450 0 1 {name=l369 lab=rt}
+C {lab_pin.sym} 4020 480 0 1 {name=l370 lab=ra14}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 550 0 0 {name=Mra15 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 550 0 0 {name=l331 lab=dvn}
-C {lab_pin.sym} 4020 520 0 1 {name=l332 lab=ra14}
-C {lab_pin.sym} 4020 550 0 1 {name=l333 lab=rt}
-C {lab_pin.sym} 4020 580 0 1 {name=l334 lab=ra}
+C {lab_pin.sym} 3980 550 0 0 {name=l371 lab=dvn}
+C {lab_pin.sym} 4020 520 0 1 {name=l372 lab=ra14}
+C {lab_pin.sym} 4020 550 0 1 {name=l373 lab=rt}
+C {lab_pin.sym} 4020 580 0 1 {name=l374 lab=ra}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -950 0 0 {name=Mrb0 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 -950 0 0 {name=l335 lab=dvp}
-C {lab_pin.sym} 4220 -980 0 1 {name=l336 lab=rt}
-C {lab_pin.sym} 4220 -950 0 1 {name=l337 lab=rt}
-C {lab_pin.sym} 4220 -920 0 1 {name=l338 lab=rb0}
+C {lab_pin.sym} 4180 -950 0 0 {name=l375 lab=dvp}
+C {lab_pin.sym} 4220 -980 0 1 {name=l376 lab=rt}
+C {lab_pin.sym} 4220 -950 0 1 {name=l377 lab=rt}
+C {lab_pin.sym} 4220 -920 0 1 {name=l378 lab=rb0}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -850 0 0 {name=Mrb1 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 -850 0 0 {name=l339 lab=dvp}
-C {lab_pin.sym} 4220 -880 0 1 {name=l340 lab=rb0}
-C {lab_pin.sym} 4220 -850 0 1 {name=l341 lab=rt}
-C {lab_pin.sym} 4220 -820 0 1 {name=l342 lab=rb1}
+C {lab_pin.sym} 4180 -850 0 0 {name=l379 lab=dvp}
+C {lab_pin.sym} 4220 -880 0 1 {name=l380 lab=rb0}
+C {lab_pin.sym} 4220 -850 0 1 {name=l381 lab=rt}
+C {lab_pin.sym} 4220 -820 0 1 {name=l382 lab=rb1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -750 0 0 {name=Mrb2 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 -750 0 0 {name=l343 lab=dvp}
-C {lab_pin.sym} 4220 -780 0 1 {name=l344 lab=rb1}
-C {lab_pin.sym} 4220 -750 0 1 {name=l345 lab=rt}
-C {lab_pin.sym} 4220 -720 0 1 {name=l346 lab=rb2}
+C {lab_pin.sym} 4180 -750 0 0 {name=l383 lab=dvp}
+C {lab_pin.sym} 4220 -780 0 1 {name=l384 lab=rb1}
+C {lab_pin.sym} 4220 -750 0 1 {name=l385 lab=rt}
+C {lab_pin.sym} 4220 -720 0 1 {name=l386 lab=rb2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -650 0 0 {name=Mrb3 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 -650 0 0 {name=l347 lab=dvp}
-C {lab_pin.sym} 4220 -680 0 1 {name=l348 lab=rb2}
-C {lab_pin.sym} 4220 -650 0 1 {name=l349 lab=rt}
-C {lab_pin.sym} 4220 -620 0 1 {name=l350 lab=rb3}
+C {lab_pin.sym} 4180 -650 0 0 {name=l387 lab=dvp}
+C {lab_pin.sym} 4220 -680 0 1 {name=l388 lab=rb2}
+C {lab_pin.sym} 4220 -650 0 1 {name=l389 lab=rt}
+C {lab_pin.sym} 4220 -620 0 1 {name=l390 lab=rb3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -550 0 0 {name=Mrb4 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 -550 0 0 {name=l351 lab=dvp}
-C {lab_pin.sym} 4220 -580 0 1 {name=l352 lab=rb3}
-C {lab_pin.sym} 4220 -550 0 1 {name=l353 lab=rt}
-C {lab_pin.sym} 4220 -520 0 1 {name=l354 lab=rb4}
+C {lab_pin.sym} 4180 -550 0 0 {name=l391 lab=dvp}
+C {lab_pin.sym} 4220 -580 0 1 {name=l392 lab=rb3}
+C {lab_pin.sym} 4220 -550 0 1 {name=l393 lab=rt}
+C {lab_pin.sym} 4220 -520 0 1 {name=l394 lab=rb4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -450 0 0 {name=Mrb5 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 -450 0 0 {name=l355 lab=dvp}
-C {lab_pin.sym} 4220 -480 0 1 {name=l356 lab=rb4}
-C {lab_pin.sym} 4220 -450 0 1 {name=l357 lab=rt}
-C {lab_pin.sym} 4220 -420 0 1 {name=l358 lab=rb5}
+C {lab_pin.sym} 4180 -450 0 0 {name=l395 lab=dvp}
+C {lab_pin.sym} 4220 -480 0 1 {name=l396 lab=rb4}
+C {lab_pin.sym} 4220 -450 0 1 {name=l397 lab=rt}
+C {lab_pin.sym} 4220 -420 0 1 {name=l398 lab=rb5}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -350 0 0 {name=Mrb6 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 -350 0 0 {name=l359 lab=dvp}
-C {lab_pin.sym} 4220 -380 0 1 {name=l360 lab=rb5}
-C {lab_pin.sym} 4220 -350 0 1 {name=l361 lab=rt}
-C {lab_pin.sym} 4220 -320 0 1 {name=l362 lab=rb6}
+C {lab_pin.sym} 4180 -350 0 0 {name=l399 lab=dvp}
+C {lab_pin.sym} 4220 -380 0 1 {name=l400 lab=rb5}
+C {lab_pin.sym} 4220 -350 0 1 {name=l401 lab=rt}
+C {lab_pin.sym} 4220 -320 0 1 {name=l402 lab=rb6}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -250 0 0 {name=Mrb7 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 -250 0 0 {name=l363 lab=dvp}
-C {lab_pin.sym} 4220 -280 0 1 {name=l364 lab=rb6}
-C {lab_pin.sym} 4220 -250 0 1 {name=l365 lab=rt}
-C {lab_pin.sym} 4220 -220 0 1 {name=l366 lab=rb7}
+C {lab_pin.sym} 4180 -250 0 0 {name=l403 lab=dvp}
+C {lab_pin.sym} 4220 -280 0 1 {name=l404 lab=rb6}
+C {lab_pin.sym} 4220 -250 0 1 {name=l405 lab=rt}
+C {lab_pin.sym} 4220 -220 0 1 {name=l406 lab=rb7}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -150 0 0 {name=Mrb8 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 -150 0 0 {name=l367 lab=dvp}
-C {lab_pin.sym} 4220 -180 0 1 {name=l368 lab=rb7}
-C {lab_pin.sym} 4220 -150 0 1 {name=l369 lab=rt}
-C {lab_pin.sym} 4220 -120 0 1 {name=l370 lab=rb8}
+C {lab_pin.sym} 4180 -150 0 0 {name=l407 lab=dvp}
+C {lab_pin.sym} 4220 -180 0 1 {name=l408 lab=rb7}
+C {lab_pin.sym} 4220 -150 0 1 {name=l409 lab=rt}
+C {lab_pin.sym} 4220 -120 0 1 {name=l410 lab=rb8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -50 0 0 {name=Mrb9 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 -50 0 0 {name=l371 lab=dvp}
-C {lab_pin.sym} 4220 -80 0 1 {name=l372 lab=rb8}
-C {lab_pin.sym} 4220 -50 0 1 {name=l373 lab=rt}
-C {lab_pin.sym} 4220 -20 0 1 {name=l374 lab=rb9}
+C {lab_pin.sym} 4180 -50 0 0 {name=l411 lab=dvp}
+C {lab_pin.sym} 4220 -80 0 1 {name=l412 lab=rb8}
+C {lab_pin.sym} 4220 -50 0 1 {name=l413 lab=rt}
+C {lab_pin.sym} 4220 -20 0 1 {name=l414 lab=rb9}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 50 0 0 {name=Mrb10 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 50 0 0 {name=l375 lab=dvp}
-C {lab_pin.sym} 4220 20 0 1 {name=l376 lab=rb9}
-C {lab_pin.sym} 4220 50 0 1 {name=l377 lab=rt}
-C {lab_pin.sym} 4220 80 0 1 {name=l378 lab=rb10}
+C {lab_pin.sym} 4180 50 0 0 {name=l415 lab=dvp}
+C {lab_pin.sym} 4220 20 0 1 {name=l416 lab=rb9}
+C {lab_pin.sym} 4220 50 0 1 {name=l417 lab=rt}
+C {lab_pin.sym} 4220 80 0 1 {name=l418 lab=rb10}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 150 0 0 {name=Mrb11 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 150 0 0 {name=l379 lab=dvp}
-C {lab_pin.sym} 4220 120 0 1 {name=l380 lab=rb10}
-C {lab_pin.sym} 4220 150 0 1 {name=l381 lab=rt}
-C {lab_pin.sym} 4220 180 0 1 {name=l382 lab=rb11}
+C {lab_pin.sym} 4180 150 0 0 {name=l419 lab=dvp}
+C {lab_pin.sym} 4220 120 0 1 {name=l420 lab=rb10}
+C {lab_pin.sym} 4220 150 0 1 {name=l421 lab=rt}
+C {lab_pin.sym} 4220 180 0 1 {name=l422 lab=rb11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 250 0 0 {name=Mrb12 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 250 0 0 {name=l383 lab=dvp}
-C {lab_pin.sym} 4220 220 0 1 {name=l384 lab=rb11}
-C {lab_pin.sym} 4220 250 0 1 {name=l385 lab=rt}
-C {lab_pin.sym} 4220 280 0 1 {name=l386 lab=rb12}
+C {lab_pin.sym} 4180 250 0 0 {name=l423 lab=dvp}
+C {lab_pin.sym} 4220 220 0 1 {name=l424 lab=rb11}
+C {lab_pin.sym} 4220 250 0 1 {name=l425 lab=rt}
+C {lab_pin.sym} 4220 280 0 1 {name=l426 lab=rb12}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 350 0 0 {name=Mrb13 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 350 0 0 {name=l387 lab=dvp}
-C {lab_pin.sym} 4220 320 0 1 {name=l388 lab=rb12}
-C {lab_pin.sym} 4220 350 0 1 {name=l389 lab=rt}
-C {lab_pin.sym} 4220 380 0 1 {name=l390 lab=rb13}
+C {lab_pin.sym} 4180 350 0 0 {name=l427 lab=dvp}
+C {lab_pin.sym} 4220 320 0 1 {name=l428 lab=rb12}
+C {lab_pin.sym} 4220 350 0 1 {name=l429 lab=rt}
+C {lab_pin.sym} 4220 380 0 1 {name=l430 lab=rb13}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 450 0 0 {name=Mrb14 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 450 0 0 {name=l391 lab=dvp}
-C {lab_pin.sym} 4220 420 0 1 {name=l392 lab=rb13}
-C {lab_pin.sym} 4220 450 0 1 {name=l393 lab=rt}
-C {lab_pin.sym} 4220 480 0 1 {name=l394 lab=rb14}
+C {lab_pin.sym} 4180 450 0 0 {name=l431 lab=dvp}
+C {lab_pin.sym} 4220 420 0 1 {name=l432 lab=rb13}
+C {lab_pin.sym} 4220 450 0 1 {name=l433 lab=rt}
+C {lab_pin.sym} 4220 480 0 1 {name=l434 lab=rb14}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 550 0 0 {name=Mrb15 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 550 0 0 {name=l395 lab=dvp}
-C {lab_pin.sym} 4220 520 0 1 {name=l396 lab=rb14}
-C {lab_pin.sym} 4220 550 0 1 {name=l397 lab=rt}
-C {lab_pin.sym} 4220 580 0 1 {name=l398 lab=rb}
+C {lab_pin.sym} 4180 550 0 0 {name=l435 lab=dvp}
+C {lab_pin.sym} 4220 520 0 1 {name=l436 lab=rb14}
+C {lab_pin.sym} 4220 550 0 1 {name=l437 lab=rt}
+C {lab_pin.sym} 4220 580 0 1 {name=l438 lab=rb}
 T {loads: the b side is mirrored into the a side, whose excess is the replica output;} 4500 -1180 0 0 0.2 0.2 {}
 T {every leg is cascoded from ncasc so the mirrors see equal drain voltages} 4500 -1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -1050 0 0 {name=Pcb l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4480 -1050 0 0 {name=l399 lab=vbp}
-C {lab_pin.sym} 4520 -1080 0 1 {name=l400 lab=vdd}
-C {lab_pin.sym} 4520 -1050 0 1 {name=l401 lab=vdd}
-C {lab_pin.sym} 4520 -1020 0 1 {name=l402 lab=ncasc}
+C {lab_pin.sym} 4480 -1050 0 0 {name=l439 lab=vbp}
+C {lab_pin.sym} 4520 -1080 0 1 {name=l440 lab=vdd}
+C {lab_pin.sym} 4520 -1050 0 1 {name=l441 lab=vdd}
+C {lab_pin.sym} 4520 -1020 0 1 {name=l442 lab=ncasc}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -900 0 0 {name=Ncb l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4480 -900 0 0 {name=l403 lab=ncasc}
-C {lab_pin.sym} 4520 -930 0 1 {name=l404 lab=ncasc}
-C {lab_pin.sym} 4520 -900 0 1 {name=l405 lab=vss}
-C {lab_pin.sym} 4520 -870 0 1 {name=l406 lab=vss}
+C {lab_pin.sym} 4480 -900 0 0 {name=l443 lab=ncasc}
+C {lab_pin.sym} 4520 -930 0 1 {name=l444 lab=ncasc}
+C {lab_pin.sym} 4520 -900 0 1 {name=l445 lab=vss}
+C {lab_pin.sym} 4520 -870 0 1 {name=l446 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4700 -900 0 0 {name=Mcb l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4680 -900 0 0 {name=l407 lab=ncasc}
-C {lab_pin.sym} 4720 -930 0 1 {name=l408 lab=rb}
-C {lab_pin.sym} 4720 -900 0 1 {name=l409 lab=vss}
-C {lab_pin.sym} 4720 -870 0 1 {name=l410 lab=lbs}
+C {lab_pin.sym} 4680 -900 0 0 {name=l447 lab=ncasc}
+C {lab_pin.sym} 4720 -930 0 1 {name=l448 lab=rb}
+C {lab_pin.sym} 4720 -900 0 1 {name=l449 lab=vss}
+C {lab_pin.sym} 4720 -870 0 1 {name=l450 lab=lbs}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4700 -750 0 0 {name=Mlb l=20u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4680 -750 0 0 {name=l411 lab=rb}
-C {lab_pin.sym} 4720 -780 0 1 {name=l412 lab=lbs}
-C {lab_pin.sym} 4720 -750 0 1 {name=l413 lab=vss}
-C {lab_pin.sym} 4720 -720 0 1 {name=l414 lab=vss}
+C {lab_pin.sym} 4680 -750 0 0 {name=l451 lab=rb}
+C {lab_pin.sym} 4720 -780 0 1 {name=l452 lab=lbs}
+C {lab_pin.sym} 4720 -750 0 1 {name=l453 lab=vss}
+C {lab_pin.sym} 4720 -720 0 1 {name=l454 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -900 0 0 {name=Mca l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4880 -900 0 0 {name=l415 lab=ncasc}
-C {lab_pin.sym} 4920 -930 0 1 {name=l416 lab=ra}
-C {lab_pin.sym} 4920 -900 0 1 {name=l417 lab=vss}
-C {lab_pin.sym} 4920 -870 0 1 {name=l418 lab=las}
+C {lab_pin.sym} 4880 -900 0 0 {name=l455 lab=ncasc}
+C {lab_pin.sym} 4920 -930 0 1 {name=l456 lab=ra}
+C {lab_pin.sym} 4920 -900 0 1 {name=l457 lab=vss}
+C {lab_pin.sym} 4920 -870 0 1 {name=l458 lab=las}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -750 0 0 {name=Mla l=20u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4880 -750 0 0 {name=l419 lab=rb}
-C {lab_pin.sym} 4920 -780 0 1 {name=l420 lab=las}
-C {lab_pin.sym} 4920 -750 0 1 {name=l421 lab=vss}
-C {lab_pin.sym} 4920 -720 0 1 {name=l422 lab=vss}
+C {lab_pin.sym} 4880 -750 0 0 {name=l459 lab=rb}
+C {lab_pin.sym} 4920 -780 0 1 {name=l460 lab=las}
+C {lab_pin.sym} 4920 -750 0 1 {name=l461 lab=vss}
+C {lab_pin.sym} 4920 -720 0 1 {name=l462 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5100 -900 0 0 {name=Mdc l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5080 -900 0 0 {name=l423 lab=ncasc}
-C {lab_pin.sym} 5120 -930 0 1 {name=l424 lab=ra}
-C {lab_pin.sym} 5120 -900 0 1 {name=l425 lab=vss}
-C {lab_pin.sym} 5120 -870 0 1 {name=l426 lab=rdd}
+C {lab_pin.sym} 5080 -900 0 0 {name=l463 lab=ncasc}
+C {lab_pin.sym} 5120 -930 0 1 {name=l464 lab=ra}
+C {lab_pin.sym} 5120 -900 0 1 {name=l465 lab=vss}
+C {lab_pin.sym} 5120 -870 0 1 {name=l466 lab=rdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5100 -750 0 0 {name=Mdo l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5080 -750 0 0 {name=l427 lab=ra}
-C {lab_pin.sym} 5120 -780 0 1 {name=l428 lab=rdd}
-C {lab_pin.sym} 5120 -750 0 1 {name=l429 lab=vss}
-C {lab_pin.sym} 5120 -720 0 1 {name=l430 lab=vss}
+C {lab_pin.sym} 5080 -750 0 0 {name=l467 lab=ra}
+C {lab_pin.sym} 5120 -780 0 1 {name=l468 lab=rdd}
+C {lab_pin.sym} 5120 -750 0 1 {name=l469 lab=vss}
+C {lab_pin.sym} 5120 -720 0 1 {name=l470 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5300 -900 0 0 {name=Mdc2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5280 -900 0 0 {name=l431 lab=ncasc}
-C {lab_pin.sym} 5320 -930 0 1 {name=l432 lab=idac}
-C {lab_pin.sym} 5320 -900 0 1 {name=l433 lab=vss}
-C {lab_pin.sym} 5320 -870 0 1 {name=l434 lab=rdo}
+C {lab_pin.sym} 5280 -900 0 0 {name=l471 lab=ncasc}
+C {lab_pin.sym} 5320 -930 0 1 {name=l472 lab=idac}
+C {lab_pin.sym} 5320 -900 0 1 {name=l473 lab=vss}
+C {lab_pin.sym} 5320 -870 0 1 {name=l474 lab=rdo}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5300 -750 0 0 {name=Mdo2 l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5280 -750 0 0 {name=l435 lab=ra}
-C {lab_pin.sym} 5320 -780 0 1 {name=l436 lab=rdo}
-C {lab_pin.sym} 5320 -750 0 1 {name=l437 lab=vss}
-C {lab_pin.sym} 5320 -720 0 1 {name=l438 lab=vss}
+C {lab_pin.sym} 5280 -750 0 0 {name=l475 lab=ra}
+C {lab_pin.sym} 5320 -780 0 1 {name=l476 lab=rdo}
+C {lab_pin.sym} 5320 -750 0 1 {name=l477 lab=vss}
+C {lab_pin.sym} 5320 -720 0 1 {name=l478 lab=vss}
