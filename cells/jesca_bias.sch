@@ -294,14 +294,14 @@ C {lab_pin.sym} 3280 -1000 0 0 {name=l279 lab=fda}
 C {lab_pin.sym} 3320 -1030 0 1 {name=l280 lab=vdd}
 C {lab_pin.sym} 3320 -1000 0 1 {name=l281 lab=vdd}
 C {lab_pin.sym} 3320 -970 0 1 {name=l282 lab=vgf}
-T {start-up: pulls vgf down while fx is low} 3500 -1100 0 0 0.2 0.2 {}
+T {start-up: pulls vgf down while fx is low; the pull-up is gated by vcn as in the core} 3500 -1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -1000 0 0 {name=Pfs2 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3480 -1000 0 0 {name=l283 lab=vss}
+C {lab_pin.sym} 3480 -1000 0 0 {name=l283 lab=vcn}
 C {lab_pin.sym} 3520 -1030 0 1 {name=l284 lab=vdd}
 C {lab_pin.sym} 3520 -1000 0 1 {name=l285 lab=vdd}
 C {lab_pin.sym} 3520 -970 0 1 {name=l286 lab=fsm}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -880 0 0 {name=Pfs1 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3480 -880 0 0 {name=l287 lab=vss}
+C {lab_pin.sym} 3480 -880 0 0 {name=l287 lab=vcn}
 C {lab_pin.sym} 3520 -910 0 1 {name=l288 lab=fsm}
 C {lab_pin.sym} 3520 -880 0 1 {name=l289 lab=vdd}
 C {lab_pin.sym} 3520 -850 0 1 {name=l290 lab=fsu}
