@@ -11,10 +11,10 @@ LAYOUTS  := jesca_opamp jesca_trimdac
 
 .PHONY: all netlists cosim layout tt test clean tools crossings kit-rules
 
-all: netlists cosim
+all: netlists cosim layout
 
 tools:
-	@for tool in xschem ngspice verilator signoff python3; do \
+	@for tool in xschem ngspice verilator magic signoff python3; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # ---------------------------------------------------------------- netlists
@@ -64,9 +64,15 @@ build/layout/%.gds: layout/%.tcl
 tt: netlists cosim
 	signoff sim $(CONFIG) settle_fast --corner tt
 
-test: netlists cosim
+# Every configuration in signoff/ runs, so that one that fails does not hide
+# the verdicts of the others.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: netlists cosim layout
 	python3 -m pytest -q tests
-	signoff run $(CONFIG)
+	$(MAKE) --no-print-directory kit-rules
+	@status=0; for config in $(CONFIGS); do \
+	  echo "==== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 # ---------------------------------------------------------------- kit rules
 # LU.b and the wide-metal spacing rules, measured by the project's own script.
