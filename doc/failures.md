@@ -86,3 +86,40 @@ The first DAC reference (mirrors of W 0.615 um and 2.58 um, L 2 um, from the cor
 - Cause: the LSB is 2 Iu / gm1. The core current moves to 0.71 and 1.39 times its typical value at ss_cold and ff_hot, and narrow short mirrors follow it, while gm1 moves only to 0.80 and 1.20 (fast) or 0.75 and 1.31 (slow).
 - Fix, first attempt: long narrow reference mirrors whose current ratio to the core falls from ss_cold to ff_hot (Mia W 1.29 um L 6.5 um, Mib 4 x W 1.85 um L 9.5 um). The dac bench met every figure except the slow-range LSB at ss_cold, 0.503 mV.
 - Fix, second attempt: Mia narrowed to 1.275 um, which moves the slow-range LSB down by 1.3 %. The dac bench then gave 0.478 to 0.498 mV (fast) and 0.483 to 0.495 mV (slow) over the three corners, with both ends of the trim range beyond 15.1 mV. The window is 0.476 to 0.500 mV, so the fast range keeps about 2 uV of margin at tt and ss_cold, and mismatch of the reference mirrors is not yet run.
+
+## 13 DC gain lost when hot
+
+The first cut gave 60.0 dB of loop DC gain at ff_hot (fast range, feedback factor 0.2) and 64.8 dB at ss, 1.08 V, 70 C, against 66 dB (loop bench, schematic).
+
+- Cause: at ff_hot o1 sat at 0.83 V, so the PMOS mirror cascode had only 0.14 V across it and its side's output resistance fell from 1.16 Mohm to 0.09 Mohm. The second stage gave 24 dB, set by a single row of thin-oxide NMOS sink units.
+- Fix, first attempt: a stacked output sink, a narrower second-stage device (W 26 um) so that its Vsg holds the mirror and cascode at ff_hot, the current buffer at ten sink units and Cc 27 um. The gain rose, but the output step kicked the sink's gate (Section 14).
+- Fix, second attempt: the sink became three stacked rows (80, 40 and 40 units), about 3.4 times the output resistance of one row, behind a gate filter. The extracted op-amp gives 75.1, 76.1 and 71.5 dB at tt, ss_cold and ff_hot, with a second stage of 29.2 to 30.8 dB (`signoff sim signoff/jesca.toml loop --corner CORNER`).
+
+## 14 Output step kicked the sink bias
+
+With the stacked output sink the fast-range settling at ss_cold rose from 116.7 ns to 132.8 ns (settle_fast bench, schematic).
+
+- Cause: the output step couples through the overlap capacitance of the wide sink into vbn by about 10 mV, and vbp and vcp follow it, with a tail of about 40 ns (a scratch copy of the bench that saved the bias nodes).
+- Fix: the sink's gates sit behind a filter (Mr, a long NMOS held on by vdd, with the gate capacitance of the stack). Settling at ss_cold is then 103.0 ns on the schematic and 103.9 ns with the extracted op-amp (`signoff sim signoff/jesca.toml settle_fast --corner ss_cold`).
+
+## 15 Fast settling stretch row missed by 4 ns
+
+The stretch row asks 100 ns at every corner, and the extracted op-amp settles in 103.9 ns at ss_cold.
+
+- Cause: Cc (28 um by 28 um, 1.18 pF at tt) is set by the phase margin at ff_hot and a feedback factor of 1 (58.8 degrees, extracted), where the constant-gm bias and the bcs capacitor make gm1 / Cc largest, 1.85 times its ss_cold value.
+- Attempts: Cc 27 um (first attempt of Section 13) and 28 um. A wider current buffer (W 36 um against 24 um) for better damping cost phase margin at ff_hot (59.4 against 61.0 degrees, schematic) through the load on the folding node.
+- The stretch row gates nothing and stands on the pending list with 103.9 ns.
+
+## 16 Saturation margin of the PMOS mirror
+
+The op-amp's least Vds - Vdsat must stay above 50 mV in both ranges at every corner. The extracted op-amp gives 69.4, 40.6 and -27.3 mV in the fast range (tt, ss_cold, ff_hot) and -16.6, -21.1 and -7.6 mV in the slow range (`signoff sim signoff/jesca.toml opamp_op --corner CORNER`), on M5a or M6a.
+
+- Cause: the mirror's drain voltage is set by vcp from the bias cell's self-cascode replica, which gives 0.36 V in the fast range at ff_hot and only 0.15 V in the slow range at every corner. The second stage's Vsg at o1 must hold the mirror device and its cascode.
+- Attempts: a wider cascode M6 lifts the slow-range margin of M5 by about 30 mV for three times the width but pushes M6 into triode in the fast range at ff_hot. A narrower second-stage device lowers the second-stage gain. Both rows need the bias cell to hold the mirror drain near 0.2 V in both ranges.
+
+## 17 Fast range at ss, 1.08 V, 70 C
+
+At this crossing the fast-range loop gives 52.8 dB of DC gain and a phase margin of 43.8 degrees at a feedback factor of 1 (scratch crossing configuration, schematic op-amp, `signoff sim CROSS loop --corner C`).
+
+- Cause: the four stacked devices of the first stage do not fit in 1.08 V when hot. vcp leaves 0.33 V across M5 and vcn puts the folding node at 0.36 V, so o1 (0.39 V) lies below the drain voltage that M4b needs, and the current buffer runs in triode.
+- This case is a listed miss, with the mirror headroom of Section 16.
