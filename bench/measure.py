@@ -143,11 +143,12 @@ def droop(time, clock, output, share=0.5):
     return max(slopes)
 
 
-def start_time(time, core, branch, target, ramp_end, tolerance=0.02, branch_share=0.01):
+def start_time(time, core, branch, target, ramp_end, tolerance=0.02, branch_share=0.01, least_target=0.5):
     """Time after ramp_end from which the core current stays within tolerance of its target
-    and the start-up branch under branch_share of the core current. The end of the record if never."""
-    if target <= 0:
-        raise MeasureError(f"the target core current is {target:g}, so the operating point did not run")
+    and the start-up branch under branch_share of the core current. The end of the record if never.
+    A target under least_target (uA) is the core's zero state, not its running point."""
+    if target < least_target:
+        raise MeasureError(f"the target core current is {target:g} uA, below {least_target:g} uA, so the core did not run")
     bad = (numpy.abs(core / target - 1) > tolerance) | (branch > branch_share * numpy.abs(core))
     after = time >= ramp_end
     if not numpy.any(after):
@@ -185,6 +186,7 @@ def main(argv):
     one.add_argument("--input-step", type=float, default=0.05, help="input difference between the two sample kinds, V")
     two = kinds.add_parser("startup", help="worst start-up time over several records")
     two.add_argument("records", nargs="+", metavar="PATH:RAMP_END", help="wrdata file of core, branch, target and the ramp's end in s")
+    two.add_argument("--least-target", type=float, default=0.5, help="least running core current, uA")
     three = kinds.add_parser("stage", help="gain error after the trim logic is done")
     three.add_argument("path")
     three.add_argument("--input-step", type=float, default=0.05, help="input difference between consecutive samples, V")
@@ -214,7 +216,7 @@ def main(argv):
                 except ValueError:
                     raise MeasureError(f"{record} names no ramp end") from None
                 time, (core, branch, target) = read_wrdata(path, 3)
-                times.append(start_time(time, core, branch, float(target[0]), ramp_end))
+                times.append(start_time(time, core, branch, float(target[0]), ramp_end, least_target=args.least_target))
             print(f"t_start_us = {max(times) * 1e6:.4f}")
     except MeasureError as error:
         print(f"measure.py: {error}", file=sys.stderr)

@@ -1,16 +1,17 @@
 * startup: bias start-up after a supply ramp and from a forced zero state
 * ------------------------------------------------------------------------------
-* startup.sp   constant-gm core current against its operating point
+* startup.sp   constant-gm core start-up against its running current
 * ------------------------------------------------------------------------------
-* The target is the core current of an operating point taken with the start-up
-* device opened by alter, so a core held up by the start-up branch, or one that
-* never leaves zero, cannot meet it. The operating points take the supply's DC
-* value and the transients its ramp. Three transients follow from all nodes at
-* zero (uic): a 1 us ramp, a 100 us ramp, and the full supply at once.
+* The target is the core current after the start-up device has been held off
+* for 10 us, so a core held up by the start-up branch, or one that never leaves
+* zero, cannot meet it. A transient sets the target because the stage's
+* operating point does not converge at every crossing, and ngspice's fallback
+* lands on the zero state of the core. Three transients follow from all nodes
+* at zero (uic): a 1 us ramp, a 100 us ramp, and the full supply at once.
 
 .include ../netlist/jesca_stage.spice
 
-.param tramp=1u
+.param tramp=1u toff=1
 vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vgnd vss 0 0
 
@@ -35,23 +36,33 @@ xdut vdd vss vin vref vcm clk fast trim code5 code4 code3 code2 code1 code0
 + out cmp p1 p2 p2b jesca_stage
 xload out vss cap_cmim w=52e-6 l=52e-6
 
-* The whole stage's operating point fails to converge at ss, 1.08 V, -10 C
-* without a shunt; 100 pS on every node moves nothing that this bench reads.
+* start-up gate tied low from toff on
+vsoff soff 0 pwl(0 0 {toff} 0 {toff+10n} 1)
+ssoff xdut.xbias.su vss soff 0 swoff
+.model swoff sw vt=0.5 vh=0.1 ron=1k roff=1e15
+
+* 100 pS on every node, as in the benches that take an operating point; it
+* moves nothing that this bench reads.
 .option rshunt=1e10
-.nodeset v(xdut.xbias.nb1)=0.3 v(xdut.xbias.vpc)={vdd-0.5}
 
 .save @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]
 .save @n.xdut.xbias.xms.nsg13_lv_nmos[ids] @n.xdut.xbias.xmpu.nsg13_lv_pmos[ids] v(vdd)
 
 .control
-* operating point with the start-up device open, guided to the running core
-op
-alter @n.xdut.xbias.xms.nsg13_lv_nmos[mult] = 1e-6
-op
+* target: full supply at once, start-up gate tied low after 5 us
+alterparam tramp=10p
+alterparam toff=5u
+reset
+tran 10n 15u 0 10n uic
 let core_ref_ua = (@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]) * 1e6
-print core_ref_ua
-set core_ref = $&core_ref_ua
-alter @n.xdut.xbias.xms.nsg13_lv_nmos[mult] = 1
+meas tran core_ref_end find core_ref_ua at=15u
+meas tran core_ref_mid find core_ref_ua at=10u
+let core_ref_drift_pct = 100 * (core_ref_end / core_ref_mid - 1)
+print core_ref_drift_pct
+let held_na = abs(@n.xdut.xbias.xms.nsg13_lv_nmos[ids]) * 1e9
+meas tran startup_held_na find held_na at=15u
+set core_ref = $&core_ref_end
+alterparam toff=1
 
 * 1 us ramp
 alterparam tramp=1u

@@ -156,6 +156,12 @@ def test_start_branch_left_on_never_starts():
     assert measure.start_time(time, core, branch, target[0], 0.0) == pytest.approx(time[-1], abs=20e-9)
 
 
+def test_start_target_at_the_zero_state_fails():
+    time, core, branch, target = start_record(1e-6, target=0.0004)
+    with pytest.raises(measure.MeasureError):
+        measure.start_time(time, core, branch, target[0], 0.0)
+
+
 def test_start_worst_record_in_either_order(tmp_path):
     early, late = tmp_path / "early.txt", tmp_path / "late.txt"
     write_wrdata(early, *start_record(1e-6))
