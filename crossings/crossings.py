@@ -17,7 +17,9 @@ DESIGN = ["cells", "bench", "netlist", "layout", "rtl"]
 BLOCKS = {
     "startup": "Bias (start-up)",
     "loop": "Op-amp (loop)",
+    "opamp_op": "Op-amp operating point (opamp_op)",
     "dac": "Trim DAC (dac)",
+    "dacref": "DAC reference (dacref)",
     "settle_fast": "Capacitor network and clock generator, fast range (settle_fast)",
     "settle_slow": "Capacitor network and clock generator, slow range (settle_slow)",
 }
@@ -74,7 +76,7 @@ def cell(row, code):
         return f"no figure (exit {code})"
     where = row["where"].split(" ", 1)
     at = f" at {where[1].split(';')[0]}" if len(where) > 1 else ""
-    return f"{row['value']} {row['unit']}{at}, {row['status']}"
+    return f"{float(row['value']):.4g} {row['unit']}{at}, {row['status']}"
 
 
 def table(names, limits, lines):

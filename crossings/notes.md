@@ -1,0 +1,118 @@
+## 9 Design state
+
+Every run above simulated the cells, the op-amp layout and the stage netlist of
+commit cf33121, the merged main with the reworked op-amp and the new DAC
+reference. Later commits named in the tables changed only the startup
+testbench, bench/measure.py and the crossings files. A commit marked
+"+changes" is one whose run was made while those files stood edited and
+uncommitted, with no cell changed. The bias cell's DAC reference is being
+reworked at the same time on another branch, so the DAC figures are those of
+cf33121.
+
+## 10 Failing cases
+
+### 10.1 Start-up at 1.08 V and -10 C (mended, own row)
+
+With the startup testbench of cf33121, two crossings gave no start-up figure.
+The bench read 10 us, the end of its record, at ff_cold_low in both ranges and
+at tt_cold_bcs in the fast range, because its target core current was 0.24 nA
+and 0.37 nA. The target came from an operating point with the start-up device
+opened by alter. At these crossings neither gmin nor source stepping
+converged, and the transient fallback of ngspice settled on the zero state of
+the core. The transients of the same runs started the core to 2.25 uA
+(ff_cold_low) and 2.18 uA (tt_cold_bcs), with the start-up branch under 0.5 %
+of it. This is the failure of finding D7 of the first-cut review. On cf33121
+it no longer aborts with "timestep too small", but it still gives no figure.
+
+The table below gives those runs, made with the bench of cf33121.
+
+| Crossing | startup (at most 5 us) | Target core current | Commit | Command |
+|---|---|---|---|---|
+| ff_cold_low | 10 us at fast=0 and fast=1, missed | 0.24 nA and 0.27 nA | cf33121 | `signoff sim crossings/jesca_crossings.toml startup --corner ff_cold_low -j 2` |
+| tt_cold_bcs | 10 us at fast=1, missed | 2.175 uA and 0.37 nA | cf33121 | `signoff sim crossings/jesca_crossings.toml startup --corner tt_cold_bcs -j 2` |
+
+The bench was mended, not the circuit. The target is now taken from a
+transient in which the full supply is applied at once, a bench switch ties the
+start-up device's gate to vss after 5 us, and the core current is read at
+15 us. The start-up device then carries 6 fA at ff_cold_low, and the core moves
+by less than 0.25 % between 10 and 15 us at every crossing. Where the old
+operating point did converge, the two targets agree within 0.05 % (for example
+2.2318 and 2.2313 uA at ss_hot_low, fast=0). bench/measure.py refuses a target
+below 0.5 uA, so a core left at its zero state gives no figure rather than a
+time. All eight crossings now give a figure, the worst being 3.03 us at
+ss_hot_low (Section 2).
+
+The case is kept as the row startup_cold_low of the sign-off configuration.
+It runs the startup testbench at 1.08 V and -10 C in both ranges at the
+corners tt and ff_hot, through `at`. At ff_hot that is exactly the crossing
+ff_cold_low. At tt it is tt_cold_bcs with typical passives, because the
+sign-off corners carry no bcs resistors at tt.
+
+### 10.2 Op-amp at 1.08 V and 70 C, fast range (listed miss)
+
+The loop testbench gives 61.7 dB of DC gain at ss_hot_low and 59.6 dB with
+47.9 degrees of phase margin (beta 1) at ff_hot_low, against 66 dB and
+55 degrees. The opamp_op runs at the same crossings show the current-buffer
+cascodes M4a and M4b in triode. M4b has a Vds of 91 mV against a Vdsat of
+158 mV at ss_hot_low, and 93 mV against 169 mV at ff_hot_low (device table of
+the opamp_op run of Section 4). At 1.08 V and 70 C the four stacked devices of
+the first stage do not fit below o1, so the first-stage gain falls from about
+45 dB to 31 to 33 dB, as the op-amp sizing note (Section 6) found for the
+schematic. A mend needs the op-amp's stack or the bias cell's vcn and vcp,
+which this work does not change, so the case is a listed miss.
+
+The settle_fast gain at the same crossings (3.908 at ss_hot_low and 3.894 at
+ff_hot_low, against 3.96) follows from that loss of loop gain and is part of
+the same miss.
+
+The saturation margins of Section 4 explain the loop figures and are not
+crossing cases of their own. The slow-range margin is missed by 11 to 18 mV at
+the PMOS mirror M5a at every crossing, as at the sign-off corners (op-amp
+sizing note, Section 3). In the fast range, M6a has 11 mV too little at
+ff_hot_wcs and the margin is 45 to 49 mV at tt_hot_wcs and ss_cold_bcs, while
+the loop figures there are met.
+
+### 10.3 Trim DAC fast range at 1.08 V and -10 C with bcs passives (listed miss)
+
+At ff_cold_low the negative end of the fast-range window is 7.72 mV with a step
+of 0.359 mV, and at tt_cold_bcs the ends are 8.56 and 8.50 mV with a step of
+0.267 mV, against 15 mV and 0.469 to 0.500 mV. The dacref runs of Section 6
+show the DAC reference off its design point at those crossings. dV is 6.97 mV
+and 1.32 mV against 15.6 mV, and the npn13G2 node fx sits at 415 mV and 78 mV,
+where 634 mV is found at ss_cold_bcs. The forcing amplifier's inputs agree
+within 0.3 mV, so the loop rests at a low-current state of its own. Whether
+the circuit or only the operating point settles there was not run (a
+transient start of the reference). The reference is being reworked on another
+branch, so the case is listed with the figures of cf33121. The slow range
+meets every DAC row at these crossings.
+
+At ss_hot_low the negative end of the fast range is 14.95 mV, 54 uV short.
+The step there is 0.471 mV, 0.4 % above the lower edge of its window, and the
+mid-code offset of 0.10 mV takes the rest. At tt_hot_wcs dV is 15.08 mV,
+18 uV below the 15.1 mV of the flat-voltage row, while every DAC row is met.
+Both are listed misses of the reference under rework.
+
+### 10.4 Droop in the fast range (listed miss)
+
+The droop on the ADC capacitor exceeds 0.1 mV/us at every crossing run so far,
+from 0.31 mV/us (ss_hot_high) to 2.05 mV/us (ff_hot_low). Over the last half
+of each amplify phase the output moves as a straight ramp, not as the end of
+a settling tail, and the ramp grows as the loop's DC gain falls: 0.3 to
+0.7 mV/us where the fast range has 74 to 76 dB, and 1.9 to 2.1 mV/us at
+ss_hot_low and ff_hot_low with 60 to 62 dB. The source of the ramp was not
+traced. The case is a listed miss.
+
+## 11 Open items
+
+The misses of Section 10 are listed below as keys of the project's own, for the
+pending list. They gate nothing in CI, since the crossings are run by hand.
+
+| Key | Best figure | Reason |
+|---|---|---|
+| crossings_loop_ss_hot_low | 61.7 dB | first-stage cascode M4b in triode at 1.08 V, 70 C, fast range |
+| crossings_loop_ff_hot_low | 59.6 dB, 47.9 deg | first-stage cascode M4b in triode at 1.08 V, 70 C, fast range |
+| crossings_dac_ff_cold_low | 7.72 mV, 0.359 mV | DAC reference at a low-current state, dV 6.97 mV |
+| crossings_dac_tt_cold_bcs | 8.50 mV, 0.267 mV | DAC reference at a low-current state, dV 1.32 mV |
+| crossings_dac_ss_hot_low | 14.95 mV | step 0.471 mV with a mid-code offset of 0.10 mV |
+| crossings_dacref_tt_hot_wcs | 15.08 mV | dV 18 uV below the flat-voltage row |
+| crossings_settle_fast_droop | 0.31 mV/us | linear ramp in the amplify phase, growing as the loop gain falls |
