@@ -20,6 +20,7 @@ BLOCKS = {
     "opamp_op": "Op-amp operating point (opamp_op)",
     "dac": "Trim DAC (dac)",
     "dacref": "DAC reference (dacref)",
+    "dacref_start": "DAC reference from a start at zero (dacref_start)",
     "settle_fast": "Capacitor network and clock generator, fast range (settle_fast)",
     "settle_slow": "Capacitor network and clock generator, slow range (settle_slow)",
 }
@@ -126,7 +127,7 @@ def render(config, out, notes):
         text.append(f"The figures of the {bench} testbench at each crossing are given below, worst over the row's conditions.\n")
         text.append(table(names, limits, lines))
 
-    text.append(f"\nThe runs above took {total / 60:.1f} min of wall-clock time in all.")
+    text.append(f"\nThe runs above add up to {total / 60:.0f} min, with at most two simulations at a time.")
     if notes.exists():
         text.append("\n" + notes.read_text().strip())
     return "\n".join(text) + "\n", missing

@@ -42,6 +42,17 @@ below 0.5 uA, so a core left at its zero state gives no figure rather than a
 time. All eight crossings now give a figure, the worst being 3.03 us at
 ss_hot_low (Section 2).
 
+The planted fault that opens the start-up device's drain (the fault patch
+startup_open) was run on a copy of commit 8c90353 with the patch applied
+(`signoff sim signoff/jesca.toml startup --corner tt -j 1`). The core left its
+zero state without the start-up device and met the row, in 3.15 us with the
+mended bench (2.17 us at fast=1) and in 4.13 us with the bench of cf33121
+(fast=0, the only range run). That fault is therefore not caught at tt by
+either bench. Removing the 100 pS node shunt from the mended bench did not
+change this (3.19 us at fast=0), and the path by which the core leaves zero
+was not traced. A core that starts within 5 us meets the row, so the bench
+can't fail it without a different fault.
+
 The case is kept as the row startup_cold_low of the sign-off configuration.
 It runs the startup testbench at 1.08 V and -10 C in both ranges at the
 corners tt and ff_hot, through `at`. At ff_hot that is exactly the crossing
