@@ -16,6 +16,7 @@ rfast fast_s fast 1k
 vjoin out a 0
 
 .save v(xbias.dvp) v(xbias.dvn) v(xbias.fx)
+.save @n.xbias.xmn1.nsg13_lv_nmos[ids] @n.xbias.xmn2.nsg13_lv_nmos[ids]
 
 .control
 tran 20n 40u 0 20n uic
@@ -24,5 +25,7 @@ let fx_now = v(xbias.fx) * 1e3
 meas tran dv_20us_mv find dv_now at=20u
 meas tran dv_mv find dv_now at=40u
 meas tran vbe_mv find fx_now at=40u
+let core_now = (@n.xbias.xmn1.nsg13_lv_nmos[ids] + @n.xbias.xmn2.nsg13_lv_nmos[ids]) * 1e6
+meas tran core_ua find core_now at=40u
 .endc
 .end
