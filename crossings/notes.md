@@ -1,17 +1,17 @@
-## 9 Design state
+## 10 Design state
 
 Every run above simulated the cells, the op-amp layout and the stage netlist of
 commit cf33121, the merged main with the reworked op-amp and the new DAC
 reference. Later commits named in the tables changed only the startup
-testbench, bench/measure.py and the crossings files. A commit marked
-"+changes" is one whose run was made while those files stood edited and
-uncommitted, with no cell changed. The bias cell's DAC reference is being
-reworked at the same time on another branch, so the DAC figures are those of
-cf33121.
+testbench, bench/measure.py, the new dacref_start testbench and the crossings
+files. A commit marked "+changes" is one whose run was made while those files
+stood edited and uncommitted, with no cell changed. The bias cell's DAC
+reference is being reworked at the same time on another branch, so the DAC
+figures are those of cf33121.
 
-## 10 Failing cases
+## 11 Failing cases
 
-### 10.1 Start-up at 1.08 V and -10 C (mended, own row)
+### 11.1 Start-up at 1.08 V and -10 C (mended, own row)
 
 With the startup testbench of cf33121, two crossings gave no start-up figure.
 The bench read 10 us, the end of its record, at ff_cold_low in both ranges and
@@ -57,9 +57,13 @@ The case is kept as the row startup_cold_low of the sign-off configuration.
 It runs the startup testbench at 1.08 V and -10 C in both ranges at the
 corners tt and ff_hot, through `at`. At ff_hot that is exactly the crossing
 ff_cold_low. At tt it is tt_cold_bcs with typical passives, because the
-sign-off corners carry no bcs resistors at tt.
+sign-off corners carry no bcs resistors at tt. At tt the row reads 2.57 us
+(fast=0) and 2.40 us (fast=1), and the startup row 2.27 us (`signoff sim
+signoff/jesca.toml startup --corner tt -j 1`, commit 9ade360). The row adds
+four runs of the startup testbench, about 2 to 3 min of CI with two in
+parallel.
 
-### 10.2 Op-amp at 1.08 V and 70 C, fast range (listed miss)
+### 11.2 Op-amp at 1.08 V and 70 C, fast range (listed miss)
 
 The loop testbench gives 61.7 dB of DC gain at ss_hot_low and 59.6 dB with
 47.9 degrees of phase margin (beta 1) at ff_hot_low, against 66 dB and
@@ -83,7 +87,7 @@ sizing note, Section 3). In the fast range, M6a has 11 mV too little at
 ff_hot_wcs and the margin is 45 to 49 mV at tt_hot_wcs and ss_cold_bcs, while
 the loop figures there are met.
 
-### 10.3 Trim DAC fast range at 1.08 V and -10 C with bcs passives (listed miss)
+### 11.3 DAC reference and trim DAC fast range (listed miss)
 
 At ff_cold_low the negative end of the fast-range window is 7.72 mV with a step
 of 0.359 mV, and at tt_cold_bcs the ends are 8.56 and 8.50 mV with a step of
@@ -91,11 +95,25 @@ of 0.359 mV, and at tt_cold_bcs the ends are 8.56 and 8.50 mV with a step of
 show the DAC reference off its design point at those crossings. dV is 6.97 mV
 and 1.32 mV against 15.6 mV, and the npn13G2 node fx sits at 415 mV and 78 mV,
 where 634 mV is found at ss_cold_bcs. The forcing amplifier's inputs agree
-within 0.3 mV, so the loop rests at a low-current state of its own. Whether
-the circuit or only the operating point settles there was not run (a
-transient start of the reference). The reference is being reworked on another
-branch, so the case is listed with the figures of cf33121. The slow range
-meets every DAC row at these crossings.
+within 0.3 mV, so the loop rests at a low-current state of its own.
+
+The dacref_start runs of Section 7 start the whole stage from zero with the
+supply present. The bias core reaches its running current, but the forcing
+loop of the DAC reference stays near its low-current state at seven of the
+eight crossings, with dV between 0.03 and 1.4 mV after 40 us. Only ff_hot_wcs
+comes near its design value (14.0 mV at 40 us, still rising). The core
+current at 40 us equals the startup testbench's target at every crossing
+(2.08 to 2.99 uA). The same testbench at the sign-off corner tt reads 1.12 mV
+(`signoff sim CONFIG dacref_start --corner tt -j 1`, where CONFIG is a scratch
+copy of the crossings configuration with the sign-off corner tt added, commit
+265f17c). The low state is therefore one of the circuit and not only of the
+operating point, and the reference's start-up branch does not bring the loop
+up within 40 us, even at tt. The
+operating point of dacref.sp, which the dac rows and the flat-voltage row of
+the sign-off configuration share, finds the design point at most corners and
+so does not show this. The reference is being reworked on another branch, so
+the case is listed with the figures of cf33121. The slow range meets every
+DAC row at the crossings.
 
 At ss_hot_low the negative end of the fast range is 14.95 mV, 54 uV short.
 The step there is 0.471 mV, 0.4 % above the lower edge of its window, and the
@@ -103,19 +121,24 @@ mid-code offset of 0.10 mV takes the rest. At tt_hot_wcs dV is 15.08 mV,
 18 uV below the 15.1 mV of the flat-voltage row, while every DAC row is met.
 Both are listed misses of the reference under rework.
 
-### 10.4 Droop in the fast range (listed miss)
+### 11.4 Droop on the ADC capacitor (listed miss)
 
-The droop on the ADC capacitor exceeds 0.1 mV/us at every crossing run so far,
-from 0.31 mV/us (ss_hot_high) to 2.05 mV/us (ff_hot_low). Over the last half
-of each amplify phase the output moves as a straight ramp, not as the end of
-a settling tail, and the ramp grows as the loop's DC gain falls: 0.3 to
-0.7 mV/us where the fast range has 74 to 76 dB, and 1.9 to 2.1 mV/us at
-ss_hot_low and ff_hot_low with 60 to 62 dB. The source of the ramp was not
-traced. The case is a listed miss.
+The droop exceeds 0.1 mV/us at every crossing in both ranges, from 0.31 to
+2.05 mV/us in the fast range and from 0.21 to 0.29 mV/us in the slow range.
+It is not a case of the crossings alone. At the sign-off corner tt the fast
+range reads 0.777 mV/us (`signoff sim signoff/jesca.toml settle_fast --corner
+tt -j 1`, commit 9ade360, cells of cf33121), so the droop_fast row of the
+sign-off configuration is missed there too. Over the last half of each
+amplify phase the output moves as a straight ramp, not as the end of a
+settling tail. In the fast range the ramp grows as the loop's DC gain falls,
+to 1.9 and 2.1 mV/us at ss_hot_low and ff_hot_low with 60 to 62 dB, and in
+the slow range, where the gain is above 80 dB, it stays near 0.25 mV/us. The
+source of the ramp was not traced. Settling time and gain are met at every
+crossing except the gain at ss_hot_low and ff_hot_low (Section 11.2).
 
-## 11 Open items
+## 12 Open items
 
-The misses of Section 10 are listed below as keys of the project's own, for the
+The misses of Section 11 are listed below as keys of the project's own, for the
 pending list. They gate nothing in CI, since the crossings are run by hand.
 
 | Key | Best figure | Reason |
@@ -124,6 +147,7 @@ pending list. They gate nothing in CI, since the crossings are run by hand.
 | crossings_loop_ff_hot_low | 59.6 dB, 47.9 deg | first-stage cascode M4b in triode at 1.08 V, 70 C, fast range |
 | crossings_dac_ff_cold_low | 7.72 mV, 0.359 mV | DAC reference at a low-current state, dV 6.97 mV |
 | crossings_dac_tt_cold_bcs | 8.50 mV, 0.267 mV | DAC reference at a low-current state, dV 1.32 mV |
+| crossings_dacref_start | 14.0 mV at ff_hot_wcs, 0.03 to 1.4 mV elsewhere | forcing loop of the DAC reference not started 40 us after a start from zero, also at tt (1.12 mV) |
 | crossings_dac_ss_hot_low | 14.95 mV | step 0.471 mV with a mid-code offset of 0.10 mV |
 | crossings_dacref_tt_hot_wcs | 15.08 mV | dV 18 uV below the flat-voltage row |
-| crossings_settle_fast_droop | 0.31 mV/us | linear ramp in the amplify phase, growing as the loop gain falls |
+| crossings_droop | 0.31 mV/us (fast), 0.21 mV/us (slow) | linear ramp in the amplify phase; also 0.777 mV/us at tt in sign-off |

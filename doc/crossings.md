@@ -101,7 +101,22 @@ The figures of the dacref testbench at each crossing are given below, worst over
 | tt_cold_bcs | 1.317 mV, missed | 20 s | 8c90353 | `signoff sim crossings/jesca_crossings.toml dacref --corner tt_cold_bcs -j 1` |
 | tt_hot_wcs | 15.08 mV, missed | 16 s | 8c90353 | `signoff sim crossings/jesca_crossings.toml dacref --corner tt_hot_wcs -j 1` |
 
-## 7 Capacitor network and clock generator, fast range (settle_fast)
+## 7 DAC reference from a start at zero (dacref_start)
+
+The figures of the dacref_start testbench at each crossing are given below, worst over the row's conditions.
+
+| Crossing | dac_flat_start (at least 15.1 and at most 16.05 mV) | Run time | Commit | Command |
+|---|---|---|---|---|
+| ss_hot_low | 0.0848 mV, missed | 25 s | 265f17c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ss_hot_low -j 1` |
+| ss_hot_high | 1.069 mV, missed | 30 s | 265f17c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ss_hot_high -j 1` |
+| ff_cold_low | 0.8251 mV, missed | 34 s | 265f17c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ff_cold_low -j 1` |
+| ff_hot_low | 0.9383 mV, missed | 25 s | 265f17c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ff_hot_low -j 1` |
+| ss_cold_bcs | 0.02571 mV, missed | 24 s | 265f17c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ss_cold_bcs -j 1` |
+| ff_hot_wcs | 13.99 mV, missed | 28 s | 265f17c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ff_hot_wcs -j 1` |
+| tt_cold_bcs | 0.6683 mV, missed | 31 s | 265f17c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner tt_cold_bcs -j 1` |
+| tt_hot_wcs | 1.386 mV, missed | 31 s | 265f17c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner tt_hot_wcs -j 1` |
+
+## 8 Capacitor network and clock generator, fast range (settle_fast)
 
 The figures of the settle_fast testbench at each crossing are given below, worst over the row's conditions.
 
@@ -114,39 +129,39 @@ The figures of the settle_fast testbench at each crossing are given below, worst
 | ss_cold_bcs | 73.25 ns, met | 3.982 V/V, met | 0.3861 mV/us, missed | 216 s | 8c90353 | `signoff sim crossings/jesca_crossings.toml settle_fast --corner ss_cold_bcs -j 1` |
 | ff_hot_wcs | 72.72 ns, met | 3.985 V/V, met | 0.7169 mV/us, missed | 224 s | 8c90353 | `signoff sim crossings/jesca_crossings.toml settle_fast --corner ff_hot_wcs -j 1` |
 | tt_cold_bcs | 65.43 ns, met | 3.984 V/V, met | 0.4537 mV/us, missed | 246 s | 8c90353 | `signoff sim crossings/jesca_crossings.toml settle_fast --corner tt_cold_bcs -j 1` |
-| tt_hot_wcs | not run | not run | not run | | | |
+| tt_hot_wcs | 76.64 ns, met | 3.985 V/V, met | 0.6459 mV/us, missed | 219 s | 8c90353 | `signoff sim crossings/jesca_crossings.toml settle_fast --corner tt_hot_wcs -j 1` |
 
-## 8 Capacitor network and clock generator, slow range (settle_slow)
+## 9 Capacitor network and clock generator, slow range (settle_slow)
 
 The figures of the settle_slow testbench at each crossing are given below, worst over the row's conditions.
 
 | Crossing | settle_slow (at most 1500 ns) | droop_slow (at most 0.1 mV/us) | Run time | Commit | Command |
 |---|---|---|---|---|---|
-| ss_hot_low | not run | not run | | | |
-| ss_hot_high | not run | not run | | | |
-| ff_cold_low | not run | not run | | | |
-| ff_hot_low | not run | not run | | | |
-| ss_cold_bcs | not run | not run | | | |
-| ff_hot_wcs | not run | not run | | | |
-| tt_cold_bcs | not run | not run | | | |
-| tt_hot_wcs | not run | not run | | | |
+| ss_hot_low | 752.3 ns, met | 0.2531 mV/us, missed | 543 s | 9ade360 | `signoff sim crossings/jesca_crossings.toml settle_slow --corner ss_hot_low -j 1` |
+| ss_hot_high | 823.1 ns, met | 0.2702 mV/us, missed | 275 s | 9ade360 | `signoff sim crossings/jesca_crossings.toml settle_slow --corner ss_hot_high -j 1` |
+| ff_cold_low | 928.8 ns, met | 0.2725 mV/us, missed | 259 s | 9ade360 | `signoff sim crossings/jesca_crossings.toml settle_slow --corner ff_cold_low -j 1` |
+| ff_hot_low | 654.1 ns, met | 0.2094 mV/us, missed | 563 s | 9ade360 | `signoff sim crossings/jesca_crossings.toml settle_slow --corner ff_hot_low -j 1` |
+| ss_cold_bcs | 934.7 ns, met | 0.2859 mV/us, missed | 233 s | 8c90353 | `signoff sim crossings/jesca_crossings.toml settle_slow --corner ss_cold_bcs -j 1` |
+| ff_hot_wcs | 686.8 ns, met | 0.2054 mV/us, missed | 592 s | 9ade360 | `signoff sim crossings/jesca_crossings.toml settle_slow --corner ff_hot_wcs -j 1` |
+| tt_cold_bcs | 955.3 ns, met | 0.2827 mV/us, missed | 280 s | 9ade360 | `signoff sim crossings/jesca_crossings.toml settle_slow --corner tt_cold_bcs -j 1` |
+| tt_hot_wcs | 828.6 ns, met | 0.2382 mV/us, missed | 243 s | 9ade360 | `signoff sim crossings/jesca_crossings.toml settle_slow --corner tt_hot_wcs -j 1` |
 
-The runs above took 71.4 min of wall-clock time in all.
+The runs above add up to 129 min, with at most two simulations at a time.
 
-## 9 Design state
+## 10 Design state
 
 Every run above simulated the cells, the op-amp layout and the stage netlist of
 commit cf33121, the merged main with the reworked op-amp and the new DAC
 reference. Later commits named in the tables changed only the startup
-testbench, bench/measure.py and the crossings files. A commit marked
-"+changes" is one whose run was made while those files stood edited and
-uncommitted, with no cell changed. The bias cell's DAC reference is being
-reworked at the same time on another branch, so the DAC figures are those of
-cf33121.
+testbench, bench/measure.py, the new dacref_start testbench and the crossings
+files. A commit marked "+changes" is one whose run was made while those files
+stood edited and uncommitted, with no cell changed. The bias cell's DAC
+reference is being reworked at the same time on another branch, so the DAC
+figures are those of cf33121.
 
-## 10 Failing cases
+## 11 Failing cases
 
-### 10.1 Start-up at 1.08 V and -10 C (mended, own row)
+### 11.1 Start-up at 1.08 V and -10 C (mended, own row)
 
 With the startup testbench of cf33121, two crossings gave no start-up figure.
 The bench read 10 us, the end of its record, at ff_cold_low in both ranges and
@@ -177,13 +192,28 @@ below 0.5 uA, so a core left at its zero state gives no figure rather than a
 time. All eight crossings now give a figure, the worst being 3.03 us at
 ss_hot_low (Section 2).
 
+The planted fault that opens the start-up device's drain (the fault patch
+startup_open) was run on a copy of commit 8c90353 with the patch applied
+(`signoff sim signoff/jesca.toml startup --corner tt -j 1`). The core left its
+zero state without the start-up device and met the row, in 3.15 us with the
+mended bench (2.17 us at fast=1) and in 4.13 us with the bench of cf33121
+(fast=0, the only range run). That fault is therefore not caught at tt by
+either bench. Removing the 100 pS node shunt from the mended bench did not
+change this (3.19 us at fast=0), and the path by which the core leaves zero
+was not traced. A core that starts within 5 us meets the row, so the bench
+can't fail it without a different fault.
+
 The case is kept as the row startup_cold_low of the sign-off configuration.
 It runs the startup testbench at 1.08 V and -10 C in both ranges at the
 corners tt and ff_hot, through `at`. At ff_hot that is exactly the crossing
 ff_cold_low. At tt it is tt_cold_bcs with typical passives, because the
-sign-off corners carry no bcs resistors at tt.
+sign-off corners carry no bcs resistors at tt. At tt the row reads 2.57 us
+(fast=0) and 2.40 us (fast=1), and the startup row 2.27 us (`signoff sim
+signoff/jesca.toml startup --corner tt -j 1`, commit 9ade360). The row adds
+four runs of the startup testbench, about 2 to 3 min of CI with two in
+parallel.
 
-### 10.2 Op-amp at 1.08 V and 70 C, fast range (listed miss)
+### 11.2 Op-amp at 1.08 V and 70 C, fast range (listed miss)
 
 The loop testbench gives 61.7 dB of DC gain at ss_hot_low and 59.6 dB with
 47.9 degrees of phase margin (beta 1) at ff_hot_low, against 66 dB and
@@ -207,7 +237,7 @@ sizing note, Section 3). In the fast range, M6a has 11 mV too little at
 ff_hot_wcs and the margin is 45 to 49 mV at tt_hot_wcs and ss_cold_bcs, while
 the loop figures there are met.
 
-### 10.3 Trim DAC fast range at 1.08 V and -10 C with bcs passives (listed miss)
+### 11.3 DAC reference and trim DAC fast range (listed miss)
 
 At ff_cold_low the negative end of the fast-range window is 7.72 mV with a step
 of 0.359 mV, and at tt_cold_bcs the ends are 8.56 and 8.50 mV with a step of
@@ -215,11 +245,25 @@ of 0.359 mV, and at tt_cold_bcs the ends are 8.56 and 8.50 mV with a step of
 show the DAC reference off its design point at those crossings. dV is 6.97 mV
 and 1.32 mV against 15.6 mV, and the npn13G2 node fx sits at 415 mV and 78 mV,
 where 634 mV is found at ss_cold_bcs. The forcing amplifier's inputs agree
-within 0.3 mV, so the loop rests at a low-current state of its own. Whether
-the circuit or only the operating point settles there was not run (a
-transient start of the reference). The reference is being reworked on another
-branch, so the case is listed with the figures of cf33121. The slow range
-meets every DAC row at these crossings.
+within 0.3 mV, so the loop rests at a low-current state of its own.
+
+The dacref_start runs of Section 7 start the whole stage from zero with the
+supply present. The bias core reaches its running current, but the forcing
+loop of the DAC reference stays near its low-current state at seven of the
+eight crossings, with dV between 0.03 and 1.4 mV after 40 us. Only ff_hot_wcs
+comes near its design value (14.0 mV at 40 us, still rising). The core
+current at 40 us equals the startup testbench's target at every crossing
+(2.08 to 2.99 uA). The same testbench at the sign-off corner tt reads 1.12 mV
+(`signoff sim CONFIG dacref_start --corner tt -j 1`, where CONFIG is a scratch
+copy of the crossings configuration with the sign-off corner tt added, commit
+265f17c). The low state is therefore one of the circuit and not only of the
+operating point, and the reference's start-up branch does not bring the loop
+up within 40 us, even at tt. The
+operating point of dacref.sp, which the dac rows and the flat-voltage row of
+the sign-off configuration share, finds the design point at most corners and
+so does not show this. The reference is being reworked on another branch, so
+the case is listed with the figures of cf33121. The slow range meets every
+DAC row at the crossings.
 
 At ss_hot_low the negative end of the fast range is 14.95 mV, 54 uV short.
 The step there is 0.471 mV, 0.4 % above the lower edge of its window, and the
@@ -227,19 +271,24 @@ mid-code offset of 0.10 mV takes the rest. At tt_hot_wcs dV is 15.08 mV,
 18 uV below the 15.1 mV of the flat-voltage row, while every DAC row is met.
 Both are listed misses of the reference under rework.
 
-### 10.4 Droop in the fast range (listed miss)
+### 11.4 Droop on the ADC capacitor (listed miss)
 
-The droop on the ADC capacitor exceeds 0.1 mV/us at every crossing run so far,
-from 0.31 mV/us (ss_hot_high) to 2.05 mV/us (ff_hot_low). Over the last half
-of each amplify phase the output moves as a straight ramp, not as the end of
-a settling tail, and the ramp grows as the loop's DC gain falls: 0.3 to
-0.7 mV/us where the fast range has 74 to 76 dB, and 1.9 to 2.1 mV/us at
-ss_hot_low and ff_hot_low with 60 to 62 dB. The source of the ramp was not
-traced. The case is a listed miss.
+The droop exceeds 0.1 mV/us at every crossing in both ranges, from 0.31 to
+2.05 mV/us in the fast range and from 0.21 to 0.29 mV/us in the slow range.
+It is not a case of the crossings alone. At the sign-off corner tt the fast
+range reads 0.777 mV/us (`signoff sim signoff/jesca.toml settle_fast --corner
+tt -j 1`, commit 9ade360, cells of cf33121), so the droop_fast row of the
+sign-off configuration is missed there too. Over the last half of each
+amplify phase the output moves as a straight ramp, not as the end of a
+settling tail. In the fast range the ramp grows as the loop's DC gain falls,
+to 1.9 and 2.1 mV/us at ss_hot_low and ff_hot_low with 60 to 62 dB, and in
+the slow range, where the gain is above 80 dB, it stays near 0.25 mV/us. The
+source of the ramp was not traced. Settling time and gain are met at every
+crossing except the gain at ss_hot_low and ff_hot_low (Section 11.2).
 
-## 11 Open items
+## 12 Open items
 
-The misses of Section 10 are listed below as keys of the project's own, for the
+The misses of Section 11 are listed below as keys of the project's own, for the
 pending list. They gate nothing in CI, since the crossings are run by hand.
 
 | Key | Best figure | Reason |
@@ -248,6 +297,7 @@ pending list. They gate nothing in CI, since the crossings are run by hand.
 | crossings_loop_ff_hot_low | 59.6 dB, 47.9 deg | first-stage cascode M4b in triode at 1.08 V, 70 C, fast range |
 | crossings_dac_ff_cold_low | 7.72 mV, 0.359 mV | DAC reference at a low-current state, dV 6.97 mV |
 | crossings_dac_tt_cold_bcs | 8.50 mV, 0.267 mV | DAC reference at a low-current state, dV 1.32 mV |
+| crossings_dacref_start | 14.0 mV at ff_hot_wcs, 0.03 to 1.4 mV elsewhere | forcing loop of the DAC reference not started 40 us after a start from zero, also at tt (1.12 mV) |
 | crossings_dac_ss_hot_low | 14.95 mV | step 0.471 mV with a mid-code offset of 0.10 mV |
 | crossings_dacref_tt_hot_wcs | 15.08 mV | dV 18 uV below the flat-voltage row |
-| crossings_settle_fast_droop | 0.31 mV/us | linear ramp in the amplify phase, growing as the loop gain falls |
+| crossings_droop | 0.31 mV/us (fast), 0.21 mV/us (slow) | linear ramp in the amplify phase; also 0.777 mV/us at tt in sign-off |
