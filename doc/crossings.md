@@ -209,7 +209,10 @@ corners tt and ff_hot, through `at`. At ff_hot that is exactly the crossing
 ff_cold_low. At tt it is tt_cold_bcs with typical passives, because the
 sign-off corners carry no bcs resistors at tt. At tt the row reads 2.57 us
 (fast=0) and 2.40 us (fast=1), and the startup row 2.27 us (`signoff sim
-signoff/jesca.toml startup --corner tt -j 1`, commit 9ade360). The row adds
+signoff/jesca.toml startup --corner tt -j 1`, commit 9ade360). At ff_hot it
+reads 2.25 us, the figure of the crossing ff_cold_low, and the startup row
+1.17 us (`signoff sim signoff/jesca.toml startup --corner ff_hot -j 2`,
+commit 49398c2). The row adds
 four runs of the startup testbench, about 2 to 3 min of CI with two in
 parallel.
 
