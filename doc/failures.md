@@ -123,3 +123,10 @@ At this crossing the fast-range loop gives 52.8 dB of DC gain and a phase margin
 
 - Cause: the four stacked devices of the first stage do not fit in 1.08 V when hot. vcp leaves 0.33 V across M5 and vcn puts the folding node at 0.36 V, so o1 (0.39 V) lies below the drain voltage that M4b needs, and the current buffer runs in triode.
 - This case is a listed miss, with the mirror headroom of Section 16.
+
+## 18 Startup bench target at the core's zero state
+
+At ff, 1.08 V, -10 C with bcs passives and at tt, 1.08 V, -10 C with bcs resistors, the startup bench read 10 us, its full length, because its target current was 0.24 to 0.37 nA (`signoff sim crossings/jesca_crossings.toml startup --corner ff_cold_low -j 2`, design of cf33121). The first cut's bench had aborted at the same crossing with a time step too small at vcm.
+
+- Cause: the target came from an operating point with the start-up device opened by alter. That operating point did not converge there, and ngspice's fallback landed on the core's zero state, so the bench compared a running core with a dead one.
+- Fix: the target is read at 15 us from a transient in which a bench switch holds the start-up device's gate low after 5 us. Where the old operating point converged, both targets agree within 0.05 %. The measurement script refuses a target below 0.5 uA. The startup bench now gives a figure at every crossing, at most 3.03 us (ss, 1.08 V, 70 C), and the row startup_cold_low holds 1.08 V and -10 C at tt and ff_hot.
