@@ -115,12 +115,18 @@ proc ring {x cy w} {
 # One array row: a device of two fingers a slot, sources on vdd. A slot holds
 # a unit's drain net, vdd for a dummy, or "half" for the first slot of the
 # half unit, which takes two slots: MH1's two fingers outside, MH2's inside.
-proc array_row {y slots gate} {
+# Dummies sit only at the row ends. LVS drops a dummy only with its gate on
+# vdd too, so the fingers' gates are left apart: the units' top gate contacts
+# are joined on Metal2 and leave on Metal3 over the left dummies, and the
+# dummies' bottom gate contacts drop onto the vdd ring line. A row of dummies
+# alone keeps the generator's joined gates, on vdd.
+proc array_row {y slots} {
     global x0
     set w 8
     set l 10
     set nf [expr {2 * [llength $slots]}]
     set stripes [lrepeat [expr {$nf + 1}] vdd]
+    set units {}
     set k 0
     foreach slot $slots {
         if {$slot eq "half"} {
@@ -130,11 +136,14 @@ proc array_row {y slots gate} {
         } elseif {$slot ne "" && [lindex $stripes [expr {2 * $k + 1}]] eq "vdd"} {
             lset stripes [expr {2 * $k + 1}] $slot
         }
+        if {$slot ne "vdd"} { lappend units $k }
         incr k
     }
     set buses [lsort -unique $stripes]
     set name U[format %d [expr {round($y)}]]
-    lassign [device sg13_lv_pmos $name $x0 $y $w $l $nf viasrc 0 viadrn 0] llx lly urx ury
+    set joined [expr {[llength $units] == 0}]
+    lassign [device sg13_lv_pmos $name $x0 $y $w $l $nf viasrc 0 viadrn 0 conn_gates $joined] \
+        llx lly urx ury
     set cx [expr {($llx + $urx) / 2.0}]
     set cy [expr {($lly + $ury) / 2.0}]
     for {set i 0} {$i <= $nf} {incr i} {
@@ -143,8 +152,28 @@ proc array_row {y slots gate} {
     foreach net $buses {
         line $net [bus_y $cy $w $buses $net] $urx 0.4 metal2
     }
-    line $gate [expr {$cy + $w / 2.0 + 0.22}] $urx 0.3 metal2
-    line vdd [ring $cx $cy $w] $urx 0.3 metal2
+    set gy [expr {$cy + $w / 2.0 + 0.22}]
+    set ry [ring $cx $cy $w]
+    line vdd $ry $urx 0.3 metal2
+    if {$joined} {
+        line vdd $gy $urx 0.3 metal2
+        return $ury
+    }
+
+    # finger j lies between stripes j and j + 1
+    set first [expr {[stripe_x $cx $l $nf [expr {2 * [lindex $units 0]}]] + 0.3}]
+    set last [expr {[stripe_x $cx $l $nf [expr {2 * [lindex $units end] + 2}]] - 0.3}]
+    hline metal2 $first $last $gy 0.29
+    set xa [expr {$first + 1.0}]
+    via2 $xa $gy
+    line idac $gy $xa 0.3 metal3
+    for {set k 0} {$k < [llength $slots]} {incr k} {
+        if {[lindex $slots $k] ne "vdd"} continue
+        foreach j [list [expr {2 * $k}] [expr {2 * $k + 1}]] {
+            set xf [expr {[stripe_x $cx $l $nf $j] + ($l + 0.38) / 2.0}]
+            vline metal2 $xf [expr {$cy - $w / 2.0 - 0.22}] $ry 1.0
+        }
+    }
     return $ury
 }
 
@@ -272,10 +301,11 @@ lassign [small_lines $bar $top $stubs] low high
 set tie_vdd_s $bar
 
 # ---------------------------------------------------------------- unit placement
-# Seven rows of eleven slots. Bit 0 takes the centre and the half unit the two
-# slots left of it, mirrored by two dummies. The other slots pair through the
-# centre, and the pairs go, nearest the centre first, to whichever of the diode
-# and bits 1 to 5 lags most behind its share, so each spreads evenly outwards.
+# Seven rows of eleven slots. Bit 0 takes the centre with bit 1 on either side;
+# the half unit takes the two slots left of these, mirrored by two bit 5 units.
+# The four corners are dummies. The other slots pair through the centre, and
+# the pairs go, nearest the centre first, to whichever of the diode and bits 2
+# to 5 lags most behind its share, so each spreads evenly outwards.
 set rows 7
 set columns 11
 for {set r 0} {$r < $rows} {incr r} {
@@ -283,11 +313,10 @@ for {set r 0} {$r < $rows} {incr r} {
         set slot($r,$c) ""
     }
 }
-set slot(3,5) tail0
-set slot(3,3) half
-set slot(3,4) hold
-set slot(3,6) vdd
-set slot(3,7) vdd
+foreach {r c net} {3 5 tail0  3 4 tail1  3 6 tail1  3 2 half  3 3 hold  3 7 tail5  3 8 tail5
+                   0 0 vdd  0 10 vdd  6 0 vdd  6 10 vdd} {
+    set slot($r,$c) $net
+}
 
 set pairs {}
 for {set r 0} {$r < $rows} {incr r} {
@@ -295,42 +324,36 @@ for {set r 0} {$r < $rows} {incr r} {
         set mr [expr {$rows - 1 - $r}]
         set mc [expr {$columns - 1 - $c}]
         if {$slot($r,$c) ne "" || $r * $columns + $c > $mr * $columns + $mc} continue
-        set distance [expr {hypot($r - 3, ($c - 5) * 2.0)}]
+        set distance [expr {hypot($r - 3, ($c - 5) * 1.7)}]
         lappend pairs [list $distance $r $c $mr $mc]
     }
 }
 set pairs [lsort -real -index 0 $pairs]
 
-set shares {idac 4 tail1 1 tail2 2 tail3 4 tail4 8 tail5 16}
-set total 35
+set shares {idac 4 tail2 2 tail3 4 tail4 8 tail5 15}
+set total 33
 dict for {net count} $shares { set given($net) 0 }
 set done 0
 foreach pair $pairs {
     lassign $pair distance r c mr mc
-    if {$done == $total} {
-        set net vdd
-    } else {
-        set best ""
-        set lag -1e9
-        dict for {net count} $shares {
-            if {$given($net) >= $count} continue
-            set behind [expr {$count * ($done + 1.0) / $total - $given($net)}]
-            if {$behind > $lag} { set lag $behind; set best $net }
-        }
-        set net $best
-        incr given($net)
-        incr done
+    set best ""
+    set lag -1e9
+    dict for {net count} $shares {
+        if {$given($net) >= $count} continue
+        set behind [expr {$count * ($done + 1.0) / $total - $given($net)}]
+        if {$behind > $lag} { set lag $behind; set best $net }
     }
-    set slot($r,$c) $net
-    set slot($mr,$mc) $net
+    incr given($best)
+    incr done
+    set slot($r,$c) $best
+    set slot($mr,$mc) $best
 }
 
 # ---------------------------------------------------------------- array rows
 # A dummy row above and below, and a dummy slot at each end of every row.
-# The dummy rows have their gates on vdd.
 set y [expr {$high + 3.0}]
 set dummies [lrepeat [expr {$columns + 2}] vdd]
-set top [array_row $y $dummies vdd]
+set top [array_row $y $dummies]
 set y [expr {$top + 3.0}]
 for {set r 0} {$r < $rows} {incr r} {
     set slots vdd
@@ -338,10 +361,10 @@ for {set r 0} {$r < $rows} {incr r} {
         lappend slots [expr {$slot($r,$c) eq "hold" ? "" : $slot($r,$c)}]
     }
     lappend slots vdd
-    set top [array_row $y $slots idac]
+    set top [array_row $y $slots]
     set y [expr {$top + 3.0}]
 }
-set top [array_row $y $dummies vdd]
+set top [array_row $y $dummies]
 
 # ---------------------------------------------------------------- lines and trunks
 # Each trunk spans its own lines; a port's trunk runs 1.5 um on for its label.
