@@ -194,10 +194,13 @@ proc small_row {ybase devices} {
             llx lly urx ury
         set cx [expr {($llx + $urx) / 2.0}]
         set cy [expr {($lly + $ury) / 2.0}]
+        # Contact stripes sit l/2 + 0.19 from the centre, 0.03 further out on
+        # an NMOS narrower than 0.3 um, whose diffusion is necked at the gate.
         set half [expr {max($w, 0.3) / 2.0}]
         set offset [expr {$l / 2.0 + 0.19 + ($type eq "sg13_lv_nmos" && $w < 0.3 ? 0.03 : 0.0)}]
         set bar [expr {$cy - $half - 0.59}]
 
+        # source and drain pads, grown to the least Metal1 area clear of the ring
         foreach side {-1 1} net [list $source $drain] {
             set sx [expr {$cx + $side * $offset}]
             set outer [expr {$sx + $side * 0.25}]
@@ -209,6 +212,7 @@ proc small_row {ybase devices} {
 
         set gy [expr {$cy + $half + 0.22}]
         set gb [expr {$cy - $half - 0.22}]
+        # bottom gate contact, grown to the least Metal1 area
         rect metal1 [expr {$cx - 0.25}] [expr {$gb - 0.11}] [expr {$cx + 0.25}] [expr {$gb + 0.08}]
         set gv [expr {$cy + $half + 0.59 + 0.15 + 0.45}]
         vline metal1 $cx [expr {$gy - 0.08}] $gv 0.2
