@@ -250,17 +250,3 @@ C {lab_pin.sym} 1840 200 0 1 {name=l146 lab=vss}
 C {lab_pin.sym} 1800 170 0 0 {name=l147 lab=trim}
 C {lab_pin.sym} 1840 170 0 1 {name=l148 lab=vss}
 T {pull-down, minimum} 1780 215 0 0 0.2 0.2 {}
-T {Wire loads} -40 270 0 0 0.3 0.3 {}
-L 4 -40 300 2340 300 {}
-C {sg13g2_pr/cap_cpara.sym} 260 390 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 260 360 0 1 {name=l149 lab=idac}
-C {lab_pin.sym} 260 420 0 1 {name=l150 lab=vss}
-T {gate line across the array} 220 435 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 390 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 780 360 0 1 {name=l151 lab=trimp}
-C {lab_pin.sym} 780 420 0 1 {name=l152 lab=vss}
-T {route to the folding node} 740 435 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 390 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1300 360 0 1 {name=l153 lab=trimn}
-C {lab_pin.sym} 1300 420 0 1 {name=l154 lab=vss}
-T {route to the folding node} 1260 435 0 0 0.2 0.2 {}
