@@ -130,3 +130,24 @@ At ff, 1.08 V, -10 C with bcs passives and at tt, 1.08 V, -10 C with bcs resisto
 
 - Cause: the target came from an operating point with the start-up device opened by alter. That operating point did not converge there, and ngspice's fallback landed on the core's zero state, so the bench compared a running core with a dead one.
 - Fix: the target is read at 15 us from a transient in which a bench switch holds the start-up device's gate low after 5 us. Where the old operating point converged, both targets agree within 0.05 %. The measurement script refuses a target below 0.5 uA. The startup bench now gives a figure at every crossing, at most 3.03 us (ss, 1.08 V, 70 C), and the row startup_cold_low holds 1.08 V and -10 C at tt and ff_hot.
+
+## 19 Trim DAC layout: dummies counted as a device
+
+The first LVS run of the drawn DAC found 31 PMOS devices in the layout against 30 in the schematic (`signoff run signoff/jesca_trimdac.toml --only lvs`).
+
+- Cause: the dummy fingers at the row ends had their gates on idac, so the extractor merged them into the mirror.
+- Fix: the array rows' gates are no longer joined across the dummies, whose gate, source and drain all sit on vdd.
+
+## 20 Trim DAC layout: generator vias shorted the buses
+
+KLayout's DRC flagged V1.c1 and M2.c1 across the unit array before LVS ran.
+
+- Cause: the IHP device generator puts source and drain vias on every stripe by default, which joined the Metal2 buses of the array.
+- Fix: the units are placed with `viasrc 0 viadrn 0`, and the script places its own vias on the stripes of each net. Metal1 pads on the small steering devices were enlarged against M1.d.
+
+## 21 Drawn trim DAC still carried its wire loads
+
+LVS of the drawn DAC refused the schematic's three estimated wire-load capacitors (cparasitic on idac, trimp and trimn).
+
+- Cause: once a block is drawn, its wiring comes from extraction, so the schematic estimate is both doubled and absent from the layout.
+- Fix: the wire loads were removed from the schematic. `signoff run signoff/jesca_trimdac.toml` then passes DRC, LVS and both step rows in 41 s.
