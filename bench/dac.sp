@@ -10,6 +10,10 @@
 * positive end. The op-amp's systematic offset is in off() and uses range, as
 * it does in the part. The mean step is the span over 63, and off_mid is the
 * offset at the middle code.
+*
+* A forcing loop that finds no operating point leaves ngspice a transient one,
+* whose dV can be anything, so every operating point checks that the loop
+* holds fx on fy within 2 mV and ends the run without figures when it does not.
 
 .include static_stage.spice
 
@@ -25,16 +29,28 @@ alterparam fastlevel=1
 alterparam code=32
 reset
 op
+if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
+  echo "DAC reference forcing loop off balance, no figures"
+  quit 1
+end
 let mid = v(out) - v(vcm)
 set mid_v = $&mid
 alterparam code=0
 reset
 op
+if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
+  echo "DAC reference forcing loop off balance, no figures"
+  quit 1
+end
 let low = v(out) - v(vcm)
 set low_v = $&low
 alterparam code=63
 reset
 op
+if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
+  echo "DAC reference forcing loop off balance, no figures"
+  quit 1
+end
 let high = v(out) - v(vcm)
 let lsb_fast_mv = (high - $low_v) / 63 * 1e3
 let trim_neg_fast_mv = high * 1e3 + lsb_fast_mv / 2
@@ -47,16 +63,28 @@ alterparam fastlevel=0
 alterparam code=32
 reset
 op
+if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
+  echo "DAC reference forcing loop off balance, no figures"
+  quit 1
+end
 let mid = v(out) - v(vcm)
 set mid_v = $&mid
 alterparam code=0
 reset
 op
+if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
+  echo "DAC reference forcing loop off balance, no figures"
+  quit 1
+end
 let low = v(out) - v(vcm)
 set low_v = $&low
 alterparam code=63
 reset
 op
+if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
+  echo "DAC reference forcing loop off balance, no figures"
+  quit 1
+end
 let high = v(out) - v(vcm)
 let lsb_slow_mv = (high - $low_v) / 63 * 1e3
 let trim_neg_slow_mv = high * 1e3 + lsb_slow_mv / 2

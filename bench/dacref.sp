@@ -4,7 +4,9 @@
 * ------------------------------------------------------------------------------
 * dV sets the DAC step through the input replica, so a forcing loop that has
 * lost its headroom shows here first: at ss, 1.08 V, -10 C the npn13G2 base-
-* emitter voltage leaves the PMOS pass devices about 0.35 V.
+* emitter voltage leaves the PMOS pass devices about 0.35 V. A loop without
+* an operating point leaves ngspice a transient one, so the run ends without
+* figures unless the loop holds fx on fy within 2 mV.
 
 .include static_stage.spice
 
@@ -15,6 +17,10 @@ vjoin out a 0
 
 .control
 op
+if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
+  echo "DAC reference forcing loop off balance, no figures"
+  quit 1
+end
 let dv_mv = (v(xbias.dvp) - v(xbias.dvn)) * 1e3
 let vbe_mv = v(xbias.fx) * 1e3
 let force_mv = (v(xbias.fy) - v(xbias.fx)) * 1e3

@@ -262,13 +262,20 @@ C {sg13g2_pr/rhigh.sym} 2600 -800 0 0 {name=R0 w=1e-6 l=226e-6 model=rhigh body=
 C {lab_pin.sym} 2600 -830 0 1 {name=l257 lab=fy}
 C {lab_pin.sym} 2600 -770 0 1 {name=l258 lab=fz}
 T {dV near 16 mV, common level at vcm} 2800 -880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2800 -800 0 0 {name=Rdv w=8e-6 l=218e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2800 -800 0 0 {name=Rdv w=8e-6 l=216e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -830 0 1 {name=l259 lab=dvp}
 C {lab_pin.sym} 2800 -770 0 1 {name=l260 lab=dvn}
 C {sg13g2_pr/rhigh.sym} 2800 -650 0 0 {name=Rcm w=0.5e-6 l=186e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -680 0 1 {name=l261 lab=dvn}
 C {lab_pin.sym} 2800 -620 0 1 {name=l262 lab=vss}
 T {forcing amplifier, tail from the core so it does not follow the range} 3000 -1100 0 0 0.2 0.2 {}
+T {tail at 1/16 of a core unit and 3 pF on vgf: with a 1.25 uA tail the loop crossed over above the fy pole and relaxed at 60 kHz} 3000 -1080 0 0 0.2 0.2 {}
+T {Pfa and Pfb are sized so fda sits near vgf; at W 16u L 12u the mirror's Vds step left 3.6 mV of offset} 3000 -1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -1150 0 0 {name=Pfc l=20u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3280 -1150 0 0 {name=l479 lab=vgf}
+C {lab_pin.sym} 3320 -1180 0 1 {name=l480 lab=vdd}
+C {lab_pin.sym} 3320 -1150 0 1 {name=l481 lab=vdd}
+C {lab_pin.sym} 3320 -1120 0 1 {name=l482 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -800 0 0 {name=Nfa l=10u w=10u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3080 -800 0 0 {name=l263 lab=fy}
 C {lab_pin.sym} 3120 -830 0 1 {name=l264 lab=fda}
@@ -279,17 +286,17 @@ C {lab_pin.sym} 3280 -800 0 0 {name=l267 lab=fx}
 C {lab_pin.sym} 3320 -830 0 1 {name=l268 lab=vgf}
 C {lab_pin.sym} 3320 -800 0 1 {name=l269 lab=vss}
 C {lab_pin.sym} 3320 -770 0 1 {name=l270 lab=fta}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -650 0 0 {name=Nft l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -650 0 0 {name=Nft l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3180 -650 0 0 {name=l271 lab=nb1}
 C {lab_pin.sym} 3220 -680 0 1 {name=l272 lab=fta}
 C {lab_pin.sym} 3220 -650 0 1 {name=l273 lab=vss}
 C {lab_pin.sym} 3220 -620 0 1 {name=l274 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -1000 0 0 {name=Pfa l=12u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -1000 0 0 {name=Pfa l=24u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3080 -1000 0 0 {name=l275 lab=fda}
 C {lab_pin.sym} 3120 -1030 0 1 {name=l276 lab=vdd}
 C {lab_pin.sym} 3120 -1000 0 1 {name=l277 lab=vdd}
 C {lab_pin.sym} 3120 -970 0 1 {name=l278 lab=fda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -1000 0 0 {name=Pfb l=12u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -1000 0 0 {name=Pfb l=24u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3280 -1000 0 0 {name=l279 lab=fda}
 C {lab_pin.sym} 3320 -1030 0 1 {name=l280 lab=vdd}
 C {lab_pin.sym} 3320 -1000 0 1 {name=l281 lab=vdd}
@@ -510,7 +517,7 @@ C {lab_pin.sym} 4680 -900 0 0 {name=l447 lab=ncasc}
 C {lab_pin.sym} 4720 -930 0 1 {name=l448 lab=rb}
 C {lab_pin.sym} 4720 -900 0 1 {name=l449 lab=vss}
 C {lab_pin.sym} 4720 -870 0 1 {name=l450 lab=lbs}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4700 -750 0 0 {name=Mlb l=20u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 -750 0 0 {name=Mldb l=20u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4680 -750 0 0 {name=l451 lab=rb}
 C {lab_pin.sym} 4720 -780 0 1 {name=l452 lab=lbs}
 C {lab_pin.sym} 4720 -750 0 1 {name=l453 lab=vss}
@@ -520,7 +527,7 @@ C {lab_pin.sym} 4880 -900 0 0 {name=l455 lab=ncasc}
 C {lab_pin.sym} 4920 -930 0 1 {name=l456 lab=ra}
 C {lab_pin.sym} 4920 -900 0 1 {name=l457 lab=vss}
 C {lab_pin.sym} 4920 -870 0 1 {name=l458 lab=las}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -750 0 0 {name=Mla l=20u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -750 0 0 {name=Mlda l=20u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4880 -750 0 0 {name=l459 lab=rb}
 C {lab_pin.sym} 4920 -780 0 1 {name=l460 lab=las}
 C {lab_pin.sym} 4920 -750 0 1 {name=l461 lab=vss}
