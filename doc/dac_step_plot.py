@@ -28,8 +28,10 @@ def run_corner(corner):
         if not match:
             continue
         figures = dict(re.findall(r"(\w+)=(-?[\d.eE+-]+)", match.group(2)))
-        steps[float(match.group(1))] = (float(figures["lsb_fast_mv"]),
-                                       float(figures["lsb_slow_mv"]))
+        steps[float(match.group(1))] = (
+            float(figures["lsb_fast_mv"]), float(figures["lsb_slow_mv"]),
+            min(float(figures["trim_neg_fast_mv"]), float(figures["trim_pos_fast_mv"])),
+            min(float(figures["trim_neg_slow_mv"]), float(figures["trim_pos_slow_mv"])))
     if sorted(steps) != [float(t) for t in TEMPS]:
         sys.exit("dac bench gave no step at %s for every temperature:\n%s%s"
                  % (corner, result.stdout, result.stderr))
@@ -49,68 +51,74 @@ def y_of(step):
     return TOP + (Y_RANGE[1] - step) / (Y_RANGE[1] - Y_RANGE[0]) * (HEIGHT - TOP - BOTTOM)
 
 
-def text(x, y, words, anchor="start", size=12):
-    return ('<text x="%.1f" y="%.1f" font-family="DejaVu Sans" font-size="%d" '
-            'text-anchor="%s">%s</text>' % (x, y, size, anchor, words))
+def text(x, y, words, anchor="start", size=12, angle=0):
+    return ["push graphic-context", "stroke none", "fill black", "font 'DejaVu-Sans'",
+            "font-size %d" % size, "text-anchor %s" % anchor,
+            "translate %.1f,%.1f" % (x, y), "rotate %d" % angle,
+            "text 0,0 '%s'" % words, "pop graphic-context"]
 
 
-def svg(results):
-    parts = ['<svg xmlns="http://www.w3.org/2000/svg" width="%d" height="%d">' % (WIDTH, HEIGHT),
-             '<rect width="100%" height="100%" fill="white"/>']
+def line(x1, y1, x2, y2, colour, width=1, dash=None):
+    group = ["push graphic-context", "fill none", "stroke %s" % colour, "stroke-width %g" % width]
+    if dash:
+        group.append("stroke-dasharray %s" % dash)
+    return group + ["line %.1f,%.1f %.1f,%.1f" % (x1, y1, x2, y2), "pop graphic-context"]
+
+
+def mvg(results):
+    parts = ["viewbox 0 0 %d %d" % (WIDTH, HEIGHT), "fill white", "rectangle 0,0 %d,%d" % (WIDTH, HEIGHT)]
     left, right = x_of(TEMPS[0]), x_of(TEMPS[-1])
 
     # window and grid
-    parts.append('<rect x="%.1f" y="%.1f" width="%.1f" height="%.1f" fill="#eeeeee"/>'
-                 % (left, y_of(WINDOW[1]), right - left, y_of(WINDOW[0]) - y_of(WINDOW[1])))
+    parts += ["push graphic-context", "stroke none", "fill #e4e4e4",
+              "rectangle %.1f,%.1f %.1f,%.1f" % (left, y_of(WINDOW[1]), right, y_of(WINDOW[0])),
+              "pop graphic-context"]
     step = Y_RANGE[0]
     while step <= Y_RANGE[1] + 1e-9:
-        parts.append('<line x1="%.1f" y1="%.1f" x2="%.1f" y2="%.1f" stroke="#cccccc"/>'
-                     % (left, y_of(step), right, y_of(step)))
-        parts.append(text(left - 6, y_of(step) + 4, "%.3f" % step, "end", 11))
+        parts += line(left, y_of(step), right, y_of(step), "#c8c8c8")
+        parts += text(left - 6, y_of(step) + 4, "%.3f" % step, "end", 11)
         step += 0.01
     for temp in TEMPS:
-        parts.append(text(x_of(temp), HEIGHT - BOTTOM + 18, "%d" % temp, "middle", 11))
-    parts.append('<rect x="%.1f" y="%d" width="%.1f" height="%d" fill="none" stroke="black"/>'
-                 % (left, TOP, right - left, HEIGHT - TOP - BOTTOM))
-    parts.append(text((left + right) / 2, HEIGHT - 18, "temperature (C)", "middle"))
-    parts.append('<text x="18" y="%.1f" font-family="DejaVu Sans" font-size="12" '
-                 'text-anchor="middle" transform="rotate(-90 18 %.1f)">step referred to the input (mV)</text>'
-                 % ((TOP + HEIGHT - BOTTOM) / 2, (TOP + HEIGHT - BOTTOM) / 2))
+        parts += text(x_of(temp), HEIGHT - BOTTOM + 18, "%d" % temp, "middle", 11)
+    parts += ["push graphic-context", "fill none", "stroke black",
+              "rectangle %.1f,%d %.1f,%d" % (left, TOP, right, HEIGHT - BOTTOM), "pop graphic-context"]
+    parts += text((left + right) / 2, HEIGHT - 18, "temperature (C)", "middle")
+    parts += text(22, (TOP + HEIGHT - BOTTOM) / 2, "step referred to the input (mV)", "middle", 12, -90)
 
     # curves
     for row, (corner, label, colour) in enumerate(CORNERS):
         steps = results[corner]
-        for index, dash in ((0, ""), (1, ' stroke-dasharray="6 4"')):
+        for index, dash in ((0, None), (1, "6 4")):
             points = " ".join("%.1f,%.1f" % (x_of(t), y_of(steps[float(t)][index])) for t in TEMPS)
-            parts.append('<polyline points="%s" fill="none" stroke="%s" stroke-width="2"%s/>'
-                         % (points, colour, dash))
+            parts += ["push graphic-context", "fill none", "stroke %s" % colour, "stroke-width 2"]
+            if dash:
+                parts.append("stroke-dasharray %s" % dash)
+            parts += ["polyline %s" % points, "pop graphic-context"]
         legend_y = TOP + 20 + 22 * row
-        parts.append('<line x1="%d" y1="%d" x2="%d" y2="%d" stroke="%s" stroke-width="2"/>'
-                     % (WIDTH - RIGHT + 15, legend_y - 4, WIDTH - RIGHT + 40, legend_y - 4, colour))
-        parts.append(text(WIDTH - RIGHT + 46, legend_y, label, size=11))
+        parts += line(WIDTH - RIGHT + 15, legend_y - 4, WIDTH - RIGHT + 40, legend_y - 4, colour, 2)
+        parts += text(WIDTH - RIGHT + 46, legend_y, label, size=11)
     legend_y = TOP + 20 + 22 * len(CORNERS) + 10
-    parts.append(text(WIDTH - RIGHT + 15, legend_y, "solid: fast range", size=11))
-    parts.append(text(WIDTH - RIGHT + 15, legend_y + 18, "dashed: slow range", size=11))
-    parts.append(text(WIDTH - RIGHT + 15, legend_y + 36, "grey: 0.469 to 0.500 mV", size=11))
-    parts.append(text(WIDTH - 8, HEIGHT - 4, "generated by doc/dac_step_plot.py from the dac bench",
-                      "end", 9))
-    parts.append("</svg>")
-    return "\n".join(parts)
+    parts += text(WIDTH - RIGHT + 15, legend_y, "solid: fast range", size=11)
+    parts += text(WIDTH - RIGHT + 15, legend_y + 18, "dashed: slow range", size=11)
+    parts += text(WIDTH - RIGHT + 15, legend_y + 36, "grey: 0.469 to 0.500 mV", size=11)
+    parts += text(WIDTH - 8, HEIGHT - 4, "generated by doc/dac_step_plot.py from the dac bench", "end", 9)
+    return "\n".join(parts) + "\n"
 
 
 def main():
-    # SVG is drawn here and rasterised by ImageMagick, since the machines
-    # carry no plotting package for python3
+    # Drawn as ImageMagick vector graphics (MVG), because the machines carry no
+    # plotting package for python3 and ImageMagick's SVG reader drops strokes
     if shutil.which("convert") is None:
         sys.exit("ImageMagick's convert is missing, so no PNG can be made")
     results = {corner: run_corner(corner) for corner, _, _ in CORNERS}
     for corner, _, _ in CORNERS:
         for temp in TEMPS:
-            fast, slow = results[corner][float(temp)]
-            print("%-8s %4d C  fast %.4f mV  slow %.4f mV" % (corner, temp, fast, slow))
-    drawing = OUT.with_suffix(".svg")
-    drawing.write_text(svg(results))
-    subprocess.run(["convert", str(drawing), str(OUT)], check=True)
+            fast, slow, ends_fast, ends_slow = results[corner][float(temp)]
+            print("%-8s %4d C  step %.4f mV (fast) %.4f mV (slow)  ends %.2f mV (fast) %.2f mV (slow)"
+                  % (corner, temp, fast, slow, ends_fast, ends_slow))
+    drawing = OUT.with_suffix(".mvg")
+    drawing.write_text(mvg(results))
+    subprocess.run(["convert", "mvg:%s" % drawing, str(OUT)], check=True)
     drawing.unlink()
 
 
