@@ -151,3 +151,30 @@ LVS of the drawn DAC refused the schematic's three estimated wire-load capacitor
 
 - Cause: once a block is drawn, its wiring comes from extraction, so the schematic estimate is both doubled and absent from the layout.
 - Fix: the wire loads were removed from the schematic. `signoff run signoff/jesca_trimdac.toml` then passes DRC, LVS and both step rows in 41 s.
+
+## 22 DAC reference forcing loop oscillated
+
+With the replica reference of this issue, the dac figures first seemed to sit in the window, but the forcing loop oscillated: dV swung between 0 and 55 mV about every 16 us, and about half of the bench's operating points fell back to an unsettled transient solution. The drawn DAC's own bench showed the same swing on xbias.dvp after 40 to 200 us, and a start from zero left dV at 0.03 to 1.4 mV at most crossings (`signoff sim crossings/jesca_crossings.toml dacref_start --corner C -j 1`, design of cf33121). The reference of Section 12 is replaced by this one.
+
+- Cause: the loop crossed over above the pole at node fy, and the forcing amplifier carried a built-in offset of 3.6 mV because its mirror's drain voltages were 0.16 V apart.
+- Fix: the amplifier's tail was cut to 1/16 of a core unit with about 3 pF on its output, and its mirror became W 1 um, L 24 um (0.34 mV of built-in offset). The dac benches end without figures if the loop is more than 2 mV off balance. After a start from zero, dV reads 15.80 mV at ss_cold, 90 us after the start, having overshot to 38 mV at 20 us (`signoff sim signoff/jesca.toml dacref_start --corner ss_cold -j 1`), and the row dac_flat_start now holds it at every corner, before the trim logic's bias wait of 100 us ends.
+
+## 23 Output mirror of the DAC reference at 1:8 instead of 1:4
+
+- Cause: at L 16 um the kit's threshold depends on width, and devices of W 16 um and W 4 um differ by 33 mV.
+- Fix: both sides of the output mirror use equal finger widths (W 8 um in four fingers against W 2 um).
+
+## 24 Trim DAC step over mismatch samples
+
+The step holds its window at every corner, crossing and temperature (fast 0.4760 to 0.4970 mV, slow 0.4740 to 0.4962 mV, `python3 doc/dac_step_plot.py`), but not over the 20 mismatch samples at tt. The budget is 0.7 % sigma.
+
+- Cause: the replica, the npn13G2 pair and the difference mirror of the reference. The kit gives each npn13G2 instance 10 % of area mismatch whatever its size, and the first replica tail was a single vbp unit of 4 um2.
+- First attempt: the loop fix of Section 22, Rdv 218 um. The fast range at ff_hot, 70 C read 0.503 mV, over the window.
+- Second attempt: Rdv 216 um. 21 of 26 samples gave figures, with a sigma of 3.2 % (fast) and 4.2 % (slow).
+- Third attempt: replica, its mirrors and the output mirror four times larger at the same density, the npn13G2 pair split into one instance a unit, Rdv 217 um. At -10 C, 16 of 20 samples gave figures: fast 0.461 to 0.495 mV (sigma 1.9 %, one outside), slow 0.463 to 0.508 mV (sigma 2.5 %, five outside). The other four samples found no operating point even with node sets for the loop. The 70 C half was not run to the end.
+- The mismatch rows stay pending with these figures (JESCA trim DAC, Sections 3 to 5).
+
+## 25 Duplicate instance names in the bias cell
+
+- Cause: Mla and Mlb named both the PMOS devices of the vbn leg and the replica's NMOS loads, so a mismatch scan by device name read both groups as one.
+- Fix: the loads are Mlda and Mldb.
