@@ -87,3 +87,57 @@ gives the outcome.
          corners)                                              budget of one CPU minute a search holds (21 s
                                                                fast, 42 s slow a seed)
    ====  ==========================================  ========  ===============================================  ==========================================
+
+3 Findings on the first cut
+===========================
+
+The first cut was read as netlists and waveforms and run at the crossings of
+the specification's ranges, which gave ten findings. Each is listed with its
+failing case, its severity, the fix that the design carries and the row, run
+or test that covers it. Figures of the fixes come from the runs named in JESCA
+design failures, the op-amp and trim DAC sizing notes and the crossings table.
+
+.. table:: First-cut findings D1 to D10
+
+   ====  ==========================================  ========  ===============================================  ==========================================
+   Id    Failing case                                Severity  Fix                                              Covered by
+   ====  ==========================================  ========  ===============================================  ==========================================
+   D1    The DAC step reads 0.558 mV at ss, 1.32 V,  high      The unit current comes from a replica of the     rows dac_lsb_*, dac_trim_neg_* and
+         70 C and 0.411 mV at ff, 1.08 V, -10 C,               input device at the pair's density, driven by    dac_trim_pos_* with at = {temp = [-10,
+         against 0.469 to 0.500 mV                             a flat dV (JESCA trim DAC, Section 2). The step  70]} at every corner; the dac lines of
+                                                               holds at every corner, crossing and              the crossings table; doc/dac_step.png
+                                                               temperature
+   D2    Loop DC gain 60.0 dB at ff_hot and 64.8 dB  high      Three-row stacked output sink behind a gate      rows dc_gain and phase_margin on the
+         at ss, 1.08 V, 70 C; mirror cascode with              filter, narrower second stage (Design            extracted op-amp; rows opamp_gain_fast
+         0.14 V across it                                      failures, Sections 13 and 14). The saturation    and opamp_gain_slow of the op-amp's own
+                                                               rows are still missed, and the fast range at     configuration; rows opamp_sat_fast and
+                                                               1.08 V, 70 C is a listed miss (Sections 16       opamp_sat_slow, pending; the loop lines
+                                                               and 17)                                          of the crossings table
+   D3    Fast settling 116.7 ns at ss_cold against   medium    Tail at eight vbp units, gm2 and gmb scaled      stretch row settle_fast_100 on the
+         the 100 ns stretch row                                with gm1, Cc set for the margin at ff_hot.       extracted op-amp (pending, stretch);
+                                                               103.9 ns extracted at ss_cold (Design            phase_margin at ff_hot
+                                                               failures, Section 15)
+   D4    Slow-range droop of 0.29 mV/us on the ADC   medium    No leaking device on x; the settle benches       rows droop_fast and droop_slow at every
+         capacitor at ff_hot                                   print the droop over the last half of the        corner
+                                                               amplify phase
+   D5    Controlled sources drive the phases in the  medium    The static benches drive the phases through      loop, noise and opamp_op benches, which
+         loop, noise and op-amp benches                        jesca_clkgen with a static clock, its storage    include bench/static_stage.spice
+                                                               nodes tied
+   D6    The bias core's mismatch enters the step    high      Replica and gm1 on one bias, HBT pair for the    rows dac_*_mc with 20 samples at tt,
+         once Iu is not a copy of the core current             PTAT source, enlarged replica and mirrors.       pending after three attempts (Design
+                                                               Three attempts left 1.9 % (fast) and 2.5 %       failures, Section 24)
+                                                               (slow) of sigma against 0.7 %
+   D7    The startup bench aborts at tt, 1.08 V,     medium    The target comes from a transient with the       row startup_cold_low at tt and ff_hot;
+         -10 C with bcs resistors                              start-up gate held low, and a target below       the startup lines of the crossings table;
+                                                               0.5 uA is refused (Design failures, Section      tests/test_measure.py
+                                                               18)
+   D8    A weak-inversion CTAT moves Iu 8 to 13 %,   medium    npn13G2 CTAT current through an NMOS-input       rows dac_flat_ss_cold and dac_flat_start
+         and the HBT leaves no headroom at                     forcing amplifier with a PMOS pass device,       (start from zero, every corner)
+         ss_cold                                               loop stabilised (Design failures, Section 22)
+   D9    The folding node carries 0.28 to 0.33 pF    low       Budget of 0.35 pF with wiring, pole gmb / Cx     phase_margin on the extracted op-amp;
+         before wiring                                         above 5 GBW (JESCA op-amp, Section 4)            opamp_op prints the folding-node
+                                                                                                                capacitance
+   D10   Untrimmed sigma of 1.6 to 1.8 mV, most of   medium    The offset budget takes the measured sigma.      row offset_trimmed over 20 samples;
+         it from the PMOS mirror                               The mirror could not grow, since its headroom    stretch row offset_untrimmed
+                                                               is already short (rows opamp_sat_*)
+   ====  ==========================================  ========  ===============================================  ==========================================
