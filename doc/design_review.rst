@@ -137,7 +137,8 @@ design failures, the op-amp and trim DAC sizing notes and the crossings table.
    D9    The folding node carries 0.28 to 0.33 pF    low       Budget of 0.35 pF with wiring, pole gmb / Cx     phase_margin on the extracted op-amp;
          before wiring                                         above 5 GBW (JESCA op-amp, Section 4)            opamp_op prints the folding-node
                                                                                                                 capacitance
-   D10   Untrimmed sigma of 1.6 to 1.8 mV, most of   medium    The offset budget takes the measured sigma.      row offset_trimmed over 20 samples;
-         it from the PMOS mirror                               The mirror could not grow, since its headroom    stretch row offset_untrimmed
-                                                               is already short (rows opamp_sat_*)
+   D10   Untrimmed sigma of 1.6 to 1.8 mV, most of   medium    Not fixed. The offset budget takes the measured  row offset_trimmed over 20 samples;
+         it from the PMOS mirror                               sigma, but the mirror was narrowed to W 12 um    stretch row offset_untrimmed
+                                                               for the headroom at o1 (D2), so its area fell
+                                                               from 8.4 to 4.8 um2
    ====  ==========================================  ========  ===============================================  ==========================================
