@@ -41,11 +41,12 @@ pending list (signoff/pending).
    R7    Uncancelled x-to-out switch charge moves    medium    A half-size dummy on x driven by p1eb, and gain  settle_fast and stage print the gain from
          the output by about 2.2 mV                            taken as the slope between two samples           two consecutive samples at every corner.
                                                                                                                 The injected offset alone is not printed
-   R8    A start-up bench judged against its own     medium    The target is the core current of an operating   startup row at every corner, both ranges,
-         end value passes a dead core                          point with the start-up device opened by alter,  and the planted fault startup_open, which
-                                                               the branch must carry under 1 % of the core,     must fail it at every corner
-                                                               and the bench runs 1 us and 100 us ramps and a
-                                                               forced zero state
+   R8    A start-up bench judged against its own     medium    The target is the core current of a transient    startup row at every corner, both ranges,
+         end value passes a dead core                          with the start-up gate held low (Design          and the planted fault startup_gate_vdd,
+                                                               failures, Section 18), the branch must carry     which fails it at every corner. The first
+                                                               under 1 % of the core, and the bench runs 1 us   fault, the start-up device's drain opened,
+                                                               and 100 us ramps and a forced zero state         was no longer caught at tt, where the core
+                                                                                                                leaves its zero state unaided in 3.15 us
    R9    The search nulls at the gate threshold,     medium    Budgeted as its own line of the offset budget    trim bench prints the residual at 27 C and
          0.3 V above vcm, not at vcm                                                                            the shifts at -10 and 70 C for each seed
    ====  ==========================================  ========  ===============================================  ==========================================

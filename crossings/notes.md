@@ -51,7 +51,9 @@ mended bench (2.17 us at fast=1) and in 4.13 us with the bench of cf33121
 either bench. Removing the 100 pS node shunt from the mended bench did not
 change this (3.19 us at fast=0), and the path by which the core leaves zero
 was not traced. A core that starts within 5 us meets the row, so the bench
-can't fail it without a different fault.
+can't fail it without a different fault. It was replaced by the fault
+startup_gate_vdd (the start-up device's gate on vdd, so the branch never turns
+off), which fails the row at every corner (Design failures, Section 26).
 
 The case is kept as the row startup_cold_low of the sign-off configuration.
 It runs the startup testbench at 1.08 V and -10 C in both ranges at the

@@ -178,3 +178,17 @@ The step holds its window at every corner, crossing and temperature (fast 0.4760
 
 - Cause: Mla and Mlb named both the PMOS devices of the vbn leg and the replica's NMOS loads, so a mismatch scan by device name read both groups as one.
 - Fix: the loads are Mlda and Mldb.
+
+## 26 Planted start-up fault no longer caught
+
+The planted fault that opens the start-up device's drain met the startup row at tt (3.15 us with the mended bench, `signoff sim signoff/jesca.toml startup --corner tt -j 1` on a patched copy), because the core leaves its zero state unaided there.
+
+- Cause: a beta-multiplier core that starts from leakage within 5 us meets the row, so an open start-up device is no failure the bench can see at tt.
+- Fix: the fault became the start-up device's gate wired to vdd instead of the detector output, so the branch never turns off. The startup and startup_cold_low rows read 10 us at every corner in both ranges, with the branch carrying 33 % of the core current at tt. A first version, the detector's pull-down gate on vss, left runs that aborted with a time step too small when the bench's switch cut su at 5 us, so it was dropped.
+
+## 27 Droop on the ADC capacitor from the output sink's gate
+
+The droop rows ask at most 0.1 mV/us. With the stacked output sink the settle benches read 0.777 mV/us (fast range) and 0.279 mV/us (slow range) at tt (`signoff sim signoff/jesca.toml settle_fast --corner tt -j 1`, and settle_slow), and 0.31 to 2.05 mV/us at the crossings.
+
+- Cause: every output step kicks vbn8, the filtered gate of the output sink, by 15 to 20 mV through the overlap capacitance of its 80 out-side fingers, and vbn8 recovers over microseconds through the filter's 2u/48u device. The changing sink current moves o1 by 9 to 13 mV/us, which moves x through the first-stage gain, and the kick reaches vbp and vcp through vbn, so the input pair's gate capacitance pushes 0.1 to 0.25 nA into x. Scratch copies of the bench read 0.063 mV/us with vbn8 held by 1 nF, 0.439 mV/us with ideal bias sources and 7.23 mV/us with the filter shorted. The ADC switch, its reset device, vcm and vref contribute almost nothing.
+- Not fixed. The remedy lies in the op-amp (a sink row shielded by a cascode on a quiet gate line, or vbn8 driven from a low impedance), and the droop rows stand on the pending list.
