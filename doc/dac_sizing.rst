@@ -258,4 +258,41 @@ therefore misses 15 mV at one end whatever the step.
 6 Layout
 ========
 
-The layout text is added from the layout's own run.
+The DAC is drawn by layout/jesca_trimdac.tcl, which places the kit's devices
+through Magic's IHP generators and wires them with plain boxes and vias. The
+mirror is one PMOS array of nine generator rows with a unit finger of W 8 um
+and L 10 um. Each slot holds one unit as two fingers, and neighbouring slots
+share their vdd source stripes. The seven active rows hold eleven slots each,
+with 73 units and four corner dummies.
+
+Bit 0 sits at the centre with bit 1 on either side, and the half unit takes
+the two slots to their left, balanced by two bit-5 units. The other 66 slots
+form 33 pairs symmetric about the centre, dealt out nearest the centre first,
+each pair to whichever of the diode and bits 2 to 5 is furthest behind its
+share. The centroids of the diode and bits 0 to 4 fall on the array centre.
+Bit 5 is off by 0.16 slot (3.3 um) and the half unit by 2.5 slots (52 um).
+Every row ends in a dummy slot, and a full dummy row lies above and below the
+array, so 44 of the 117 slots are dummies with gate, source and drain on vdd.
+The steering switches and code inverters sit in three rows under the array,
+each device in its own guard ring, and every net runs to a Metal4 trunk on the
+left, where the ports are labelled.
+
+.. figure:: jesca_trimdac_layout.png
+
+   Trim DAC layout (layout/layout_png.py)
+
+The cell measures 318.5 um by 162.9 um (51,868 um2) and carries 3.71 pF of
+extracted wiring capacitance. The DAC's own configuration gives zero DRC
+errors, an LVS match and the step referred to the input listed below
+(``signoff run signoff/jesca_trimdac.toml``, 41 s, bias cell and op-amp from
+their schematics).
+
+.. table:: Step referred to the input, extracted DAC (row limit 0.5 mV)
+
+   =========  ==========  ==========
+   Corner     Fast range  Slow range
+   =========  ==========  ==========
+   tt         0.477 mV    0.483 mV
+   ss_cold    0.471 mV    0.486 mV
+   ff_hot     0.500 mV    0.486 mV
+   =========  ==========  ==========
