@@ -24,12 +24,12 @@ C {lab_pin.sym} 220 -430 0 1 {name=l10 lab=tail}
 C {lab_pin.sym} 220 -400 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 220 -370 0 1 {name=l12 lab=trimn}
 T {current buffer: common-gate cascode, gmb 1.4 gm1, above the damping bound 2 gm1 CL / (CL + Cc); wider devices load the folding node and cost phase margin} -360 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=M4a l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=M4a l=0.25u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 -200 0 0 {name=l13 lab=vcn}
 C {lab_pin.sym} -180 -230 0 1 {name=l14 lab=o1a}
 C {lab_pin.sym} -180 -200 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} -180 -170 0 1 {name=l16 lab=trimp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M4b l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M4b l=0.25u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -200 0 0 {name=l17 lab=vcn}
 C {lab_pin.sym} 220 -230 0 1 {name=l18 lab=o1}
 C {lab_pin.sym} 220 -200 0 1 {name=l19 lab=vss}
@@ -46,12 +46,12 @@ C {lab_pin.sym} 220 -30 0 1 {name=l26 lab=trimn}
 C {lab_pin.sym} 220 0 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 220 30 0 1 {name=l28 lab=vss}
 T {mirror near the density of M7, so o1 sits at o1a; more gate area lowers the mirror pole below the phase-margin budget} 480 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=M5a l=0.4u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=M5a l=0.4u w=18u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -600 0 0 {name=l29 lab=o1a}
 C {lab_pin.sym} 620 -630 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 620 -600 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 620 -570 0 1 {name=l32 lab=ma}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=M5b l=0.4u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=M5b l=0.4u w=18u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -600 0 0 {name=l33 lab=o1a}
 C {lab_pin.sym} 820 -630 0 1 {name=l34 lab=vdd}
 C {lab_pin.sym} 820 -600 0 1 {name=l35 lab=vdd}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 820 -430 0 1 {name=l42 lab=mb}
 C {lab_pin.sym} 820 -400 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 820 -370 0 1 {name=l44 lab=o1}
 T {second stage, 160 uA; narrow so that vdd - o1 holds the mirror and its cascode at ff, 1.32 V, 70 C} 1000 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -600 0 0 {name=M7 l=0.4u w=26u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -600 0 0 {name=M7 l=0.4u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 -600 0 0 {name=l45 lab=o1}
 C {lab_pin.sym} 1120 -630 0 1 {name=l46 lab=vdd}
 C {lab_pin.sym} 1120 -600 0 1 {name=l47 lab=vdd}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 1420 110 0 1 {name=l74 lab=vbn}
 C {lab_pin.sym} 1420 140 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1420 170 0 1 {name=l76 lab=vbn8}
 T {Cc 1.18 pF from the cascode source, GBW = gm1 / (2 pi Cc), set by the phase margin at ff, 1.32 V, 70 C; bottom plate on the driven output} 700 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=Cc model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=Cc model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -230 0 1 {name=l53 lab=trimn}
 C {lab_pin.sym} 1000 -170 0 1 {name=l54 lab=out}
 C {iopin.sym} -600 -700 0 0 {name=p1 lab=vdd}

@@ -198,8 +198,8 @@ set top [row $y [list [list sg13_lv_nmos Mr 2 48 1 {vbn vbn8}]] {vbn vbn8} vdd v
 set y [expr {$top + 3.0}]
 
 # ---------------------------------------------------------------- current buffer
-set top [row $y [list [list sg13_lv_nmos M4a 6 0.5 4 [alternate 4 o1a trimp]] \
-                      [list sg13_lv_nmos M4b 6 0.5 4 [alternate 4 o1 trimn]]] \
+set top [row $y [list [list sg13_lv_nmos M4a 6 0.25 4 [alternate 4 o1a trimp]] \
+                      [list sg13_lv_nmos M4b 6 0.25 4 [alternate 4 o1 trimn]]] \
     {o1a trimp o1 trimn} vcn vss]
 set y [expr {$top + 5.0}]
 
@@ -211,11 +211,11 @@ set top [row $y [list [list sg13_lv_pmos M6a 12 0.5 2 {o1a ma o1a}] \
 set y [expr {$top + 3.0}]
 
 # M5a and M5b interleaved in one device, a b b a.
-set top [row $y [list [list sg13_lv_pmos M5 6 0.4 4 {ma vdd mb vdd ma}]] {vdd ma mb} o1a vdd]
+set top [row $y [list [list sg13_lv_pmos M5 9 0.4 4 {ma vdd mb vdd ma}]] {vdd ma mb} o1a vdd]
 set y [expr {$top + 3.0}]
 
 # ---------------------------------------------------------------- second stage
-set top [row $y [list [list sg13_lv_pmos M7 13 0.4 2 {out vdd out}]] {out vdd} o1 vdd]
+set top [row $y [list [list sg13_lv_pmos M7 20 0.4 2 {out vdd out}]] {out vdd} o1 vdd]
 set y [expr {$top + 3.0}]
 
 # ---------------------------------------------------------------- tail
@@ -271,7 +271,7 @@ set top [pair_row $y {d b a b a b a d} s]
 # is brought down through TopMetal1 and TopVia1 to a Metal5 island on trimn.
 # Both leave on Metal4 for their trunks.
 box -40um 112um -40um 112um
-magic::gencell sg13g2::cap_cmim Cc w 28 l 28
+magic::gencell sg13g2::cap_cmim Cc w 29 l 29
 select cell Cc
 lassign [box values] cllx clly curx cury
 select clear
