@@ -23,7 +23,7 @@ C {lab_pin.sym} 180 -400 0 0 {name=l9 lab=inp}
 C {lab_pin.sym} 220 -430 0 1 {name=l10 lab=tail}
 C {lab_pin.sym} 220 -400 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 220 -370 0 1 {name=l12 lab=trimn}
-T {current buffer: common-gate cascode, gmb 1.4 gm1, above the damping bound 2 gm1 CL / (CL + Cc); wider devices load the folding node and cost phase margin} -360 -260 0 0 0.2 0.2 {}
+T {current buffer: common-gate cascode, gmb 1.6 gm1, above the damping bound 2 gm1 CL / (CL + Cc); short channel for its higher threshold and lower Vdsat, which keep it saturated at 1.08 V, 70 C} -360 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=M4a l=0.25u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 -200 0 0 {name=l13 lab=vcn}
 C {lab_pin.sym} -180 -230 0 1 {name=l14 lab=o1a}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 780 -400 0 0 {name=l41 lab=vcp}
 C {lab_pin.sym} 820 -430 0 1 {name=l42 lab=mb}
 C {lab_pin.sym} 820 -400 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 820 -370 0 1 {name=l44 lab=o1}
-T {second stage, 160 uA; narrow so that vdd - o1 holds the mirror and its cascode at ff, 1.32 V, 70 C} 1000 -680 0 0 0.2 0.2 {}
+T {second stage, 160 uA; at the density of M5, so o1 sits at o1a} 1000 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -600 0 0 {name=M7 l=0.4u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 -600 0 0 {name=l45 lab=o1}
 C {lab_pin.sym} 1120 -630 0 1 {name=l46 lab=vdd}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 1380 140 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1420 110 0 1 {name=l74 lab=vbn}
 C {lab_pin.sym} 1420 140 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1420 170 0 1 {name=l76 lab=vbn8}
-T {Cc 1.18 pF from the cascode source, GBW = gm1 / (2 pi Cc), set by the phase margin at ff, 1.32 V, 70 C; bottom plate on the driven output} 700 -280 0 0 0.2 0.2 {}
+T {Cc 1.27 pF from the cascode source, GBW = gm1 / (2 pi Cc), set by the phase margin at ff, 70 C, 1.08 V and 1.32 V; bottom plate on the driven output} 700 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=Cc model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -230 0 1 {name=l53 lab=trimn}
 C {lab_pin.sym} 1000 -170 0 1 {name=l54 lab=out}
