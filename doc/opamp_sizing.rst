@@ -248,7 +248,9 @@ steps are listed below, extracted unless marked, with M4 at W 24 um.
    ===================================  ==============  ==============  ======================
 
 The margin at ff_hot_low is 1.0 degree and the gain 0.3 dB above their rows,
-so these two figures have the least room of the design.
+so these two figures have the least room of the design. The other six
+crossings of the configuration hold both rows with the same command, at worst
+62.3 degrees (ff_cold_low) and 73.1 dB (ff_hot_wcs).
 
 7 Settling
 ==========
