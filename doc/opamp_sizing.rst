@@ -267,6 +267,13 @@ the row of 150 ns. The stretch row of 100 ns is missed by 9.5 ns. A smaller
 Cc would meet it, at the cost of the margin at ff_hot and at ff, 1.08 V, 70 C
 (Section 5).
 
+At the two 1.08 V, 70 C crossings the same bench (``signoff sim
+crossings/jesca_crossings.toml settle_fast --corner CORNER -j 1``) settles in
+98.2 ns (ss_hot_low) and 58.1 ns (ff_hot_low). The stage gain there rose with
+the loop's DC gain, from 3.908 to 3.966 and from 3.894 to 3.957, so
+ff_hot_low still misses the lower gain limit of 3.96 by 0.003. The droop fell
+from 1.88 to 0.67 mV/us and from 2.05 to 0.76 mV/us, still above its row.
+
 8 Layout
 ========
 
