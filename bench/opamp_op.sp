@@ -32,7 +32,7 @@ choldo1 xopamp.o1 vss {choldo1}
 
 * Cc copy, same size as in the op-amp
 vcref cref 0 dc 0 ac 1
-xcref cref 0 cap_cmim w=28e-6 l=28e-6
+xcref cref 0 cap_cmim w=29e-6 l=29e-6
 
 .control
 * ---------------------------------------------------------------- fast range

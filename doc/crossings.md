@@ -77,14 +77,14 @@ The figures of the dac testbench at each crossing are given below, worst over th
 
 | Crossing | dac_trim_neg_fast (at least 15 mV) | dac_trim_pos_fast (at least 15 mV) | dac_lsb_fast (at least 0.469 and at most 0.5 mV) | dac_trim_neg_slow (at least 15 mV) | dac_trim_pos_slow (at least 15 mV) | dac_lsb_slow (at least 0.469 and at most 0.5 mV) | Run time | Commit | Command |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_hot_low | 14.95 mV, missed | 15.19 mV, met | 0.4709 mV, met | 15.23 mV, met | 15.06 mV, met | 0.4733 mV, met | 69 s | 8c90353 | `signoff sim crossings/jesca_crossings.toml dac --corner ss_hot_low -j 1` |
-| ss_hot_high | 15.28 mV, met | 15.19 mV, met | 0.4761 mV, met | 15.33 mV, met | 15.14 mV, met | 0.476 mV, met | 47 s | 8c90353 | `signoff sim crossings/jesca_crossings.toml dac --corner ss_hot_high -j 1` |
-| ff_cold_low | 7.719 mV, missed | 15.23 mV, met | 0.3586 mV, missed | 15.92 mV, met | 15.71 mV, met | 0.4941 mV, met | 68 s | 8c90353 | `signoff sim crossings/jesca_crossings.toml dac --corner ff_cold_low -j 1` |
-| ff_hot_low | 15.21 mV, met | 15.97 mV, met | 0.4872 mV, met | 15.49 mV, met | 15.37 mV, met | 0.4822 mV, met | 32 s | 8c90353 | `signoff sim crossings/jesca_crossings.toml dac --corner ff_hot_low -j 1` |
-| ss_cold_bcs | 15.3 mV, met | 15.13 mV, met | 0.4755 mV, met | 15.64 mV, met | 15.41 mV, met | 0.4853 mV, met | 43 s | 8c90353 | `signoff sim crossings/jesca_crossings.toml dac --corner ss_cold_bcs -j 1` |
-| ff_hot_wcs | 15.43 mV, met | 15.58 mV, met | 0.4845 mV, met | 15.5 mV, met | 15.4 mV, met | 0.4828 mV, met | 36 s | 8c90353 | `signoff sim crossings/jesca_crossings.toml dac --corner ff_hot_wcs -j 1` |
-| tt_cold_bcs | 8.563 mV, missed | 8.5 mV, missed | 0.2666 mV, missed | 15.67 mV, met | 15.45 mV, met | 0.4862 mV, met | 91 s | 8c90353 | `signoff sim crossings/jesca_crossings.toml dac --corner tt_cold_bcs -j 1` |
-| tt_hot_wcs | 15.29 mV, met | 15.26 mV, met | 0.4773 mV, met | 15.33 mV, met | 15.16 mV, met | 0.4764 mV, met | 51 s | 8c90353 | `signoff sim crossings/jesca_crossings.toml dac --corner tt_hot_wcs -j 1` |
+| ss_hot_low | 15.13 mV, met | 15.38 mV, met | 0.4767 mV, met | 15.26 mV, met | 15.09 mV, met | 0.4741 mV, met | 75 s | 6aff07f | `signoff sim crossings/jesca_crossings.toml dac --corner ss_hot_low -j 1` |
+| ss_hot_high | 15.4 mV, met | 15.31 mV, met | 0.4798 mV, met | 15.31 mV, met | 15.12 mV, met | 0.4754 mV, met | 76 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dac --corner ss_hot_high -j 1` |
+| ff_cold_low | 15.53 mV, met | 15.44 mV, met | 0.4839 mV, met | 15.95 mV, met | 15.74 mV, met | 0.4951 mV, met | 66 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dac --corner ff_cold_low -j 1` |
+| ff_hot_low | 15.27 mV, met | 16.03 mV, met | 0.489 mV, met | 15.3 mV, met | 15.18 mV, met | 0.4762 mV, met | 34 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dac --corner ff_hot_low -j 1` |
+| ss_cold_bcs | no figure (exit 1) | no figure (exit 1) | no figure (exit 1) | no figure (exit 1) | no figure (exit 1) | no figure (exit 1) | 10 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dac --corner ss_cold_bcs -j 1` |
+| ff_hot_wcs | 15.83 mV, met | 15.98 mV, met | 0.4971 mV, met | 15.46 mV, met | 15.37 mV, met | 0.4817 mV, met | 50 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dac --corner ff_hot_wcs -j 1` |
+| tt_cold_bcs | 15.34 mV, met | 15.21 mV, met | 0.4774 mV, met | 15.62 mV, met | 15.4 mV, met | 0.4848 mV, met | 65 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dac --corner tt_cold_bcs -j 1` |
+| tt_hot_wcs | 15.43 mV, met | 15.41 mV, met | 0.4819 mV, met | 15.23 mV, met | 15.07 mV, met | 0.4734 mV, met | 44 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dac --corner tt_hot_wcs -j 1` |
 
 ## 6 DAC reference (dacref)
 
@@ -92,14 +92,14 @@ The figures of the dacref testbench at each crossing are given below, worst over
 
 | Crossing | dac_flat (at least 15.1 and at most 16.05 mV) | Run time | Commit | Command |
 |---|---|---|---|---|
-| ss_hot_low | 15.1 mV, met | 15 s | 8c90353 | `signoff sim crossings/jesca_crossings.toml dacref --corner ss_hot_low -j 1` |
-| ss_hot_high | 15.17 mV, met | 17 s | 8c90353 | `signoff sim crossings/jesca_crossings.toml dacref --corner ss_hot_high -j 1` |
-| ff_cold_low | 6.97 mV, missed | 17 s | 8c90353 | `signoff sim crossings/jesca_crossings.toml dacref --corner ff_cold_low -j 1` |
-| ff_hot_low | 15.12 mV, met | 5 s | 8c90353 | `signoff sim crossings/jesca_crossings.toml dacref --corner ff_hot_low -j 1` |
-| ss_cold_bcs | 15.65 mV, met | 9 s | 8c90353 | `signoff sim crossings/jesca_crossings.toml dacref --corner ss_cold_bcs -j 1` |
-| ff_hot_wcs | 15.11 mV, met | 6 s | 8c90353 | `signoff sim crossings/jesca_crossings.toml dacref --corner ff_hot_wcs -j 1` |
-| tt_cold_bcs | 1.317 mV, missed | 20 s | 8c90353 | `signoff sim crossings/jesca_crossings.toml dacref --corner tt_cold_bcs -j 1` |
-| tt_hot_wcs | 15.08 mV, missed | 16 s | 8c90353 | `signoff sim crossings/jesca_crossings.toml dacref --corner tt_hot_wcs -j 1` |
+| ss_hot_low | 15.38 mV, met | 18 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref --corner ss_hot_low -j 1` |
+| ss_hot_high | 15.38 mV, met | 17 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref --corner ss_hot_high -j 1` |
+| ff_cold_low | 15.78 mV, met | 16 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref --corner ff_cold_low -j 1` |
+| ff_hot_low | 15.53 mV, met | 6 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref --corner ff_hot_low -j 1` |
+| ss_cold_bcs | no figure (exit 1) | 8 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref --corner ss_cold_bcs -j 1` |
+| ff_hot_wcs | 15.77 mV, met | 9 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref --corner ff_hot_wcs -j 1` |
+| tt_cold_bcs | 15.66 mV, met | 7 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref --corner tt_cold_bcs -j 1` |
+| tt_hot_wcs | 15.37 mV, met | 9 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref --corner tt_hot_wcs -j 1` |
 
 ## 7 DAC reference from a start at zero (dacref_start)
 
@@ -107,14 +107,14 @@ The figures of the dacref_start testbench at each crossing are given below, wors
 
 | Crossing | dac_flat_start (at least 15.1 and at most 16.05 mV) | Run time | Commit | Command |
 |---|---|---|---|---|
-| ss_hot_low | 0.0848 mV, missed | 25 s | 265f17c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ss_hot_low -j 1` |
-| ss_hot_high | 1.069 mV, missed | 30 s | 265f17c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ss_hot_high -j 1` |
-| ff_cold_low | 0.8251 mV, missed | 34 s | 265f17c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ff_cold_low -j 1` |
-| ff_hot_low | 0.9383 mV, missed | 25 s | 265f17c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ff_hot_low -j 1` |
-| ss_cold_bcs | 0.02571 mV, missed | 24 s | 265f17c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ss_cold_bcs -j 1` |
-| ff_hot_wcs | 13.99 mV, missed | 28 s | 265f17c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ff_hot_wcs -j 1` |
-| tt_cold_bcs | 0.6683 mV, missed | 31 s | 265f17c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner tt_cold_bcs -j 1` |
-| tt_hot_wcs | 1.386 mV, missed | 31 s | 265f17c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner tt_hot_wcs -j 1` |
+| ss_hot_low | 15.38 mV, met | 36 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ss_hot_low -j 1` |
+| ss_hot_high | 15.38 mV, met | 37 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ss_hot_high -j 1` |
+| ff_cold_low | 15.78 mV, met | 36 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ff_cold_low -j 1` |
+| ff_hot_low | 15.53 mV, met | 36 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ff_hot_low -j 1` |
+| ss_cold_bcs | 15.6 mV, met | 38 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ss_cold_bcs -j 1` |
+| ff_hot_wcs | 15.77 mV, met | 46 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ff_hot_wcs -j 1` |
+| tt_cold_bcs | 15.66 mV, met | 46 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref_start --corner tt_cold_bcs -j 1` |
+| tt_hot_wcs | 15.37 mV, met | 42 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref_start --corner tt_hot_wcs -j 1` |
 
 ## 8 Capacitor network and clock generator, fast range (settle_fast)
 
@@ -146,7 +146,7 @@ The figures of the settle_slow testbench at each crossing are given below, worst
 | tt_cold_bcs | 955.3 ns, met | 0.2827 mV/us, missed | 280 s | 9ade360 | `signoff sim crossings/jesca_crossings.toml settle_slow --corner tt_cold_bcs -j 1` |
 | tt_hot_wcs | 828.6 ns, met | 0.2382 mV/us, missed | 243 s | 9ade360 | `signoff sim crossings/jesca_crossings.toml settle_slow --corner tt_hot_wcs -j 1` |
 
-The runs above add up to 129 min, with at most two simulations at a time.
+The runs above add up to 130 min, with at most two simulations at a time.
 
 ## 10 Design state
 

@@ -192,3 +192,12 @@ The droop rows ask at most 0.1 mV/us. With the stacked output sink the settle be
 
 - Cause: every output step kicks vbn8, the filtered gate of the output sink, by 15 to 20 mV through the overlap capacitance of its 80 out-side fingers, and vbn8 recovers over microseconds through the filter's 2u/48u device. The changing sink current moves o1 by 9 to 13 mV/us, which moves x through the first-stage gain, and the kick reaches vbp and vcp through vbn, so the input pair's gate capacitance pushes 0.1 to 0.25 nA into x. Scratch copies of the bench read 0.063 mV/us with vbn8 held by 1 nF, 0.439 mV/us with ideal bias sources and 7.23 mV/us with the filter shorted. The ADC switch, its reset device, vcm and vref contribute almost nothing.
 - Not fixed. The remedy lies in the op-amp (a sink row shielded by a cascode on a quiet gate line, or vbn8 driven from a low impedance), and the droop rows stand on the pending list.
+
+## 28 Op-amp cascode in triode at 1.08 V and 70 C
+
+At the crossings ss and ff, 1.08 V, 70 C the fast-range loop gave 61.7 dB and 59.6 dB of DC gain, with 47.9 degrees of margin at ff (`signoff sim crossings/jesca_crossings.toml loop --corner ss_hot_low -j 1`, and ff_hot_low, extracted op-amp). M4b had a Vds of 91 mV against a Vdsat of 158 mV.
+
+- Cause: the folding node sits at vcn less the cascode's Vgs, and o1 at vdd less the second stage's Vsg. A wider second stage lifts o1 only a little, so at 1.08 V the four stacked devices of the first stage do not fit.
+- First attempt: M5 and M7 1.5 times wider (schematic). 64.7 dB and 63.3 dB with 53.8 degrees, still missed.
+- Second attempt: in addition M4 at L 0.2 um, for a lower Vdsat at the same current. 69.7 dB and 67.4 dB with 57.0 degrees, but the op-amp's own slow-range gain fell to 64.97 dB at ss_cold (`signoff run signoff/jesca_opamp.toml`), so it was not kept. L 0.3 um missed the crossings (67.9 dB, 65.5 dB with 53.7 degrees).
+- Third attempt, kept: M4 at L 0.25 um, M5 W 18 um, M7 W 40 um and Cc 29 um. The crossings give 68.7 dB with 68.2 degrees and 66.3 dB with 56.0 degrees, the sign-off corners 64.8 to 76.5 degrees and 70.9 to 76.0 dB (extracted), and the op-amp's own configuration passes with 69.5 dB (fast, ff_hot) and 69.6 dB (slow, ss_cold). The cost is the stretch row (109.5 ns at ss_cold) and the mirror cascode's saturation margin at ff_hot (-80.9 mV on M6a), which needs vcp reworked in the bias cell.
