@@ -290,7 +290,7 @@ plate on out.
 
 .. figure:: jesca_opamp_layout.png
 
-   Op-amp layout (layout/jesca_opamp_png.py)
+   Op-amp layout (layout/layout_png.py)
 
 The op-amp's own configuration gives zero DRC errors, an LVS match and the
 gain rows above, and its planted fault (Cc drawn with its plates exchanged) is

@@ -6,6 +6,7 @@
 doc/CELL_layout.png, 900 pixels wide and as tall as the cell's aspect needs.
 Run with the Python that has the klayout module:
 
+    $PYTHON_EXE layout/layout_png.py jesca_opamp
     $PYTHON_EXE layout/layout_png.py jesca_trimdac
 """
 

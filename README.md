@@ -51,17 +51,17 @@ The table below gives each row of the specification from the CI run of commit 9f
 
 ## 3 Use
 
-The project needs the sign-off command `signoff`, which is installed on the project's machines; only a last line of SIGNOFF PASS is signed off. It also uses xschem, ngspice 45 with Verilator co-simulation, Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+The project needs the sign-off command `signoff`, which is installed on the project's machines; only a last line of SIGNOFF PASS is signed off. It also uses xschem, ngspice 45 with Verilator co-simulation, Magic with the kit's IHP technology, Python 3 with NumPy, pytest and the klayout module, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 Run the main bench, fast-range settling at the typical corner:
 
     make tt
 
-Run the tests (measurement tests, then the whole sign-off, as CI does):
+Run the tests (measurement and kit-rule tests, the kit-rule script on both layouts, then the sign-off of every configuration in signoff/, as CI does):
 
     make test
 
-Items that are not met or not built yet are listed, with their reasons, in signoff/pending, which CI prints.
+`make layout` writes the two drawn cells into build/layout, and `make crossings` runs the short benches at the crossing corners by hand (doc/crossings.md). Items that are not met or not built yet are listed, with their reasons, in signoff/pending, which CI prints.
 
 ## 4 Files
 
@@ -72,7 +72,9 @@ The table below lists where the design lives.
 | cells/ | xschem schematics and symbols of the five leaf cells |
 | netlist/jesca_stage.spice | hand-written hierarchy of the stage |
 | rtl/jesca_trim.sv | offset-trim logic |
+| layout/ | Magic scripts of the op-amp and trim DAC, the kit-rule script and the layout picture scripts |
 | bench/ | ngspice benches, the co-simulation wrapper and the measurement script |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | op-amp sizing note, design review table and design failures |
-| tests/ | measurement tests and planted faults |
+| signoff/ | sign-off configurations of the stage and of the two drawn cells, the locked limits and the pending list |
+| crossings/ | configuration and script of the runs at the crossing corners, made by hand with `make crossings` |
+| doc/ | op-amp and trim DAC sizing notes, crossings table, design review table, design failures and plots |
+| tests/ | measurement and kit-rule tests, planted faults |
