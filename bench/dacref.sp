@@ -15,13 +15,6 @@ vfast fast_s 0 {vdd}
 rfast fast_s fast 1k
 vjoin out a 0
 
-* The forcing loop and its start-up give Newton more than one basin, and from
-* the default start gmin and source stepping fail at some mismatch samples,
-* leaving an unsettled transient operating point. These node sets start it near
-* the running state; the balance check below still judges the result.
-.nodeset v(xbias.fx)=0.6 v(xbias.fy)=0.6 v(xbias.fz)=0.55 v(xbias.vgf)=0.7
-+ v(xbias.fda)=0.7 v(xbias.fsu)=0
-
 .control
 op
 if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3

@@ -92,39 +92,25 @@ sizing note, Section 3). In the fast range, M6a has 11 mV too little at
 ff_hot_wcs and the margin is 45 to 49 mV at tt_hot_wcs and ss_cold_bcs, while
 the loop figures there are met.
 
-### 11.3 DAC reference and trim DAC fast range (listed miss)
+### 11.3 DAC reference and trim DAC (mended, own row; one listed miss)
 
-At ff_cold_low the negative end of the fast-range window is 7.72 mV with a step
-of 0.359 mV, and at tt_cold_bcs the ends are 8.56 and 8.50 mV with a step of
-0.267 mV, against 15 mV and 0.469 to 0.500 mV. The dacref runs of Section 6
-show the DAC reference off its design point at those crossings. dV is 6.97 mV
-and 1.32 mV against 15.6 mV, and the npn13G2 node fx sits at 415 mV and 78 mV,
-where 634 mV is found at ss_cold_bcs. The forcing amplifier's inputs agree
-within 0.3 mV, so the loop rests at a low-current state of its own.
+On the design of cf33121 the fast-range window fell to 7.72 mV at ff_cold_low
+and to 8.50 mV at tt_cold_bcs, with steps of 0.359 and 0.267 mV, and after a
+start from zero the reference's forcing loop stayed near a low-current state
+at seven of the eight crossings (dV 0.03 to 1.4 mV after 40 us). The loop
+oscillated, so its operating points were snapshots of the swing (Design
+failures, Section 22). With the loop stabilised, the dac, dacref and
+dacref_start lines of Sections 5 to 7 were run again on the present design.
+Every DAC figure is met at seven crossings, and dV after a start from zero
+lies between 15.37 and 15.78 mV at all eight. The start from zero is kept as
+the row dac_flat_start of the sign-off configuration, at every corner, read
+90 us after the start, before the trim logic ends its bias wait.
 
-The dacref_start runs of Section 7 start the whole stage from zero with the
-supply present. The bias core reaches its running current, but the forcing
-loop of the DAC reference stays near its low-current state at seven of the
-eight crossings, with dV between 0.03 and 1.4 mV after 40 us. Only ff_hot_wcs
-comes near its design value (14.0 mV at 40 us, still rising). The core
-current at 40 us equals the startup testbench's target at every crossing
-(2.08 to 2.99 uA). The same testbench at the sign-off corner tt reads 1.12 mV
-(`signoff sim CONFIG dacref_start --corner tt -j 1`, where CONFIG is a scratch
-copy of the crossings configuration with the sign-off corner tt added, commit
-265f17c). The low state is therefore one of the circuit and not only of the
-operating point, and the reference's start-up branch does not bring the loop
-up within 40 us, even at tt. The
-operating point of dacref.sp, which the dac rows and the flat-voltage row of
-the sign-off configuration share, finds the design point at most corners and
-so does not show this. The reference is being reworked on another branch, so
-the case is listed with the figures of cf33121. The slow range meets every
-DAC row at the crossings.
-
-At ss_hot_low the negative end of the fast range is 14.95 mV, 54 uV short.
-The step there is 0.471 mV, 0.4 % above the lower edge of its window, and the
-mid-code offset of 0.10 mV takes the rest. At tt_hot_wcs dV is 15.08 mV,
-18 uV below the 15.1 mV of the flat-voltage row, while every DAC row is met.
-Both are listed misses of the reference under rework.
+At ss_cold_bcs the dac and dacref benches give no figure. Their operating
+point does not find the forcing loop's running state and the balance check
+ends the run, while the transient start of dacref_start reaches 15.60 mV
+there. This is a listed miss of the operating-point benches, not of the
+circuit.
 
 ### 11.4 Droop on the ADC capacitor (listed miss)
 
