@@ -1,13 +1,12 @@
 ## 10 Design state
 
-Every run above simulated the cells, the op-amp layout and the stage netlist of
-commit cf33121, the merged main with the reworked op-amp and the new DAC
-reference. Later commits named in the tables changed only the startup
-testbench, bench/measure.py, the new dacref_start testbench and the crossings
-files. A commit marked "+changes" is one whose run was made while those files
-stood edited and uncommitted, with no cell changed. The bias cell's DAC
-reference is being reworked at the same time on another branch, so the DAC
-figures are those of cf33121.
+The tables above hold the last run of each testbench at each crossing, with
+the commit it ran on. The runs of the reworked op-amp (M4 at L 0.25 um, Cc
+29 um) and of the stabilised DAC reference are those of commit 06b7a25 and
+later. A line with an older commit is one whose testbench and cells did not
+change since, or it is named as such in Section 11. A commit marked
+"+changes" is one whose run was made while crossing or testbench files stood
+edited and uncommitted, with no cell changed.
 
 ## 11 Failing cases
 
@@ -68,29 +67,26 @@ commit 49398c2). The row adds
 four runs of the startup testbench, about 2 to 3 min of CI with two in
 parallel.
 
-### 11.2 Op-amp at 1.08 V and 70 C, fast range (listed miss)
+### 11.2 Op-amp at 1.08 V and 70 C, fast range (mended; gain at ff_hot_low listed)
 
-The loop testbench gives 61.7 dB of DC gain at ss_hot_low and 59.6 dB with
-47.9 degrees of phase margin (beta 1) at ff_hot_low, against 66 dB and
-55 degrees. The opamp_op runs at the same crossings show the current-buffer
-cascodes M4a and M4b in triode. M4b has a Vds of 91 mV against a Vdsat of
-158 mV at ss_hot_low, and 93 mV against 169 mV at ff_hot_low (device table of
-the opamp_op run of Section 4). At 1.08 V and 70 C the four stacked devices of
-the first stage do not fit below o1, so the first-stage gain falls from about
-45 dB to 31 to 33 dB, as the op-amp sizing note (Section 6) found for the
-schematic. A mend needs the op-amp's stack or the bias cell's vcn and vcp,
-which this work does not change, so the case is a listed miss.
+On the design of cf33121 the loop testbench gave 61.7 dB of DC gain at
+ss_hot_low and 59.6 dB with 47.9 degrees of phase margin (beta 1) at
+ff_hot_low, against 66 dB and 55 degrees, because the current-buffer cascodes
+M4a and M4b ran in triode (Vds 91 mV against a Vdsat of 158 mV at ss_hot_low).
+The op-amp was reworked for it (M4 at L 0.25 um, M5 and M7 1.5 times wider,
+Cc 29 um, Design failures, Section 28). The loop now meets both rows at every
+crossing, with the least room at ff_hot_low (66.35 dB and 56.0 degrees).
 
-The settle_fast gain at the same crossings (3.908 at ss_hot_low and 3.894 at
-ff_hot_low, against 3.96) follows from that loss of loop gain and is part of
-the same miss.
+The stage gain of the settle_fast testbench at ff_hot_low is 3.957 against
+3.96, while the small-signal loop gain there is met. The gain is the slope
+between two samples 0.1 V apart at the input, so the op-amp works at two
+output levels 0.4 V apart, where the operating point of the loop testbench
+does not reach. Which device limits the gain at those levels was not traced.
+This is a listed miss. At ss_hot_low the gain is met (3.966).
 
-The saturation margins of Section 4 explain the loop figures and are not
-crossing cases of their own. The slow-range margin is missed by 11 to 18 mV at
-the PMOS mirror M5a at every crossing, as at the sign-off corners (op-amp
-sizing note, Section 3). In the fast range, M6a has 11 mV too little at
-ff_hot_wcs and the margin is 45 to 49 mV at tt_hot_wcs and ss_cold_bcs, while
-the loop figures there are met.
+The saturation margins of the opamp_op lines explain the loop figures and are
+not crossing cases of their own. They are missed at the sign-off corners too
+(rows opamp_sat_fast and opamp_sat_slow, on the pending list).
 
 ### 11.3 DAC reference and trim DAC (mended, own row; one listed miss)
 
@@ -114,18 +110,14 @@ circuit.
 
 ### 11.4 Droop on the ADC capacitor (listed miss)
 
-The droop exceeds 0.1 mV/us at every crossing in both ranges, from 0.31 to
-2.05 mV/us in the fast range and from 0.21 to 0.29 mV/us in the slow range.
-It is not a case of the crossings alone. At the sign-off corner tt the fast
-range reads 0.777 mV/us (`signoff sim signoff/jesca.toml settle_fast --corner
-tt -j 1`, commit 9ade360, cells of cf33121), so the droop_fast row of the
-sign-off configuration is missed there too. Over the last half of each
-amplify phase the output moves as a straight ramp, not as the end of a
-settling tail. In the fast range the ramp grows as the loop's DC gain falls,
-to 1.9 and 2.1 mV/us at ss_hot_low and ff_hot_low with 60 to 62 dB, and in
-the slow range, where the gain is above 80 dB, it stays near 0.25 mV/us. The
-source of the ramp was not traced. Settling time and gain are met at every
-crossing except the gain at ss_hot_low and ff_hot_low (Section 11.2).
+The droop exceeds 0.1 mV/us at every crossing in both ranges, from 0.13 to
+0.73 mV/us in the fast range and from 0.23 to 0.37 mV/us in the slow range.
+It is not a case of the crossings alone, since the droop rows of the sign-off
+configuration are missed at tt too. Over the last half of each amplify phase
+the output moves as a straight ramp. The output step kicks the filtered gate
+of the op-amp's output sink (vbn8), whose recovery through the filter moves o1
+and x for microseconds (Design failures, Section 27). Settling time is met at
+every crossing.
 
 ## 12 Open items
 
@@ -134,11 +126,6 @@ pending list. They gate nothing in CI, since the crossings are run by hand.
 
 | Key | Best figure | Reason |
 |---|---|---|
-| crossings_loop_ss_hot_low | 61.7 dB | first-stage cascode M4b in triode at 1.08 V, 70 C, fast range |
-| crossings_loop_ff_hot_low | 59.6 dB, 47.9 deg | first-stage cascode M4b in triode at 1.08 V, 70 C, fast range |
-| crossings_dac_ff_cold_low | 7.72 mV, 0.359 mV | DAC reference at a low-current state, dV 6.97 mV |
-| crossings_dac_tt_cold_bcs | 8.50 mV, 0.267 mV | DAC reference at a low-current state, dV 1.32 mV |
-| crossings_dacref_start | 14.0 mV at ff_hot_wcs, 0.03 to 1.4 mV elsewhere | forcing loop of the DAC reference not started 40 us after a start from zero, also at tt (1.12 mV) |
-| crossings_dac_ss_hot_low | 14.95 mV | step 0.471 mV with a mid-code offset of 0.10 mV |
-| crossings_dacref_tt_hot_wcs | 15.08 mV | dV 18 uV below the flat-voltage row |
-| crossings_droop | 0.31 mV/us (fast), 0.21 mV/us (slow) | linear ramp in the amplify phase; also 0.777 mV/us at tt in sign-off |
+| crossings_gain_ff_hot_low | 3.957 | stage gain 0.1 % short at 1.08 V, 70 C, fast range; the limiting device at the two output levels was not traced |
+| crossings_dac_ss_cold_bcs | no figure | the operating point of the dac and dacref testbenches misses the forcing loop's running state; dacref_start reads 15.60 mV there |
+| crossings_droop | 0.13 to 0.73 mV/us (fast), 0.23 to 0.37 mV/us (slow) | kick of the output sink's filtered gate; also missed at tt in sign-off |

@@ -201,3 +201,10 @@ At the crossings ss and ff, 1.08 V, 70 C the fast-range loop gave 61.7 dB and 59
 - First attempt: M5 and M7 1.5 times wider (schematic). 64.7 dB and 63.3 dB with 53.8 degrees, still missed.
 - Second attempt: in addition M4 at L 0.2 um, for a lower Vdsat at the same current. 69.7 dB and 67.4 dB with 57.0 degrees, but the op-amp's own slow-range gain fell to 64.97 dB at ss_cold (`signoff run signoff/jesca_opamp.toml`), so it was not kept. L 0.3 um missed the crossings (67.9 dB, 65.5 dB with 53.7 degrees).
 - Third attempt, kept: M4 at L 0.25 um, M5 W 18 um, M7 W 40 um and Cc 29 um. The crossings give 68.7 dB with 68.2 degrees and 66.3 dB with 56.0 degrees, the sign-off corners 64.8 to 76.5 degrees and 70.9 to 76.0 dB (extracted), and the op-amp's own configuration passes with 69.5 dB (fast, ff_hot) and 69.6 dB (slow, ss_cold). The cost is the stretch row (109.5 ns at ss_cold) and the mirror cascode's saturation margin at ff_hot (-80.9 mV on M6a), which needs vcp reworked in the bias cell.
+
+## 29 Operating points of the static benches without the DAC reference's state
+
+With the stabilised reference, opamp_op found no operating point at tt on the extracted op-amp, and the loop testbench none at tt, 1.08 V, -10 C with bcs passives in the fast range at a feedback factor of 1 (`signoff sim crossings/jesca_crossings.toml loop --corner tt_cold_bcs -j 1`). Source stepping failed and the transient fallback did not settle.
+
+- Cause: the forcing loop of the DAC reference gives Newton more than one basin. The dac benches already set its nodes, but the stage shared by the static benches did not.
+- Fix: the node sets of the forcing loop moved into the shared static stage, and the dac benches still check the loop's balance. Both runs then converge: opamp_op at tt gives 67.1 mV (fast) and -5.6 mV (slow) of saturation margin, and the loop at that crossing 65.4 degrees and 74.8 dB.
