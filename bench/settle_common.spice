@@ -49,3 +49,8 @@ rc0 code0 vss 1k
 xdut vdd vss vin vref vcm clk fast trim code5 code4 code3 code2 code1 code0
 + out cmp p1 p2 p2b jesca_stage
 xadc vdd vss out p1 p2 p2b vcm adc_load
+
+* The DAC reference's forcing loop gives Newton more than one basin; these node
+* sets start the operating point near its running state.
+.nodeset v(xdut.xbias.fx)=0.6 v(xdut.xbias.fy)=0.6 v(xdut.xbias.fz)=0.55
++ v(xdut.xbias.vgf)=0.7 v(xdut.xbias.fda)=0.7 v(xdut.xbias.fsu)=0
