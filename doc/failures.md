@@ -207,4 +207,4 @@ At the crossings ss and ff, 1.08 V, 70 C the fast-range loop gave 61.7 dB and 59
 With the stabilised reference, opamp_op found no operating point at tt on the extracted op-amp, and the loop testbench none at tt, 1.08 V, -10 C with bcs passives in the fast range at a feedback factor of 1 (`signoff sim crossings/jesca_crossings.toml loop --corner tt_cold_bcs -j 1`). Source stepping failed and the transient fallback did not settle.
 
 - Cause: the forcing loop of the DAC reference gives Newton more than one basin. The dac benches already set its nodes, but the stage shared by the static benches did not.
-- Fix: the node sets of the forcing loop moved into the shared static stage, and the dac benches still check the loop's balance. Both runs then converge: opamp_op at tt gives 67.1 mV (fast) and -5.6 mV (slow) of saturation margin, and the loop at that crossing 65.4 degrees and 74.8 dB.
+- Fix: the node sets of the forcing loop moved into the shared static stage, and the dac benches still check the loop's balance. The settle, supply, stage and trim benches got the same node sets, after the settle benches too found no operating point at that crossing; settle_fast there then reads 69.7 ns and a gain of 3.983. Both runs then converge: opamp_op at tt gives 67.1 mV (fast) and -5.6 mV (slow) of saturation margin, and the loop at that crossing 65.4 degrees and 74.8 dB.
