@@ -127,7 +127,7 @@ def render(config, out, notes):
         text.append(f"The figures of the {bench} testbench at each crossing are given below, worst over the row's conditions.\n")
         text.append(table(names, limits, lines))
 
-    text.append(f"\nThe runs above add up to {total / 60:.0f} min, with at most two simulations at a time.")
+    text.append(f"\nThe runs above add up to {total / 60:.0f} min of run time.")
     if notes.exists():
         text.append("\n" + notes.read_text().strip())
     return "\n".join(text) + "\n", missing

@@ -128,7 +128,7 @@ The figures of the settle_fast testbench at each crossing are given below, worst
 | ff_hot_low | 57.84 ns, met | 3.957 V/V, missed | 0.73 mV/us, missed | 231 s | 231c969 | `signoff sim crossings/jesca_crossings.toml settle_fast --corner ff_hot_low -j 1` |
 | ss_cold_bcs | 77.89 ns, met | 3.983 V/V, met | 0.2499 mV/us, missed | 228 s | 231c969 | `signoff sim crossings/jesca_crossings.toml settle_fast --corner ss_cold_bcs -j 1` |
 | ff_hot_wcs | 77.82 ns, met | 3.984 V/V, met | 0.1333 mV/us, missed | 223 s | 231c969 | `signoff sim crossings/jesca_crossings.toml settle_fast --corner ff_hot_wcs -j 1` |
-| tt_cold_bcs | no figure (exit 1) | no figure (exit 1) | no figure (exit 1) | 17 s | 01f6bfb | `signoff sim crossings/jesca_crossings.toml settle_fast --corner tt_cold_bcs -j 1` |
+| tt_cold_bcs | 69.66 ns, met | 3.983 V/V, met | 0.326 mV/us, missed | 617 s | 84c201a | `signoff sim crossings/jesca_crossings.toml settle_fast --corner tt_cold_bcs -j 1` |
 | tt_hot_wcs | 82.48 ns, met | 3.984 V/V, met | 0.1631 mV/us, missed | 227 s | 231c969 | `signoff sim crossings/jesca_crossings.toml settle_fast --corner tt_hot_wcs -j 1` |
 
 ## 9 Capacitor network and clock generator, slow range (settle_slow)
@@ -143,10 +143,10 @@ The figures of the settle_slow testbench at each crossing are given below, worst
 | ff_hot_low | 781.9 ns, met | 0.2347 mV/us, missed | 259 s | 231c969 | `signoff sim crossings/jesca_crossings.toml settle_slow --corner ff_hot_low -j 1` |
 | ss_cold_bcs | 1125 ns, met | 0.37 mV/us, missed | 263 s | 231c969 | `signoff sim crossings/jesca_crossings.toml settle_slow --corner ss_cold_bcs -j 1` |
 | ff_hot_wcs | 751.7 ns, met | 0.2323 mV/us, missed | 287 s | 231c969 | `signoff sim crossings/jesca_crossings.toml settle_slow --corner ff_hot_wcs -j 1` |
-| tt_cold_bcs | no figure (exit 1) | no figure (exit 1) | 45 s | ecd2997 | `signoff sim crossings/jesca_crossings.toml settle_slow --corner tt_cold_bcs -j 1` |
+| tt_cold_bcs | 1084 ns, met | 0.3369 mV/us, missed | 481 s | ecd2997+changes | `signoff sim crossings/jesca_crossings.toml settle_slow --corner tt_cold_bcs -j 1` |
 | tt_hot_wcs | 865.2 ns, met | 0.2793 mV/us, missed | 278 s | 231c969 | `signoff sim crossings/jesca_crossings.toml settle_slow --corner tt_hot_wcs -j 1` |
 
-The runs above add up to 117 min, with at most two simulations at a time.
+The runs above add up to 134 min of run time.
 
 ## 10 Design state
 
