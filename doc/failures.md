@@ -208,3 +208,10 @@ With the stabilised reference, opamp_op found no operating point at tt on the ex
 
 - Cause: the forcing loop of the DAC reference gives Newton more than one basin. The dac benches already set its nodes, but the stage shared by the static benches did not.
 - Fix: the node sets of the forcing loop moved into the shared static stage, and the dac benches still check the loop's balance. The settle, supply, stage and trim benches got the same node sets, after the settle benches too found no operating point at that crossing; settle_fast there then reads 69.7 ns and a gain of 3.983. Both runs then converge: opamp_op at tt gives 67.1 mV (fast) and -5.6 mV (slow) of saturation margin, and the loop at that crossing 65.4 degrees and 74.8 dB.
+
+## 30 Stage runs with the extracted trim DAC too slow for CI
+
+With both drawn cells extracted in the stage rows, the first CI run of this issue (commit fbf36d8) had run one settle_fast transient at tt for 25 min of CPU without finishing, where the same bench had taken about 4 min with the schematic DAC, and the trim searches ran 4 to 8 min a seed. CI was stopped there.
+
+- Cause: not traced. Shortened copies of the bench (0.4 us of the 2.8 us) gave 44 s with the schematic DAC and the forcing loop's node sets, 97 s with the schematic DAC and no node sets, and had not finished after 6 min with the extracted DAC. Without node sets, the operating point with the extracted DAC fails at tt.
+- Workaround: the stage rows take the schematic DAC, and the extracted DAC is signed off in its own configuration. The item stands on the pending list.
