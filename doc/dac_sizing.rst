@@ -284,15 +284,18 @@ left, where the ports are labelled.
 The cell measures 318.5 um by 162.9 um (51,868 um2) and carries 3.71 pF of
 extracted wiring capacitance. The DAC's own configuration gives zero DRC
 errors, an LVS match and the step referred to the input listed below
-(``signoff run signoff/jesca_trimdac.toml``, 41 s, bias cell and op-amp from
-their schematics).
+(``signoff run signoff/jesca_trimdac.toml`` on the stabilised reference of
+commit 06b7a25, bias cell and op-amp from their schematics). The stage rows
+of the sign-off configuration take the DAC's schematic, because the stage
+runs with the extracted DAC were too slow for CI (JESCA design failures,
+Section 30).
 
 .. table:: Step referred to the input, extracted DAC (row limit 0.5 mV)
 
    =========  ==========  ==========
    Corner     Fast range  Slow range
    =========  ==========  ==========
-   tt         0.477 mV    0.483 mV
-   ss_cold    0.471 mV    0.486 mV
-   ff_hot     0.500 mV    0.486 mV
+   tt         0.481 mV    0.483 mV
+   ss_cold    0.476 mV    0.488 mV
+   ff_hot     0.497 mV    0.482 mV
    =========  ==========  ==========
