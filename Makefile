@@ -51,7 +51,7 @@ build/trim_cosim_vl.so: $(TRIM_SOURCES)
 # there; Magic's subcells stay beside it and nothing of it is committed.
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@command -v magic >/dev/null || { echo "missing tool: magic"; exit 1; }
 	@test -f $(MAGICRC) || { echo "missing magicrc: $(MAGICRC)"; exit 1; }
 	@rm -rf build/layout/$* && mkdir -p build/layout/$*
