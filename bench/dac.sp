@@ -16,6 +16,7 @@
 * holds fx on fy within 2 mV and ends the run without figures when it does not.
 
 .include static_stage.spice
+.include forcing_nodeset.spice
 
 .param fastlevel=1
 vamp amp 0 0

@@ -9,6 +9,7 @@
 * figures unless the loop holds fx on fy within 2 mV.
 
 .include static_stage.spice
+.include forcing_nodeset.spice
 
 vamp amp 0 0
 vfast fast_s 0 {vdd}

@@ -7,6 +7,7 @@
 * come from the row.
 
 .include static_stage.spice
+.include forcing_nodeset.spice
 
 vamp amp 0 {beta < 0.99 ? vdd : 0}
 vfast fast_s 0 {fast*vdd}

@@ -11,6 +11,7 @@
 * referred to the input by the nominal gain Cs / Cf = 4.
 
 .include static_stage.spice
+.include forcing_nodeset.spice
 .param rdcval=236k
 
 vamp amp 0 {vdd}

@@ -18,6 +18,7 @@
 * figure of the other range.
 
 .include static_stage.spice
+.include forcing_nodeset.spice
 
 .param clkhigh=0 fastlevel=1 inject_out=0 inject_o1=0 inject_x=0 cshort=1e-18 choldo1=1e-18
 vamp amp 0 {clkhigh*vdd}

@@ -54,13 +54,6 @@ rholdm1 xclk.m1 vss 1k
 * with bcs passives unless every node has a shunt; 1 pS moves nothing that
 * these benches read.
 .option rshunt=1e12
-* The DAC reference's forcing loop gives Newton more than one basin, and from
-* the default start gmin and source stepping can fail, leaving an unsettled
-* transient operating point. These node sets start it near its running state;
-* the dac benches still check its balance.
-.nodeset v(xbias.fx)=0.6 v(xbias.fy)=0.6 v(xbias.fz)=0.55 v(xbias.vgf)=0.7
-+ v(xbias.fda)=0.7 v(xbias.fsu)=0
-
 * sample-phase levels of the other clock generator nodes
 .nodeset v(p1)={vdd} v(p1b)=0 v(p1e)={vdd} v(p1eb)=0
 + v(p2)=0 v(p2b)={vdd} v(tr)=0 v(trb)={vdd}

@@ -25,7 +25,7 @@ JESCA is a switched-capacitor gain stage of +4 and ADC driver for the ECG and PP
 
 ## 2 Results
 
-The tables below are signoff's own results tables from the CI run of commit b97f2bc (`.ci/run` in a clean clone, 34 min 36 s on 8 cores, over the issue's 30 minutes), copied unchanged. The stage's configuration ended in SIGNOFF FAIL on three rows that were not yet on the pending list (dac_trim_neg_fast, dac_flat_start and one trim search with no operating point in offset_trimmed); they were added to signoff/pending after that run, which was not repeated. The stage rows simulate the extracted op-amp and the schematic trim DAC, with the other blocks from their schematics; the status column is signoff's wording. Every figure is the worst over the row's corners and samples.
+The tables below are signoff's own results tables from the CI run of commit b97f2bc (`.ci/run` in a clean clone, 34 min 36 s on 8 cores, over the issue's 30 minutes), copied unchanged. The stage's configuration ended in SIGNOFF FAIL on three rows that were not yet on the pending list (dac_trim_neg_fast, dac_flat_start and one trim search with no operating point in offset_trimmed). The dac_flat_start failure came from the bench (Design failures, Section 31) and was mended; the other two were added to signoff/pending. CI was not run again after that. The stage rows simulate the extracted op-amp and the schematic trim DAC, with the other blocks from their schematics; the status column is signoff's wording. Every figure is the worst over the row's corners and samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -215,3 +215,10 @@ With both drawn cells extracted in the stage rows, the first CI run of this issu
 
 - Cause: not traced. Shortened copies of the bench (0.4 us of the 2.8 us) gave 44 s with the schematic DAC and the forcing loop's node sets, 97 s with the schematic DAC and no node sets, and had not finished after 6 min with the extracted DAC. Without node sets, the operating point with the extracted DAC fails at tt.
 - Workaround: the stage rows take the schematic DAC, and the extracted DAC is signed off in its own configuration. The item stands on the pending list.
+
+## 31 Node sets taken as the start of a uic transient
+
+In the CI run of b97f2bc the row dac_flat_start read 7.12 mV at ff_hot, 90 us after a start from zero, against 15.60 mV before the forcing loop's node sets were put into the shared static stage (`signoff sim signoff/jesca.toml dacref_start --corner ff_hot -j 1`).
+
+- Cause: ngspice took the node sets as the initial state of dacref_start's uic transient, so the bench no longer started from zero, and from that state the loop came up slowly.
+- Fix: the node sets moved into their own file (bench/forcing_nodeset.spice), which the operating-point benches include and dacref_start does not. The same run then reads 15.86 mV at 20 us and 15.60 mV at 90 us at ff_hot.
