@@ -11,6 +11,13 @@
 * it does in the part. The mean step is the span over 63, and off_mid is the
 * offset at the middle code.
 *
+* In the fast range Newton misses every operating point from the start, and
+* gmin stepping failed on each before source stepping found it, so the fast
+* range goes straight to source stepping (option gminsteps=0, which each reset
+* clears). In the slow range gmin stepping finds them, and straight source
+* stepping lands some mismatch samples off the forcing loop's balance, so that
+* range keeps the default.
+*
 * A forcing loop that finds no operating point leaves ngspice a transient one,
 * whose dV can be anything, so every operating point checks that the loop
 * holds fx on fy within 2 mV and ends the run without figures when it does not.
@@ -29,6 +36,7 @@ vjoin out a 0
 alterparam fastlevel=1
 alterparam code=32
 reset
+option gminsteps=0
 op
 if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
   echo "DAC reference forcing loop off balance, no figures"
@@ -38,6 +46,7 @@ let mid = v(out) - v(vcm)
 set mid_v = $&mid
 alterparam code=0
 reset
+option gminsteps=0
 op
 if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
   echo "DAC reference forcing loop off balance, no figures"
@@ -47,6 +56,7 @@ let low = v(out) - v(vcm)
 set low_v = $&low
 alterparam code=63
 reset
+option gminsteps=0
 op
 if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
   echo "DAC reference forcing loop off balance, no figures"

@@ -5,7 +5,7 @@
 .param tclk=400n fastlevel=1
 .include settle_common.spice
 
-.tran 0.1n 2.8u 0 0.1n
+.tran 0.1n 2.8u 0 0.5n
 .save v(clkin) v(xadc.s) v(out)
 
 .control

@@ -5,7 +5,7 @@
 .param tclk=4u fastlevel=0
 .include settle_common.spice
 
-.tran 1n 28u 0 1n
+.tran 1n 28u 0 5n
 .save v(clkin) v(xadc.s) v(out)
 
 .control

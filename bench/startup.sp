@@ -53,7 +53,7 @@ ssoff xdut.xbias.su vss soff 0 swoff
 alterparam tramp=10p
 alterparam toff=5u
 reset
-tran 10n 15u 0 10n uic
+tran 10n 15u 0 25n uic
 let core_ref_ua = (@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]) * 1e6
 meas tran core_ref_end find core_ref_ua at=15u
 meas tran core_ref_mid find core_ref_ua at=10u
@@ -67,7 +67,7 @@ alterparam toff=1
 * 1 us ramp
 alterparam tramp=1u
 reset
-tran 10n 11u 0 10n uic
+tran 10n 11u 0 25n uic
 let core = (@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]) * 1e6
 let branch = (abs(@n.xdut.xbias.xms.nsg13_lv_nmos[ids]) + abs(@n.xdut.xbias.xmpu.nsg13_lv_pmos[ids])) * 1e6
 let target = core * 0 + $core_ref
@@ -76,7 +76,7 @@ wrdata ramp1.txt core branch target
 * 100 us ramp
 alterparam tramp=100u
 reset
-tran 50n 110u 0 50n uic
+tran 50n 110u 0 100n uic
 let core = (@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]) * 1e6
 let branch = (abs(@n.xdut.xbias.xms.nsg13_lv_nmos[ids]) + abs(@n.xdut.xbias.xmpu.nsg13_lv_pmos[ids])) * 1e6
 let target = core * 0 + $core_ref
@@ -85,7 +85,7 @@ wrdata ramp100.txt core branch target
 * supply present, core forced to zero
 alterparam tramp=10p
 reset
-tran 10n 10u 0 10n uic
+tran 10n 10u 0 25n uic
 let core = (@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]) * 1e6
 let branch = (abs(@n.xdut.xbias.xms.nsg13_lv_nmos[ids]) + abs(@n.xdut.xbias.xmpu.nsg13_lv_pmos[ids])) * 1e6
 let target = core * 0 + $core_ref

@@ -7,7 +7,7 @@
 .save i(vsup)
 
 .control
-tran 0.2n 2.4u
+tran 0.2n 2.4u 0 1n
 meas tran ifast avg i(vsup) from=0.8u to=2.4u
 let idd_fast_ua = -ifast * 1e6
 set idd_fast = $&idd_fast_ua
@@ -15,7 +15,7 @@ set idd_fast = $&idd_fast_ua
 alterparam tclk=4u
 alterparam fastlevel=0
 reset
-tran 2n 24u
+tran 2n 24u 0 10n
 meas tran islow avg i(vsup) from=8u to=24u
 let idd_slow_ua = -islow * 1e6
 let idd_fast_ua = $idd_fast

@@ -67,15 +67,25 @@ xdut vdd vss vin vref vcm clk fast trim code5 code4 code3 code2 code1 code0
 xadc vdd vss out p1 p2 p2b vcm adc_load
 
 * The DAC reference's forcing loop gives Newton more than one basin; these node
-* sets start the operating point near its running state.
+* sets start the operating point near its running state. The hold runs start
+* from an operating point with the clock high, which Newton misses; on one
+* mismatch sample gmin stepping and then source stepping found none, while
+* straight source stepping finds it (option gminsteps=0). Each hold run checks
+* that the loop holds fx on fy within 2 mV, and ends without figures if not.
+.option gminsteps=0
 .nodeset v(xdut.xbias.fx)=0.6 v(xdut.xbias.fy)=0.6 v(xdut.xbias.fz)=0.55
 + v(xdut.xbias.vgf)=0.7 v(xdut.xbias.fda)=0.7 v(xdut.xbias.fsu)=0
 
 .tran 0.1u {holdphase > 0.5 ? 8u : (fast > 0.5 ? 0.46m : 1.92m)}
-.save v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(done) v(fail) v(out) v(vcm) v(vdd)
+.save v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(done) v(fail) v(out) v(vcm) v(vdd) v(xdut.xbias.fx)
++ v(xdut.xbias.fy)
 
 .control
+* The search ends at done; the run stops there, as done and fail rise together
+* from the same clock edge, and a search that never ends runs to the stop time.
+stop when v(done) > 1.05
 run
+delete all
 let last = length(time) - 1
 let supply = v(vdd)[last]
 let bit5 = v(b5)[last] gt supply/2
@@ -99,14 +109,26 @@ alterparam hold1=$&bit1
 alterparam hold0=$&bit0
 reset
 run
+if abs(v(xdut.xbias.fx)[length(time) - 1] - v(xdut.xbias.fy)[length(time) - 1]) > 2e-3
+  echo "DAC reference forcing loop off balance, no figures"
+  quit 1
+end
 let residual = v(out)[length(time) - 1] - v(vcm)[length(time) - 1]
 set residual_27 = $&residual
 option temp=-10
 run
+if abs(v(xdut.xbias.fx)[length(time) - 1] - v(xdut.xbias.fy)[length(time) - 1]) > 2e-3
+  echo "DAC reference forcing loop off balance, no figures"
+  quit 1
+end
 let residual = v(out)[length(time) - 1] - v(vcm)[length(time) - 1]
 set residual_cold = $&residual
 option temp=70
 run
+if abs(v(xdut.xbias.fx)[length(time) - 1] - v(xdut.xbias.fy)[length(time) - 1]) > 2e-3
+  echo "DAC reference forcing loop off balance, no figures"
+  quit 1
+end
 let residual = v(out)[length(time) - 1] - v(vcm)[length(time) - 1]
 set residual_hot = $&residual
 
@@ -120,6 +142,10 @@ alterparam hold1=0
 alterparam hold0=0
 reset
 run
+if abs(v(xdut.xbias.fx)[length(time) - 1] - v(xdut.xbias.fy)[length(time) - 1]) > 2e-3
+  echo "DAC reference forcing loop off balance, no figures"
+  quit 1
+end
 let vos_untrimmed_mv = (v(out)[length(time) - 1] - v(vcm)[length(time) - 1]) * 1e3
 
 let residual_27_mv = $residual_27 * 1e3

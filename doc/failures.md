@@ -222,3 +222,19 @@ In the CI run of b97f2bc the row dac_flat_start read 7.12 mV at ff_hot, 90 us af
 
 - Cause: ngspice took the node sets as the initial state of dacref_start's uic transient, so the bench no longer started from zero, and from that state the loop came up slowly.
 - Fix: the node sets moved into their own file (bench/forcing_nodeset.spice), which the operating-point benches include and dacref_start does not. The same run then reads 15.86 mV at 20 us and 15.60 mV at 90 us at ff_hot.
+
+## 32 CI over its 30 minutes
+
+The CI run of b97f2bc took 34 min 36 s on 8 cores, 31.5 min of it in the sign-off of the stage. Its run folders give the CPU time of each bench: trim 6,700 s (40 searches), dac 3,200 s (46 runs), settle_fast and settle_slow 1,750 s, stage 1,035 s, startup 630 s, supply 254 s, and about 450 s for the rest.
+
+- Cause: the settle, supply and startup benches fixed a maximum time step (0.1 ns and 1 ns in the settle benches, 0.2 ns and 2 ns in supply, 10 ns in startup), about 28,000 steps a settle run where the time-step control needs far fewer. Every fast-range operating point of the dac bench failed dynamic and then true gmin stepping before source stepping found it, about 10 s each. The trim searches ran to a fixed stop time, 97 us (fast range) and 200 us (slow range) past done.
+- Fix: maximum steps of 0.5 ns and 5 ns in the settle benches, 1 ns and 10 ns in supply, 25 ns and 100 ns in startup. The fast-range operating points of the dac bench go straight to source stepping. The trim search stops once done is high.
+- The figures hold: settle_fast 110.006 ns at ss_cold against 110.033 ns with a droop of 0.2828 mV/us as before, settle_slow 1183.51 ns against 1183.52 ns, the supply current 434.86 and 56.426 uA against 434.875 and 56.426 uA, startup at tt 2.2856 and 2.0609 us against 2.2848 and 2.0512 us, the dac figures at tt within 1 uV, and the trim codes of samples 1 to 7 unchanged (`signoff sim signoff/jesca.toml BENCH --corner C -j 1`, for each bench, with the CI run's figures). One run took 128 s against 357 s (settle_fast), 88 s against 251 s (settle_slow), 99 s against 254 s (supply), 23 s against 80 s (dac at tt) and 163 s against 257 s (trim, slow range).
+
+## 33 Trim hold run with no operating point
+
+In the CI run of b97f2bc the trim bench found no operating point for the hold runs of sample 7 in the slow range, so the row offset_trimmed had no figure there. The search itself had ended with code 31 and done.
+
+- Cause: the hold runs start from an operating point with the clock high and the code held, which Newton misses. For this sample dynamic gmin stepping, true gmin stepping and then source stepping failed, and the transient fallback stopped with a time step too small.
+- Fix: the trim bench goes straight to source stepping (option gminsteps=0), which finds the operating point at 27, -10 and 70 C. Sample 7 then reads 0.206 mV after trim (`signoff sim signoff/jesca.toml trim --corner tt --samples 7 --at fast=0 -j 5`), and samples 1 to 6 keep their codes and figures within 5 uV.
+- Straight source stepping put some mismatch samples of the dac bench's slow range off the forcing loop's balance (samples 4 and 12 at -10 C), where gmin stepping had found the balanced state. The dac bench therefore keeps the default in the slow range, and each hold run of the trim bench now checks that the forcing loop holds fx on fy within 2 mV, ending without figures if it does not. Over 20 samples the dac bench then gives figures for 35 of 40 runs, against 33 in the CI run of b97f2bc (`signoff sim signoff/jesca.toml dac --corner tt --samples 20 -j 3`).
