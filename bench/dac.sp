@@ -14,9 +14,10 @@
 * In the fast range Newton misses every operating point from the start, and
 * gmin stepping failed on each before source stepping found it, so the fast
 * range goes straight to source stepping (option gminsteps=0, which each reset
-* clears). In the slow range gmin stepping finds them, and straight source
-* stepping lands some mismatch samples off the forcing loop's balance, so that
-* range keeps the default.
+* clears). Where that lands off the forcing loop's balance, as at ss, 1.08 V,
+* -10 C, the point is taken again with gmin stepping. The slow range keeps the
+* default, because straight source stepping lands some mismatch samples off
+* the balance there.
 *
 * A forcing loop that finds no operating point leaves ngspice a transient one,
 * whose dV can be anything, so every operating point checks that the loop
@@ -39,6 +40,10 @@ reset
 option gminsteps=0
 op
 if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
+  reset
+  op
+end
+if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
   echo "DAC reference forcing loop off balance, no figures"
   quit 1
 end
@@ -49,6 +54,10 @@ reset
 option gminsteps=0
 op
 if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
+  reset
+  op
+end
+if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
   echo "DAC reference forcing loop off balance, no figures"
   quit 1
 end
@@ -58,6 +67,10 @@ alterparam code=63
 reset
 option gminsteps=0
 op
+if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
+  reset
+  op
+end
 if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
   echo "DAC reference forcing loop off balance, no figures"
   quit 1

@@ -49,5 +49,6 @@ meas ac phase_ugf find phase when magnitude=0 fall=1
 let pm_deg = 180 + phase_ugf
 let ugf_mhz = ugf_hz / 1e6
 print pm_deg ugf_mhz a2_db
+wrdata loop.txt magnitude phase
 .endc
 .end

@@ -9,7 +9,9 @@
 * hold at the start of a sample phase as in operation, and out - vcm of the
 * unity-gain sample phase is read after 8 us at 27, -10 and 70 C. The mid code
 * at 27 C gives the offset before trim. Transients are used because the
-* clock generator's flip-flop is bistable in an operating point.
+* clock generator's flip-flop is bistable in an operating point. The search
+* takes steps of up to 0.5 us, because every decision lasts 30 us or more and
+* a step of 0.1 us doubled the run for the same codes.
 
 .include ../netlist/jesca_stage.spice
 .include adc_load.spice
@@ -67,16 +69,23 @@ xdut vdd vss vin vref vcm clk fast trim code5 code4 code3 code2 code1 code0
 xadc vdd vss out p1 p2 p2b vcm adc_load
 
 * The DAC reference's forcing loop gives Newton more than one basin; these node
-* sets start the operating point near its running state. The hold runs start
-* from an operating point with the clock high, which Newton misses; on one
-* mismatch sample gmin stepping and then source stepping found none, while
-* straight source stepping finds it (option gminsteps=0). Each hold run checks
-* that the loop holds fx on fy within 2 mV, and ends without figures if not.
-.option gminsteps=0
+* sets start the operating point near its running state.
 .nodeset v(xdut.xbias.fx)=0.6 v(xdut.xbias.fy)=0.6 v(xdut.xbias.fz)=0.55
 + v(xdut.xbias.vgf)=0.7 v(xdut.xbias.fda)=0.7 v(xdut.xbias.fsu)=0
 
-.tran 0.1u {holdphase > 0.5 ? 8u : (fast > 0.5 ? 0.46m : 1.92m)}
+* The hold runs start from an operating point with the clock high, where the
+* trim hold latch is bistable and x floats unless the latch holds the phases
+* off. These node sets put the latch in its hold state, as the search leaves
+* it, and 1 pS on every node defines the nodes that the held switches leave
+* open. Each hold run checks that the forcing loop holds fx on fy within 2 mV
+* and ends without figures if not.
+.nodeset v(xdut.xclk.q)={holdphase*vdd} v(xdut.xclk.s1)=0 v(xdut.xclk.sfb)=0
++ v(xdut.xclk.hold)={holdphase*vdd} v(xdut.xclk.holdb)=0 v(xdut.tr)={holdphase*vdd}
++ v(xdut.trb)=0 v(p1)=0 v(xdut.p1b)={holdphase*vdd} v(xdut.p1e)=0
++ v(xdut.p1eb)={holdphase*vdd} v(p2)=0 v(p2b)={holdphase*vdd}
+.option rshunt=1e12
+
+.tran {holdphase > 0.5 ? 0.1u : 0.5u} {holdphase > 0.5 ? 8u : (fast > 0.5 ? 0.46m : 1.92m)}
 .save v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(done) v(fail) v(out) v(vcm) v(vdd) v(xdut.xbias.fx)
 + v(xdut.xbias.fy)
 

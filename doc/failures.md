@@ -238,3 +238,12 @@ In the CI run of b97f2bc the trim bench found no operating point for the hold ru
 - Cause: the hold runs start from an operating point with the clock high and the code held, which Newton misses. For this sample dynamic gmin stepping, true gmin stepping and then source stepping failed, and the transient fallback stopped with a time step too small.
 - Fix: the trim bench goes straight to source stepping (option gminsteps=0), which finds the operating point at 27, -10 and 70 C. Sample 7 then reads 0.206 mV after trim (`signoff sim signoff/jesca.toml trim --corner tt --samples 7 --at fast=0 -j 5`), and samples 1 to 6 keep their codes and figures within 5 uV.
 - Straight source stepping put some mismatch samples of the dac bench's slow range off the forcing loop's balance (samples 4 and 12 at -10 C), where gmin stepping had found the balanced state. The dac bench therefore keeps the default in the slow range, and each hold run of the trim bench now checks that the forcing loop holds fx on fy within 2 mV, ending without figures if it does not. Over 20 samples the dac bench then gives figures for 35 of 40 runs, against 33 in the CI run of b97f2bc (`signoff sim signoff/jesca.toml dac --corner tt --samples 20 -j 3`).
+
+## 34 Straight source stepping at other samples and corners
+
+The CI run of 15a12af, with the source stepping of Sections 32 and 33, took 27 min 45 s but ended in SIGNOFF FAIL. The trim hold runs of samples 10 (-10 C) and 20 in the slow range found no operating point, and the dac bench at ss_cold, -10 C landed off the forcing loop's balance in the fast range, where gmin stepping had found the balanced state.
+
+- Cause: neither continuation method finds every one of these operating points. In the trim hold runs the clock is high, so the trim hold latch is bistable, and in the state with the phases running x floats in the amplify phase, with only leakage to set it.
+- Fix, trim bench: the default methods again, with node sets that put the hold latch in its hold state, as the search leaves it, and 1 pS on every node as in the other operating-point benches. Hold-only copies of the runs of samples 7, 10 and 20 then converge at 27, -10 and 70 C with the mid code (0.210, 0.086 and 0.245 mV after trim), and `signoff sim signoff/jesca.toml trim --corner tt --samples 7 --at fast=0 -j 4` gives the codes of the CI run for samples 1 to 7.
+- Fix, dac bench: the fast range still starts with source stepping, and a point that lands off the balance is taken again with gmin stepping. ss_cold then gives 15.046 mV (fast, -10 C) as in the CI run of b97f2bc.
+- The trim search also takes steps of up to 0.5 us, against 0.1 us. The codes and figures of samples 1 and 2 in both ranges are unchanged, and the runs take 90 to 104 s (slow range) and 71 to 74 s (fast range) against about 200 s and 95 s (`signoff sim signoff/jesca.toml trim --corner tt --samples 2 -j 4`).
