@@ -92,5 +92,12 @@ crossings: netlists
 	@command -v signoff >/dev/null || { echo "missing tool: signoff"; exit 1; }
 	python3 crossings/crossings.py --config $(CROSSINGS) --out build/crossings --doc doc/crossings.md
 
+# ---------------------------------------------------------------- stock flow
+# The trim logic from RTL to a routed layout in build/flow, with its figures.
+.PHONY: flow
+
+flow:
+	flow/run.sh
+
 clean:
 	rm -rf build

@@ -1,0 +1,14 @@
+# ------------------------------------------------------------------------------
+# make_tracks.tcl   routing tracks on the standard-cell grid
+# ------------------------------------------------------------------------------
+
+# The platform's own tracks miss the cells' pin grid, so the detailed router
+# spends most of its time on off-grid access. Metal1 to Metal5 share one grid
+# of 0.48 um in x and 0.42 um in y instead (site 0.48 um, row 3.78 um).
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+  make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+}
+
+# ---------------------------------------------------------------- top metals
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0  -x_pitch 4.0  -y_offset 2.0  -y_pitch 4.0
