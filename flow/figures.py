@@ -41,7 +41,7 @@ def corner_report(path):
     antenna_nets = None
     number = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
     for line in path.read_text().splitlines():
-        found = re.match(rf"^(\w+) (setup|hold) worst slack(?: \w+)? {number}\s*$", line)
+        found = re.match(rf"^(\w+) (setup|hold) {number}\s*$", line)
         if found:
             slack[(found.group(1), found.group(2))] = float(found.group(3))
             continue

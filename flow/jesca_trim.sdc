@@ -14,10 +14,8 @@ set_clock_uncertainty -hold  0.05 [get_clocks clk]
 set_clock_transition 0.15 [get_clocks clk]
 
 # ---------------------------------------------------------------- derates
-set_timing_derate -early -cell_delay 0.95
-set_timing_derate -late  -cell_delay 1.05
-set_timing_derate -early -net_delay  0.95
-set_timing_derate -late  -net_delay  1.05
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
 
 # ---------------------------------------------------------------- ports
 set inputs  [get_ports {rst_n fast cmp}]
