@@ -1,6 +1,6 @@
 // ============================================================================
 // jesca_trim_tb.sv
-// Self-checking testbench of the trim logic around the comparator
+// Self-checking testbench of the trim logic around the stage model
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -21,8 +21,14 @@ module jesca_trim_tb;
   // register before the bias wait starts again.
   localparam int      SYNC_CYCLES  = 4;
   localparam int      HOLD_CYCLES  = 400;
-  localparam real     LSB          = 0.4845e-3;
   localparam real     TRIM_RANGE   = 15.0e-3;
+
+  // The model steps 0.5 ns and 2 ns here instead of its own 0.05 ns and
+  // 0.2 ns, to keep a whole search within seconds. The decisions depend on the
+  // first stage, whose time constant is microseconds, and the start of the
+  // run stops the bench if a step reaches 0.8 / w0 of the fitted pole pair.
+  localparam real     STEP_FAST_NS = 0.5;
+  localparam real     STEP_SLOW_NS = 2.0;
 
   typedef enum int {FREE, STUCK_LOW, STUCK_HIGH} mode_t;
 
@@ -40,13 +46,21 @@ module jesca_trim_tb;
   real        out;
   mode_t      mode;
 
+  real        vin       = 0.6;
+  real        vref      = 0.6;
+  real        vcm       = 0.3;
+  logic       stage_clk = 1'b0;
+
+  int         group;
+  int         groups;
+  int         index;
   int         failures;
   int         cases;
   realtime    event_time;
   realtime    done_time;
 
   // --------------------------------------------------------------------------
-  // Clock, logic and comparator
+  // Clock, logic and stage model
   // --------------------------------------------------------------------------
 
   always #(PERIOD / 2) clk = ~clk;
@@ -67,15 +81,27 @@ module jesca_trim_tb;
     .fail  (fail)
   );
 
-  jesca_trim_comparator #(.LSB(LSB)) comparator (
-    .fast        (fast),
-    .trim        (trim),
-    .code        (code),
-    .offset_fast (offset_fast),
-    .offset_slow (offset_slow),
-    .cmp         (cmp_model),
-    .out         (out)
+  // The stage clock rests low, as in the transistor trim bench, because the
+  // logic sees the stage only through cmp while trim is asserted.
+  jesca_stage_model #(
+    .STEP_FAST_NS (STEP_FAST_NS),
+    .STEP_SLOW_NS (STEP_SLOW_NS)
+  ) stage (
+    .vin   (vin),
+    .vref  (vref),
+    .vcm   (vcm),
+    .clk   (stage_clk),
+    .fast  (fast),
+    .trim  (trim),
+    .code  (code),
+    .out   (out),
+    .cmp   (cmp_model)
   );
+
+  // Case offsets add to the fitted offset of each range, as a mismatch
+  // offset does, and follow the range when it changes.
+  always @(fast, offset_fast, offset_slow)
+    stage.offset_extra = fast ? offset_fast : offset_slow;
 
   assign cmp = (mode == STUCK_LOW)  ? 1'b0 :
                (mode == STUCK_HIGH) ? 1'b1 : cmp_model;
@@ -86,11 +112,27 @@ module jesca_trim_tb;
   // Expected outcome
   // --------------------------------------------------------------------------
 
+  function automatic real lsb(input logic range);
+    return range ? stage.LSB_FAST : stage.LSB_SLOW;
+  endfunction
+
+  // Input offset of the stage model while trim is asserted
+  function automatic real residual(input int trial, input logic range);
+    return (range ? stage.OFFSET_FAST + offset_fast : stage.OFFSET_SLOW + offset_slow)
+         + lsb(range) * (real'(trial) - 32.0)
+         + (range ? stage.HALF_SHIFT_FAST : stage.HALF_SHIFT_SLOW);
+  endfunction
+
+  // Input offset at which the settled output meets the logic threshold
+  function automatic real threshold(input logic range);
+    return (stage.LOGIC_THRESHOLD - vcm) / (range ? stage.A0_FAST_SAMPLE : stage.A0_SLOW_SAMPLE);
+  endfunction
+
   function automatic logic decides_high(input int trial, input logic range);
     case (mode)
       STUCK_LOW:  return 1'b0;
       STUCK_HIGH: return 1'b1;
-      default:    return comparator.settles_high(trial, range);
+      default:    return residual(trial, range) > threshold(range);
     endcase
   endfunction
 
@@ -116,8 +158,15 @@ module jesca_trim_tb;
     return (BIAS_WAIT + 8 * (range ? WAIT_FAST : WAIT_SLOW) + DONE_DELAY) * PERIOD;
   endfunction
 
+  // Case offset at which the settled decision for a code changes
   function automatic real level(input int trial, input logic range);
-    return comparator.code_level(trial, range);
+    return threshold(range) - residual(trial, range) + (range ? offset_fast : offset_slow);
+  endfunction
+
+  // Cases are dealt round the parallel runs of this bench by +group and +groups
+  function automatic logic mine;
+    index++;
+    return (index - 1) % groups == group;
   endfunction
 
   // --------------------------------------------------------------------------
@@ -208,6 +257,7 @@ module jesca_trim_tb;
   task automatic search_case(input string name, input logic range, input real offset,
                              input mode_t cmp_mode);
     realtime elapsed;
+    if (!mine()) return;
     mode        = cmp_mode;
     offset_fast = offset;
     offset_slow = offset;
@@ -216,10 +266,11 @@ module jesca_trim_tb;
     check_search(name, range, elapsed);
   endtask
 
-  // The offsets differ by range, as the systematic offset of the op-amp
-  // does, so that a missed restart keeps a code that the checks reject.
+  // The offsets differ by range, so that a missed restart keeps a code that
+  // the checks reject.
   task automatic range_case(input string name, input logic first_range, input logic after_done);
     realtime elapsed;
+    if (!mine()) return;
     mode        = FREE;
     offset_fast = 3.0e-3;
     offset_slow = -2.5e-3;
@@ -239,6 +290,7 @@ module jesca_trim_tb;
 
   task automatic reset_case(input string name, input logic range, input real offset);
     realtime elapsed;
+    if (!mine()) return;
     mode        = FREE;
     offset_fast = offset;
     offset_slow = offset;
@@ -263,21 +315,32 @@ module jesca_trim_tb;
   initial begin
     failures = 0;
     cases    = 0;
+    index    = 0;
+    group    = 0;
+    groups   = 1;
+    void'($value$plusargs("group=%d", group));
+    void'($value$plusargs("groups=%d", groups));
     mode     = FREE;
     rst_n    = 1'b0;
     fast     = 1'b1;
+
+    if (STEP_FAST_NS * 1e-9 * stage.W0_FAST_SAMPLE  > 0.8 ||
+        STEP_FAST_NS * 1e-9 * stage.W0_FAST_AMPLIFY > 0.8 ||
+        STEP_SLOW_NS * 1e-9 * stage.W0_SLOW_SAMPLE  > 0.8 ||
+        STEP_SLOW_NS * 1e-9 * stage.W0_SLOW_AMPLIFY > 0.8)
+      $fatal(1, "model step too long for the fitted pole pair");
 
     $display("%-30s %-4s %11s  %-12s  %-6s  %-10s  %-24s", "case", "range", "offset",
              "code (exp)", "done", "fail (exp)", "time to done (nominal)");
 
     // Offsets near the levels of codes 16 and 48
     for (int r = 1; r >= 0; r--) begin
-      search_case("level_16_above",  r, level(16, r) + 0.05 * LSB, FREE);
-      search_case("level_16_below",  r, level(16, r) - 0.05 * LSB, FREE);
-      search_case("halfway_16",      r, level(16, r) - 0.50 * LSB, FREE);
-      search_case("level_48_above",  r, level(48, r) + 0.05 * LSB, FREE);
-      search_case("level_48_below",  r, level(48, r) - 0.05 * LSB, FREE);
-      search_case("halfway_48",      r, level(48, r) - 0.50 * LSB, FREE);
+      search_case("level_16_above", r, level(16, r) + 0.05 * lsb(r), FREE);
+      search_case("level_16_below", r, level(16, r) - 0.05 * lsb(r), FREE);
+      search_case("halfway_16",     r, level(16, r) - 0.50 * lsb(r), FREE);
+      search_case("level_48_above", r, level(48, r) + 0.05 * lsb(r), FREE);
+      search_case("level_48_below", r, level(48, r) - 0.05 * lsb(r), FREE);
+      search_case("halfway_48",     r, level(48, r) - 0.50 * lsb(r), FREE);
     end
 
     // Ends of the range
@@ -287,8 +350,8 @@ module jesca_trim_tb;
     end
     search_case("offset_plus_15.0",  1'b1,  15.0e-3, FREE);
     search_case("offset_minus_15.0", 1'b1, -15.0e-3, FREE);
-    search_case("beyond_plus_16",  1'b1,  16.0e-3, FREE);
-    search_case("beyond_minus_16", 1'b1, -16.0e-3, FREE);
+    search_case("beyond_plus_16",    1'b1,  16.0e-3, FREE);
+    search_case("beyond_minus_16",   1'b1, -16.0e-3, FREE);
 
     // Stuck comparator
     search_case("stuck_low",  1'b1, 0.0, STUCK_LOW);
