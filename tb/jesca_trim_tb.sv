@@ -208,7 +208,7 @@ module jesca_trim_tb;
     int limit;
     limit = int'(search_time(range) / PERIOD) + 100;
     for (int cycle = 0; cycle < limit && done !== 1'b1; cycle++) @(negedge clk);
-    elapsed = (done === 1'b1) ? done_time - event_time : -1.0;
+    elapsed = (done === 1'b1 && done_time > event_time) ? done_time - event_time : -1.0;
   endtask
 
   // --------------------------------------------------------------------------
@@ -220,18 +220,22 @@ module jesca_trim_tb;
     logic       flagged;
     logic [5:0] held;
     realtime    nominal;
+    string      shown;
 
     cases++;
     found   = expected_code(range);
     flagged = expected_fail(range);
     nominal = search_time(range);
 
-    $display("%-30s %-4s %8.3f mV  code %2d (%2d)  done %b  fail %b (%b)  %9.3f us (%9.3f)",
+    if (elapsed < 0) shown = "none";
+    else             shown = $sformatf("%0.3f", elapsed / 1us);
+
+    $display("%-30s %-4s %8.3f mV  code %2d (%2d)  done %b  fail %b (%b)  %9s us (%9.3f)",
              name, range ? "fast" : "slow", (range ? offset_fast : offset_slow) * 1e3,
-             code, found, done, fail, flagged, elapsed / 1us, nominal / 1us);
+             code, found, done, fail, flagged, shown, nominal / 1us);
 
     if (elapsed < 0) begin
-      miss("done never asserted");
+      miss("no rising edge of done after the reset or the range change");
       return;
     end
     if (code !== 6'(found))  miss($sformatf("code %0d, expected %0d", code, found));
