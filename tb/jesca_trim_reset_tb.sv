@@ -66,7 +66,7 @@ module jesca_trim_reset_tb;
     else              cmp = 1'bx;
   end
 
-  // fast holds for a random time from a few cycles to beyond a whole search
+  // fast changes at random after fast_hold, so that some searches are cut short
   always begin
     #(fast_hold * 1ns + below(97));
     if (inputs_known) fast = below(2);
@@ -94,7 +94,7 @@ module jesca_trim_reset_tb;
     if ((^{code, trim, done, fail}) === 1'bx) begin
       unknowns++;
       if (unknowns <= 10)
-        $display("unknown output at %0t ns (%s): code %b trim %b done %b fail %b rst_n %b",
+        $display("unknown output at %0.1f ns (%s): code %b trim %b done %b fail %b rst_n %b",
                  $realtime, where, code, trim, done, fail, rst_n);
     end
   endtask
@@ -135,8 +135,8 @@ module jesca_trim_reset_tb;
       fast         = below(2);
       cmp          = below(2);
 
-      // release at a random phase, a fast range that seldom changes on
-      // alternate releases so that searches run to done
+      // release at a random phase, with fast held for 2.5 ms on even
+      // releases so that those searches run to done
       fast_hold = (release_index % 2) ? 3000 : 2500000;
       repeat (3 + below(5)) @(posedge clk);
       #(below(50));
