@@ -154,7 +154,7 @@ LVS of the drawn DAC refused the schematic's three estimated wire-load capacitor
 
 ## 22 DAC reference forcing loop oscillated
 
-With the replica reference of Section 22, the dac figures first seemed to sit in the window, but the forcing loop oscillated: dV swung between 0 and 55 mV about every 16 us, and about half of the bench's operating points fell back to an unsettled transient solution. The drawn DAC's own bench showed the same swing on xbias.dvp after 40 to 200 us, and a start from zero left dV at 0.03 to 1.4 mV at most crossings (`signoff sim crossings/jesca_crossings.toml dacref_start --corner C -j 1`, design of cf33121). The reference of Section 12 is replaced by this one.
+With the first version of the replica reference (JESCA trim DAC, Section 1), the dac figures first seemed to sit in the window, but the forcing loop oscillated: dV swung between 0 and 55 mV about every 16 us, and about half of the bench's operating points fell back to an unsettled transient solution. The drawn DAC's own bench showed the same swing on xbias.dvp after 40 to 200 us, and a start from zero left dV at 0.03 to 1.4 mV at most crossings (`signoff sim crossings/jesca_crossings.toml dacref_start --corner C -j 1`, design of cf33121). The reference of Section 12 is replaced by this one.
 
 - Cause: the loop crossed over above the pole at node fy, and the forcing amplifier carried a built-in offset of 3.6 mV because its mirror's drain voltages were 0.16 V apart.
 - Fix: the amplifier's tail was cut to 1/16 of a core unit with about 3 pF on its output, and its mirror became W 1 um, L 24 um (0.34 mV of built-in offset). The dac benches end without figures if the loop is more than 2 mV off balance. After a start from zero, dV reads 15.80 mV at ss_cold, 90 us after the start, having overshot to 38 mV at 20 us (`signoff sim signoff/jesca.toml dacref_start --corner ss_cold -j 1`), and the row dac_flat_start now holds it at every corner, before the trim logic's bias wait of 100 us ends.
