@@ -92,5 +92,17 @@ crossings: netlists
 	@command -v signoff >/dev/null || { echo "missing tool: signoff"; exit 1; }
 	python3 crossings/crossings.py --config $(CROSSINGS) --out build/crossings --doc doc/crossings.md
 
+# ---------------------------------------------------------------- model sweep
+# Settling of the real-number model over step size, trim code and range, with
+# the committed fit, by hand and never in CI. The plot is drawn even when a
+# case misses, and the target then fails.
+.PHONY: model-sweep
+
+model-sweep:
+	@for tool in iverilog vvp convert python3; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	python3 model/sweep.py --out build/model_sweep/model_sweep.csv; status=$$?; \
+	  python3 doc/model_sweep_plot.py && exit $$status
+
 clean:
 	rm -rf build

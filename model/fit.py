@@ -4,8 +4,17 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import concurrent.futures
 import math
+import os
+import subprocess
 import sys
+
+import numpy
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+import measure  # noqa: E402
 
 PARAMETER_NAMES = [
     "A0_FAST_SAMPLE", "A0_FAST_AMPLIFY", "A0_SLOW_SAMPLE", "A0_SLOW_AMPLIFY",
@@ -65,14 +74,257 @@ def write_parameters(values, path, origin):
         handle.write("\n".join(lines) + "\n")
 
 
+class FitError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- decks
+RANGES = {"fast": {"level": 1, "period": 400e-9, "periods": 7, "step": 0.1e-9, "largest": 0.5e-9},
+          "slow": {"level": 0, "period": 4e-6, "periods": 7, "step": 1e-9, "largest": 5e-9}}
+
+BLOCKS_DECK = """* model fit: op-amp, DAC and loads, {name} range
+.include {header}
+.include {netlist}
+.param fastlevel={level}
+.include {root}/model/fit_blocks.spice
+.end
+"""
+
+# The settle benches' stimulus and time steps, with p2 saved for the clock
+# generator's delay.
+SETTLE_DECK = """* model fit: transistor settling, {name} range
+.include {header}
+.include {netlist}
+.param tclk={period} fastlevel={level}
+.include {root}/bench/settle_common.spice
+
+.tran {step} {stop} 0 {largest}
+.save v(clkin) v(xadc.s) v(p2)
+
+.control
+set num_threads=1
+run
+wrdata settle.txt v(clkin) v(xadc.s) v(p2)
+.endc
+.end
+"""
+
+
+def write_decks(folder, header, netlist):
+    jobs = []
+    for name, setting in RANGES.items():
+        blocks = os.path.join(folder, f"blocks_{name}")
+        os.makedirs(blocks, exist_ok=True)
+        with open(os.path.join(blocks, "deck.sp"), "w") as handle:
+            handle.write(BLOCKS_DECK.format(name=name, header=header, netlist=netlist, level=setting["level"], root=ROOT))
+        jobs.append(blocks)
+        settle = os.path.join(folder, f"settle_{name}")
+        os.makedirs(settle, exist_ok=True)
+        with open(os.path.join(settle, "deck.sp"), "w") as handle:
+            handle.write(SETTLE_DECK.format(name=name, header=header, netlist=netlist, root=ROOT, level=setting["level"],
+                                            period=setting["period"], step=setting["step"], largest=setting["largest"],
+                                            stop=setting["period"] * setting["periods"]))
+        jobs.append(settle)
+    return jobs
+
+
+def run_ngspice(folder):
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return folder, result.returncode
+
+
+def simulate(folders, jobs):
+    failed = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        for folder, code in pool.map(run_ngspice, folders):
+            if code != 0:
+                failed.append(f"{os.path.basename(folder)} (exit {code})")
+    if failed:
+        raise FitError("ngspice failed in " + ", ".join(failed))
+
+
+# ---------------------------------------------------------------- block figures
+def read_columns(path, columns):
+    """Data columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        table = numpy.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise FitError(f"cannot read {path}: {error}") from None
+    if table.shape[1] != columns + 1 or table.shape[0] < 10 or not numpy.all(numpy.isfinite(table)):
+        raise FitError(f"{path} does not hold {columns} finite columns of a sweep")
+    return table[:, 0], [table[:, index + 1] for index in range(columns)]
+
+
+def read_line(path, key, count):
+    try:
+        with open(path) as handle:
+            words = handle.read().split()
+    except OSError as error:
+        raise FitError(f"cannot read {path}: {error}") from None
+    if len(words) != count + 1 or words[0] != key:
+        raise FitError(f"{path} does not hold {count} values after {key}")
+    try:
+        values = [float(word) for word in words[1:]]
+    except ValueError:
+        raise FitError(f"{path} holds a value that is not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise FitError(f"{path} holds a value that is not finite")
+    return values
+
+
+def fit_open_loop(frequency, gain, least=0.1):
+    """DC gain, unity-gain frequency of the dominant pole and the pole pair of
+    A0 / ((1 + s / pd) (1 + 2 zeta s / w0 + s^2 / w0^2)), by a linear fit of
+    1 / A against a cubic over the band where |A| stays above least."""
+    band = (numpy.abs(gain) >= least)
+    top = numpy.nonzero(~band)[0]
+    last = top[0] if len(top) else len(gain)
+    if last < 40:
+        raise FitError("too few points above the gain floor to fit the open loop")
+    scale = 2 * math.pi * frequency[last - 1]
+    s = 2j * math.pi * frequency[:last] / scale
+    measured = gain[:last]
+    basis = numpy.column_stack([measured * s ** power for power in range(4)])
+    matrix = numpy.vstack([basis.real, basis.imag])
+    target = numpy.concatenate([numpy.ones(last), numpy.zeros(last)])
+    coefficients, *_ = numpy.linalg.lstsq(matrix, target, rcond=None)
+    if coefficients[0] <= 0 or coefficients[3] == 0:
+        raise FitError(f"open-loop fit has no positive DC gain ({coefficients})")
+    roots = numpy.roots(coefficients[::-1]) * scale
+    roots = roots[numpy.argsort(numpy.abs(roots))]
+    dominant, pair = roots[0], roots[1:]
+    if abs(dominant.imag) > 1e-6 * abs(dominant) or dominant.real >= 0 or numpy.any(pair.real >= 0):
+        raise FitError(f"open-loop fit gives poles {roots}, not a dominant pole and a stable pair")
+    dc_gain = 1 / coefficients[0]
+    natural = math.sqrt(abs((pair[0] * pair[1]).real))
+    damping = -(pair[0] + pair[1]).real / (2 * natural)
+    fitted = dc_gain / ((1 - 2j * math.pi * frequency[:last] / dominant.real)
+                        * (1 + 2j * math.pi * frequency[:last] * 2 * damping / natural
+                           - (2 * math.pi * frequency[:last] / natural) ** 2))
+    error = float(numpy.max(numpy.abs(fitted / measured - 1)))
+    return dc_gain, dc_gain * abs(dominant.real), natural, damping, error
+
+
+def largest_slopes(time, output, stretch):
+    """Largest rising and falling slope (V/s) of the vref step and its return."""
+    grid = numpy.arange(time[0], time[-1], 0.05e-9 * stretch)
+    slope = numpy.gradient(numpy.interp(grid, time, output), grid)
+    rising = (grid > 50e-9 * stretch) & (grid < 300e-9 * stretch)
+    falling = grid > 300e-9 * stretch
+    up, down = float(numpy.max(slope[rising])), float(-numpy.min(slope[falling]))
+    if up <= 0 or down <= 0:
+        raise FitError("the slew record shows no rise or no fall")
+    return up, down
+
+
+def block_parameters(folder, name):
+    prefix = name.upper()
+    values, notes = {}, []
+    off_mid, off_low, off_high, off_trim = read_line(os.path.join(folder, "offsets.txt"), "offsets", 4)
+    values[f"OFFSET_{prefix}"] = off_mid
+    values[f"LSB_{prefix}"] = (off_high - off_low) / 63
+    values[f"HALF_SHIFT_{prefix}"] = off_trim - off_mid
+
+    for load in ("sample", "amplify"):
+        frequency, (real, imaginary) = read_columns(os.path.join(folder, f"gain_{load}.txt"), 2)
+        dc_gain, unity, natural, damping, error = fit_open_loop(frequency, real + 1j * imaginary)
+        key = f"{prefix}_{load.upper()}"
+        values[f"A0_{key}"], values[f"WU_{key}"] = dc_gain, unity
+        values[f"W0_{key}"], values[f"ZETA_{key}"] = natural, damping
+        notes.append(f"{name} {load}: A0 {20 * math.log10(dc_gain):.1f} dB, GBW {unity / 2 / math.pi / 1e6:.1f} MHz, "
+                     f"f0 {natural / 2 / math.pi / 1e6:.1f} MHz, zeta {damping:.3f}, largest misfit {100 * error:.1f} %")
+
+    time, (output,) = read_columns(os.path.join(folder, "slew.txt"), 1)
+    stretch = 1 if name == "fast" else 8
+    values[f"SLEW_UP_{prefix}"], values[f"SLEW_DOWN_{prefix}"] = largest_slopes(time, output, stretch)
+
+    one, two = read_line(os.path.join(folder, "rails.txt"), "rails", 2)
+    low, high = min(one, two), max(one, two)
+    if not (low < 0.25 and high > 0.75):
+        raise FitError(f"{name} range open-loop output levels {low:.3f} V and {high:.3f} V are not its rails")
+    values[f"RAIL_LOW_{prefix}"], values[f"RAIL_HIGH_{prefix}"] = low, high
+    return values, notes
+
+
+# ---------------------------------------------------------------- settling
+def transistor_settling(folder):
+    path = os.path.join(folder, "settle.txt")
+    try:
+        time, (clock, output, phase) = measure.read_wrdata(path, 3)
+        worst, _ = measure.settle(time, clock, output, 0.4, 0.4e-3, 0.05)
+        rises, starts = measure.edges(time, clock, True), measure.edges(time, phase, True)
+    except measure.MeasureError as error:
+        raise FitError(f"{path}: {error}") from None
+    delays = [start - rise for rise in rises for start in starts if 0 < start - rise < 50e-9]
+    return worst, (sum(delays) / len(delays) if delays else float("nan"))
+
+
+def model_settling(folder, name, supply):
+    setting = RANGES[name]
+    work = os.path.join(folder, f"model_{name}")
+    os.makedirs(work, exist_ok=True)
+    compiled = os.path.join(work, "tb.vvp")
+    command = ["iverilog", "-g2012", "-I", folder, "-o", compiled,
+               f"-Ptb_settle.PERIOD_NS={setting['period'] * 1e9:g}", f"-Ptb_settle.FAST={setting['level']}",
+               f"-Ptb_settle.PERIODS={setting['periods']}", f"-Ptb_settle.SUPPLY={supply:g}",
+               os.path.join(ROOT, "model", "jesca_stage_model.sv"), os.path.join(ROOT, "model", "tb_settle.sv")]
+    for step in (command, ["vvp", "-n", compiled]):
+        result = subprocess.run(step, cwd=work, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise FitError(f"{step[0]} failed for the {name} range: {result.stdout}{result.stderr}")
+    try:
+        table = numpy.loadtxt(os.path.join(work, "model_settle.txt"), ndmin=2)
+    except (OSError, ValueError) as error:
+        raise FitError(f"model record of the {name} range: {error}") from None
+    try:
+        worst, _ = measure.settle(table[:, 0] * 1e-9, table[:, 1], table[:, 2], 0.4, 0.4e-3, 0.05)
+    except measure.MeasureError as error:
+        raise FitError(f"model record of the {name} range: {error}") from None
+    return worst
+
+
+# ---------------------------------------------------------------- main
 def main(argv):
     parser = argparse.ArgumentParser()
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--supply", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
+    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each")
     parser.add_argument("--estimate", metavar="PATH", help="write the hand estimate to PATH and stop")
     args = parser.parse_args(argv)
     if args.estimate:
         write_parameters(ESTIMATE, args.estimate, "Hand estimate: python3 model/fit.py --estimate model/jesca_stage_params.svh")
         return 0
-    return 1
+    if not (args.dir and args.header and args.netlist):
+        print("fit.py: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+        return 1
+    folder = os.path.abspath(args.dir)
+    try:
+        simulate(write_decks(folder, os.path.abspath(args.header), os.path.abspath(args.netlist)), args.jobs)
+
+        values = {}
+        for name in RANGES:
+            found, notes = block_parameters(os.path.join(folder, f"blocks_{name}"), name)
+            values.update(found)
+            for note in notes:
+                print(f"fit.py: {note}")
+        corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+        write_parameters(values, os.path.join(folder, "jesca_stage_params.svh"),
+                         f"Fit at corner {corner}: signoff sim signoff/jesca.toml model --corner {corner}")
+
+        for name in RANGES:
+            transistor, delay = transistor_settling(os.path.join(folder, f"settle_{name}"))
+            model = model_settling(folder, name, args.supply)
+            print(f"fit.py: {name} range, clock edge to p2 {delay * 1e9:.2f} ns")
+            print(f"t_transistor_{name}_ns = {transistor * 1e9:.3f}")
+            print(f"t_model_{name}_ns = {model * 1e9:.3f}")
+            print(f"settle_error_{name}_pct = {abs(model - transistor) / transistor * 100:.3f}")
+    except FitError as error:
+        print(f"fit.py: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

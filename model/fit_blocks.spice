@@ -1,0 +1,220 @@
+* ------------------------------------------------------------------------------
+* fit_blocks.spice   op-amp, DAC and loads for the model fit, one range
+* ------------------------------------------------------------------------------
+* The including deck sets fastlevel (0 or 1). The phases come from ideal
+* sources instead of the clock generator, so that the trim state can be held
+* without the generator's latches, and the DAC's trim pin is driven apart from
+* the switch tr so that the half unit can be read in the closed loop.
+*   phase 0  sample: x tied to out, op-amp in unity gain
+*   phase 1  amplify: Cs bottom plate on vref, ADC capacitor on out
+*   phase 2  trim: x tied to vcm, op-amp open loop
+
+.include ../bench/adc_load.spice
+
+.param phase=0 code=32 dactrim=0 probe=0
+* the slow range slews and settles about eight times slower
+.param stretch={fastlevel > 0.5 ? 1 : 8}
+.csparam fastrange={fastlevel}
+.csparam stretch={stretch}
+
+* ---------------------------------------------------------------- supplies
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+
+* ---------------------------------------------------------------- references
+vvcm vcm_s 0 0.3
+rvcm vcm_s vcm 200
+xcvcm vcm vss cap_cmim w=26e-6 l=26e-6
+* vref steps down by 0.15 V and back for the slew reading (0.6 V at out)
+vvref vref_s 0 pwl(0 0.6 {50n*stretch} 0.6 {50n*stretch+1n} 0.45
++ {300n*stretch} 0.45 {300n*stretch+1n} 0.6) ac 0
+rvref vref_s vref 50
+xcvref vref vss cap_cmim w=26e-6 l=26e-6
+vvin vin_s 0 0.6
+rvin vin_s vin 500
+
+* ---------------------------------------------------------------- static pins
+vfast fast_s 0 {fastlevel*vdd}
+rfast fast_s fast 1k
+vdt dactrim_s 0 {dactrim*vdd}
+rdt dactrim_s dactrim 1k
+vc5 c5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+vc4 c4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vc3 c3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vc2 c2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vc1 c1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vc0 c0 0 {vdd*(code - 2*floor(code/2))}
+rc5 c5 code5 1k
+rc4 c4 code4 1k
+rc3 c3 code3 1k
+rc2 c2 code2 1k
+rc1 c1 code1 1k
+rc0 c0 code0 1k
+
+* ---------------------------------------------------------------- phases
+vp1   p1   0 {phase == 0 ? vdd : 0}
+vp1b  p1b  0 {phase == 0 ? 0 : vdd}
+vp1e  p1e  0 {phase == 0 ? vdd : 0}
+vp1eb p1eb 0 {phase == 0 ? 0 : vdd}
+vp2   p2   0 {phase == 1 ? vdd : 0}
+vp2b  p2b  0 {phase == 1 ? 0 : vdd}
+vtr   tr   0 {phase == 2 ? vdd : 0}
+vtrb  trb  0 {phase == 2 ? 0 : vdd}
+
+.option rshunt=1e12
+
+* ---------------------------------------------------------------- blocks
+xbias  vdd vss fast vbp vbn vcp vcn idac jesca_bias
+xdac   vdd vss code5 code4 code3 code2 code1 code0 dactrim idac trimp trimn jesca_trimdac
+xopamp vdd vss vcm x a trimp trimn vbp vbn vcp vcn jesca_opamp
+xcap   vdd vss vin vref vcm x out p1 p1b p1e p1eb p2 p2b tr trb jesca_capnet
+xcmp   cmp out dactrim vdd vss sg13g2_and2_1
+xadc   vdd vss out p1 p2 p2b vcm adc_load
+xw1 vbn vss cparasitic c=15f
+xw2 vbp vss cparasitic c=15f
+xw3 vcn vss cparasitic c=15f
+xw4 vcp vss cparasitic c=15f
+xw5 out vss cparasitic c=40f
+xw6 x   vss cparasitic c=10f
+xw7 p2  vss cparasitic c=20f
+xw8 p2b vss cparasitic c=20f
+
+* voltage injection for the open-loop gain; a short otherwise
+vprobe out a dc 0 ac {probe}
+
+* x has no DC path in the amplify phase; the noiseless resistor sets its
+* operating point and lies far below the frequencies that are fitted
+rdc out x 1e7 noisy=0
+
+.nodeset v(xbias.fx)=0.6 v(xbias.fy)=0.6 v(xbias.fz)=0.55 v(xbias.vgf)=0.7
++ v(xbias.fda)=0.7 v(xbias.fsu)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* ---------------------------------------------------------------- offset and DAC
+* Newton and gmin stepping miss the fast range's operating points, so that
+* range goes straight to source stepping, as in the dac bench.
+alterparam phase=0
+alterparam code=32
+reset
+if fastrange > 0.5
+  option gminsteps=0
+end
+op
+let balance = abs(v(xbias.fx) - v(xbias.fy))
+let settled = abs(v(out) - v(vcm)) lt 0.02
+if balance > 2e-3 or settled = 0
+  echo "fit_blocks: sample-phase operating point off balance"
+  quit 1
+end
+let off_mid = v(out) - v(vcm)
+set off_mid_v = $&off_mid
+
+alterparam code=0
+reset
+if fastrange > 0.5
+  option gminsteps=0
+end
+op
+let balance = abs(v(xbias.fx) - v(xbias.fy))
+if balance > 2e-3
+  echo "fit_blocks: code 0 operating point off balance"
+  quit 1
+end
+let off_low = v(out) - v(vcm)
+set off_low_v = $&off_low
+
+alterparam code=63
+reset
+if fastrange > 0.5
+  option gminsteps=0
+end
+op
+let balance = abs(v(xbias.fx) - v(xbias.fy))
+if balance > 2e-3
+  echo "fit_blocks: code 63 operating point off balance"
+  quit 1
+end
+let off_high = v(out) - v(vcm)
+set off_high_v = $&off_high
+
+alterparam code=32
+alterparam dactrim=1
+reset
+if fastrange > 0.5
+  option gminsteps=0
+end
+op
+let balance = abs(v(xbias.fx) - v(xbias.fy))
+if balance > 2e-3
+  echo "fit_blocks: half-unit operating point off balance"
+  quit 1
+end
+let off_trim = v(out) - v(vcm)
+let off_mid = $off_mid_v
+let off_low = $off_low_v
+let off_high = $off_high_v
+echo "offsets $&off_mid $&off_low $&off_high $&off_trim" > offsets.txt
+print off_mid off_low off_high off_trim
+
+* ---------------------------------------------------------------- open-loop gain
+alterparam dactrim=0
+alterparam probe=1
+alterparam phase=0
+reset
+if fastrange > 0.5
+  option gminsteps=0
+end
+ac dec 20 1k 3g
+let gain = -v(a) / (v(x) - v(vcm))
+let gain_re = real(gain)
+let gain_im = imag(gain)
+wrdata gain_sample.txt gain_re gain_im
+
+alterparam phase=1
+reset
+if fastrange > 0.5
+  option gminsteps=0
+end
+ac dec 20 1k 3g
+let gain = -v(a) / (v(x) - v(vcm))
+let gain_re = real(gain)
+let gain_im = imag(gain)
+wrdata gain_amplify.txt gain_re gain_im
+
+* ---------------------------------------------------------------- slew
+alterparam probe=0
+reset
+if fastrange > 0.5
+  option gminsteps=0
+end
+let stop = 550e-9 * stretch
+let largest = 0.2e-9 * stretch
+tran 0.05n $&stop 0 $&largest
+wrdata slew.txt v(out)
+
+* ---------------------------------------------------------------- rails
+alterparam phase=2
+alterparam dactrim=1
+alterparam code=0
+reset
+if fastrange > 0.5
+  option gminsteps=0
+end
+op
+let rail_one = v(out)
+set rail_one_v = $&rail_one
+alterparam code=63
+reset
+if fastrange > 0.5
+  option gminsteps=0
+end
+op
+let rail_one = $rail_one_v
+let rail_two = v(out)
+echo "rails $&rail_one $&rail_two" > rails.txt
+print rail_one rail_two
+.endc
