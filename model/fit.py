@@ -17,41 +17,22 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 import measure  # noqa: E402
 
 PARAMETER_NAMES = [
-    "A0_FAST_SAMPLE", "A0_FAST_AMPLIFY", "A0_SLOW_SAMPLE", "A0_SLOW_AMPLIFY",
-    "WU_FAST_SAMPLE", "WU_FAST_AMPLIFY", "WU_SLOW_SAMPLE", "WU_SLOW_AMPLIFY",
+    "A0_FAST", "A0_SLOW", "WU_FAST", "WU_SLOW",
     "W0_FAST_SAMPLE", "W0_FAST_AMPLIFY", "W0_SLOW_SAMPLE", "W0_SLOW_AMPLIFY",
     "ZETA_FAST_SAMPLE", "ZETA_FAST_AMPLIFY", "ZETA_SLOW_SAMPLE", "ZETA_SLOW_AMPLIFY",
     "SLEW_UP_FAST", "SLEW_DOWN_FAST", "SLEW_UP_SLOW", "SLEW_DOWN_SLOW",
     "RAIL_LOW_FAST", "RAIL_HIGH_FAST", "RAIL_LOW_SLOW", "RAIL_HIGH_SLOW",
     "OFFSET_FAST", "OFFSET_SLOW", "LSB_FAST", "LSB_SLOW",
     "HALF_SHIFT_FAST", "HALF_SHIFT_SLOW",
+    "KICK_FAST", "KICK_SLOW", "KICK_TIME_FAST", "KICK_TIME_SLOW",
 ]
 
 UNITS = {"A0": "V/V", "WU": "rad/s", "W0": "rad/s", "ZETA": "", "SLEW": "V/s",
-         "RAIL": "V", "OFFSET": "V", "LSB": "V", "HALF": "V"}
+         "RAIL": "V", "OFFSET": "V", "LSB": "V", "HALF": "V", "KICK": "V/V", "KICK_TIME": "s"}
 
-# ---------------------------------------------------------------- estimate
-# Hand values at tt from the op-amp sizing note, used before the first fit.
-# The slow range runs at an eighth of the current, which gives about a sixth
-# of each gm.
-ESTIMATE = {
-    "A0_FAST_SAMPLE": 5370.0, "A0_FAST_AMPLIFY": 5370.0,
-    "A0_SLOW_SAMPLE": 8000.0, "A0_SLOW_AMPLIFY": 8000.0,
-    "WU_FAST_SAMPLE": 5.1e8, "WU_FAST_AMPLIFY": 5.1e8,
-    "WU_SLOW_SAMPLE": 7.8e7, "WU_SLOW_AMPLIFY": 7.8e7,
-    "W0_FAST_SAMPLE": 2 * math.pi * 246e6, "W0_FAST_AMPLIFY": 2 * math.pi * 168e6,
-    "W0_SLOW_SAMPLE": 2 * math.pi * 41e6, "W0_SLOW_AMPLIFY": 2 * math.pi * 28e6,
-    "ZETA_FAST_SAMPLE": 0.40, "ZETA_FAST_AMPLIFY": 0.47,
-    "ZETA_SLOW_SAMPLE": 0.40, "ZETA_SLOW_AMPLIFY": 0.47,
-    "SLEW_UP_FAST": 25e6, "SLEW_DOWN_FAST": 25e6,
-    "SLEW_UP_SLOW": 3e6, "SLEW_DOWN_SLOW": 3e6,
-    "RAIL_LOW_FAST": 0.05, "RAIL_HIGH_FAST": 1.15,
-    "RAIL_LOW_SLOW": 0.05, "RAIL_HIGH_SLOW": 1.15,
-    "OFFSET_FAST": -0.16e-3, "OFFSET_SLOW": -0.16e-3,
-    "LSB_FAST": 0.4845e-3, "LSB_SLOW": 0.4845e-3,
-    "HALF_SHIFT_FAST": 0.2423e-3, "HALF_SHIFT_SLOW": 0.2423e-3,
-}
-
+# amplify-phase feedback factor of the drawn network, Cf / (Cs + Cf + Cx), as
+# the model takes it
+FEEDBACK = 0.5 / (2.0 + 0.5 + 0.2)
 
 def write_parameters(values, path, origin):
     """The generated include file of the model, one localparam a line."""
@@ -67,7 +48,7 @@ def write_parameters(values, path, origin):
         "",
     ]
     for name in PARAMETER_NAMES:
-        unit = UNITS[name.split("_")[0]]
+        unit = UNITS["KICK_TIME" if name.startswith("KICK_TIME") else name.split("_")[0]]
         comment = f"  // {unit}" if unit else ""
         lines.append(f"localparam real {name:<{width}} = {values[name]:.6e};{comment}")
     with open(path, "w") as handle:
@@ -82,8 +63,14 @@ class FitError(Exception):
 RANGES = {"fast": {"level": 1, "period": 400e-9, "periods": 7, "step": 0.1e-9, "largest": 0.5e-9},
           "slow": {"level": 0, "period": 4e-6, "periods": 7, "step": 1e-9, "largest": 5e-9}}
 
+# The kit AND gate in front of cmp comes from the kit's standard cells, which
+# a command bench's header does not carry.
+STANDARD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                              "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
 BLOCKS_DECK = """* model fit: op-amp, DAC and loads, {name} range
 .include {header}
+.include {cells}
 .include {netlist}
 .param fastlevel={level}
 .include {root}/model/fit_blocks.spice
@@ -94,6 +81,7 @@ BLOCKS_DECK = """* model fit: op-amp, DAC and loads, {name} range
 # generator's delay.
 SETTLE_DECK = """* model fit: transistor settling, {name} range
 .include {header}
+.include {cells}
 .include {netlist}
 .param tclk={period} fastlevel={level}
 .include {root}/bench/settle_common.spice
@@ -116,12 +104,12 @@ def write_decks(folder, header, netlist):
         blocks = os.path.join(folder, f"blocks_{name}")
         os.makedirs(blocks, exist_ok=True)
         with open(os.path.join(blocks, "deck.sp"), "w") as handle:
-            handle.write(BLOCKS_DECK.format(name=name, header=header, netlist=netlist, level=setting["level"], root=ROOT))
+            handle.write(BLOCKS_DECK.format(name=name, header=header, cells=STANDARD_CELLS, netlist=netlist, level=setting["level"], root=ROOT))
         jobs.append(blocks)
         settle = os.path.join(folder, f"settle_{name}")
         os.makedirs(settle, exist_ok=True)
         with open(os.path.join(settle, "deck.sp"), "w") as handle:
-            handle.write(SETTLE_DECK.format(name=name, header=header, netlist=netlist, root=ROOT, level=setting["level"],
+            handle.write(SETTLE_DECK.format(name=name, header=header, cells=STANDARD_CELLS, netlist=netlist, root=ROOT, level=setting["level"],
                                             period=setting["period"], step=setting["step"], largest=setting["largest"],
                                             stop=setting["period"] * setting["periods"]))
         jobs.append(settle)
@@ -135,11 +123,15 @@ def run_ngspice(folder):
 
 
 def simulate(folders, jobs):
+    # An error inside a control block leaves the exit status at 0, so the logs
+    # are read as well.
     failed = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         for folder, code in pool.map(run_ngspice, folders):
-            if code != 0:
-                failed.append(f"{os.path.basename(folder)} (exit {code})")
+            with open(os.path.join(folder, "run.log"), errors="replace") as log:
+                errors = [line.strip() for line in log if line.lstrip().lower().startswith("error")]
+            if code != 0 or errors:
+                failed.append(f"{os.path.basename(folder)} (exit {code}{', ' + errors[0] if errors else ''})")
     if failed:
         raise FitError("ngspice failed in " + ", ".join(failed))
 
@@ -173,49 +165,90 @@ def read_line(path, key, count):
     return values
 
 
-def fit_open_loop(frequency, gain, least=0.1):
-    """DC gain, unity-gain frequency of the dominant pole and the pole pair of
-    A0 / ((1 + s / pd) (1 + 2 zeta s / w0 + s^2 / w0^2)), by a linear fit of
-    1 / A against a cubic over the band where |A| stays above least."""
-    band = (numpy.abs(gain) >= least)
-    top = numpy.nonzero(~band)[0]
-    last = top[0] if len(top) else len(gain)
-    if last < 40:
-        raise FitError("too few points above the gain floor to fit the open loop")
-    scale = 2 * math.pi * frequency[last - 1]
-    s = 2j * math.pi * frequency[:last] / scale
-    measured = gain[:last]
-    basis = numpy.column_stack([measured * s ** power for power in range(4)])
+def fit_loop(frequency, loop, lowest, least=0.1):
+    """Unity-gain frequency and pole pair of k / (s (1 + 2 zeta s / w0 + s^2 / w0^2)),
+    by a linear fit of 1 / T against s, s^2 and s^3 from lowest up to where |T|
+    first falls below least, with the largest misfit over that band."""
+    keep = frequency >= lowest
+    frequency, loop = frequency[keep], loop[keep]
+    below = numpy.nonzero(numpy.abs(loop) < least)[0]
+    last = below[0] if len(below) else len(loop)
+    if last < 20:
+        raise FitError("too few points above the gain floor to fit the loop")
+    frequency, loop = frequency[:last], loop[:last]
+    scale = 2 * math.pi * frequency[-1]
+    s = 2j * math.pi * frequency / scale
+    basis = numpy.column_stack([loop * s ** power for power in (1, 2, 3)])
     matrix = numpy.vstack([basis.real, basis.imag])
     target = numpy.concatenate([numpy.ones(last), numpy.zeros(last)])
-    coefficients, *_ = numpy.linalg.lstsq(matrix, target, rcond=None)
-    if coefficients[0] <= 0 or coefficients[3] == 0:
-        raise FitError(f"open-loop fit has no positive DC gain ({coefficients})")
-    roots = numpy.roots(coefficients[::-1]) * scale
-    roots = roots[numpy.argsort(numpy.abs(roots))]
-    dominant, pair = roots[0], roots[1:]
-    if abs(dominant.imag) > 1e-6 * abs(dominant) or dominant.real >= 0 or numpy.any(pair.real >= 0):
-        raise FitError(f"open-loop fit gives poles {roots}, not a dominant pole and a stable pair")
-    dc_gain = 1 / coefficients[0]
-    natural = math.sqrt(abs((pair[0] * pair[1]).real))
-    damping = -(pair[0] + pair[1]).real / (2 * natural)
-    fitted = dc_gain / ((1 - 2j * math.pi * frequency[:last] / dominant.real)
-                        * (1 + 2j * math.pi * frequency[:last] * 2 * damping / natural
-                           - (2 * math.pi * frequency[:last] / natural) ** 2))
-    error = float(numpy.max(numpy.abs(fitted / measured - 1)))
-    return dc_gain, dc_gain * abs(dominant.real), natural, damping, error
+    (first, second, third), *_ = numpy.linalg.lstsq(matrix, target, rcond=None)
+    if first <= 0 or second <= 0 or third <= 0:
+        raise FitError(f"the loop fit gives no stable pole pair ({first:g}, {second:g}, {third:g})")
+    unity = scale / first
+    natural = scale * math.sqrt(first / third)
+    damping = second / (2 * math.sqrt(first * third))
+    s = 2j * math.pi * frequency
+    fitted = unity / (s * (1 + 2 * damping * s / natural + (s / natural) ** 2))
+    return unity, natural, damping, float(numpy.max(numpy.abs(fitted / loop - 1)))
+
+
+def dc_gain(frequency, loop, unity):
+    """DC loop gain from the lowest frequencies, where T = T0 / (1 + j f T0 / fu)."""
+    low = frequency <= frequency[0] * 3
+    estimates = []
+    for point, value in zip(frequency[low], loop[low]):
+        ratio = 2 * math.pi * point / unity
+        # |T|^2 (1 + (ratio T0)^2) = T0^2 solved for T0
+        magnitude = abs(value) ** 2
+        if magnitude * ratio ** 2 >= 1:
+            raise FitError("the loop's lowest frequencies lie above its dominant pole")
+        estimates.append(math.sqrt(magnitude / (1 - magnitude * ratio ** 2)))
+    return float(numpy.median(estimates))
+
+
+def integrator_unity_gain(frequency, loop, low=1e5, high=5e6):
+    """Unity-gain frequency (rad/s) of the loop's integrator, the median of
+    |T| 2 pi f over the band where the phase lies within 5 degrees of -90."""
+    phase = numpy.degrees(numpy.angle(loop))
+    band = (frequency >= low) & (frequency <= high) & (numpy.abs(phase + 90) <= 5)
+    if numpy.count_nonzero(band) < 5:
+        raise FitError("the sample loop shows no integrator band")
+    return float(numpy.median(numpy.abs(loop[band]) * 2 * math.pi * frequency[band]))
 
 
 def largest_slopes(time, output, stretch):
     """Largest rising and falling slope (V/s) of the vref step and its return."""
     grid = numpy.arange(time[0], time[-1], 0.05e-9 * stretch)
     slope = numpy.gradient(numpy.interp(grid, time, output), grid)
-    rising = (grid > 50e-9 * stretch) & (grid < 300e-9 * stretch)
-    falling = grid > 300e-9 * stretch
+    rising = (grid > 50e-9 * stretch) & (grid < 1000e-9 * stretch)
+    falling = grid > 1000e-9 * stretch
     up, down = float(numpy.max(slope[rising])), float(-numpy.min(slope[falling]))
     if up <= 0 or down <= 0:
         raise FitError("the slew record shows no rise or no fall")
     return up, down
+
+
+def bias_recovery(time, output, stretch, start=51e-9, settled=150e-9, end=999e-9):
+    """Input-referred offset per volt of output step, and its recovery time,
+    from the tail c + a exp(-t / tau) that follows the linear settling of the
+    vref step in the amplify loop. The offset moves the output by 1 / beta."""
+    start, settled, end = start * stretch, settled * stretch, end * stretch
+    inside = (time >= start + settled) & (time <= end)
+    if numpy.count_nonzero(inside) < 20:
+        raise FitError("the slew record holds too few points after the step")
+    after, tail = time[inside] - start, output[inside]
+    best = None
+    for recovery in numpy.geomspace(20e-9 * stretch, 5e-6 * stretch, 200):
+        basis = numpy.column_stack([numpy.ones_like(after), numpy.exp(-after / recovery)])
+        weights, *_ = numpy.linalg.lstsq(basis, tail, rcond=None)
+        residual = float(numpy.sum((basis @ weights - tail) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, recovery, weights[1])
+    _, recovery, amplitude = best
+    step = float(numpy.interp(end, time, output) - numpy.interp(start - 2e-9, time, output))
+    if abs(step) < 0.3:
+        raise FitError(f"the vref step moved the output by {step:.3f} V only")
+    return amplitude * FEEDBACK / step, recovery
 
 
 def block_parameters(folder, name):
@@ -226,18 +259,29 @@ def block_parameters(folder, name):
     values[f"LSB_{prefix}"] = (off_high - off_low) / 63
     values[f"HALF_SHIFT_{prefix}"] = off_trim - off_mid
 
+    # DC gain and GBW come from the unity-gain loop alone, where Cs and Cf set
+    # no feedback factor, so the model's drawn network is not fitted into them.
+    # Each loop gives the pole pair of its own load, fitted from 300 kHz up,
+    # clear of the dominant pole and of the DC resistor across Cf.
     for load in ("sample", "amplify"):
-        frequency, (real, imaginary) = read_columns(os.path.join(folder, f"gain_{load}.txt"), 2)
-        dc_gain, unity, natural, damping, error = fit_open_loop(frequency, real + 1j * imaginary)
-        key = f"{prefix}_{load.upper()}"
-        values[f"A0_{key}"], values[f"WU_{key}"] = dc_gain, unity
-        values[f"W0_{key}"], values[f"ZETA_{key}"] = natural, damping
-        notes.append(f"{name} {load}: A0 {20 * math.log10(dc_gain):.1f} dB, GBW {unity / 2 / math.pi / 1e6:.1f} MHz, "
+        frequency, (real, imaginary) = read_columns(os.path.join(folder, f"loop_{load}.txt"), 2)
+        loop = real + 1j * imaginary
+        unity, natural, damping, error = fit_loop(frequency, loop, 3e5)
+        if load == "sample":
+            values[f"WU_{prefix}"] = integrator_unity_gain(frequency, loop)
+            values[f"A0_{prefix}"] = dc_gain(frequency, loop, values[f"WU_{prefix}"])
+            notes.append(f"{name} range: A0 {20 * math.log10(values[f'A0_{prefix}']):.1f} dB, "
+                         f"GBW {values[f'WU_{prefix}'] / 2 / math.pi / 1e6:.1f} MHz")
+        values[f"W0_{prefix}_{load.upper()}"], values[f"ZETA_{prefix}_{load.upper()}"] = natural, damping
+        notes.append(f"{name} {load} loop: unity gain {unity / 2 / math.pi / 1e6:.1f} MHz, "
                      f"f0 {natural / 2 / math.pi / 1e6:.1f} MHz, zeta {damping:.3f}, largest misfit {100 * error:.1f} %")
 
     time, (output,) = read_columns(os.path.join(folder, "slew.txt"), 1)
     stretch = 1 if name == "fast" else 8
     values[f"SLEW_UP_{prefix}"], values[f"SLEW_DOWN_{prefix}"] = largest_slopes(time, output, stretch)
+    values[f"KICK_{prefix}"], values[f"KICK_TIME_{prefix}"] = bias_recovery(time, output, stretch)
+    notes.append(f"{name} range: offset after a step {values[f'KICK_{prefix}'] * 1e3:.3f} mV/V, "
+                 f"recovering in {values[f'KICK_TIME_{prefix}'] * 1e6:.2f} us")
 
     one, two = read_line(os.path.join(folder, "rails.txt"), "rails", 2)
     low, high = min(one, two), max(one, two)
@@ -291,12 +335,9 @@ def main(argv):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--supply", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
-    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each")
-    parser.add_argument("--estimate", metavar="PATH", help="write the hand estimate to PATH and stop")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("MODEL_FIT_JOBS", "4")),
+                        help="ngspice runs at once, one thread each")
     args = parser.parse_args(argv)
-    if args.estimate:
-        write_parameters(ESTIMATE, args.estimate, "Hand estimate: python3 model/fit.py --estimate model/jesca_stage_params.svh")
-        return 0
     if not (args.dir and args.header and args.netlist):
         print("fit.py: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
         return 1

@@ -11,7 +11,7 @@
 
 .include ../bench/adc_load.spice
 
-.param phase=0 code=32 dactrim=0 probe=0
+.param phase=0 code=32 dactrim=0 probev=0 probei=0
 * the slow range slews and settles about eight times slower
 .param stretch={fastlevel > 0.5 ? 1 : 8}
 .csparam fastrange={fastlevel}
@@ -25,9 +25,10 @@ vgnd vss 0 0
 vvcm vcm_s 0 0.3
 rvcm vcm_s vcm 200
 xcvcm vcm vss cap_cmim w=26e-6 l=26e-6
-* vref steps down by 0.15 V and back for the slew reading (0.6 V at out)
+* vref steps down by 0.15 V (0.6 V at out) and back, for the slew and for the
+* slow recovery of the op-amp's bias after the step
 vvref vref_s 0 pwl(0 0.6 {50n*stretch} 0.6 {50n*stretch+1n} 0.45
-+ {300n*stretch} 0.45 {300n*stretch+1n} 0.6) ac 0
++ {1000n*stretch} 0.45 {1000n*stretch+1n} 0.6) ac 0
 rvref vref_s vref 50
 xcvref vref vss cap_cmim w=26e-6 l=26e-6
 vvin vin_s 0 0.6
@@ -79,12 +80,17 @@ xw6 x   vss cparasitic c=10f
 xw7 p2  vss cparasitic c=20f
 xw8 p2b vss cparasitic c=20f
 
-* voltage injection for the open-loop gain; a short otherwise
-vprobe out a dc 0 ac {probe}
+* loop-gain probe, a short outside the AC runs
+vprobe out a dc 0 ac {probev}
+iprobe 0 out dc 0 ac {probei}
 
-* x has no DC path in the amplify phase; the noiseless resistor sets its
-* operating point and lies far below the frequencies that are fitted
-rdc out x 1e7 noisy=0
+* x has no DC path in the amplify phase. A 10 Mohm switch sets its operating
+* point and stays closed in the AC runs, far below the frequencies that are
+* fitted. It opens 1 ns into a transient, because the current that it carries
+* there would drift the output by about 0.1 V/us and hide the bias recovery.
+vdcpath dcpath 0 pwl(0 1 1n 0)
+sdc out x dcpath 0 dcswitch
+.model dcswitch sw vt=0.5 vh=0.1 ron=1e7 roff=1e16
 
 .nodeset v(xbias.fx)=0.6 v(xbias.fy)=0.6 v(xbias.fz)=0.55 v(xbias.vgf)=0.7
 + v(xbias.fda)=0.7 v(xbias.fsu)=0
@@ -160,38 +166,70 @@ let off_high = $off_high_v
 echo "offsets $&off_mid $&off_low $&off_high $&off_trim" > offsets.txt
 print off_mid off_low off_high off_trim
 
-* ---------------------------------------------------------------- open-loop gain
+* ---------------------------------------------------------------- loop gain
+* Tian's method, as in the loop bench: a voltage and then a current injection
+* at the op-amp output, in the sample loop and then the amplify loop. The
+* plots are named from curplot, because ngspice numbers them on from the
+* operating points.
 alterparam dactrim=0
-alterparam probe=1
 alterparam phase=0
+alterparam probev=1
 reset
 if fastrange > 0.5
   option gminsteps=0
 end
-ac dec 20 1k 3g
-let gain = -v(a) / (v(x) - v(vcm))
-let gain_re = real(gain)
-let gain_im = imag(gain)
-wrdata gain_sample.txt gain_re gain_im
+ac dec 20 100 3g
+set voltage_plot = $curplot
+alterparam probev=0
+alterparam probei=1
+reset
+if fastrange > 0.5
+  option gminsteps=0
+end
+ac dec 20 100 3g
+set current_plot = $curplot
+let v1 = {$voltage_plot}.v(out)
+let i1 = {$voltage_plot}.i(vprobe)
+let v2 = {$current_plot}.v(out)
+let i2 = {$current_plot}.i(vprobe)
+let loop = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata loop_sample.txt loop_re loop_im
 
 alterparam phase=1
+alterparam probev=1
+alterparam probei=0
 reset
 if fastrange > 0.5
   option gminsteps=0
 end
-ac dec 20 1k 3g
-let gain = -v(a) / (v(x) - v(vcm))
-let gain_re = real(gain)
-let gain_im = imag(gain)
-wrdata gain_amplify.txt gain_re gain_im
+ac dec 20 100 3g
+set voltage_plot = $curplot
+alterparam probev=0
+alterparam probei=1
+reset
+if fastrange > 0.5
+  option gminsteps=0
+end
+ac dec 20 100 3g
+set current_plot = $curplot
+let v1 = {$voltage_plot}.v(out)
+let i1 = {$voltage_plot}.i(vprobe)
+let v2 = {$current_plot}.v(out)
+let i2 = {$current_plot}.i(vprobe)
+let loop = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata loop_amplify.txt loop_re loop_im
 
 * ---------------------------------------------------------------- slew
-alterparam probe=0
+alterparam probei=0
 reset
 if fastrange > 0.5
   option gminsteps=0
 end
-let stop = 550e-9 * stretch
+let stop = 1250e-9 * stretch
 let largest = 0.2e-9 * stretch
 tran 0.05n $&stop 0 $&largest
 wrdata slew.txt v(out)

@@ -32,11 +32,13 @@ module jesca_stage_model #(
   localparam real CF = 0.5e-12;
   localparam real CX = 0.2e-12;
 
+  // p2 rose 3.1 ns after the clk edge in the transistor settle runs at tt;
+  // the other edges keep the order of the drawn generator
   localparam real P1E_OFF_NS = 1.0;
   localparam real P1_OFF_NS  = 2.0;
-  localparam real P2_ON_NS   = 4.0;
+  localparam real P2_ON_NS   = 3.1;
   localparam real P2_OFF_NS  = 1.0;
-  localparam real P1_ON_NS   = 3.0;
+  localparam real P1_ON_NS   = 2.1;
 
   localparam real LOGIC_THRESHOLD = SUPPLY / 2.0;
 
@@ -54,6 +56,7 @@ module jesca_stage_model #(
   real charge;
   real plate;
   real offset;
+  real kick;
 
   logic p1  = 1'b1;
   logic p1e = 1'b1;
@@ -67,6 +70,7 @@ module jesca_stage_model #(
     slope       = 0.0;
     charge      = 0.0;
     plate       = 0.0;
+    kick        = 0.0;
   end
 
   // --------------------------------------------------------------------------
@@ -124,7 +128,7 @@ module jesca_stage_model #(
   real step;
   real dc_gain, unity_gain, natural, damping;
   real slew_up, slew_down, rail_low, rail_high;
-  real difference, rate, accel;
+  real difference, rate, accel, previous;
 
   initial forever begin
     step = fast ? STEP_FAST_NS : STEP_SLOW_NS;
@@ -132,8 +136,8 @@ module jesca_stage_model #(
     step = step * 1.0e-9;
 
     // op-amp for the present range and load
-    dc_gain    = pick(fast, p2, A0_FAST_SAMPLE, A0_FAST_AMPLIFY, A0_SLOW_SAMPLE, A0_SLOW_AMPLIFY);
-    unity_gain = pick(fast, p2, WU_FAST_SAMPLE, WU_FAST_AMPLIFY, WU_SLOW_SAMPLE, WU_SLOW_AMPLIFY);
+    dc_gain    = fast ? A0_FAST : A0_SLOW;
+    unity_gain = fast ? WU_FAST : WU_SLOW;
     natural    = pick(fast, p2, W0_FAST_SAMPLE, W0_FAST_AMPLIFY, W0_SLOW_SAMPLE, W0_SLOW_AMPLIFY);
     damping    = pick(fast, p2, ZETA_FAST_SAMPLE, ZETA_FAST_AMPLIFY, ZETA_SLOW_SAMPLE, ZETA_SLOW_AMPLIFY);
     slew_up    = fast ? SLEW_UP_FAST   : SLEW_UP_SLOW;
@@ -145,7 +149,7 @@ module jesca_stage_model #(
     offset = (fast ? OFFSET_FAST : OFFSET_SLOW)
            + (fast ? LSB_FAST : LSB_SLOW) * ($itor(code) - 32.0)
            + (trim ? (fast ? HALF_SHIFT_FAST : HALF_SHIFT_SLOW) : 0.0)
-           + offset_extra;
+           + offset_extra + kick;
 
     // inverting input: tied to vcm in a trim, to out in p1, else set by the
     // charge on x with the bottom plate of Cs on vin, on vref or floating
@@ -170,11 +174,17 @@ module jesca_stage_model #(
     first_stage = limit(first_stage + rate * step, rail_low, rail_high);
 
     // complex pole pair of the current buffer, semi-implicit Euler
-    accel = natural * natural * (first_stage - out) - 2.0 * damping * natural * slope;
-    slope = limit(slope + accel * step, -slew_down, slew_up);
-    out   = limit(out + slope * step, rail_low, rail_high);
+    previous = out;
+    accel    = natural * natural * (first_stage - out) - 2.0 * damping * natural * slope;
+    slope    = limit(slope + accel * step, -slew_down, slew_up);
+    out      = limit(out + slope * step, rail_low, rail_high);
     if (out == rail_low || out == rail_high)
       slope = 0.0;
+
+    // An output step disturbs the op-amp's filtered bias, which shifts the
+    // input offset in proportion to the step and recovers over microseconds.
+    kick = kick + (fast ? KICK_FAST : KICK_SLOW) * (out - previous)
+         - kick * step / (fast ? KICK_TIME_FAST : KICK_TIME_SLOW);
   end
 
   // --------------------------------------------------------------------------

@@ -19,30 +19,41 @@ def open_loop(frequency, dc_gain, unity, natural, damping):
 
 
 @pytest.mark.parametrize("damping", [0.4, 0.7, 1.3])
-def test_open_loop_fit_recovers_poles(damping):
+def test_loop_fit_recovers_poles(damping):
     frequency = numpy.logspace(3, math.log10(3e9), 240)
     dc_gain, unity, natural = 5000.0, 2 * math.pi * 80e6, 2 * math.pi * 200e6
-    found = fit.fit_open_loop(frequency, open_loop(frequency, dc_gain, unity, natural, damping))
-    assert found[0] == pytest.approx(dc_gain, rel=1e-3)
-    assert found[1] == pytest.approx(unity, rel=1e-3)
-    assert found[2] == pytest.approx(natural, rel=1e-3)
-    assert found[3] == pytest.approx(damping, rel=1e-3)
-    assert found[4] < 1e-3
+    loop = open_loop(frequency, dc_gain, unity, natural, damping)
+    found = fit.fit_loop(frequency, loop, 3e5)
+    assert found[0] == pytest.approx(unity, rel=1e-2)
+    assert found[1] == pytest.approx(natural, rel=1e-2)
+    assert found[2] == pytest.approx(damping, rel=1e-2)
+    assert fit.integrator_unity_gain(frequency, loop) == pytest.approx(unity, rel=1e-2)
+    assert fit.dc_gain(frequency, loop, unity) == pytest.approx(dc_gain, rel=1e-2)
 
 
-def test_open_loop_fit_refuses_unstable_pair():
+def test_loop_fit_refuses_unstable_pair():
     frequency = numpy.logspace(3, math.log10(3e9), 240)
     with pytest.raises(fit.FitError):
-        fit.fit_open_loop(frequency, open_loop(frequency, 5000.0, 5e8, 1.5e9, -0.2))
+        fit.fit_loop(frequency, open_loop(frequency, 5000.0, 5e8, 1.5e9, -0.2), 3e5)
 
 
-def test_slopes_of_a_ramp():
-    stretch = 1
-    time = numpy.arange(0, 550e-9, 0.1e-9)
-    output = 0.3 + numpy.clip((time - 50e-9) * 20e6, 0, 0.6) - numpy.clip((time - 300e-9) * 30e6, 0, 0.6)
+@pytest.mark.parametrize("stretch", [1, 8])
+def test_slopes_of_a_ramp(stretch):
+    time = numpy.arange(0, 1250e-9 * stretch, 0.1e-9 * stretch)
+    output = (0.3 + numpy.clip((time - 50e-9 * stretch) * 20e6 / stretch, 0, 0.6)
+              - numpy.clip((time - 1000e-9 * stretch) * 30e6 / stretch, 0, 0.6))
     up, down = fit.largest_slopes(time, output, stretch)
-    assert up == pytest.approx(20e6, rel=1e-2)
-    assert down == pytest.approx(30e6, rel=1e-2)
+    assert up == pytest.approx(20e6 / stretch, rel=1e-2)
+    assert down == pytest.approx(30e6 / stretch, rel=1e-2)
+
+
+def test_bias_recovery_of_a_known_tail():
+    time = numpy.arange(0, 1250e-9, 0.1e-9)
+    step = numpy.clip((time - 51e-9) / 10e-9, 0, 1) * 0.6
+    tail = numpy.where(time > 51e-9, -3e-3 * numpy.exp(-(time - 51e-9) / 400e-9), 0.0)
+    kick, recovery = fit.bias_recovery(time, 0.3 + step + tail, 1)
+    assert recovery == pytest.approx(400e-9, rel=0.05)
+    assert kick == pytest.approx(-3e-3 * fit.FEEDBACK / 0.6, rel=0.05)
 
 
 def test_read_line_refuses_missing_values(tmp_path):
@@ -59,7 +70,7 @@ def test_read_line_refuses_missing_values(tmp_path):
 
 def test_parameter_file_holds_every_name(tmp_path):
     path = tmp_path / "params.svh"
-    fit.write_parameters(fit.ESTIMATE, str(path), "test")
+    fit.write_parameters({name: 1.0 for name in fit.PARAMETER_NAMES}, str(path), "test")
     text = path.read_text()
     for name in fit.PARAMETER_NAMES:
         assert f"localparam real {name} " in text
