@@ -9,7 +9,8 @@ module jesca_stage_model #(
   parameter real SUPPLY       = 1.2,
   parameter real OFFSET_EXTRA = 0.0,
   parameter real STEP_FAST_NS = 0.05,
-  parameter real STEP_SLOW_NS = 0.2
+  parameter real STEP_SLOW_NS = 0.2,
+  parameter real STEP_TRIM_NS = 1.0
 ) (
   input  real        vin,
   input  real        vref,
@@ -131,7 +132,7 @@ module jesca_stage_model #(
   real difference, rate, accel, previous;
 
   initial forever begin
-    step = fast ? STEP_FAST_NS : STEP_SLOW_NS;
+    step = trim ? STEP_TRIM_NS : (fast ? STEP_FAST_NS : STEP_SLOW_NS);
     #(step);
     step = step * 1.0e-9;
 
@@ -173,13 +174,20 @@ module jesca_stage_model #(
     rate        = limit(rate, -slew_down, slew_up);
     first_stage = limit(first_stage + rate * step, rail_low, rail_high);
 
-    // complex pole pair of the current buffer, semi-implicit Euler
+    // complex pole pair of the current buffer, semi-implicit Euler. In a trim
+    // the output follows the first stage directly, because the pair lies far
+    // above the comparator's integration and the longer step would not hold it.
     previous = out;
-    accel    = natural * natural * (first_stage - out) - 2.0 * damping * natural * slope;
-    slope    = limit(slope + accel * step, -slew_down, slew_up);
-    out      = limit(out + slope * step, rail_low, rail_high);
-    if (out == rail_low || out == rail_high)
+    if (trim) begin
+      out   = first_stage;
       slope = 0.0;
+    end else begin
+      accel = natural * natural * (first_stage - out) - 2.0 * damping * natural * slope;
+      slope = limit(slope + accel * step, -slew_down, slew_up);
+      out   = limit(out + slope * step, rail_low, rail_high);
+      if (out == rail_low || out == rail_high)
+        slope = 0.0;
+    end
 
     // An output step disturbs the op-amp's filtered bias, which shifts the
     // input offset in proportion to the step and recovers over microseconds.
