@@ -34,6 +34,7 @@ UNITS = {"A0": "V/V", "WU": "rad/s", "W0": "rad/s", "ZETA": "", "SLEW": "V/s",
 # the model takes it
 FEEDBACK = 0.5 / (2.0 + 0.5 + 0.2)
 
+
 def write_parameters(values, path, origin):
     """The generated include file of the model, one localparam a line."""
     width = max(len(name) for name in PARAMETER_NAMES)

@@ -25,10 +25,10 @@ vgnd vss 0 0
 vvcm vcm_s 0 0.3
 rvcm vcm_s vcm 200
 xcvcm vcm vss cap_cmim w=26e-6 l=26e-6
-* vref steps down by 0.15 V (0.6 V at out) and back, for the slew and for the
-* slow recovery of the op-amp's bias after the step
-vvref vref_s 0 pwl(0 0.6 {50n*stretch} 0.6 {50n*stretch+1n} 0.45
-+ {1000n*stretch} 0.45 {1000n*stretch+1n} 0.6) ac 0
+* vref steps down by 0.1 V (0.4 V at out, as in the settle benches) and back,
+* for the slew and for the slow recovery of the op-amp's bias after the step
+vvref vref_s 0 pwl(0 0.6 {50n*stretch} 0.6 {50n*stretch+1n} 0.5
++ {1000n*stretch} 0.5 {1000n*stretch+1n} 0.6) ac 0
 rvref vref_s vref 50
 xcvref vref vss cap_cmim w=26e-6 l=26e-6
 vvin vin_s 0 0.6
