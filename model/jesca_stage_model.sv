@@ -127,29 +127,34 @@ module jesca_stage_model #(
   // --------------------------------------------------------------------------
 
   real step;
+  bit  in_trim, fast_range;
   real dc_gain, unity_gain, natural, damping;
   real slew_up, slew_down, rail_low, rail_high;
   real difference, rate, accel, previous;
 
+  // Unknown range or trim inputs, as before a reset, count as low, so that
+  // they never put an unknown value into the integrated state.
   initial forever begin
-    step = trim ? STEP_TRIM_NS : (fast ? STEP_FAST_NS : STEP_SLOW_NS);
+    in_trim    = (trim === 1'b1);
+    fast_range = (fast === 1'b1);
+    step = in_trim ? STEP_TRIM_NS : (fast_range ? STEP_FAST_NS : STEP_SLOW_NS);
     #(step);
     step = step * 1.0e-9;
 
     // op-amp for the present range and load
-    dc_gain    = fast ? A0_FAST : A0_SLOW;
-    unity_gain = fast ? WU_FAST : WU_SLOW;
-    natural    = pick(fast, p2, W0_FAST_SAMPLE, W0_FAST_AMPLIFY, W0_SLOW_SAMPLE, W0_SLOW_AMPLIFY);
-    damping    = pick(fast, p2, ZETA_FAST_SAMPLE, ZETA_FAST_AMPLIFY, ZETA_SLOW_SAMPLE, ZETA_SLOW_AMPLIFY);
-    slew_up    = fast ? SLEW_UP_FAST   : SLEW_UP_SLOW;
-    slew_down  = fast ? SLEW_DOWN_FAST : SLEW_DOWN_SLOW;
-    rail_low   = fast ? RAIL_LOW_FAST  : RAIL_LOW_SLOW;
-    rail_high  = fast ? RAIL_HIGH_FAST : RAIL_HIGH_SLOW;
+    dc_gain    = fast_range ? A0_FAST : A0_SLOW;
+    unity_gain = fast_range ? WU_FAST : WU_SLOW;
+    natural    = pick(fast_range, p2, W0_FAST_SAMPLE, W0_FAST_AMPLIFY, W0_SLOW_SAMPLE, W0_SLOW_AMPLIFY);
+    damping    = pick(fast_range, p2, ZETA_FAST_SAMPLE, ZETA_FAST_AMPLIFY, ZETA_SLOW_SAMPLE, ZETA_SLOW_AMPLIFY);
+    slew_up    = fast_range ? SLEW_UP_FAST   : SLEW_UP_SLOW;
+    slew_down  = fast_range ? SLEW_DOWN_FAST : SLEW_DOWN_SLOW;
+    rail_low   = fast_range ? RAIL_LOW_FAST  : RAIL_LOW_SLOW;
+    rail_high  = fast_range ? RAIL_HIGH_FAST : RAIL_HIGH_SLOW;
 
     // input offset with the trim DAC, half unit on the trim side while trim is high
-    offset = (fast ? OFFSET_FAST : OFFSET_SLOW)
-           + (fast ? LSB_FAST : LSB_SLOW) * ($itor(code) - 32.0)
-           + (trim ? (fast ? HALF_SHIFT_FAST : HALF_SHIFT_SLOW) : 0.0)
+    offset = (fast_range ? OFFSET_FAST : OFFSET_SLOW)
+           + (fast_range ? LSB_FAST : LSB_SLOW) * ($itor(code) - 32.0)
+           + (in_trim ? (fast_range ? HALF_SHIFT_FAST : HALF_SHIFT_SLOW) : 0.0)
            + offset_extra + kick;
 
     // inverting input: tied to vcm in a trim, to out in p1, else set by the
@@ -159,7 +164,7 @@ module jesca_stage_model #(
     else if (p2)
       plate = vref;
 
-    if (trim)
+    if (in_trim)
       x = vcm;
     else if (p1e)
       x = out;
@@ -178,7 +183,7 @@ module jesca_stage_model #(
     // the output follows the first stage directly, because the pair lies far
     // above the comparator's integration and the longer step would not hold it.
     previous = out;
-    if (trim) begin
+    if (in_trim) begin
       out   = first_stage;
       slope = 0.0;
     end else begin
@@ -191,8 +196,8 @@ module jesca_stage_model #(
 
     // An output step disturbs the op-amp's filtered bias, which shifts the
     // input offset in proportion to the step and recovers over microseconds.
-    kick = kick + (fast ? KICK_FAST : KICK_SLOW) * (out - previous)
-         - kick * step / (fast ? KICK_TIME_FAST : KICK_TIME_SLOW);
+    kick = kick + (fast_range ? KICK_FAST : KICK_SLOW) * (out - previous)
+         - kick * step / (fast_range ? KICK_TIME_FAST : KICK_TIME_SLOW);
   end
 
   // --------------------------------------------------------------------------

@@ -23,12 +23,6 @@ module jesca_trim_tb;
   localparam int      HOLD_CYCLES  = 400;
   localparam real     TRIM_RANGE   = 15.0e-3;
 
-  // The model steps 0.5 ns and 2 ns here instead of its own 0.05 ns and
-  // 0.2 ns, to keep a whole search within seconds. The decisions depend on the
-  // first stage, whose time constant is microseconds, and the start of the
-  // run stops the bench if a step reaches 0.8 / w0 of the fitted pole pair.
-  localparam real     STEP_FAST_NS = 0.5;
-  localparam real     STEP_SLOW_NS = 2.0;
 
   typedef enum int {FREE, STUCK_LOW, STUCK_HIGH} mode_t;
 
@@ -83,10 +77,7 @@ module jesca_trim_tb;
 
   // The stage clock rests low, as in the transistor trim bench, because the
   // logic sees the stage only through cmp while trim is asserted.
-  jesca_stage_model #(
-    .STEP_FAST_NS (STEP_FAST_NS),
-    .STEP_SLOW_NS (STEP_SLOW_NS)
-  ) stage (
+  jesca_stage_model stage (
     .vin   (vin),
     .vref  (vref),
     .vcm   (vcm),
@@ -125,7 +116,7 @@ module jesca_trim_tb;
 
   // Input offset at which the settled output meets the logic threshold
   function automatic real threshold(input logic range);
-    return (stage.LOGIC_THRESHOLD - vcm) / (range ? stage.A0_FAST_SAMPLE : stage.A0_SLOW_SAMPLE);
+    return (stage.LOGIC_THRESHOLD - vcm) / (range ? stage.A0_FAST : stage.A0_SLOW);
   endfunction
 
   function automatic logic decides_high(input int trial, input logic range);
@@ -327,12 +318,6 @@ module jesca_trim_tb;
     mode     = FREE;
     rst_n    = 1'b0;
     fast     = 1'b1;
-
-    if (STEP_FAST_NS * 1e-9 * stage.W0_FAST_SAMPLE  > 0.8 ||
-        STEP_FAST_NS * 1e-9 * stage.W0_FAST_AMPLIFY > 0.8 ||
-        STEP_SLOW_NS * 1e-9 * stage.W0_SLOW_SAMPLE  > 0.8 ||
-        STEP_SLOW_NS * 1e-9 * stage.W0_SLOW_AMPLIFY > 0.8)
-      $fatal(1, "model step too long for the fitted pole pair");
 
     $display("%-30s %-4s %11s  %-12s  %-6s  %-10s  %-24s", "case", "range", "offset",
              "code (exp)", "done", "fail (exp)", "time to done (nominal)");

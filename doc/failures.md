@@ -247,3 +247,24 @@ The CI run of 15a12af, with the source stepping of Sections 32 and 33, took 27 m
 - Fix, trim bench: the default methods again, with node sets that put the hold latch in its hold state, as the search leaves it, and 1 pS on every node as in the other operating-point benches. Hold-only copies of the runs of samples 7, 10 and 20 then converge at 27, -10 and 70 C with the mid code (0.210, 0.086 and 0.245 mV after trim), and `signoff sim signoff/jesca.toml trim --corner tt --samples 7 --at fast=0 -j 4` gives the codes of the CI run for samples 1 to 7.
 - Fix, dac bench: the fast range still starts with source stepping, and a point that lands off the balance is taken again with gmin stepping. ss_cold then gives 15.046 mV (fast, -10 C) as in the CI run of b97f2bc.
 - The trim search also takes steps of up to 0.5 us, against 0.1 us. The codes and figures of samples 1 and 2 in both ranges are unchanged, and the runs take 90 to 104 s (slow range) and 71 to 74 s (fast range) against about 200 s and 95 s (`signoff sim signoff/jesca.toml trim --corner tt --samples 2 -j 4`).
+
+## 35 Model without the slow tail of the output step
+
+The first fit of the real-number model gave a slow-range settling time of 374 ns against 1008 ns on the transistors at tt, an error of 62.9 % against 15 % (`signoff sim signoff/jesca.toml model --corner tt`).
+
+- Cause: the transistor stage keeps a tail of -0.67 mV at 500 ns after the step, which takes about 1 us to fall under the 0.4 mV band. It is the kick of the output sink's filtered gate vbn8 (Section 27), which the pole pair of the loop does not hold. A 10 Mohm resistor across Cf in the fit's block transient also drifted the output by about 0.1 V/us and hid the tail.
+- Fix: the model carries an input offset that follows each output step and recovers with its own time constant, fitted from a 0.4 V step of the op-amp in its amplify loop (-1.08 mV/V over 4.9 us in the fast range, -0.82 mV/V over 1.4 us in the slow range), and the fit's resistor became a switch that opens 1 ns into the transient. The errors are 2.7 % (fast) and 5.7 % (slow).
+- The slow-range settling of 1008 ns at tt, against the plan's 384 ns, is therefore set by the same kick as the droop rows, and settle_slow keeps a margin of about 1.5 against its 1.5 us.
+
+## 36 Planted model fault too close to its limit
+
+- First attempt: a fifth unit in Cs gave a model error of 15.5 % against the 15 % limit, too close to catch for certain.
+- Second attempt: six units with a 0.6 V block step in the fit drove the block transient into the rail, so the model moved with the fault (134 ns).
+- Kept: six units with a 0.4 V block step. The transistor stage settles in 112.8 ns against 75.4 ns, the model in 79.2 ns, and model_fast reads 29.8 %.
+
+## 37 Stage model state lost to unknown inputs
+
+With the fitted model, the trim logic's testbench ran for minutes without a result, and a small testbench that set fast and trim at time zero read NaN on the model's output for the whole run.
+
+- Cause: before reset the logic drives trim unknown, and the model chose its gain, step and rates with trim and fast as conditions. An unknown condition gave a zero DC gain, whose division put NaN into the integrated state for good.
+- Fix: the integration reads trim and fast as known levels, an unknown counting as low. The small testbench then reads 14 uV at the output, and the logic testbench ends in 94 s.
