@@ -91,7 +91,7 @@ The layouts of the two drawn cells are shown below (layout/layout_png.py).
 
 ## 3 Use
 
-The project needs the sign-off command `signoff`, which is installed on the project's machines; only a last line of SIGNOFF PASS is signed off. It also uses xschem, ngspice 45 with Verilator co-simulation, Magic with the kit's IHP technology, Python 3 with NumPy, pytest and the klayout module, and the IHP SG13G2 kit under `$PDK_ROOT`.
+The project needs the sign-off command `signoff`, which is installed on the project's machines; only a last line of SIGNOFF PASS is signed off. It also uses xschem, ngspice 45 with Verilator co-simulation, Magic with the kit's IHP technology, Icarus Verilog, Yosys and OpenROAD with the kit's stock flow under `$FLOW_HOME`, ImageMagick for the plots, Python 3 with NumPy, pytest and the klayout module, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 Run the main bench, fast-range settling at the typical corner:
 
@@ -101,7 +101,7 @@ Run the tests (measurement and kit-rule tests, the kit-rule script on both layou
 
     make test
 
-`make layout` writes the two drawn cells into build/layout, and `make crossings` runs the short benches at the crossing corners by hand (doc/crossings.md). Items that are not met or not built yet are listed, with their reasons, in signoff/pending, which CI prints.
+`make layout` writes the two drawn cells into build/layout, `make flow` runs the trim logic through the kit's stock OpenROAD flow into build/flow, `make model-sweep` runs the long settling sweeps on the real-number model, and `make crossings` runs the short benches at the crossing corners by hand (doc/crossings.md). Items that are not met or not built yet are listed, with their reasons, in signoff/pending, which CI prints. The datasheet is doc/datasheet.rst.
 
 ## 4 Files
 
@@ -112,9 +112,12 @@ The table below lists where the design lives.
 | cells/ | xschem schematics and symbols of the five leaf cells |
 | netlist/jesca_stage.spice | hand-written hierarchy of the stage |
 | rtl/jesca_trim.sv | offset-trim logic |
+| model/ | real-number SystemVerilog model of the stage, its fit and its generated parameters |
+| tb/ | trim logic testbench and reset test in Icarus Verilog |
+| flow/ | settings, constraints and run script of the stock OpenROAD flow for the trim logic |
 | layout/ | Magic scripts of the op-amp and trim DAC, the kit-rule script and the layout picture scripts |
 | bench/ | ngspice benches, the co-simulation wrapper and the measurement script |
 | signoff/ | sign-off configurations of the stage and of the two drawn cells, the locked limits and the pending list |
 | crossings/ | configuration and script of the runs at the crossing corners, made by hand with `make crossings` |
-| doc/ | op-amp and trim DAC sizing notes, crossings table, design review table, design failures and plots |
+| doc/ | datasheet, op-amp and trim DAC sizing notes, crossings table, design review table, design failures, plots and their scripts |
 | tests/ | measurement and kit-rule tests, planted faults |
