@@ -1,0 +1,69 @@
+jesca_stage_model (model/jesca_stage_model.sv) is a real-number SystemVerilog
+model that stands in for the jesca_stage transistors in chip simulations. Its
+analog ports (vin, vref, vcm, out) are ``real``, and clk, fast, trim,
+code[5:0] and cmp are logic. It has no supply pins, so the supply is the
+parameter SUPPLY (1.2 V by default).
+
+The model follows the stage's equations. In the sample phase the op-amp runs
+in unity gain and Cs takes vin against x. In the amplify phase the charge moves
+onto Cf, so the output heads for vcm + 4 (vin - vref) with the loop's finite
+gain. The op-amp is a DC gain with the complex pole pair of the
+current-buffer equations (w0 and zeta for each load and range), limited by
+its slew rates in both directions. Its input offset adds the trim code through
+the DAC step, with the half unit steered by ``trim``, and an offset that
+follows each output step and recovers over microseconds, the kick of the
+output sink's filtered gate. While ``trim`` is high the op-amp runs open-loop
+from the rail that the previous code left, and cmp is its output through the
+gate threshold, as the trim logic sees it.
+
+The parameters are fitted by ``signoff sim signoff/jesca.toml model --corner
+tt`` from block simulations of the extracted op-amp and the DAC, and written
+to model/jesca_stage_params.svh, which says so. The fit of commit 4ae8b6d
+gave the values below.
+
+.. list-table:: Fitted model parameters at tt
+   :header-rows: 1
+
+   * - Parameter
+     - Fast range
+     - Slow range
+   * - DC gain
+     - 74.6 dB
+     - 86.2 dB
+   * - Unity-gain frequency
+     - 76.6 MHz
+     - 15.6 MHz
+   * - Pole pair, sample load (f0, zeta)
+     - 304 MHz, 0.30
+     - 66 MHz, 0.27
+   * - Pole pair, amplify load (f0, zeta)
+     - 172 MHz, 0.50
+     - 41 MHz, 0.27
+   * - Slew rate, rising and falling
+     - 45.3 and 22.4 V/us
+     - 13.4 and 2.5 V/us
+   * - DAC step, half unit
+     - 0.480 mV, -0.240 mV
+     - 0.482 mV, -0.239 mV
+   * - Offset after a step, recovery
+     - -1.08 mV/V, 4.9 us
+     - -0.82 mV/V, 1.4 us
+
+To use the model, compile it with Icarus Verilog 13 (``iverilog -g2012 -I
+model``) in place of the stage. It integrates in fixed steps of 0.05 ns
+(fast range), 0.2 ns (slow range) and 1 ns while ``trim`` is high, which the
+parameters STEP_FAST_NS, STEP_SLOW_NS and STEP_TRIM_NS change. A mismatch
+offset is given by OFFSET_EXTRA, or during a run through the variable
+``offset_extra``. The model holds the typical corner only, and has no noise
+and no mismatch of its own. Its 0.1 % settling time is compared with the
+transistors' at tt by the rows model_fast and model_slow of Section 4.
+
+Long settling sweeps run on the model (``make model-sweep``). Over steps of
+0.05 V to 0.6 V, codes 0, 16, 32, 48 and 63 and both ranges, every one of the
+120 cases settled to 0.1 % within the clock phase: 77.1 to 91.8 ns in the
+fast range, longest for the 0.05 V step, and 1061 to 1118 ns in the slow
+range. The trim code moves these by less than 2.5 ns and 6 ns.
+
+.. figure:: model_sweep.png
+
+   Settling time of the model against step size (``make model-sweep``).

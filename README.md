@@ -25,30 +25,30 @@ JESCA is a switched-capacitor gain stage of +4 and ADC driver for the ECG and PP
 
 ## 2 Results
 
-The tables below are signoff's own results tables from the CI run of commit b97f2bc (`.ci/run` in a clean clone, 34 min 36 s on 8 cores, over the issue's 30 minutes), copied unchanged. The stage's configuration ended in SIGNOFF FAIL on three rows that were not yet on the pending list (dac_trim_neg_fast, dac_flat_start and one trim search with no operating point in offset_trimmed). The dac_flat_start failure came from the bench (Design failures, Section 31) and was mended; the other two were added to signoff/pending. CI was not run again after that. The stage rows simulate the extracted op-amp and the schematic trim DAC, with the other blocks from their schematics; the status column is signoff's wording. Every figure is the worst over the row's corners and samples.
+The tables below are signoff's own results tables from the CI run of commit b94cf22 (`.ci/run` in a clean clone beside the shared folder, with an empty HOME, 25 min 4 s on 8 cores), copied unchanged. The stage's configuration ended in SIGNOFF OPEN, every row that it missed being on the pending list, and the configurations of the two drawn cells in SIGNOFF PASS. The stage rows simulate the op-amp extracted from its layout, with the trim DAC and the other blocks from their schematics, so signoff's status column names the schematic. The model rows compare the real-number model with those transistors, the logic rows run the RTL in Icarus Verilog, and the flow rows time the routed gates of the stock flow. Every figure is the worst over the row's corners, temperatures and samples, and rows that are not met stand in signoff/pending with their reasons. signoff also noted operating points that converged only through ngspice's transient fallback. These were the dac bench's first try in the fast range at ss_cold, -10 C, which landed off the forcing loop's balance and was taken again with gmin stepping, the mismatch samples of the dac rows that gave no value, and the mid-code run of trim sample 7 in the slow range, whose forcing loop the bench found in balance.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Fast range, 0.1 % settling of a 0.4 V output step (transistors) | at most 150 | 110.03 | ns | ss_cold | 54.347 | 110.03 | met on the schematic |
-| Slow range, 0.1 % settling of a 0.4 V output step (transistors) | at most 1500 | 1183.5 | ns | ss_cold | 759.58 | 1183.5 | met on the schematic |
-| Fast range, 0.1 % settling within 100 ns (stretch) | at most 100 | 110.03 | ns | ss_cold | 54.347 | 110.03 | missed on the schematic (stretch) |
+| Fast range, 0.1 % settling of a 0.4 V output step (transistors) | at most 150 | 110.01 | ns | ss_cold | 54.282 | 110.01 | met on the schematic |
+| Slow range, 0.1 % settling of a 0.4 V output step (transistors) | at most 1500 | 1183.5 | ns | ss_cold | 759.61 | 1183.5 | met on the schematic |
+| Fast range, 0.1 % settling within 100 ns (stretch) | at most 100 | 110.01 | ns | ss_cold | 54.282 | 110.01 | missed on the schematic (stretch) |
 | Closed-loop gain of the whole stage, fast range (transistors) | at least 3.96, at most 4.04 | 3.9804 | V/V | ff_hot | 3.9804 | 3.9852 | met on the schematic |
 | Whole stage with trim logic: power-up, search, amplify (transistors) | at most 1 | 0.392 | % | tt | 0.392 | 0.392 | met on the schematic |
 | Loop phase margin at feedback factors 1 and 0.2, both ranges (extracted op-amp) | at least 55 | 58.248 | deg | ff_hot beta=1.0 fast=1 | 58.248 | 89.55 | met on the schematic |
 | Open-loop DC gain, both ranges (extracted op-amp) | at least 66 | 70.87 | dB | ff_hot beta=0.2 fast=1 | 70.87 | 86.18 | met on the schematic |
-| Largest input offset after trim, -10 to 70 C, both ranges, code found at 27 C | at most 1 |  | mV |  |  |  | not measured |
-| Input offset before trim, both ranges, 27 C (reported) | no limit |  | mV |  |  |  | not measured (stretch) |
-| Supply current, fast range (transistors) | at most 700 | 434.88 | uA | tt | 434.88 | 434.88 | met on the schematic |
+| Largest input offset after trim, -10 to 70 C, both ranges, code found at 27 C | at most 1 | 0.45493 | mV | tt fast=1 sample 16 | 0.020501 | 0.45493 | met on the schematic |
+| Input offset before trim, both ranges, 27 C (reported) | no limit | 1.7531 | mV | tt fast=0, sigma of 20 samples | 1.6875 | 1.7531 | measured on the schematic (stretch) |
+| Supply current, fast range (transistors) | at most 700 | 434.86 | uA | tt | 434.86 | 434.86 | met on the schematic |
 | Supply current, slow range (transistors) | at most 80 | 56.426 | uA | tt | 56.426 | 56.426 | met on the schematic |
-| Bias start-up after a supply ramp, both ranges (transistors) | at most 5 | 3.0069 | us | ss_cold fast=0 | 0.8527 | 3.0069 | met on the schematic |
+| Bias start-up after a supply ramp, both ranges (transistors) | at most 5 | 3.0305 | us | ss_cold fast=0 | 0.8522 | 3.0305 | met on the schematic |
 | Slow range input-referred noise, 0.5 Hz to 10 MHz, estimate from .noise | at most 150 | 96.874 | uV | ff_hot | 83.66 | 96.874 | met on the schematic (stretch) |
-| Model against transistors, 0.1 % settling time, fast range | at most 15 |  | % |  |  |  | not measured |
-| Model against transistors, 0.1 % settling time, slow range | at most 15 |  | % |  |  |  | not measured |
-| Trim logic bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Trim logic reset test in Icarus: unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
-| Trim logic, stock OpenROAD flow: routing and antenna violations | at most 0 |  |  |  |  |  | not measured |
-| Trim logic at 20 MHz: worst setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Trim logic at 20 MHz: worst hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Model against transistors, 0.1 % settling time, fast range | at most 15 | 2.647 | % | tt | 2.647 | 2.647 | met on the schematic |
+| Model against transistors, 0.1 % settling time, slow range | at most 15 | 5.652 | % | tt | 5.652 | 5.652 | met on the schematic |
+| Trim logic bench around the model: failed checks | at most 0 | 5 |  | tt | 5 | 5 | missed |
+| Trim logic reset test in Icarus: unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Trim logic, stock OpenROAD flow: routing and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Trim logic at 20 MHz: worst setup slack, slow and fast corners | at least 0 | 38.047 | ns | tt | 38.047 | 38.047 | met |
+| Trim logic at 20 MHz: worst hold slack, slow and fast corners | at least 0 | 0.127 | ns | tt | 0.127 | 0.127 | met |
 | Trim DAC, negative end of the trim window, fast range (transistors) | at least 15 | 14.852 | mV | ss_cold temp=70 | 14.852 | 15.465 | missed on the schematic |
 | Trim DAC, positive end of the trim window, fast range (transistors) | at least 15 | 15.359 | mV | ss_cold temp=-10 | 15.359 | 16.441 | met on the schematic |
 | Trim DAC step referred to the input, fast range (transistors) | at least 0.469, at most 0.5 | 0.49634 | mV | ff_hot temp=70 | 0.47506 | 0.49634 | met on the schematic |
@@ -62,28 +62,28 @@ The tables below are signoff's own results tables from the CI run of commit b97f
 | Trim DAC, positive end of the trim window, slow range, 20 mismatch samples (transistors) | at least 15 |  | mV |  |  |  | not measured |
 | Trim DAC step referred to the input, slow range, 20 mismatch samples (transistors) | at least 0.469, at most 0.5 |  | mV |  |  |  | not measured |
 | DAC reference flat voltage dV at ss, 1.08 V, -10 C (transistors) | at least 15.1, at most 16.05 | 15.796 | mV | ss_cold | 15.796 | 15.796 | met on the schematic |
-| Drift of the ADC capacitor over the last half of the amplify phase, fast range (transistors) | at most 0.1 | 0.28284 | mV/us | ss_cold | 0.16096 | 0.28284 | missed on the schematic |
-| Drift of the ADC capacitor over the last half of the amplify phase, slow range (transistors) | at most 0.1 | 0.42937 | mV/us | ss_cold | 0.20957 | 0.42937 | missed on the schematic |
-| DAC reference flat voltage dV 90 us after a start from zero, fast range (transistors) | at least 15.1, at most 16.05 | 7.1227 | mV | ff_hot | 7.1227 | 15.796 | missed on the schematic |
+| Drift of the ADC capacitor over the last half of the amplify phase, fast range (transistors) | at most 0.1 | 0.28276 | mV/us | ss_cold | 0.15979 | 0.28276 | missed on the schematic |
+| Drift of the ADC capacitor over the last half of the amplify phase, slow range (transistors) | at most 0.1 | 0.4293 | mV/us | ss_cold | 0.20958 | 0.4293 | missed on the schematic |
+| DAC reference flat voltage dV 90 us after a start from zero, fast range (transistors) | at least 15.1, at most 16.05 | 15.796 | mV | ss_cold | 15.552 | 15.796 | met on the schematic |
 | Op-amp, least Vds - Vdsat over its devices, fast range (schematic) | at least 50 | -80.82 | mV | ff_hot | -80.82 | 67.11 | missed on the schematic |
 | Op-amp, least Vds - Vdsat over its devices, slow range (schematic) | at least 50 | -10.96 | mV | ss_cold | -10.96 | 5.641 | missed on the schematic |
-| Bias start-up after a supply ramp at 1.08 V and -10 C, both ranges (transistors) | at most 5 | 2.594 | us | tt fast=0 temp=-10 vdd=1.08 | 2.038 | 2.594 | met on the schematic |
+| Bias start-up after a supply ramp at 1.08 V and -10 C, both ranges (transistors) | at most 5 | 2.5965 | us | tt fast=0 temp=-10 vdd=1.08 | 2.0352 | 2.5965 | met on the schematic |
 
-The op-amp alone, extracted, in its own configuration (SIGNOFF PASS, DRC and LVS clean, planted layout fault caught):
+The op-amp alone, extracted, in its own configuration (DRC and LVS clean, planted layout fault caught):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Op-amp alone, open-loop DC gain with the amplify-phase load, fast range | at least 66 | 69.504 | dB | ff_hot | 69.504 | 74.227 | met |
 | Op-amp alone, open-loop DC gain with the amplify-phase load, slow range | at least 66 | 69.641 | dB | ss_cold | 69.641 | 77.481 | met |
 
-The trim DAC alone, extracted, in its own configuration (SIGNOFF PASS, DRC and LVS clean):
+The trim DAC alone, extracted, in its own configuration (DRC and LVS clean):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Trim DAC alone (drawn), step referred to the op-amp input, fast range | at most 0.5 | 0.49638 | mV | ff_hot | 0.47512 | 0.49638 | met |
 | Trim DAC alone (drawn), step referred to the op-amp input, slow range | at most 0.5 | 0.48783 | mV | ss_cold | 0.48114 | 0.48783 | met |
 
-The layouts of the two drawn cells are shown below (layout/layout_png.py).
+The datasheet, doc/datasheet.rst, gives these figures with the main curves, the trim timing and the model. The layouts of the two drawn cells are shown below (layout/layout_png.py).
 
 ![Op-amp layout](doc/jesca_opamp_layout.png)
 
