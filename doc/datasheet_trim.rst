@@ -19,6 +19,11 @@ The sequence is:
 4. C is applied, ``trim`` falls so the half unit moves to its hold side, and
    after one more stage sample ``done`` rises together with ``fail``.
 
+The check above C is clamped at code 63, so a search that ends at code 63
+sets ``fail`` as a stuck-low comparator does. The usable codes are therefore 0
+to 62, and the negative end of the trim range through the logic lies one step
+short of the DAC's own end (Section 9).
+
 The waits are parameters of jesca_trim, counted in cycles of the 20 MHz
 clock. The times below follow from them.
 
