@@ -79,11 +79,6 @@ if [ -z "$unknowns" ]; then
 else
   echo "reset_unknowns = $unknowns"
 fi
-# The reset test stops with an error after printing a count above zero, and
-# the row judges that count; an error with no unknowns is a broken run.
-if [ "$reset_status" -ne 0 ] && [ "${unknowns:-0}" -eq 0 ]; then
-  echo "vvp exited with $reset_status on the reset test"
-  failed=1
-fi
+[ "$reset_status" -eq 0 ] || { echo "vvp exited with $reset_status on the reset test"; failed=1; }
 
 exit "$failed"
