@@ -25,7 +25,7 @@ JESCA is a switched-capacitor gain stage of +4 and ADC driver for the ECG and PP
 
 ## 2 Results
 
-The tables below are signoff's own results tables from the CI run of commit b94cf22 (`.ci/run` in a clean clone beside the shared folder, with an empty HOME, 25 min 4 s on 8 cores), copied unchanged. The stage's configuration ended in SIGNOFF OPEN, every row that it missed being on the pending list, and the configurations of the two drawn cells in SIGNOFF PASS. The stage rows simulate the op-amp extracted from its layout, with the trim DAC and the other blocks from their schematics, so signoff's status column names the schematic. The model rows compare the real-number model with those transistors, the logic rows run the RTL in Icarus Verilog, and the flow rows time the routed gates of the stock flow. Every figure is the worst over the row's corners, temperatures and samples, and rows that are not met stand in signoff/pending with their reasons. signoff also noted operating points that converged only through ngspice's transient fallback. These were the dac bench's first try in the fast range at ss_cold, -10 C, which landed off the forcing loop's balance and was taken again with gmin stepping, the mismatch samples of the dac rows that gave no value, and the mid-code run of trim sample 7 in the slow range, whose forcing loop the bench found in balance.
+The tables below are signoff's own results tables from the CI run of commit 7574108 (`.ci/run` in a clean clone beside the shared folder, with an empty HOME, 25 min 22 s on 8 cores), copied unchanged. The stage's configuration ended in SIGNOFF OPEN, every row and planted fault that it missed being on the pending list, and the configurations of the two drawn cells in SIGNOFF PASS. Three of the stage's four planted faults were caught (the start-up gate, six Cs units against the model, fail left out of the logic's reset); the fourth aims at the logic testbench row, which misses without it, so it cannot be judged. The stage rows simulate the op-amp extracted from its layout, with the trim DAC and the other blocks from their schematics, so signoff's status column names the schematic. The model rows compare the real-number model with those transistors, the logic rows run the RTL in Icarus Verilog, and the flow rows time the routed gates of the stock flow. Every figure is the worst over the row's corners, temperatures and samples, and rows that are not met stand in signoff/pending with their reasons. signoff also noted operating points that converged only through ngspice's transient fallback. These were the dac bench's first try in the fast range at ss_cold, -10 C, which landed off the forcing loop's balance and was taken again with gmin stepping, the mismatch samples of the dac rows that gave no value, and one hold run of the trim bench, whose forcing loop the bench found in balance.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
