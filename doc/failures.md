@@ -268,3 +268,12 @@ With the fitted model, the trim logic's testbench ran for minutes without a resu
 
 - Cause: before reset the logic drives trim unknown, and the model chose its gain, step and rates with trim and fast as conditions. An unknown condition gave a zero DC gain, whose division put NaN into the integrated state for good.
 - Fix: the integration reads trim and fast as known levels, an unknown counting as low. The small testbench then reads 14 uV at the output, and the logic testbench ends in 94 s.
+
+## 38 Trim logic testbench: decisions near a level and the end of the range
+
+The logic testbench misses 5 of its 27 cases against the stage model at its tt fit (`signoff sim signoff/jesca.toml logic --corner tt`). level_16_below and level_48_above (fast range) end one code off, offset_minus_14.9 (both ranges) and offset_minus_15.0 (fast range) end in `fail`.
+
+- Cause of the first two: the model's comparator approaches its final level through the pole of its finite DC gain (A0 / wu, 11.2 us at tt, fast range), and the kick of the output sink's gate (Section 27) follows the output's slope and slows that approach about 3.5 times (wu K tau is 2.5). A residual 0.05 LSB past the gate threshold then crosses it after 65 to 75 us, against a decision wait of 30 us. In scratch runs of the testbench (fast range, tt fit) residuals of 0.10 and 0.15 LSB past a level gave the neighbouring code and 0.20 to 0.30 LSB the right one, so the decision band is 0.072 to 0.096 mV against the 0.06 mV of the offset budget.
+- Cause of the other three: while `trim` is high the half unit shifts the DAC by half a step, so code 63 corrects at most 30.5 steps plus the model's offset, 14.66 mV at the fitted step of 0.480 mV. An offset of -14.9 mV therefore reads low at every code, exactly as a stuck-low comparator does, and the check at C + 2 cannot tell the two apart. The 63 steps of the search span 30.24 mV, so the search window must be centred within about 0.1 mV to reach 14.9 mV at both ends, while the held window, half a step away, must hold 15 mV at every corner. Both cannot hold with a 6-bit DAC and a step of at most 0.5 mV.
+- First attempt: longer fast-range decisions in a scratch copy of the testbench (WAIT_FAST 700, 800, 1,000, 1,100, 1,200 and 1,300 cycles still missed both level cases, 1,500 and 2,000 passed them). 1,500 cycles add 360 us to every fast-range search, which the stage bench (19 minutes of CI on one core) and the 20 fast-range trim runs cannot take within CI's 30 minutes, and the transistors at ss_cold would need longer still. Not taken.
+- Second attempt: the DAC window moved by half a step (a fixed half unit, as a shift of the model's offset by 0.5 LSB in a scratch copy of the parameters), run on the ten end-of-range cases (±14.9 mV in both ranges, ±15.0 mV in both ranges, ±16 mV fast). offset_minus_14.9 and offset_minus_15.0 then pass in the slow range but still fail in the fast range, and offset_plus_14.9 (fast) ends at code 0 instead of 1: 3 misses against 5 on the same cases with the committed parameters. The held window's positive end in the slow range would fall from 15.23 mV to about 14.99 mV (CI run of 9d2a4d9). Not taken.
