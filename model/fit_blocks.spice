@@ -1,17 +1,17 @@
 * ------------------------------------------------------------------------------
 * fit_blocks.spice   op-amp, DAC and loads for the model fit, one range
 * ------------------------------------------------------------------------------
-* The including deck sets fastlevel (0 or 1). The phases come from ideal
-* sources instead of the clock generator, so that the trim state can be held
-* without the generator's latches, and the DAC's trim pin is driven apart from
-* the switch tr so that the half unit can be read in the closed loop.
-*   phase 0  sample: x tied to out, op-amp in unity gain
-*   phase 1  amplify: Cs bottom plate on vref, ADC capacitor on out
-*   phase 2  trim: x tied to vcm, op-amp open loop
+* The including deck sets fastlevel (0 or 1). The clock generator drives the
+* network from a static bench clock, so phase selects the clock and trim pins:
+*   phase 0  sample: clock low, x tied to out, op-amp in unity gain
+*   phase 1  amplify: clock high, Cs bottom plate on vref, ADC capacitor on out
+*   phase 2  trim: generator trim high, x tied to vcm, op-amp open loop
+* The DAC's trim pin is driven apart from the generator's, so that the half
+* unit can be read in the closed sample loop.
 
 .include ../bench/adc_load.spice
 
-.param phase=0 code=32 dactrim=0 probev=0 probei=0
+.param phase=0 code=32 dactrim=0 probev=0 probei=0 toamplify=0 dcpath=0
 * the slow range slews and settles about eight times slower
 .param stretch={fastlevel > 0.5 ? 1 : 8}
 .csparam fastrange={fastlevel}
@@ -52,15 +52,47 @@ rc2 c2 code2 1k
 rc1 c1 code1 1k
 rc0 c0 code0 1k
 
-* ---------------------------------------------------------------- phases
-vp1   p1   0 {phase == 0 ? vdd : 0}
-vp1b  p1b  0 {phase == 0 ? 0 : vdd}
-vp1e  p1e  0 {phase == 0 ? vdd : 0}
-vp1eb p1eb 0 {phase == 0 ? 0 : vdd}
-vp2   p2   0 {phase == 1 ? vdd : 0}
-vp2b  p2b  0 {phase == 1 ? 0 : vdd}
-vtr   tr   0 {phase == 2 ? vdd : 0}
-vtrb  trb  0 {phase == 2 ? 0 : vdd}
+* ---------------------------------------------------------------- clock
+* With toamplify = 1 the clock starts low and rises at 2 ns, so a transient
+* enters the amplify phase with the charge that the sample phase left on x.
+.param clocklow={phase == 1 ? vdd : 0}
+.param clockhigh={phase == 1 ? vdd : toamplify*vdd}
+vclk clk_s 0 pwl(0 {clocklow} 2n {clocklow} 3n {clockhigh})
+rclk clk_s clk 1k
+* With its trim pin high the generator holds tr on and both phases off under
+* either clock level, as during the search, so the trim state has one
+* operating point.
+vct clktrim_s 0 {phase == 2 ? vdd : 0}
+rct clktrim_s clktrim 1k
+
+* The trim-hold flip-flop is bistable under a static clock with trim low, and
+* source stepping drops node sets, so its storage nodes are tied through 1 kohm
+* to the generator's trim pin. That is the level they hold in every state used
+* here (low with trim low and the hold released, high with trim high), so the
+* ties carry no current.
+rholdq  xclk.q  clktrim 1k
+rholdm1 xclk.m1 clktrim 1k
+
+* levels of the generator's nodes in the state at time zero
+.param samplelevel={phase == 0 ? vdd : 0}
+.param amplifylevel={phase == 1 ? vdd : 0}
+.param trimlevel={phase == 2 ? vdd : 0}
+.param freelevel={phase == 2 ? 0 : vdd}
+.nodeset v(p1)={samplelevel} v(p1b)={vdd-samplelevel} v(p1e)={samplelevel}
++ v(p1eb)={vdd-samplelevel} v(p2)={amplifylevel} v(p2b)={vdd-amplifylevel}
++ v(tr)={trimlevel} v(trb)={freelevel}
++ v(xclk.a1)={samplelevel} v(xclk.a2)={vdd-samplelevel} v(xclk.a3)={samplelevel}
++ v(xclk.e1)={vdd-samplelevel} v(xclk.r1)={vdd-samplelevel}
++ v(xclk.t_p1)={samplelevel} v(xclk.u_p1)={vdd-samplelevel}
++ v(xclk.t_p1b)={vdd-samplelevel} v(xclk.u_p1b)={samplelevel}
++ v(xclk.t_p1e)={samplelevel} v(xclk.u_p1e)={vdd-samplelevel}
++ v(xclk.t_p1eb)={vdd-samplelevel} v(xclk.u_p1eb)={samplelevel}
++ v(xclk.b1)={amplifylevel} v(xclk.b2)={vdd-amplifylevel} v(xclk.b3)={amplifylevel}
++ v(xclk.r2)={vdd-amplifylevel} v(xclk.t_p2)={amplifylevel} v(xclk.u_p2)={vdd-amplifylevel}
++ v(xclk.t_p2b)={vdd-amplifylevel} v(xclk.u_p2b)={amplifylevel}
++ v(xclk.q)={trimlevel} v(xclk.m1)={trimlevel} v(xclk.mfb)={trimlevel}
++ v(xclk.m2)={freelevel} v(xclk.s1)={freelevel} v(xclk.sfb)={freelevel}
++ v(xclk.hold)={trimlevel} v(xclk.holdb)={freelevel} v(xclk.trimb)={freelevel}
 
 .option rshunt=1e12
 
@@ -69,6 +101,7 @@ xbias  vdd vss fast vbp vbn vcp vcn idac jesca_bias
 xdac   vdd vss code5 code4 code3 code2 code1 code0 dactrim idac trimp trimn jesca_trimdac
 xopamp vdd vss vcm x a trimp trimn vbp vbn vcp vcn jesca_opamp
 xcap   vdd vss vin vref vcm x out p1 p1b p1e p1eb p2 p2b tr trb jesca_capnet
+xclk   vdd vss clk clktrim p1 p1b p1e p1eb p2 p2b tr trb jesca_clkgen
 xcmp   cmp out dactrim vdd vss sg13g2_and2_1
 xadc   vdd vss out p1 p2 p2b vcm adc_load
 xw1 vbn vss cparasitic c=15f
@@ -84,13 +117,12 @@ xw8 p2b vss cparasitic c=20f
 vprobe out a dc 0 ac {probev}
 iprobe 0 out dc 0 ac {probei}
 
-* x has no DC path in the amplify phase. A 10 Mohm switch sets its operating
-* point and stays closed in the AC runs, far below the frequencies that are
-* fitted. It opens 1 ns into a transient, because the current that it carries
-* there would drift the output by about 0.1 V/us and hide the bias recovery.
-vdcpath dcpath 0 pwl(0 1 1n 0)
-sdc out x dcpath 0 dcswitch
-.model dcswitch sw vt=0.5 vh=0.1 ron=1e7 roff=1e16
+* x has no DC path in the amplify phase. For the amplify-loop AC runs this
+* noiseless resistor sets its operating point, as in the loop bench, with a
+* corner near 6 kHz, far below the fitted band. Every other run sets it to
+* 1 Pohm, far above the 1 Tohm shunts, because in a transient its current
+* would drift the output by about 0.1 V/us and hide the bias recovery.
+rdc out x {dcpath > 0.5 ? 1e7 : 1e15} noisy=0
 
 .nodeset v(xbias.fx)=0.6 v(xbias.fy)=0.6 v(xbias.fz)=0.55 v(xbias.vgf)=0.7
 + v(xbias.fda)=0.7 v(xbias.fsu)=0
@@ -198,6 +230,7 @@ let loop_im = imag(loop)
 wrdata loop_sample.txt loop_re loop_im
 
 alterparam phase=1
+alterparam dcpath=1
 alterparam probev=1
 alterparam probei=0
 reset
@@ -224,6 +257,10 @@ let loop_im = imag(loop)
 wrdata loop_amplify.txt loop_re loop_im
 
 * ---------------------------------------------------------------- slew
+* from the sample phase into the amplify phase, then the vref step
+alterparam phase=0
+alterparam toamplify=1
+alterparam dcpath=0
 alterparam probei=0
 reset
 if fastrange > 0.5
@@ -236,6 +273,7 @@ wrdata slew.txt v(out)
 
 * ---------------------------------------------------------------- rails
 alterparam phase=2
+alterparam toamplify=0
 alterparam dactrim=1
 alterparam code=0
 reset
