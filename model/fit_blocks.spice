@@ -133,14 +133,15 @@ set wr_singlescale
 set wr_vecnames
 
 * ---------------------------------------------------------------- offset and DAC
-* Newton and gmin stepping miss the fast range's operating points, so that
-* range goes straight to source stepping, as in the dac bench.
+* Newton and gmin stepping miss the fast range's operating points, and with
+* the clock generator in place gmin stepping also fails on the slow range's
+* trim state, so every operating point goes straight to source stepping, as in
+* the dac bench. The slow range's slew transient keeps gmin stepping, because
+* from the source-stepped point it ran half again as long.
 alterparam phase=0
 alterparam code=32
 reset
-if fastrange > 0.5
-  option gminsteps=0
-end
+option gminsteps=0
 op
 let balance = abs(v(xbias.fx) - v(xbias.fy))
 let settled = abs(v(out) - v(vcm)) lt 0.02
@@ -153,9 +154,7 @@ set off_mid_v = $&off_mid
 
 alterparam code=0
 reset
-if fastrange > 0.5
-  option gminsteps=0
-end
+option gminsteps=0
 op
 let balance = abs(v(xbias.fx) - v(xbias.fy))
 if balance > 2e-3
@@ -167,9 +166,7 @@ set off_low_v = $&off_low
 
 alterparam code=63
 reset
-if fastrange > 0.5
-  option gminsteps=0
-end
+option gminsteps=0
 op
 let balance = abs(v(xbias.fx) - v(xbias.fy))
 if balance > 2e-3
@@ -182,9 +179,7 @@ set off_high_v = $&off_high
 alterparam code=32
 alterparam dactrim=1
 reset
-if fastrange > 0.5
-  option gminsteps=0
-end
+option gminsteps=0
 op
 let balance = abs(v(xbias.fx) - v(xbias.fy))
 if balance > 2e-3
@@ -207,17 +202,13 @@ alterparam dactrim=0
 alterparam phase=0
 alterparam probev=1
 reset
-if fastrange > 0.5
-  option gminsteps=0
-end
+option gminsteps=0
 ac dec 20 100 3g
 set voltage_plot = $curplot
 alterparam probev=0
 alterparam probei=1
 reset
-if fastrange > 0.5
-  option gminsteps=0
-end
+option gminsteps=0
 ac dec 20 100 3g
 set current_plot = $curplot
 let v1 = {$voltage_plot}.v(out)
@@ -234,17 +225,13 @@ alterparam dcpath=1
 alterparam probev=1
 alterparam probei=0
 reset
-if fastrange > 0.5
-  option gminsteps=0
-end
+option gminsteps=0
 ac dec 20 100 3g
 set voltage_plot = $curplot
 alterparam probev=0
 alterparam probei=1
 reset
-if fastrange > 0.5
-  option gminsteps=0
-end
+option gminsteps=0
 ac dec 20 100 3g
 set current_plot = $curplot
 let v1 = {$voltage_plot}.v(out)
@@ -277,17 +264,13 @@ alterparam toamplify=0
 alterparam dactrim=1
 alterparam code=0
 reset
-if fastrange > 0.5
-  option gminsteps=0
-end
+option gminsteps=0
 op
 let rail_one = v(out)
 set rail_one_v = $&rail_one
 alterparam code=63
 reset
-if fastrange > 0.5
-  option gminsteps=0
-end
+option gminsteps=0
 op
 let rail_one = $rail_one_v
 let rail_two = v(out)

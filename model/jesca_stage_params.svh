@@ -7,16 +7,16 @@
 // Fit at corner tt: signoff sim signoff/jesca.toml model --corner tt
 
 localparam real A0_FAST           = 5.388491e+03;  // V/V
-localparam real A0_SLOW           = 2.035823e+04;  // V/V
+localparam real A0_SLOW           = 2.035822e+04;  // V/V
 localparam real WU_FAST           = 4.815712e+08;  // rad/s
-localparam real WU_SLOW           = 9.785376e+07;  // rad/s
+localparam real WU_SLOW           = 9.785383e+07;  // rad/s
 localparam real W0_FAST_SAMPLE    = 1.911497e+09;  // rad/s
 localparam real W0_FAST_AMPLIFY   = 1.085509e+09;  // rad/s
-localparam real W0_SLOW_SAMPLE    = 4.124279e+08;  // rad/s
+localparam real W0_SLOW_SAMPLE    = 4.124285e+08;  // rad/s
 localparam real W0_SLOW_AMPLIFY   = 2.581662e+08;  // rad/s
 localparam real ZETA_FAST_SAMPLE  = 3.052691e-01;
 localparam real ZETA_FAST_AMPLIFY = 5.009916e-01;
-localparam real ZETA_SLOW_SAMPLE  = 2.722411e-01;
+localparam real ZETA_SLOW_SAMPLE  = 2.722416e-01;
 localparam real ZETA_SLOW_AMPLIFY = 2.708206e-01;
 localparam real SLEW_UP_FAST      = 4.515266e+07;  // V/s
 localparam real SLEW_DOWN_FAST    = 2.239235e+07;  // V/s
@@ -27,11 +27,11 @@ localparam real RAIL_HIGH_FAST    = 1.167910e+00;  // V
 localparam real RAIL_LOW_SLOW     = 1.923510e-06;  // V
 localparam real RAIL_HIGH_SLOW    = 1.196450e+00;  // V
 localparam real OFFSET_FAST       = 2.219260e-05;  // V
-localparam real OFFSET_SLOW       = 1.998950e-04;  // V
+localparam real OFFSET_SLOW       = 1.998960e-04;  // V
 localparam real LSB_FAST          = 4.800079e-04;  // V
-localparam real LSB_SLOW          = 4.822063e-04;  // V
+localparam real LSB_SLOW          = 4.822317e-04;  // V
 localparam real HALF_SHIFT_FAST   = -2.398856e-04;  // V
-localparam real HALF_SHIFT_SLOW   = -2.390631e-04;  // V
+localparam real HALF_SHIFT_SLOW   = -2.390569e-04;  // V
 localparam real KICK_FAST         = -1.076428e-03;  // V/V
 localparam real KICK_SLOW         = -8.199405e-04;  // V/V
 localparam real KICK_TIME_FAST    = 4.863177e-06;  // s

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_fit.py   known-answer tests of the model fit's readers
+# test_fit.py   known-answer tests of the model fit and its block deck
 # ------------------------------------------------------------------------------
 import math
 import pathlib
@@ -74,3 +74,34 @@ def test_parameter_file_holds_every_name(tmp_path):
     text = path.read_text()
     for name in fit.PARAMETER_NAMES:
         assert f"localparam real {name} " in text
+
+
+def element_lines(path):
+    """Element cards of a SPICE file outside its control block, continuations joined."""
+    cards, inside = [], False
+    for line in path.read_text().splitlines():
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            inside = True
+        elif word.startswith(".endc"):
+            inside = False
+        elif inside or not word or word.startswith("*"):
+            continue
+        elif word.startswith("+") and cards:
+            cards[-1] += " " + word[1:]
+        else:
+            cards.append(word)
+    return [card for card in cards if not card.startswith(".")]
+
+
+def test_block_deck_drives_the_network_through_the_clock_generator():
+    phases = {"p1", "p1b", "p1e", "p1eb", "p2", "p2b", "tr", "trb"}
+    cards = element_lines(ROOT / "model" / "fit_blocks.spice")
+    for card in cards:
+        name, *nodes = card.split()
+        assert name[0] not in "sw", f"ideal switch: {card}"
+        if name[0] in "vebgfh":
+            assert not phases & set(nodes[:2]), f"ideal source on a phase: {card}"
+    generator = [card for card in cards if card.split()[-1] == "jesca_clkgen"]
+    assert len(generator) == 1
+    assert generator[0].split()[5:13] == ["p1", "p1b", "p1e", "p1eb", "p2", "p2b", "tr", "trb"]
