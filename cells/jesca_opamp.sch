@@ -89,23 +89,23 @@ C {lab_pin.sym} 1080 240 0 0 {name=l69 lab=vbn8}
 C {lab_pin.sym} 1120 210 0 1 {name=l70 lab=s9}
 C {lab_pin.sym} 1120 240 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1120 270 0 1 {name=l72 lab=vss}
-T {sink gate line: sixteen vbp units into a replica of the sink stack, 18 units so that the sink keeps the current of sixteen vbn units. Its 1/gm clears the kick of each output step within the fast amplify phase, and the kick no longer reaches vbn. A smaller replica recovers too slowly (0.32 mV/us of droop at half scale, ss, -10 C)} 1300 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M11 l=0.5u w=8u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+T {sink gate line: eighteen vbp units into a 20-unit replica of the sink stack, so that the sink keeps the current of sixteen vbn units. Its 1/gm clears the kick of each output step within the fast amplify phase, and the kick no longer reaches vbn. A smaller feed recovers too slowly (0.32 mV/us of droop with eight units at ss, -10 C)} 1300 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M11 l=0.5u w=8u ng=1 m=18 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 0 0 0 {name=l73 lab=vbp}
 C {lab_pin.sym} 1420 -30 0 1 {name=l74 lab=vdd}
 C {lab_pin.sym} 1420 0 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 1420 30 0 1 {name=l76 lab=vbn8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 120 0 0 {name=M12 l=2u w=16u ng=2 m=90 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 120 0 0 {name=M12 l=2u w=16u ng=2 m=100 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 120 0 0 {name=l77 lab=vbn8}
 C {lab_pin.sym} 1420 90 0 1 {name=l78 lab=vbn8}
 C {lab_pin.sym} 1420 120 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1420 150 0 1 {name=l80 lab=r12}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 240 0 0 {name=M13 l=2u w=16u ng=2 m=45 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 240 0 0 {name=M13 l=2u w=16u ng=2 m=50 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 240 0 0 {name=l81 lab=vbn8}
 C {lab_pin.sym} 1420 210 0 1 {name=l82 lab=r12}
 C {lab_pin.sym} 1420 240 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1420 270 0 1 {name=l84 lab=r13}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 360 0 0 {name=M14 l=2u w=16u ng=2 m=45 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 360 0 0 {name=M14 l=2u w=16u ng=2 m=50 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 360 0 0 {name=l85 lab=vbn8}
 C {lab_pin.sym} 1420 330 0 1 {name=l86 lab=r13}
 C {lab_pin.sym} 1420 360 0 1 {name=l87 lab=vss}

@@ -139,12 +139,12 @@ proc alternate {nf even odd} {
 
 # ---------------------------------------------------------------- output sink
 # Three stacked rows of 8 um fingers at L 2 um: M10 (80 fingers) to vss, M9
-# (80) and M8 (160) up to out. Its replica above, rows of 45 fingers: M14 (90)
-# to vss, M13 (90) and the diode M12 (180) up to vbn8.
+# (80) and M8 (160) up to out. Its replica above, rows of 50 fingers: M14 (100)
+# to vss, M13 (100) and the diode M12 (200) up to vbn8.
 set y 0.0
 foreach {name count nf even odd} {
     M10 2 40 s9   vss   M9  2 40 s8  s9   M8  4 40 out  s8
-    M14 2 45 r13  vss   M13 2 45 r12 r13  M12 4 45 vbn8 r12
+    M14 2 50 r13  vss   M13 2 50 r12 r13  M12 4 50 vbn8 r12
 } {
     for {set k 0} {$k < $count} {incr k} {
         set top [row $y [list [list sg13_lv_nmos ${name}_$k 8 2 $nf [alternate $nf $even $odd]]] \
@@ -190,7 +190,7 @@ set y [expr {$top + 3.0}]
 
 # ---------------------------------------------------------------- tail and replica feed
 set top [row $y [list [list sg13_lv_pmos M0 8 0.5 8 [alternate 8 tail vdd]] \
-                      [list sg13_lv_pmos M11 8 0.5 16 [alternate 16 vbn8 vdd]]] {vdd tail vbn8} vbp vdd]
+                      [list sg13_lv_pmos M11 8 0.5 18 [alternate 18 vbn8 vdd]]] {vdd tail vbn8} vbp vdd]
 set y [expr {$top + 3.0}]
 
 # ---------------------------------------------------------------- input pair
