@@ -3,15 +3,15 @@
 * stage.sp   supply ramp, reset, trim search, then clocked 0.4 V steps
 * ------------------------------------------------------------------------------
 * The supply ramps in 10 us and the logic leaves reset at 20 us. The stage
-* clock rests low through the search and starts at 300 us, some 60 us before
-* trim is released; the clock generator holds both phases off until the first
-* falling edge after the release. Gain comes from the last two samples on the
-* ADC capacitor after done.
+* clock rests low through the search and starts at 355 us, a dozen periods
+* before trim is released, so the clock generator must hold both phases off
+* with the clock running, until the first falling edge after the release.
+* Gain comes from the last two samples on the ADC capacitor after done.
 
 .include ../netlist/jesca_stage.spice
 .include adc_load.spice
 
-.param vrefv=0.6 vina='vrefv+0.1' vinb='vrefv+0.05' tclk=400n tstart=300u
+.param vrefv=0.6 vina='vrefv+0.1' vinb='vrefv+0.05' tclk=400n tstart=355u
 
 * ---------------------------------------------------------------- supplies and references
 vsup vdd 0 pwl(0 0 10u {vdd})

@@ -122,8 +122,9 @@ design failures, the op-amp and trim DAC sizing notes and the crossings table.
          capacitor at ff_hot                                   print the droop over the last half of the        corner
                                                                amplify phase
    D5    Controlled sources drive the phases in the  medium    The static benches drive the phases through      loop, noise and opamp_op benches, which
-         loop, noise and op-amp benches                        jesca_clkgen with a static clock, its storage    include bench/static_stage.spice
-                                                               nodes tied
+         loop, noise and op-amp benches                        jesca_clkgen with a static clock, its storage    include bench/static_stage.spice; the
+                                                               nodes tied                                       model bench's block deck
+                                                                                                                (model/fit_blocks.spice)
    D6    The bias core's mismatch enters the step    high      Replica and gm1 on one bias, HBT pair for the    rows dac_*_mc with 20 samples at tt,
          once Iu is not a copy of the core current             PTAT source, enlarged replica and mirrors.       pending after three attempts (Design
                                                                Three attempts left 1.9 % (fast) and 2.5 %       failures, Section 24)
