@@ -89,27 +89,12 @@ C {lab_pin.sym} 1080 240 0 0 {name=l69 lab=vbn8}
 C {lab_pin.sym} 1120 210 0 1 {name=l70 lab=s9}
 C {lab_pin.sym} 1120 240 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1120 270 0 1 {name=l72 lab=vss}
-T {sink gate line: eighteen vbp units into a 20-unit replica of the sink stack, so that the sink keeps the current of sixteen vbn units. Its 1/gm clears the kick of each output step within the fast amplify phase, and the kick no longer reaches vbn. A smaller feed recovers too slowly (0.32 mV/us of droop with eight units at ss, -10 C)} 1300 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M11 l=0.5u w=8u ng=1 m=18 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 0 0 0 {name=l73 lab=vbp}
-C {lab_pin.sym} 1420 -30 0 1 {name=l74 lab=vdd}
-C {lab_pin.sym} 1420 0 0 1 {name=l75 lab=vdd}
-C {lab_pin.sym} 1420 30 0 1 {name=l76 lab=vbn8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 120 0 0 {name=M12 l=2u w=16u ng=2 m=100 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 120 0 0 {name=l77 lab=vbn8}
-C {lab_pin.sym} 1420 90 0 1 {name=l78 lab=vbn8}
-C {lab_pin.sym} 1420 120 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 1420 150 0 1 {name=l80 lab=r12}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 240 0 0 {name=M13 l=2u w=16u ng=2 m=50 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 240 0 0 {name=l81 lab=vbn8}
-C {lab_pin.sym} 1420 210 0 1 {name=l82 lab=r12}
-C {lab_pin.sym} 1420 240 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 1420 270 0 1 {name=l84 lab=r13}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 360 0 0 {name=M14 l=2u w=16u ng=2 m=50 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 360 0 0 {name=l85 lab=vbn8}
-C {lab_pin.sym} 1420 330 0 1 {name=l86 lab=r13}
-C {lab_pin.sym} 1420 360 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 1420 390 0 1 {name=l88 lab=vss}
+T {gate filter of the output sink: the output step kicks the gates through their overlap, and without it the kick reaches vbn and every bias leg, which left a 40 ns tail in the settling} 1300 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 140 0 0 {name=Mr l=48u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 140 0 0 {name=l73 lab=vdd}
+C {lab_pin.sym} 1420 110 0 1 {name=l74 lab=vbn}
+C {lab_pin.sym} 1420 140 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 1420 170 0 1 {name=l76 lab=vbn8}
 T {Cc 1.27 pF from the cascode source, GBW = gm1 / (2 pi Cc), set by the phase margin at ff, 70 C, 1.08 V and 1.32 V; bottom plate on the driven output} 700 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=Cc model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -230 0 1 {name=l53 lab=trimn}

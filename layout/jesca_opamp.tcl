@@ -28,13 +28,13 @@ proc device {type name x y w l nf {gate {}}} {
 }
 
 # ---------------------------------------------------------------- net trunks
-set nets {vss vdd tail trimp trimn inp inn vbp vbn vbn8 vcn vcp o1a o1 ma mb out s8 s9 r12 r13}
+set nets {vss vdd tail trimp trimn inp inn vbp vbn vbn8 vcn vcp o1a o1 ma mb out s8 s9}
 set index 0
 foreach net $nets {
     set trunk($net) [expr {2.0 + 2.0 * $index}]
     incr index
 }
-set x0 [expr {$trunk([lindex $nets end]) + 6.0}]
+set x0 [expr {$trunk(s9) + 6.0}]
 
 # Every Metal2 line that must reach a trunk is kept as net, y, right end and
 # width; the lines are drawn once all devices are placed.
@@ -139,15 +139,11 @@ proc alternate {nf even odd} {
 
 # ---------------------------------------------------------------- output sink
 # Three stacked rows of 8 um fingers at L 2 um: M10 (80 fingers) to vss, M9
-# (80) and M8 (160) up to out. Its replica above, rows of 50 fingers: M14 (100)
-# to vss, M13 (100) and the diode M12 (200) up to vbn8.
+# (80) and M8 (160) up to out.
 set y 0.0
-foreach {name count nf even odd} {
-    M10 2 40 s9   vss   M9  2 40 s8  s9   M8  4 40 out  s8
-    M14 2 50 r13  vss   M13 2 50 r12 r13  M12 4 50 vbn8 r12
-} {
+foreach {name count even odd} {M10 2 s9 vss  M9 2 s8 s9  M8 4 out s8} {
     for {set k 0} {$k < $count} {incr k} {
-        set top [row $y [list [list sg13_lv_nmos ${name}_$k 8 2 $nf [alternate $nf $even $odd]]] \
+        set top [row $y [list [list sg13_lv_nmos ${name}_$k 8 2 40 [alternate 40 $even $odd]]] \
             [list $even $odd] vbn8 vss]
         set y [expr {$top + 3.0}]
     }
@@ -165,6 +161,10 @@ for {set i 0} {$i <= 40} {incr i} {
     }
 }
 set top [row $y [list [list sg13_lv_nmos M3 8 2 40 $sinks]] {trimp vss trimn} vbn vss]
+set y [expr {$top + 3.0}]
+
+# ---------------------------------------------------------------- gate filter
+set top [row $y [list [list sg13_lv_nmos Mr 2 48 1 {vbn vbn8}]] {vbn vbn8} vdd vss]
 set y [expr {$top + 3.0}]
 
 # ---------------------------------------------------------------- current buffer
@@ -188,9 +188,8 @@ set y [expr {$top + 3.0}]
 set top [row $y [list [list sg13_lv_pmos M7 20 0.4 2 {out vdd out}]] {out vdd} o1 vdd]
 set y [expr {$top + 3.0}]
 
-# ---------------------------------------------------------------- tail and replica feed
-set top [row $y [list [list sg13_lv_pmos M0 8 0.5 8 [alternate 8 tail vdd]] \
-                      [list sg13_lv_pmos M11 8 0.5 18 [alternate 18 vbn8 vdd]]] {vdd tail vbn8} vbp vdd]
+# ---------------------------------------------------------------- tail
+set top [row $y [list [list sg13_lv_pmos M0 8 0.5 8 [alternate 8 tail vdd]]] {vdd tail} vbp vdd]
 set y [expr {$top + 3.0}]
 
 # ---------------------------------------------------------------- input pair
