@@ -11,16 +11,15 @@ gain. The op-amp is a DC gain with the complex pole pair of the
 current-buffer equations (w0 and zeta for each load and range), limited by
 its slew rates in both directions. Its input offset adds the trim code through
 the DAC step, with the half unit steered by ``trim``, and an offset that
-follows each output step and recovers over microseconds. Since the output
-sink's gate line is driven from a replica, that offset is below 0.1 mV per
-volt of step. While ``trim`` is high the op-amp runs open-loop
+follows each output step and recovers over microseconds, the kick of the
+output sink's filtered gate. While ``trim`` is high the op-amp runs open-loop
 from the rail that the previous code left, and cmp is its output through the
 gate threshold, as the trim logic sees it.
 
 The parameters are fitted by ``signoff sim signoff/jesca.toml model --corner
 tt`` from block simulations of the extracted op-amp and the DAC, and written
 to model/jesca_stage_params.svh, which says so. The fit run on
-the design of commit 1c75dcc gave the values below.
+the design of commit dff4214 gave the values below.
 
 .. list-table:: Fitted model parameters at tt
    :header-rows: 1
@@ -29,26 +28,26 @@ the design of commit 1c75dcc gave the values below.
      - Fast range
      - Slow range
    * - DC gain
-     - 74.5 dB
-     - 86.3 dB
+     - 74.6 dB
+     - 86.2 dB
    * - Unity-gain frequency
-     - 77.9 MHz
-     - 15.7 MHz
+     - 76.6 MHz
+     - 15.6 MHz
    * - Pole pair, sample load (f0, zeta)
      - 304 MHz, 0.31
-     - 63 MHz, 0.28
+     - 66 MHz, 0.27
    * - Pole pair, amplify load (f0, zeta)
-     - 175 MHz, 0.51
-     - 40 MHz, 0.27
+     - 173 MHz, 0.50
+     - 41 MHz, 0.27
    * - Slew rate, rising and falling
-     - 44.6 and 19.8 V/us
-     - 12.8 and 2.45 V/us
+     - 45.2 and 22.4 V/us
+     - 13.3 and 2.5 V/us
    * - DAC step, half unit
      - 0.480 mV, -0.240 mV
      - 0.482 mV, -0.239 mV
    * - Offset after a step, recovery
-     - 0.07 mV/V, 4.7 us
-     - 0.08 mV/V, 40 us (the end of the fitted range)
+     - -1.08 mV/V, 4.9 us
+     - -0.82 mV/V, 1.4 us
 
 To use the model, compile it with Icarus Verilog 13 (``iverilog -g2012 -I
 model``) in place of the stage. It integrates in fixed steps of 0.05 ns

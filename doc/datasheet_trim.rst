@@ -26,6 +26,16 @@ stuck-low comparator does. Such a search ends at code 63 with ``fail`` set.
 Through the logic the negative end of the trim range therefore lies about
 half a step short of the DAC's own end of 15 mV (Section 9).
 
+Near a code level the decision is slower than the wait was sized for. Every
+output step kicks the gate of the op-amp's output sink, and the kick follows
+the slope of the output, so the open-loop output approaches its final level
+about 3.5 times more slowly in the fast range. In scratch runs of the logic
+testbench on the stage model at tt (fast range), a residual 0.15 LSB
+(0.072 mV) past a code level gave the neighbouring code and one of 0.20 LSB
+(0.096 mV) gave the right one, against 0.06 mV in the offset budget. A
+residual inside that band can give the neighbouring code, which leaves the
+trimmed offset within about 0.34 mV at 27 C.
+
 The waits are parameters of jesca_trim, counted in cycles of the 20 MHz
 clock. The times below follow from them.
 

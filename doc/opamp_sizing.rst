@@ -17,14 +17,10 @@ The first-stage load is a wide-swing cascoded PMOS mirror (M5, M6) whose
 cascode gate is vcp from the bias cell. The second stage's NMOS sink is one
 composite device of three stacked rows of vbn units (M8 over M9 over M10, 80,
 40 and 40 units). The lower rows work in triode, and the stack has about 3.4
-times the output resistance of a single row of units. The sink's gate line vbn8
-is driven by its own leg, eighteen vbp units (M11) into a diode-connected
-replica of the stack (M12 over M13 over M14, 100, 50 and 50 units). The output
-step kicks vbn8 through the sink's overlap capacitance, and the replica's low
-impedance clears that kick within the fast amplify phase, so it reaches
-neither vbn nor the held output. The replica has 20 units for the feed's 18
-because one vbp unit carries about 1.12 times a vbn unit, so the sink keeps
-the current of sixteen vbn units.
+times the output resistance of a single row of units. The sink's gates sit
+behind a filter (Mr, a long NMOS held on by vdd, with the gate capacitance of
+the stack), because the output step otherwise kicks vbn through the sink's
+overlap capacitance, and from vbn every bias leg of the stage.
 
 Every current in the op-amp is a whole number of units of the bias cell's
 devices, so the fast range runs at eight times the slow range's current and
@@ -46,16 +42,14 @@ with the former ones alike.
    ========  ====  ==============================  ===========  ===================================
    M0        PMOS  8 x (W 8 um, L 0.5 um)          77 uA        tail, eight vbp units
    M1a, M1b  PMOS  W 60 um (6 fingers), L 0.5 um   39 uA each   input pair, bulk on tail
-   M3a, M3b  NMOS  10 x (W 16 um, L 2 um)          96 uA each   folding sinks, ten vbn units
+   M3a, M3b  NMOS  10 x (W 16 um, L 2 um)          100 uA each  folding sinks, ten vbn units
    M4a, M4b  NMOS  W 24 um (4 fingers), L 0.25 um  52 uA each   cascodes, M4b is the current buffer
    M5a, M5b  PMOS  W 18 um (2 fingers), L 0.4 um   52 uA each   mirror
    M6a, M6b  PMOS  W 24 um (2 fingers), L 0.5 um   52 uA each   mirror cascodes, gate vcp
-   M7        PMOS  W 40 um (2 fingers), L 0.4 um   147 uA       second stage
-   M8        NMOS  80 x (W 16 um, L 2 um)          147 uA       output sink, upper row
-   M9, M10   NMOS  40 x (W 16 um, L 2 um) each     147 uA       output sink, lower rows (triode)
-   M11       PMOS  18 x (W 8 um, L 0.5 um)         183 uA       sink gate line feed, 18 vbp units
-   M12       NMOS  100 x (W 16 um, L 2 um)         183 uA       sink gate line replica, upper row
-   M13, M14  NMOS  50 x (W 16 um, L 2 um) each     183 uA       sink gate line replica, lower rows
+   M7        PMOS  W 40 um (2 fingers), L 0.4 um   140 uA       second stage
+   M8        NMOS  80 x (W 16 um, L 2 um)          140 uA       output sink, upper row
+   M9, M10   NMOS  40 x (W 16 um, L 2 um) each     140 uA       output sink, lower rows (triode)
+   Mr        NMOS  W 2 um, L 48 um, gate on vdd    0            sink gate filter
    Cc        MIM   29 um by 29 um                  n/a          1.27 pF at tt, bottom plate on out
    ========  ====  ==============================  ===========  ===================================
 
@@ -301,8 +295,8 @@ plate on out.
 The op-amp's own configuration gives zero DRC errors, an LVS match and the
 gain rows above, and its planted fault (Cc drawn with its plates exchanged) is
 caught by LVS (``signoff run signoff/jesca_opamp.toml``, 21 s). The cell
-measures 67,527 um2 (41,452 um2 before the sink's gate line got its replica,
-Design failures, Section 39). The stage's
+measures 41,452 um2 and carries 2.18 pF of extracted wiring capacitance, most
+of it on the sink's gate net vbn8, where it adds to the filter. The stage's
 own configuration takes the extracted op-amp for its loop, settle and trim
 rows.
 

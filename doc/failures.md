@@ -191,7 +191,7 @@ The planted fault that opens the start-up device's drain met the startup row at 
 The droop rows ask at most 0.1 mV/us. With the stacked output sink the settle benches read 0.777 mV/us (fast range) and 0.279 mV/us (slow range) at tt (`signoff sim signoff/jesca.toml settle_fast --corner tt -j 1`, and settle_slow), and 0.31 to 2.05 mV/us at the crossings.
 
 - Cause: every output step kicks vbn8, the filtered gate of the output sink, by 15 to 20 mV through the overlap capacitance of its 80 out-side fingers, and vbn8 recovers over microseconds through the filter's 2u/48u device. The changing sink current moves o1 by 9 to 13 mV/us, which moves x through the first-stage gain, and the kick reaches vbp and vcp through vbn, so the input pair's gate capacitance pushes 0.1 to 0.25 nA into x. Scratch copies of the bench read 0.063 mV/us with vbn8 held by 1 nF, 0.439 mV/us with ideal bias sources and 7.23 mV/us with the filter shorted. The ADC switch, its reset device, vcm and vref contribute almost nothing.
-- Fix: vbn8 is driven from a low impedance by a replica of the sink stack (Section 39).
+- Not fixed. A replica stack driving vbn8 from a low impedance met the rows at most corners but was not taken (Section 39), and the droop rows stand on the pending list.
 
 ## 28 Op-amp cascode in triode at 1.08 V and 70 C
 
@@ -277,17 +277,18 @@ The logic testbench misses 5 of its 27 cases against the stage model at its tt f
 - Cause of the other three: while `trim` is high the half unit shifts the DAC by half a step, so code 63 corrects at most 30.5 steps plus the model's offset, 14.66 mV at the fitted step of 0.480 mV. An offset of -14.9 mV therefore reads low at every code, exactly as a stuck-low comparator does, and the check at C + 2 cannot tell the two apart. The 63 steps of the search span 30.24 mV, so the search window must be centred within about 0.1 mV to reach 14.9 mV at both ends, while the held window, half a step away, must hold 15 mV at every corner. Both cannot hold with a 6-bit DAC and a step of at most 0.5 mV.
 - First attempt: longer fast-range decisions in a scratch copy of the testbench (WAIT_FAST 700, 800, 1,000, 1,100, 1,200 and 1,300 cycles still missed both level cases, 1,500 and 2,000 passed them). 1,500 cycles add 360 us to every fast-range search, which the stage bench (19 minutes of CI on one core) and the 20 fast-range trim runs cannot take within CI's 30 minutes, and the transistors at ss_cold would need longer still. Not taken.
 - Second attempt: the DAC window moved by half a step (a fixed half unit, as a shift of the model's offset by 0.5 LSB in a scratch copy of the parameters), run on the ten end-of-range cases (±14.9 mV in both ranges, ±15.0 mV in both ranges, ±16 mV fast). offset_minus_14.9 and offset_minus_15.0 then pass in the slow range but still fail in the fast range, and offset_plus_14.9 (fast) ends at code 0 instead of 1: 3 misses against 5 on the same cases with the committed parameters. The held window's positive end in the slow range would fall from 15.23 mV to about 14.99 mV (CI run of 9d2a4d9). Not taken.
-- Third attempt: the op-amp's droop remedy (Section 39). With the sink's gate line driven from a replica the fitted kick falls from -1.08 to 0.07 mV/V (fast range), and level_16_below and level_48_above find their codes at the 600-cycle wait: 3 misses of 27 (`sh tb/run_logic.sh` with the fit run on the design of commit 1c75dcc).
-- Still missed: offset_minus_14.9 (both ranges) and offset_minus_15.0 (fast range). The analysis above shows them out of reach with a 6-bit DAC, a step of at most 0.5 mV and the half-unit search, so they stay pending with that figure.
+- Third attempt: the op-amp's droop remedy of Section 39. With the sink's gate line driven from a replica the fitted kick fell from -1.08 to 0.07 mV/V (fast range), and level_16_below and level_48_above found their codes at the 600-cycle wait: 3 misses of 27 (`sh tb/run_logic.sh` with the fit run on the design of commit 1c75dcc). The remedy was not taken (Section 39), so the two cases stay missed.
+- The other three cases are out of reach by the analysis above, with a 6-bit DAC, a step of at most 0.5 mV and the half-unit search. All five stay pending.
 
-## 39 Droop remedy: the sink's gate line from a replica stack
+## 39 Droop remedy tried: the sink's gate line from a replica stack
 
-The kick of Section 27 came from the gate filter of the output sink. A cascode on the sink does not fit: at the output's rest of 0.30 V, M8's drain sits at 0.244 V with a Vdsat of 0.098 V, and a cascode over a saturated sink needs about 2 x (0.10 + 0.05) V. The gate line vbn8 is therefore driven from a low impedance instead: the filter Mr is removed, and vbp units feed a diode-connected replica of the sink stack, so the kick no longer reaches vbn and clears within the fast amplify phase. Figures are droop at ss_cold on the settle benches (`signoff sim signoff/jesca.toml settle_fast --corner ss_cold --schematic`, and settle_slow), schematic unless said.
+The kick of Section 27 came from the gate filter of the output sink. A cascode on the sink does not fit: at the output's rest of 0.30 V, M8's drain sits at 0.244 V with a Vdsat of 0.098 V, and a cascode over a saturated sink needs about 2 x (0.10 + 0.05) V. The attempt drove the gate line vbn8 from a low impedance instead: the filter Mr is removed, and vbp units feed a diode-connected replica of the sink stack, so the kick no longer reaches vbn and clears within the fast amplify phase. Figures are droop at ss_cold on the settle benches (`signoff sim signoff/jesca.toml settle_fast --corner ss_cold --schematic`, and settle_slow), schematic unless said.
 
 - 4 vbp units into a quarter-scale replica: slow 0.0038 mV/us, fast 0.799 mV/us. The kick fell to about 3.4 mV but recovered with a time constant of about 40 ns, inside the measured part of the phase.
 - 8 units into a half-scale replica: fast 0.322 mV/us. Scratch runs holding vcp or vbp with 1 nF moved nothing, so vbn8 alone caused it.
 - 12 and 16 units: fast 0.105 and 0.045 mV/us.
 - 16 units into a full replica: met on the schematic (0.090 mV/us at tt), but the extracted op-amp read 0.1075 mV/us at tt. A 14-unit feed, to bring the sink current back, read 0.116 mV/us.
-- Kept: 18 units into a 20-unit replica (100, 50 and 50 fingers), because one vbp unit carries about 1.12 sink units. Extracted op-amp: fast 0.0837, 0.0403 and 0.202 mV/us at tt, ss_cold and ff_hot, slow 0.0036, 0.0040 and 0.044 mV/us. The slow range settles in 560 ns at ss_cold against 1183 ns, because the tail of the bias recovery is gone. Supply current at tt rose to 615 uA (fast) and 77.4 uA (slow), and the op-amp's area from 41,452 to 67,527 um2.
-- A replica drawn with 16 um or 32 um fingers, to cut the extracted device count, dropped the phase margin at ff_hot (fast range, feedback factor 1) to 55.0 and 51.4 degrees. Not taken.
+- Best: 18 units into a 20-unit replica (100, 50 and 50 fingers, commit da32cf9), because one vbp unit carries about 1.12 sink units. Extracted op-amp: fast 0.0837, 0.0403 and 0.202 mV/us at tt, ss_cold and ff_hot, slow 0.0036, 0.0040 and 0.044 mV/us. The slow range settles in 560 ns at ss_cold against 1183 ns, because the tail of the bias recovery is gone. Supply current at tt rose to 615 uA (fast) and 77.4 uA (slow), and the op-amp's area from 41,452 to 67,527 um2.
+- A replica drawn with 16 um or 32 um fingers, to cut the extracted device count, dropped the phase margin at ff_hot (fast range, feedback factor 1) to 55.0 and 51.4 degrees.
 - Still missed: fast-range droop of 0.202 mV/us at ff_hot. x hardly moves there and the drift is the same after both step sizes, so a leakage into x at 70 C is the likely cause. Before, the kick drifted the other way and partly cancelled it (0.160 mV/us).
+- Not taken. CI on that design (commit c5a8101, in a clean clone) took the stage's configuration alone 35 minutes (spec 1,830 s, faults 274 s) against about 25 before: the extracted op-amp grew by about 217 devices, the trim runs took 2.4 minutes each and the stage run 24 minutes. The same run lost the dac bench's operating point at ss_cold, -10 C, and the fit under the planted Cs fault found no slow-range settling step, so that fault was not judged. With the remedy, the stage's gain error at tt fell from 0.39 % to 0.10 %, and the slow range settled in 560 ns at ss_cold against 1183 ns. The design was reverted to the filtered gate, and the droop rows stay pending. A replica with fewer devices that holds the phase margin at ff_hot would let it be taken.
