@@ -30,7 +30,7 @@ Near a code level the decision is slower than the wait was sized for. Every
 output step kicks the gate of the op-amp's output sink, and the kick follows
 the slope of the output, so the open-loop output approaches its final level
 about 3.5 times more slowly in the fast range. In scratch runs of the logic
-testbench on the stage model at tt (fast range), a residual 0.15 LSB
+testbench on the stage model (fast range, fit of commit 4ae8b6d), a residual 0.15 LSB
 (0.072 mV) past a code level gave the neighbouring code and one of 0.20 LSB
 (0.096 mV) gave the right one, against 0.06 mV in the offset budget. A
 residual inside that band can give the neighbouring code, which leaves the
