@@ -25,7 +25,7 @@ JESCA is a switched-capacitor gain stage of +4 and ADC driver for the ECG and PP
 
 ## 2 Results
 
-The tables below are signoff's own results tables from the CI run of commit 7574108 (`.ci/run` in a clean clone beside the shared folder, with an empty HOME, 25 min 22 s on 8 cores), copied unchanged. The stage's configuration ended in SIGNOFF OPEN, every row and planted fault that it missed being on the pending list, and the configurations of the two drawn cells in SIGNOFF PASS. Three of the stage's four planted faults were caught (the start-up gate, six Cs units against the model, fail left out of the logic's reset); the fourth aims at the logic testbench row, which misses without it, so it cannot be judged. The stage rows simulate the op-amp extracted from its layout, with the trim DAC and the other blocks from their schematics, so signoff's status column names the schematic. The model rows compare the real-number model with those transistors, the logic rows run the RTL in Icarus Verilog, and the flow rows time the routed gates of the stock flow. Every figure is the worst over the row's corners, temperatures and samples, and rows that are not met stand in signoff/pending with their reasons. signoff also noted operating points that converged only through ngspice's transient fallback. These were the dac bench's first try in the fast range at ss_cold, -10 C, which landed off the forcing loop's balance and was taken again with gmin stepping, the mismatch samples of the dac rows that gave no value, and one hold run of the trim bench, whose forcing loop the bench found in balance.
+The tables below are signoff's own results tables from the CI run of commit d980a5e (`.ci/run` in a clean clone with nothing beside it, with an empty HOME, 27 min 45 s on 8 cores), copied unchanged. The stage's configuration ended in SIGNOFF OPEN, every row and planted fault that it missed being on the pending list, and the configurations of the two drawn cells in SIGNOFF PASS. Three of the stage's four planted faults were caught (the start-up gate, six Cs units against the model, fail left out of the logic's reset); the fourth aims at the logic testbench row, which misses without it, so it cannot be judged. signoff also noted operating points that converged only through ngspice's transient fallback: one dac run at ss_cold, -10 C, whose forcing loop the bench found in balance, the five mismatch samples of the dac rows at -10 C that gave no value, and one hold run of the trim bench (slow range, sample 7), whose forcing loop the bench also found in balance. The stage rows simulate the op-amp extracted from its layout, with the trim DAC and the other blocks from their schematics, so signoff's status column names the schematic. The model rows compare the real-number model with those transistors, the logic rows run the RTL in Icarus Verilog, and the flow rows time the routed gates of the stock flow. Every figure is the worst over the row's corners, temperatures and samples, and rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -33,7 +33,7 @@ The tables below are signoff's own results tables from the CI run of commit 7574
 | Slow range, 0.1 % settling of a 0.4 V output step (transistors) | at most 1500 | 1183.5 | ns | ss_cold | 759.61 | 1183.5 | met on the schematic |
 | Fast range, 0.1 % settling within 100 ns (stretch) | at most 100 | 110.01 | ns | ss_cold | 54.282 | 110.01 | missed on the schematic (stretch) |
 | Closed-loop gain of the whole stage, fast range (transistors) | at least 3.96, at most 4.04 | 3.9804 | V/V | ff_hot | 3.9804 | 3.9852 | met on the schematic |
-| Whole stage with trim logic: power-up, search, amplify (transistors) | at most 1 | 0.392 | % | tt | 0.392 | 0.392 | met on the schematic |
+| Whole stage with trim logic: power-up, search, amplify (transistors) | at most 1 | 0.3919 | % | tt | 0.3919 | 0.3919 | met on the schematic |
 | Loop phase margin at feedback factors 1 and 0.2, both ranges (extracted op-amp) | at least 55 | 58.248 | deg | ff_hot beta=1.0 fast=1 | 58.248 | 89.55 | met on the schematic |
 | Open-loop DC gain, both ranges (extracted op-amp) | at least 66 | 70.87 | dB | ff_hot beta=0.2 fast=1 | 70.87 | 86.18 | met on the schematic |
 | Largest input offset after trim, -10 to 70 C, both ranges, code found at 27 C | at most 1 | 0.45493 | mV | tt fast=1 sample 16 | 0.020501 | 0.45493 | met on the schematic |
@@ -42,8 +42,8 @@ The tables below are signoff's own results tables from the CI run of commit 7574
 | Supply current, slow range (transistors) | at most 80 | 56.426 | uA | tt | 56.426 | 56.426 | met on the schematic |
 | Bias start-up after a supply ramp, both ranges (transistors) | at most 5 | 3.0305 | us | ss_cold fast=0 | 0.8522 | 3.0305 | met on the schematic |
 | Slow range input-referred noise, 0.5 Hz to 10 MHz, estimate from .noise | at most 150 | 96.874 | uV | ff_hot | 83.66 | 96.874 | met on the schematic (stretch) |
-| Model against transistors, 0.1 % settling time, fast range | at most 15 | 2.647 | % | tt | 2.647 | 2.647 | met on the schematic |
-| Model against transistors, 0.1 % settling time, slow range | at most 15 | 5.652 | % | tt | 5.652 | 5.652 | met on the schematic |
+| Model against transistors, 0.1 % settling time, fast range | at most 15 | 2.612 | % | tt | 2.612 | 2.612 | met on the schematic |
+| Model against transistors, 0.1 % settling time, slow range | at most 15 | 5.712 | % | tt | 5.712 | 5.712 | met on the schematic |
 | Trim logic bench around the model: failed checks | at most 0 | 5 |  | tt | 5 | 5 | missed |
 | Trim logic reset test in Icarus: unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Trim logic, stock OpenROAD flow: routing and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
