@@ -54,19 +54,11 @@ rholdm1 xclk.m1 vss 1k
 * with bcs passives unless every node has a shunt; 1 pS moves nothing that
 * these benches read.
 .option rshunt=1e12
-* sample-phase levels of the other clock generator nodes
-.nodeset v(p1)={vdd} v(p1b)=0 v(p1e)={vdd} v(p1eb)=0
-+ v(p2)=0 v(p2b)={vdd} v(tr)=0 v(trb)={vdd}
-+ v(xclk.a1)={vdd} v(xclk.a2)=0 v(xclk.a3)={vdd} v(xclk.b1)=0
-+ v(xclk.b2)={vdd} v(xclk.b3)=0 v(xclk.e1)=0 v(xclk.hold)=0
-+ v(xclk.holdb)={vdd} v(xclk.m1)=0 v(xclk.m2)={vdd} v(xclk.mfb)=0
-+ v(xclk.n_a11)={vdd} v(xclk.n_a12)={vdd} v(xclk.n_b11)={vdd} v(xclk.n_b12)=0
+* sample-phase levels of the clock generator nodes
+.param samplelevel={vdd} amplifylevel=0 trimlevel=0 freelevel={vdd}
+.include clkgen_state.spice
+.nodeset v(xclk.n_a11)={vdd} v(xclk.n_a12)={vdd} v(xclk.n_b11)={vdd} v(xclk.n_b12)=0
 + v(xclk.n_en)=0 v(xclk.n_h1)={vdd} v(xclk.n_m2)={vdd} v(xclk.n_s2)=0
-+ v(xclk.q)=0 v(xclk.r1)=0 v(xclk.r2)={vdd} v(xclk.s1)={vdd}
-+ v(xclk.sfb)={vdd} v(xclk.t_p1)={vdd} v(xclk.t_p1b)=0 v(xclk.t_p1e)={vdd}
-+ v(xclk.t_p1eb)=0 v(xclk.t_p2)=0 v(xclk.t_p2b)={vdd} v(xclk.trimb)={vdd}
-+ v(xclk.u_p1)=0 v(xclk.u_p1b)={vdd} v(xclk.u_p1e)=0 v(xclk.u_p1eb)={vdd}
-+ v(xclk.u_p2)={vdd} v(xclk.u_p2b)=0
 
 * ---------------------------------------------------------------- leaf cells
 xbias  vdd vss fast vbp vbn vcp vcn idac jesca_bias
