@@ -8,6 +8,8 @@
 * operating point does not converge at every crossing, and ngspice's fallback
 * lands on the zero state of the core. Three transients follow from all nodes
 * at zero (uic): a 1 us ramp, a 100 us ramp, and the full supply at once.
+* Each record also prints the start-up branch's share of the core current at
+* its end (branch_*_pct), against the 1 % that the row allows.
 
 .include ../netlist/jesca_stage.spice
 
@@ -72,6 +74,8 @@ let core = (@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn2.nsg13_lv_
 let branch = (abs(@n.xdut.xbias.xms.nsg13_lv_nmos[ids]) + abs(@n.xdut.xbias.xmpu.nsg13_lv_pmos[ids])) * 1e6
 let target = core * 0 + $core_ref
 wrdata ramp1.txt core branch target
+let share = 100 * branch / core
+meas tran branch_ramp1_pct find share at=11u
 
 * 100 us ramp
 alterparam tramp=100u
@@ -81,6 +85,8 @@ let core = (@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn2.nsg13_lv_
 let branch = (abs(@n.xdut.xbias.xms.nsg13_lv_nmos[ids]) + abs(@n.xdut.xbias.xmpu.nsg13_lv_pmos[ids])) * 1e6
 let target = core * 0 + $core_ref
 wrdata ramp100.txt core branch target
+let share = 100 * branch / core
+meas tran branch_ramp100_pct find share at=110u
 
 * supply present, core forced to zero
 alterparam tramp=10p
@@ -90,5 +96,7 @@ let core = (@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn2.nsg13_lv_
 let branch = (abs(@n.xdut.xbias.xms.nsg13_lv_nmos[ids]) + abs(@n.xdut.xbias.xmpu.nsg13_lv_pmos[ids])) * 1e6
 let target = core * 0 + $core_ref
 wrdata zero.txt core branch target
+let share = 100 * branch / core
+meas tran branch_zero_pct find share at=10u
 .endc
 .end

@@ -42,19 +42,30 @@ T {R = n VT ln K / I, about 50 kohm} 240 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -540 0 0 {name=R1 w=0.5e-6 l=105e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -570 0 1 {name=l25 lab=ns2}
 C {lab_pin.sym} 200 -510 0 1 {name=l26 lab=vss}
-T {start-up: su is high only while nb1 is near zero; the pull-up, two 100 um devices in series gated by vcn, draws 0.5 % of the core at ff, 70 C once running} 400 -1120 0 0 0.2 0.2 {}
+T {start-up: su is high only while the core is off; run rises once the core carries current, so the pull-up is cut off rather than outweighed} 400 -1120 0 0 0.2 0.2 {}
+T {Mrs copies a core unit into Mrl, which sinks 50 to 250 nA, so run flips near a tenth of the core current and sits within a few mV of vdd once it runs} 800 -1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -1150 0 0 {name=Mrs l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 -1150 0 0 {name=l600 lab=vpc}
+C {lab_pin.sym} 920 -1180 0 1 {name=l601 lab=vdd}
+C {lab_pin.sym} 920 -1150 0 1 {name=l602 lab=vdd}
+C {lab_pin.sym} 920 -1120 0 1 {name=l603 lab=run}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -1050 0 0 {name=Mrl l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 -1050 0 0 {name=l604 lab=vdd}
+C {lab_pin.sym} 920 -1080 0 1 {name=l605 lab=run}
+C {lab_pin.sym} 920 -1050 0 1 {name=l606 lab=vss}
+C {lab_pin.sym} 920 -1020 0 1 {name=l607 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -700 0 0 {name=Ms l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -700 0 0 {name=l27 lab=su}
 C {lab_pin.sym} 520 -730 0 1 {name=l28 lab=vpc}
 C {lab_pin.sym} 520 -700 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 520 -670 0 1 {name=l30 lab=nb1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -900 0 0 {name=Mpu l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 -900 0 0 {name=l31 lab=vcn}
+C {lab_pin.sym} 680 -900 0 0 {name=l31 lab=run}
 C {lab_pin.sym} 720 -930 0 1 {name=l32 lab=pum}
 C {lab_pin.sym} 720 -900 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 720 -870 0 1 {name=l34 lab=su}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -1040 0 0 {name=Mpu2 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 -1040 0 0 {name=l133 lab=vcn}
+C {lab_pin.sym} 680 -1040 0 0 {name=l133 lab=run}
 C {lab_pin.sym} 720 -1070 0 1 {name=l134 lab=vdd}
 C {lab_pin.sym} 720 -1040 0 1 {name=l135 lab=vdd}
 C {lab_pin.sym} 720 -1010 0 1 {name=l136 lab=pum}
@@ -261,14 +272,14 @@ C {lab_pin.sym} 3280 -1000 0 0 {name=l279 lab=fda}
 C {lab_pin.sym} 3320 -1030 0 1 {name=l280 lab=vdd}
 C {lab_pin.sym} 3320 -1000 0 1 {name=l281 lab=vdd}
 C {lab_pin.sym} 3320 -970 0 1 {name=l282 lab=vgf}
-T {start-up: pulls vgf down while fx is low; the pull-up is gated by vcn as in the core} 3500 -1100 0 0 0.2 0.2 {}
+T {start-up: pulls vgf down while fx is low; the pull-up mirrors the core from vpc at about 1/2700 of a unit, so it does not move with the cascode legs} 3500 -1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -1000 0 0 {name=Pfs2 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3480 -1000 0 0 {name=l283 lab=vcn}
+C {lab_pin.sym} 3480 -1000 0 0 {name=l283 lab=vpc}
 C {lab_pin.sym} 3520 -1030 0 1 {name=l284 lab=vdd}
 C {lab_pin.sym} 3520 -1000 0 1 {name=l285 lab=vdd}
 C {lab_pin.sym} 3520 -970 0 1 {name=l286 lab=fsm}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -880 0 0 {name=Pfs1 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3480 -880 0 0 {name=l287 lab=vcn}
+C {lab_pin.sym} 3480 -880 0 0 {name=l287 lab=vpc}
 C {lab_pin.sym} 3520 -910 0 1 {name=l288 lab=fsm}
 C {lab_pin.sym} 3520 -880 0 1 {name=l289 lab=vdd}
 C {lab_pin.sym} 3520 -850 0 1 {name=l290 lab=fsu}
