@@ -12,7 +12,7 @@
 .include static_stage.spice
 
 vamp amp 0 0
-vfast fast_s 0 {vdd}
+vfast fast_s 0 {fast*vdd}
 rfast fast_s fast 1k
 vjoin out a 0
 
