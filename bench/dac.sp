@@ -11,17 +11,18 @@
 * it does in the part. The mean step is the span over 63, and off_mid is the
 * offset at the middle code.
 *
-* In the fast range Newton misses every operating point from the start, and
-* gmin stepping failed on each before source stepping found it, so the fast
-* range goes straight to source stepping (option gminsteps=0, which each reset
-* clears). Where that lands off the forcing loop's balance, as at ss, 1.08 V,
-* -10 C, the point is taken again with gmin stepping. The slow range keeps the
-* default, because straight source stepping lands some mismatch samples off
-* the balance there.
+* Newton misses these operating points from the node sets, so ngspice steps
+* gmin and then the sources. Source stepping fails in the fast range at -10 C
+* and ends in the transient fallback, which lands off the forcing loop's
+* balance, so gmin stepping comes first in both ranges. Where the fast range
+* lands off the balance all the same, the point is taken again by source
+* stepping alone (option gminsteps=0, which each reset clears).
 *
 * A forcing loop that finds no operating point leaves ngspice a transient one,
 * whose dV can be anything, so every operating point checks that the loop
-* holds fx on fy within 2 mV and ends the run without figures when it does not.
+* holds fx on fy within 2 mV with fx above 0.3 V, and ends the run without
+* figures when it does not. Both at zero is the loop's off state, which a
+* fallback reached with the start helper gated from vpc.
 
 .include static_stage.spice
 .include forcing_nodeset.spice
@@ -37,13 +38,13 @@ vjoin out a 0
 alterparam fastlevel=1
 alterparam code=32
 reset
-option gminsteps=0
 op
-if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
+if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3 | v(xbias.fx) < 0.3
   reset
+  option gminsteps=0
   op
 end
-if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
+if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3 | v(xbias.fx) < 0.3
   echo "DAC reference forcing loop off balance, no figures"
   quit 1
 end
@@ -51,13 +52,13 @@ let mid = v(out) - v(vcm)
 set mid_v = $&mid
 alterparam code=0
 reset
-option gminsteps=0
 op
-if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
+if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3 | v(xbias.fx) < 0.3
   reset
+  option gminsteps=0
   op
 end
-if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
+if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3 | v(xbias.fx) < 0.3
   echo "DAC reference forcing loop off balance, no figures"
   quit 1
 end
@@ -65,13 +66,13 @@ let low = v(out) - v(vcm)
 set low_v = $&low
 alterparam code=63
 reset
-option gminsteps=0
 op
-if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
+if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3 | v(xbias.fx) < 0.3
   reset
+  option gminsteps=0
   op
 end
-if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
+if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3 | v(xbias.fx) < 0.3
   echo "DAC reference forcing loop off balance, no figures"
   quit 1
 end
@@ -87,7 +88,7 @@ alterparam fastlevel=0
 alterparam code=32
 reset
 op
-if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
+if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3 | v(xbias.fx) < 0.3
   echo "DAC reference forcing loop off balance, no figures"
   quit 1
 end
@@ -96,7 +97,7 @@ set mid_v = $&mid
 alterparam code=0
 reset
 op
-if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
+if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3 | v(xbias.fx) < 0.3
   echo "DAC reference forcing loop off balance, no figures"
   quit 1
 end
@@ -105,7 +106,7 @@ set low_v = $&low
 alterparam code=63
 reset
 op
-if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
+if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3 | v(xbias.fx) < 0.3
   echo "DAC reference forcing loop off balance, no figures"
   quit 1
 end

@@ -6,7 +6,8 @@
 * lost its headroom shows here first: at ss, 1.08 V, -10 C the npn13G2 base-
 * emitter voltage leaves the PMOS pass devices about 0.35 V. A loop without
 * an operating point leaves ngspice a transient one, so the run ends without
-* figures unless the loop holds fx on fy within 2 mV.
+* figures unless the loop holds fx on fy within 2 mV with fx above 0.3 V
+* (both at zero is the loop's off state).
 
 .include static_stage.spice
 .include forcing_nodeset.spice
@@ -18,7 +19,7 @@ vjoin out a 0
 
 .control
 op
-if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3
+if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3 | v(xbias.fx) < 0.3
   echo "DAC reference forcing loop off balance, no figures"
   quit 1
 end

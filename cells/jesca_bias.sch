@@ -272,14 +272,14 @@ C {lab_pin.sym} 3280 -1000 0 0 {name=l279 lab=fda}
 C {lab_pin.sym} 3320 -1030 0 1 {name=l280 lab=vdd}
 C {lab_pin.sym} 3320 -1000 0 1 {name=l281 lab=vdd}
 C {lab_pin.sym} 3320 -970 0 1 {name=l282 lab=vgf}
-T {start-up: pulls vgf down while fx is low; the pull-up mirrors the core from vpc at about 1/2700 of a unit, so it does not move with the cascode legs} 3500 -1100 0 0 0.2 0.2 {}
+T {start-up: pulls vgf down while fx is low; the pull-up is gated by nb1, so it does not move with the cascode legs; gated by vpc, gmin stepping failed at ss, 1.08 V, -10 C and the fallback left the loop at zero} 3500 -1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -1000 0 0 {name=Pfs2 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3480 -1000 0 0 {name=l283 lab=vpc}
+C {lab_pin.sym} 3480 -1000 0 0 {name=l283 lab=nb1}
 C {lab_pin.sym} 3520 -1030 0 1 {name=l284 lab=vdd}
 C {lab_pin.sym} 3520 -1000 0 1 {name=l285 lab=vdd}
 C {lab_pin.sym} 3520 -970 0 1 {name=l286 lab=fsm}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -880 0 0 {name=Pfs1 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3480 -880 0 0 {name=l287 lab=vpc}
+C {lab_pin.sym} 3480 -880 0 0 {name=l287 lab=nb1}
 C {lab_pin.sym} 3520 -910 0 1 {name=l288 lab=fsm}
 C {lab_pin.sym} 3520 -880 0 1 {name=l289 lab=vdd}
 C {lab_pin.sym} 3520 -850 0 1 {name=l290 lab=fsu}
