@@ -88,13 +88,9 @@ def read_value(text, name):
 
 
 def in_triode_by_design(terminals):
-    """Lower rows of the stacked output sink, its gate-filter resistor, and dummies."""
-    drain, gate, source, _, model = terminals
-    if drain == source:
-        return True
-    if model == "sg13_lv_nmos" and gate == "vbn8" and "out" not in (drain, source):
-        return True
-    return model == "sg13_lv_nmos" and gate == "vdd"
+    """Dummies of the input pair, whose drain and source are one net."""
+    drain, _, source, _, _ = terminals
+    return drain == source
 
 
 def figures(devices, table):

@@ -5,14 +5,16 @@
 * The op-amp's bias voltages come from copies of the bias cell's output legs,
 * fed by a kit rppd resistor from vdd, so that the leg current follows the
 * resistor corner and the supply roughly as the constant-gm core does (0.75 and
-* 1.3 times typical at ss_cold and ff_hot). A 1 kH inductor closes
+* 1.3 times typical at ss_cold and ff_hot). The cascode legs take one core
+* unit (I_B / 8 in the fast range) where the bias cell does, so cnunits and
+* cpxwidth change with the range. A 1 kH inductor closes
 * the loop at DC, so the output rests at vcm, while a 1 F capacitor holds the
 * inverting input at AC ground. The output carries the amplify-phase load:
 * the ADC network with its switch closed and the series Cf and Cs (0.42 pF).
 
 .include adc_load.spice
 
-.param lref=183e-6
+.param lref=183e-6 cnunits=1 cpxwidth=2e-6
 
 * ---------------------------------------------------------------- supplies
 vsup vdd 0 {vdd}
@@ -31,13 +33,14 @@ xrn   vbn  vbn  vss  vss  sg13_lv_nmos w=16u  l=2u   ng=2 m=1
 xbp   cbp  vbn  vss  vss  sg13_lv_nmos w=16u  l=2u   ng=2 m=1
 xbpc  vbp  vcn  cbp  vss  sg13_lv_nmos w=4u   l=0.5u ng=1 m=1
 xrp   vbp  vbp  vdd  vdd  sg13_lv_pmos w=8u   l=0.5u ng=1 m=1
-xcnp  vcn  vbp  vdd  vdd  sg13_lv_pmos w=8u   l=0.5u ng=1 m=1
-xdn   vcn  vcn  cns  vss  sg13_lv_nmos w=3.4u l=0.5u ng=1 m=1
-xdt   cns  vcn  vss  vss  sg13_lv_nmos w=1u   l=4u   ng=1 m=1
+xcnp  vcn  vbp  vdd  vdd  sg13_lv_pmos w=8u   l=0.5u ng=1 m={cnunits}
+xdn   vcn  vcn  cns  vss  sg13_lv_nmos w=5u   l=0.25u ng=1 m=1
+xdt   cns  vcn  vss  vss  sg13_lv_nmos w=1.7u l=4u   ng=1 m=1
 xcp   ccp  vbn  vss  vss  sg13_lv_nmos w=16u  l=2u   ng=2 m=1
+xcpx  vcp  vbn  vss  vss  sg13_lv_nmos w={cpxwidth} l=2u ng=1 m=1
 xcpc  vcp  vcn  ccp  vss  sg13_lv_nmos w=4u   l=0.5u ng=1 m=1
-xdp   vcp  vcp  cps  vdd  sg13_lv_pmos w=4u   l=0.5u ng=1 m=1
-xdpt  cps  vcp  vdd  vdd  sg13_lv_pmos w=4u   l=4u   ng=1 m=1
+xdp   vcp  vcp  cps  cps  sg13_lv_pmos w=4.6u l=0.5u ng=1 m=1
+xdpt  cps  vcp  vdd  vdd  sg13_lv_pmos w=1u   l=1.3u ng=1 m=1
 
 * ---------------------------------------------------------------- op-amp
 vin inp vcm dc 0 ac 1
@@ -52,6 +55,8 @@ xcser out vss cap_cmim w=16.7e-6 l=16.7e-6
 .control
 * ---------------------------------------------------------------- fast range
 alterparam lref=183e-6
+alterparam cnunits=1
+alterparam cpxwidth=2e-6
 reset
 op
 let settled = abs(v(out) - v(vcm)) lt 0.02
@@ -67,6 +72,8 @@ print a0_fast_db
 
 * ---------------------------------------------------------------- slow range
 alterparam lref=1620e-6
+alterparam cnunits=3
+alterparam cpxwidth=16e-6
 reset
 op
 let settled = abs(v(out) - v(vcm)) lt 0.02

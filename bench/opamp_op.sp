@@ -4,9 +4,11 @@
 * ------------------------------------------------------------------------------
 * A 1 H inductor joins the op-amp output to out, so the operating point is the
 * sample-phase loop's while, at 10 MHz and above, the op-amp no longer drives
-* out. An AC current into out reads the load, one into o1 reads Co1 and one
-* into trimn reads the folding node, each with the op-amp output held at AC
-* ground by cshort (and o1 by choldo1 for the folding node). xcref is a copy of Cc, read the same way, so that Cc can be
+* out. An AC current into out reads the load, one into o1 reads Co1, one
+* into trimn reads the folding node and one into vbo reads the sink's gate
+* line, each with the op-amp output held at AC ground by cshort (and o1 by
+* choldo1 for the folding node). The gate line's time constant is C / g of
+* its admittance at 1 MHz, where omega tau stays far below 1. xcref is a copy of Cc, read the same way, so that Cc can be
 * taken off the folding node.
 *
 * Each range's operating point ends with a table of every device's Vds,
@@ -20,7 +22,7 @@
 .include static_stage.spice
 .include forcing_nodeset.spice
 
-.param clkhigh=0 fastlevel=1 inject_out=0 inject_o1=0 inject_x=0 cshort=1e-18 choldo1=1e-18
+.param clkhigh=0 fastlevel=1 inject_out=0 inject_o1=0 inject_x=0 inject_vbo=0 cshort=1e-18 choldo1=1e-18
 vamp amp 0 {clkhigh*vdd}
 vfast fast_s 0 {fastlevel*vdd}
 rfast fast_s fast 1k
@@ -28,6 +30,7 @@ ljoin a out 1
 iout 0 out dc 0 ac {inject_out}
 io1 0 xopamp.o1 dc 0 ac {inject_o1}
 ix 0 trimn dc 0 ac {inject_x}
+ivbo 0 xopamp.vbo dc 0 ac {inject_vbo}
 cshort a vss {cshort}
 choldo1 xopamp.o1 vss {choldo1}
 
@@ -81,10 +84,19 @@ ac lin 1 100meg 100meg
 let cx_pf = real(imag(1/v(trimn)) / (2*pi*frequency)) * 1e12 - $cc_v
 print cx_pf
 
-* ---------------------------------------------------------------- slow range
+* sink gate line
 alterparam inject_x=0
-alterparam cshort=1e-18
 alterparam choldo1=1e-18
+alterparam inject_vbo=1
+reset
+ac lin 1 1meg 1meg
+let yvbo = 1/v(xopamp.vbo)
+let gate_tau_fast_ns = real(imag(yvbo) / (2*pi*frequency*real(yvbo))) * 1e9
+print gate_tau_fast_ns
+
+* ---------------------------------------------------------------- slow range
+alterparam inject_vbo=0
+alterparam cshort=1e-18
 alterparam fastlevel=0
 reset
 op
@@ -95,5 +107,13 @@ if settled = 0
 end
 echo range slow
 show all : vds vdss gm ids
+
+alterparam cshort=1u
+alterparam inject_vbo=1
+reset
+ac lin 1 1meg 1meg
+let yvbo = 1/v(xopamp.vbo)
+let gate_tau_slow_ns = real(imag(yvbo) / (2*pi*frequency*real(yvbo))) * 1e9
+print gate_tau_slow_ns
 .endc
 .end

@@ -101,13 +101,13 @@ C {lab_pin.sym} 1480 -560 0 0 {name=l63 lab=vbn}
 C {lab_pin.sym} 1520 -590 0 1 {name=l64 lab=cbp}
 C {lab_pin.sym} 1520 -560 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 1520 -530 0 1 {name=l66 lab=vss}
-T {vcn: self-cascode replica of the current buffer over a triode device, fed from the core like vbn; fed from vbp it started in 10 us at ss, -10 C, since the vbp leg's cascode hangs on vcn} 1700 -1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -900 0 0 {name=Mcna l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {vcn: replica of the current buffer (M4 finger at its density) over a triode device; three core units in both ranges and five more in the fast range, because a leg scaled by 8 left the folding sinks short of Vds in the slow range} 1700 -1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -900 0 0 {name=Mcna l=2u w=4u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 -900 0 0 {name=l67 lab=vpc}
 C {lab_pin.sym} 1720 -930 0 1 {name=l68 lab=vdd}
 C {lab_pin.sym} 1720 -900 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 1720 -870 0 1 {name=l70 lab=vcn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -960 0 0 {name=Mcnb l=2u w=4u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -960 0 0 {name=Mcnb l=2u w=4u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 -960 0 0 {name=l125 lab=vpc}
 C {lab_pin.sym} 1920 -990 0 1 {name=l126 lab=vdd}
 C {lab_pin.sym} 1920 -960 0 1 {name=l127 lab=vdd}
@@ -117,32 +117,37 @@ C {lab_pin.sym} 1880 -840 0 0 {name=l129 lab=fastb}
 C {lab_pin.sym} 1920 -870 0 1 {name=l130 lab=lcn}
 C {lab_pin.sym} 1920 -840 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 1920 -810 0 1 {name=l132 lab=vcn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -700 0 0 {name=Mdn l=0.5u w=3.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -700 0 0 {name=Mdn l=0.25u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 -700 0 0 {name=l71 lab=vcn}
 C {lab_pin.sym} 1820 -730 0 1 {name=l72 lab=vcn}
 C {lab_pin.sym} 1820 -700 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 1820 -670 0 1 {name=l74 lab=cns}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -560 0 0 {name=Mdt l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -560 0 0 {name=Mdt l=4u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 -560 0 0 {name=l75 lab=vcn}
 C {lab_pin.sym} 1820 -590 0 1 {name=l76 lab=cns}
 C {lab_pin.sym} 1820 -560 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 1820 -530 0 1 {name=l78 lab=vss}
-T {vcp: PMOS self-cascode, about 0.25 V across the mirror devices} 2000 -1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -940 0 0 {name=Mdpt l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {vcp: replica of the mirror cascode M6 (bulk on its source) over a short triode device; one vbn unit and one core unit (Mcpx), so the slow range keeps about 0.2 V across the mirror} 2000 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -940 0 0 {name=Mdpt l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 -940 0 0 {name=l79 lab=vcp}
 C {lab_pin.sym} 2120 -970 0 1 {name=l80 lab=vdd}
 C {lab_pin.sym} 2120 -940 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 2120 -910 0 1 {name=l82 lab=cps}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -820 0 0 {name=Mdp l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -820 0 0 {name=Mdp l=0.5u w=4.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 -820 0 0 {name=l83 lab=vcp}
 C {lab_pin.sym} 2120 -850 0 1 {name=l84 lab=cps}
-C {lab_pin.sym} 2120 -820 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 2120 -820 0 1 {name=l85 lab=cps}
 C {lab_pin.sym} 2120 -790 0 1 {name=l86 lab=vcp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -700 0 0 {name=Mcpc l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 -700 0 0 {name=l87 lab=vcn}
 C {lab_pin.sym} 2120 -730 0 1 {name=l88 lab=vcp}
 C {lab_pin.sym} 2120 -700 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 2120 -670 0 1 {name=l90 lab=ccp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -560 0 0 {name=Mcpx l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2280 -560 0 0 {name=l95 lab=nb1}
+C {lab_pin.sym} 2320 -590 0 1 {name=l96 lab=vcp}
+C {lab_pin.sym} 2320 -560 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} 2320 -530 0 1 {name=l98 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -560 0 0 {name=Mcp l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 -560 0 0 {name=l91 lab=vbn}
 C {lab_pin.sym} 2120 -590 0 1 {name=l92 lab=ccp}

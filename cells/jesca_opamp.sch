@@ -45,56 +45,51 @@ C {lab_pin.sym} 180 0 0 0 {name=l25 lab=vbn}
 C {lab_pin.sym} 220 -30 0 1 {name=l26 lab=trimn}
 C {lab_pin.sym} 220 0 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 220 30 0 1 {name=l28 lab=vss}
-T {mirror near the density of M7, so o1 sits at o1a; more gate area lowers the mirror pole below the phase-margin budget} 480 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=M5a l=0.4u w=18u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror at about 4 uA/sq (fast): the diode side must hold M5 and M6a beyond Vdsat within one Vsg of M5, and a denser mirror has the larger Vsg - Vdsat; L 1u for matching} 480 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=M5a l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -600 0 0 {name=l29 lab=o1a}
 C {lab_pin.sym} 620 -630 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 620 -600 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 620 -570 0 1 {name=l32 lab=ma}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=M5b l=0.4u w=18u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=M5b l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -600 0 0 {name=l33 lab=o1a}
 C {lab_pin.sym} 820 -630 0 1 {name=l34 lab=vdd}
 C {lab_pin.sym} 820 -600 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 820 -570 0 1 {name=l36 lab=mb}
-T {mirror cascodes} 480 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=M6a l=0.5u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror cascodes, wide and on their own wells (bulk on source) for the least Vdsat} 480 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=M6a l=0.5u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -400 0 0 {name=l37 lab=vcp}
 C {lab_pin.sym} 620 -430 0 1 {name=l38 lab=ma}
-C {lab_pin.sym} 620 -400 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 620 -400 0 1 {name=l39 lab=ma}
 C {lab_pin.sym} 620 -370 0 1 {name=l40 lab=o1a}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=M6b l=0.5u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=M6b l=0.5u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -400 0 0 {name=l41 lab=vcp}
 C {lab_pin.sym} 820 -430 0 1 {name=l42 lab=mb}
-C {lab_pin.sym} 820 -400 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 820 -400 0 1 {name=l43 lab=mb}
 C {lab_pin.sym} 820 -370 0 1 {name=l44 lab=o1}
-T {second stage, 160 uA; at the density of M5, so o1 sits at o1a} 1000 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -600 0 0 {name=M7 l=0.4u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second stage, 160 uA, near the density of M5} 1000 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -600 0 0 {name=M7 l=0.4u w=18u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 -600 0 0 {name=l45 lab=o1}
 C {lab_pin.sym} 1120 -630 0 1 {name=l46 lab=vdd}
 C {lab_pin.sym} 1120 -600 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 1120 -570 0 1 {name=l48 lab=out}
-T {output sink, sixteen vbn units as one composite device of three stacked rows (80, 40 and 40 units); the lower rows work in triode and lift the output resistance about 3.4 times} 1000 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=M8 l=2u w=16u ng=2 m=80 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 0 0 0 {name=l49 lab=vbn8}
+T {output sink, W 80u L 2u in 8 fingers: about 1 pF of gate, so its gate line is fast; Vdsat stays near 0.17 V whatever the width} 1000 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=M8 l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 0 0 0 {name=l49 lab=vbo}
 C {lab_pin.sym} 1120 -30 0 1 {name=l50 lab=out}
 C {lab_pin.sym} 1120 0 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 1120 30 0 1 {name=l52 lab=s8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 120 0 0 {name=M9 l=2u w=16u ng=2 m=40 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 120 0 0 {name=l65 lab=vbn8}
-C {lab_pin.sym} 1120 90 0 1 {name=l66 lab=s8}
-C {lab_pin.sym} 1120 120 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 1120 150 0 1 {name=l68 lab=s9}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 240 0 0 {name=M10 l=2u w=16u ng=2 m=40 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 240 0 0 {name=l69 lab=vbn8}
-C {lab_pin.sym} 1120 210 0 1 {name=l70 lab=s9}
-C {lab_pin.sym} 1120 240 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 1120 270 0 1 {name=l72 lab=vss}
-T {gate filter of the output sink: the output step kicks the gates through their overlap, and without it the kick reaches vbn and every bias leg, which left a 40 ns tail in the settling} 1300 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 140 0 0 {name=Mr l=48u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 140 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 1420 110 0 1 {name=l74 lab=vbn}
-C {lab_pin.sym} 1420 140 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 1420 170 0 1 {name=l76 lab=vbn8}
+C {lab_pin.sym} 1120 30 0 1 {name=l52 lab=vss}
+T {gate line: a quarter-size diode copy of M8 on four vbp units of its own, so an output step kicks vbo alone and it recovers in a few ns (fast) or tens of ns (slow)} 1300 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -60 0 0 {name=M8s l=0.5u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 -60 0 0 {name=l65 lab=vbp}
+C {lab_pin.sym} 1420 -90 0 1 {name=l66 lab=vdd}
+C {lab_pin.sym} 1420 -60 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 1420 -30 0 1 {name=l68 lab=vbo}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=M8r l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 100 0 0 {name=l69 lab=vbo}
+C {lab_pin.sym} 1420 70 0 1 {name=l70 lab=vbo}
+C {lab_pin.sym} 1420 100 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 1420 130 0 1 {name=l72 lab=vss}
 T {Cc 1.27 pF from the cascode source, GBW = gm1 / (2 pi Cc), set by the phase margin at ff, 70 C, 1.08 V and 1.32 V; bottom plate on the driven output} 700 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=Cc model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -230 0 1 {name=l53 lab=trimn}

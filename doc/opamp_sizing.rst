@@ -14,13 +14,12 @@ compensation of two-stage CMOS op-amps*, Section II, equations (10a) to (14),
 gives the pole pair and the compensation capacitor.
 
 The first-stage load is a wide-swing cascoded PMOS mirror (M5, M6) whose
-cascode gate is vcp from the bias cell. The second stage's NMOS sink is one
-composite device of three stacked rows of vbn units (M8 over M9 over M10, 80,
-40 and 40 units). The lower rows work in triode, and the stack has about 3.4
-times the output resistance of a single row of units. The sink's gates sit
-behind a filter (Mr, a long NMOS held on by vdd, with the gate capacitance of
-the stack), because the output step otherwise kicks vbn through the sink's
-overlap capacitance, and from vbn every bias leg of the stage.
+cascode gate is vcp from the bias cell. The cascodes M6a and M6b sit on wells
+of their own, tied to their sources. The second stage's NMOS sink M8 is one
+device of 80 um by 2 um. Its gate line vbo is a quarter-size diode copy (M8r)
+fed by four vbp units of the op-amp's own (M8s), with no filter, so the kick of
+an output step stays on vbo and decays with vbo's own time constant instead of
+reaching vbn and the bias legs.
 
 Every current in the op-amp is a whole number of units of the bias cell's
 devices, so the fast range runs at eight times the slow range's current and
@@ -44,12 +43,12 @@ with the former ones alike.
    M1a, M1b  PMOS  W 60 um (6 fingers), L 0.5 um   39 uA each   input pair, bulk on tail
    M3a, M3b  NMOS  10 x (W 16 um, L 2 um)          100 uA each  folding sinks, ten vbn units
    M4a, M4b  NMOS  W 24 um (4 fingers), L 0.25 um  52 uA each   cascodes, M4b is the current buffer
-   M5a, M5b  PMOS  W 18 um (2 fingers), L 0.4 um   52 uA each   mirror
-   M6a, M6b  PMOS  W 24 um (2 fingers), L 0.5 um   52 uA each   mirror cascodes, gate vcp
-   M7        PMOS  W 40 um (2 fingers), L 0.4 um   140 uA       second stage
-   M8        NMOS  80 x (W 16 um, L 2 um)          140 uA       output sink, upper row
-   M9, M10   NMOS  40 x (W 16 um, L 2 um) each     140 uA       output sink, lower rows (triode)
-   Mr        NMOS  W 2 um, L 48 um, gate on vdd    0            sink gate filter
+   M5a, M5b  PMOS  W 12 um (2 fingers), L 1 um     50 uA each   mirror
+   M6a, M6b  PMOS  W 48 um (4 fingers), L 0.5 um   50 uA each   mirror cascodes, gate vcp, bulk on source
+   M7        PMOS  W 18 um (2 fingers), L 0.4 um   151 uA       second stage
+   M8        NMOS  W 80 um (8 fingers), L 2 um     151 uA       output sink, gate vbo
+   M8r       NMOS  W 20 um (2 fingers), L 2 um     38 uA        gate-line diode
+   M8s       PMOS  4 x (W 8 um, L 0.5 um)          38 uA        gate-line source, four vbp units
    Cc        MIM   29 um by 29 um                  n/a          1.27 pF at tt, bottom plate on out
    ========  ====  ==============================  ===========  ===================================
 
@@ -84,9 +83,8 @@ The least saturation margin over the op-amp's devices is printed by
 op-amp), and at the two low-supply crossings by ``signoff sim
 crossings/jesca_crossings.toml opamp_op --corner CORNER -j 1``. The tt row
 comes from the schematic (``--schematic``), because the extracted op-amp finds
-no operating point there. The lower stack rows, Mr and the dummies of the
-input pair are left out, since they work in triode or carry no current by
-design.
+no operating point there. Only the dummies of the input pair are left out,
+since they carry no current by design.
 
 .. table:: Least Vds - Vdsat over the op-amp's devices (row limit 50 mV)
 

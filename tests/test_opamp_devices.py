@@ -19,9 +19,9 @@ X0 trimn inp tail tail sg13_lv_pmos w=10u l=0.5u
 X1 tail inp trimn tail sg13_lv_pmos w=10u l=0.5u
 X2 o1 vcn trimn vss sg13_lv_nmos w=6u l=0.5u
 X3 out o1 vdd vdd sg13_lv_pmos w=13u l=0.4u
-X4 s8 vbn8 s9 vss sg13_lv_nmos w=8u l=2u
-X5 vbn vdd vbn8 vss sg13_lv_nmos w=2u
-+ l=48u
+X4 out vbo vss vss sg13_lv_nmos w=10u l=2u
+X5 vbo vbo vss vss sg13_lv_nmos w=10u
++ l=2u
 X6 tail inn tail tail sg13_lv_pmos w=10u l=0.5u
 .ends
 """
@@ -45,7 +45,7 @@ def rows(margin_x2=0.120, margin_x3=0.300):
     """Saturation margins in volts for X2 and X3; X0 and X1 have 0.2 V, the triode devices none."""
     base = {"x0": (0.40, 0.20, 3e-4, 20e-6), "x1": (0.40, 0.20, 3e-4, 20e-6),
             "x2": (0.15 + margin_x2, 0.15, 1e-3, 60e-6), "x3": (0.20 + margin_x3, 0.20, 2e-3, 150e-6),
-            "x4": (0.05, 0.15, 1e-3, 150e-6), "x5": (0.0, 0.2, 0.0, 0.0), "x6": (0.0, 0.2, 0.0, 0.0)}
+            "x4": (0.30, 0.15, 1e-3, 150e-6), "x5": (0.35, 0.15, 4e-4, 40e-6), "x6": (0.0, 0.2, 0.0, 0.0)}
     return {name: dict(zip(opamp_devices.PARAMETERS, values)) for name, values in base.items()}
 
 
@@ -69,12 +69,20 @@ def test_least_margin_in_either_order():
         assert values["sat_margin_mv"] == pytest.approx(80.0)
 
 
-def test_triode_rows_and_dummies_are_left_out():
+def test_only_dummies_are_left_out():
     devices = opamp_devices.read_netlist(NETLIST)
-    assert opamp_devices.in_triode_by_design(devices["x4"])
-    assert opamp_devices.in_triode_by_design(devices["x5"])
     assert opamp_devices.in_triode_by_design(devices["x6"])
-    assert not opamp_devices.in_triode_by_design(devices["x2"])
+    for name in ("x0", "x2", "x3", "x4", "x5"):
+        assert not opamp_devices.in_triode_by_design(devices[name])
+
+
+def test_sink_and_gate_line_are_checked():
+    devices = opamp_devices.read_netlist(NETLIST)
+    for name, margin in (("x4", 0.030), ("x5", 0.020)):
+        values = rows()
+        values[name]["vds"] = values[name]["vdss"] + margin
+        table = opamp_devices.read_tables(log(values, rows()))["fast"]
+        assert opamp_devices.figures(devices, table)["sat_margin_mv"] == pytest.approx(margin * 1e3)
 
 
 def test_negative_margin_is_reported(tmp_path):
