@@ -28,13 +28,13 @@ proc device {type name x y w l nf {gate {}}} {
 }
 
 # ---------------------------------------------------------------- net trunks
-set nets {vss vdd tail trimp trimn inp inn vbp vbn vbn8 vcn vcp o1a o1 ma mb out s8 s9}
+set nets {vss vdd tail trimp trimn inp inn vbp vbn vbo vcn vcp o1a o1 ma mb out}
 set index 0
 foreach net $nets {
     set trunk($net) [expr {2.0 + 2.0 * $index}]
     incr index
 }
-set x0 [expr {$trunk(s9) + 6.0}]
+set x0 [expr {$trunk(out) + 6.0}]
 
 # Every Metal2 line that must reach a trunk is kept as net, y, right end and
 # width; the lines are drawn once all devices are placed.
@@ -138,16 +138,13 @@ proc alternate {nf even odd} {
 }
 
 # ---------------------------------------------------------------- output sink
-# Three stacked rows of 8 um fingers at L 2 um: M10 (80 fingers) to vss, M9
-# (80) and M8 (160) up to out.
+# M8 and its quarter-size diode copy M8r share the finger width and length, so
+# the gate line vbo copies the sink's density. M8s feeds the diode from vbp.
 set y 0.0
-foreach {name count even odd} {M10 2 s9 vss  M9 2 s8 s9  M8 4 out s8} {
-    for {set k 0} {$k < $count} {incr k} {
-        set top [row $y [list [list sg13_lv_nmos ${name}_$k 8 2 40 [alternate 40 $even $odd]]] \
-            [list $even $odd] vbn8 vss]
-        set y [expr {$top + 3.0}]
-    }
-}
+set top [row $y [list [list sg13_lv_nmos M8 10 2 8 [alternate 8 out vss]]] {out vss} vbo vss]
+set y [expr {$top + 3.0}]
+set top [row $y [list [list sg13_lv_nmos M8r 10 2 2 [alternate 2 vbo vss]]] {vbo vss} vbo vss]
+set y [expr {$top + 3.0}]
 
 # ---------------------------------------------------------------- folding sinks
 # M3a and M3b share one row of 40 fingers; the drain stripes take turns, so
@@ -163,10 +160,6 @@ for {set i 0} {$i <= 40} {incr i} {
 set top [row $y [list [list sg13_lv_nmos M3 8 2 40 $sinks]] {trimp vss trimn} vbn vss]
 set y [expr {$top + 3.0}]
 
-# ---------------------------------------------------------------- gate filter
-set top [row $y [list [list sg13_lv_nmos Mr 2 48 1 {vbn vbn8}]] {vbn vbn8} vdd vss]
-set y [expr {$top + 3.0}]
-
 # ---------------------------------------------------------------- current buffer
 set top [row $y [list [list sg13_lv_nmos M4a 6 0.25 4 [alternate 4 o1a trimp]] \
                       [list sg13_lv_nmos M4b 6 0.25 4 [alternate 4 o1 trimn]]] \
@@ -175,21 +168,24 @@ set y [expr {$top + 5.0}]
 
 # ---------------------------------------------------------------- mirror
 # The cascodes sit next to the current buffer and the mirror above them, so
-# that o1 and o1a stay short.
-set top [row $y [list [list sg13_lv_pmos M6a 12 0.5 2 {o1a ma o1a}] \
-                      [list sg13_lv_pmos M6b 12 0.5 2 {o1 mb o1}]] {o1a ma o1 mb} vcp vdd]
+# that o1 and o1a stay short. Each cascode has its bulk on its source, so each
+# gets a row and a well of its own.
+set top [row $y [list [list sg13_lv_pmos M6a 12 0.5 4 [alternate 4 o1a ma]]] {o1a ma} vcp ma]
+set y [expr {$top + 3.0}]
+set top [row $y [list [list sg13_lv_pmos M6b 12 0.5 4 [alternate 4 o1 mb]]] {o1 mb} vcp mb]
 set y [expr {$top + 3.0}]
 
 # M5a and M5b interleaved in one device, a b b a.
-set top [row $y [list [list sg13_lv_pmos M5 9 0.4 4 {ma vdd mb vdd ma}]] {vdd ma mb} o1a vdd]
+set top [row $y [list [list sg13_lv_pmos M5 6 1 4 {ma vdd mb vdd ma}]] {vdd ma mb} o1a vdd]
 set y [expr {$top + 3.0}]
 
 # ---------------------------------------------------------------- second stage
-set top [row $y [list [list sg13_lv_pmos M7 20 0.4 2 {out vdd out}]] {out vdd} o1 vdd]
+set top [row $y [list [list sg13_lv_pmos M7 9 0.4 2 {out vdd out}]] {out vdd} o1 vdd]
 set y [expr {$top + 3.0}]
 
-# ---------------------------------------------------------------- tail
-set top [row $y [list [list sg13_lv_pmos M0 8 0.5 8 [alternate 8 tail vdd]]] {vdd tail} vbp vdd]
+# ---------------------------------------------------------------- tail and gate-line feed
+set top [row $y [list [list sg13_lv_pmos M0 8 0.5 8 [alternate 8 tail vdd]] \
+                      [list sg13_lv_pmos M8s 8 0.5 4 [alternate 4 vbo vdd]]] {vdd tail vbo} vbp vdd]
 set y [expr {$top + 3.0}]
 
 # ---------------------------------------------------------------- input pair
