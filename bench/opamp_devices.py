@@ -88,9 +88,16 @@ def read_value(text, name):
 
 
 def in_triode_by_design(terminals):
-    """Dummies of the input pair, whose drain and source are one net."""
-    drain, _, source, _, _ = terminals
-    return drain == source
+    """Dummies of the input pair, whose drain and source are one net, and the
+    lower rows of the output sink and its gate line (M9, M9r): on gate vbo with
+    one end on vss, they sit near 0.06 V as degeneration under M8 and M8r."""
+    drain, gate, source, _, _ = terminals
+    if drain == source:
+        return True
+    if gate != "vbo" or "vss" not in (drain, source):
+        return False
+    upper = source if drain == "vss" else drain
+    return upper not in ("out", "vbo")
 
 
 def figures(devices, table):

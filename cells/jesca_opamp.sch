@@ -78,8 +78,14 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=M8 l=2u w=80u ng=8 m=1 model=sg1
 C {lab_pin.sym} 1080 0 0 0 {name=l49 lab=vbo}
 C {lab_pin.sym} 1120 -30 0 1 {name=l50 lab=out}
 C {lab_pin.sym} 1120 0 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 1120 30 0 1 {name=l52 lab=vss}
-T {gate line: a quarter-size diode copy of M8 on four vbp units of its own, so an output step kicks vbo alone and it recovers in a few ns (fast) or tens of ns (slow)} 1300 -120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 30 0 1 {name=l52 lab=om}
+T {lower row, short and wide: it sits in triode near 0.06 V and degenerates M8, which lowers the sink's gds about threefold at the output's rest of 0.30 V} 1000 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 200 0 0 {name=M9 l=0.13u w=120u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 200 0 0 {name=l80 lab=vbo}
+C {lab_pin.sym} 1120 170 0 1 {name=l81 lab=om}
+C {lab_pin.sym} 1120 200 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} 1120 230 0 1 {name=l83 lab=vss}
+T {gate line: a quarter-size diode copy of the M8 over M9 stack on four vbp units of its own, so an output step kicks vbo alone and it recovers in a few ns (fast) or tens of ns (slow)} 1300 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -60 0 0 {name=M8s l=0.5u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -60 0 0 {name=l65 lab=vbp}
 C {lab_pin.sym} 1420 -90 0 1 {name=l66 lab=vdd}
@@ -89,7 +95,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=M8r l=2u w=20u ng=2 m=1 model=
 C {lab_pin.sym} 1380 100 0 0 {name=l69 lab=vbo}
 C {lab_pin.sym} 1420 70 0 1 {name=l70 lab=vbo}
 C {lab_pin.sym} 1420 100 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 1420 130 0 1 {name=l72 lab=vss}
+C {lab_pin.sym} 1420 130 0 1 {name=l72 lab=bm}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=M9r l=0.13u w=30u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 300 0 0 {name=l84 lab=vbo}
+C {lab_pin.sym} 1420 270 0 1 {name=l85 lab=bm}
+C {lab_pin.sym} 1420 300 0 1 {name=l86 lab=vss}
+C {lab_pin.sym} 1420 330 0 1 {name=l87 lab=vss}
 T {Cc 1.27 pF from the cascode source, GBW = gm1 / (2 pi Cc), set by the phase margin at ff, 70 C, 1.08 V and 1.32 V; bottom plate on the driven output} 700 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=Cc model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -230 0 1 {name=l53 lab=trimn}

@@ -15,11 +15,14 @@ gives the pole pair and the compensation capacitor.
 
 The first-stage load is a wide-swing cascoded PMOS mirror (M5, M6) whose
 cascode gate is vcp from the bias cell. The cascodes M6a and M6b sit on wells
-of their own, tied to their sources. The second stage's NMOS sink M8 is one
-device of 80 um by 2 um. Its gate line vbo is a quarter-size diode copy (M8r)
-fed by four vbp units of the op-amp's own (M8s), with no filter, so the kick of
-an output step stays on vbo and decays with vbo's own time constant instead of
-reaching vbn and the bias legs.
+of their own, tied to their sources. The second stage's NMOS sink is a
+stack on one gate: M8 (80 um by 2 um) over M9, a short and wide row that sits
+in triode near 0.06 V and degenerates M8. The stack has about a third of the
+output conductance of M8 alone at the output's rest of 0.30 V and about the same
+gate area. Its gate line vbo is a quarter-size diode copy of the stack (M8r
+over M9r) fed by four vbp units of the op-amp's own (M8s), with no filter, so
+the kick of an output step stays on vbo and decays with vbo's own time constant
+instead of reaching vbn and the bias legs.
 
 Every current in the op-amp is a whole number of units of the bias cell's
 devices, so the fast range runs at eight times the slow range's current and
@@ -36,21 +39,23 @@ with the former ones alike.
 
 .. table:: Devices
 
-   ========  ====  ==============================  ===========  ===================================
-   Device    Type  Size                            Current      Role
-   ========  ====  ==============================  ===========  ===================================
-   M0        PMOS  8 x (W 8 um, L 0.5 um)          77 uA        tail, eight vbp units
-   M1a, M1b  PMOS  W 60 um (6 fingers), L 0.5 um   39 uA each   input pair, bulk on tail
-   M3a, M3b  NMOS  10 x (W 16 um, L 2 um)          100 uA each  folding sinks, ten vbn units
-   M4a, M4b  NMOS  W 24 um (4 fingers), L 0.25 um  52 uA each   cascodes, M4b is the current buffer
-   M5a, M5b  PMOS  W 12 um (2 fingers), L 1 um     50 uA each   mirror
-   M6a, M6b  PMOS  W 48 um (4 fingers), L 0.5 um   50 uA each   mirror cascodes, gate vcp, bulk on source
-   M7        PMOS  W 18 um (2 fingers), L 0.4 um   151 uA       second stage
-   M8        NMOS  W 80 um (8 fingers), L 2 um     151 uA       output sink, gate vbo
-   M8r       NMOS  W 20 um (2 fingers), L 2 um     38 uA        gate-line diode
-   M8s       PMOS  4 x (W 8 um, L 0.5 um)          38 uA        gate-line source, four vbp units
-   Cc        MIM   29 um by 29 um                  n/a          1.27 pF at tt, bottom plate on out
-   ========  ====  ==============================  ===========  ===================================
+   ========  ====  ================================  ===========  ===================================
+   Device    Type  Size                              Current      Role
+   ========  ====  ================================  ===========  ===================================
+   M0        PMOS  8 x (W 8 um, L 0.5 um)            77 uA        tail, eight vbp units
+   M1a, M1b  PMOS  W 60 um (6 fingers), L 0.5 um     39 uA each   input pair, bulk on tail
+   M3a, M3b  NMOS  10 x (W 16 um, L 2 um)            100 uA each  folding sinks, ten vbn units
+   M4a, M4b  NMOS  W 24 um (4 fingers), L 0.25 um    52 uA each   cascodes, M4b is the current buffer
+   M5a, M5b  PMOS  W 12 um (2 fingers), L 1 um       50 uA each   mirror
+   M6a, M6b  PMOS  W 48 um (4 fingers), L 0.5 um     50 uA each   mirror cascodes, gate vcp, bulk on source
+   M7        PMOS  W 18 um (2 fingers), L 0.4 um     151 uA       second stage
+   M8        NMOS  W 80 um (8 fingers), L 2 um       150 uA       output sink, upper row, out to om
+   M9        NMOS  W 120 um (8 fingers), L 0.13 um  150 uA       output sink, lower row in triode, om to vss
+   M8r       NMOS  W 20 um (2 fingers), L 2 um       38 uA        gate-line diode, upper row, vbo to bm
+   M9r       NMOS  W 30 um (2 fingers), L 0.13 um    38 uA        gate-line lower row in triode, bm to vss
+   M8s       PMOS  4 x (W 8 um, L 0.5 um)            38 uA        gate-line source, four vbp units
+   Cc        MIM   29 um by 29 um                    n/a          1.27 pF at tt, bottom plate on out
+   ========  ====  ================================  ===========  ===================================
 
 The stage draws 406 uA in the fast range and 53.9 uA in the slow range at tt
 (``signoff sim signoff/jesca.toml supply --corner tt --schematic -j 1``),

@@ -23,6 +23,7 @@ X4 out vbo vss vss sg13_lv_nmos w=10u l=2u
 X5 vbo vbo vss vss sg13_lv_nmos w=10u
 + l=2u
 X6 tail inn tail tail sg13_lv_pmos w=10u l=0.5u
+X7 vss vbo om vss sg13_lv_nmos w=15u l=0.13u
 .ends
 """
 
@@ -45,7 +46,8 @@ def rows(margin_x2=0.120, margin_x3=0.300):
     """Saturation margins in volts for X2 and X3; X0 and X1 have 0.2 V, the triode devices none."""
     base = {"x0": (0.40, 0.20, 3e-4, 20e-6), "x1": (0.40, 0.20, 3e-4, 20e-6),
             "x2": (0.15 + margin_x2, 0.15, 1e-3, 60e-6), "x3": (0.20 + margin_x3, 0.20, 2e-3, 150e-6),
-            "x4": (0.30, 0.15, 1e-3, 150e-6), "x5": (0.35, 0.15, 4e-4, 40e-6), "x6": (0.0, 0.2, 0.0, 0.0)}
+            "x4": (0.30, 0.15, 1e-3, 150e-6), "x5": (0.35, 0.15, 4e-4, 40e-6), "x6": (0.0, 0.2, 0.0, 0.0),
+            "x7": (0.06, 0.15, 2e-3, 150e-6)}
     return {name: dict(zip(opamp_devices.PARAMETERS, values)) for name, values in base.items()}
 
 
@@ -69,9 +71,10 @@ def test_least_margin_in_either_order():
         assert values["sat_margin_mv"] == pytest.approx(80.0)
 
 
-def test_only_dummies_are_left_out():
+def test_only_dummies_and_lower_sink_rows_are_left_out():
     devices = opamp_devices.read_netlist(NETLIST)
     assert opamp_devices.in_triode_by_design(devices["x6"])
+    assert opamp_devices.in_triode_by_design(devices["x7"])
     for name in ("x0", "x2", "x3", "x4", "x5"):
         assert not opamp_devices.in_triode_by_design(devices[name])
 
