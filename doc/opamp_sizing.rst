@@ -50,7 +50,7 @@ with the former ones alike.
    M6a, M6b  PMOS  W 48 um (4 fingers), L 0.5 um     50 uA each   mirror cascodes, gate vcp, bulk on source
    M7        PMOS  W 18 um (2 fingers), L 0.4 um     151 uA       second stage
    M8        NMOS  W 80 um (8 fingers), L 2 um       150 uA       output sink, upper row, out to om
-   M9        NMOS  W 120 um (8 fingers), L 0.13 um  150 uA       output sink, lower row in triode, om to vss
+   M9        NMOS  W 120 um (8 fingers), L 0.13 um   150 uA       output sink, lower row in triode, om to vss
    M8r       NMOS  W 20 um (2 fingers), L 2 um       38 uA        gate-line diode, upper row, vbo to bm
    M9r       NMOS  W 30 um (2 fingers), L 0.13 um    38 uA        gate-line lower row in triode, bm to vss
    M8s       PMOS  4 x (W 8 um, L 0.5 um)            38 uA        gate-line source, four vbp units
