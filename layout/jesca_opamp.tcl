@@ -28,13 +28,13 @@ proc device {type name x y w l nf {gate {}}} {
 }
 
 # ---------------------------------------------------------------- net trunks
-set nets {vss vdd tail trimp trimn inp inn vbp vbn vbo vcn vcp o1a o1 ma mb out}
+set nets {vss vdd tail trimp trimn inp inn vbp vbn vbo vcn vcp o1a o1 ma mb out om bm}
 set index 0
 foreach net $nets {
     set trunk($net) [expr {2.0 + 2.0 * $index}]
     incr index
 }
-set x0 [expr {$trunk(out) + 6.0}]
+set x0 [expr {$trunk(bm) + 6.0}]
 
 # Every Metal2 line that must reach a trunk is kept as net, y, right end and
 # width; the lines are drawn once all devices are placed.
@@ -138,13 +138,17 @@ proc alternate {nf even odd} {
 }
 
 # ---------------------------------------------------------------- output sink
-# M8 and its quarter-size diode copy M8r share the finger width and length, so
-# the gate line vbo copies the sink's density. M8s feeds the diode from vbp.
+# The sink M8 stands on its short triode row M9, and the gate line's diode M8r
+# on M9r, a quarter of each at the same finger sizes, so vbo copies the sink's
+# density. M8s feeds the diode from vbp. A row takes one finger width only.
 set y 0.0
-set top [row $y [list [list sg13_lv_nmos M8 10 2 8 [alternate 8 out vss]]] {out vss} vbo vss]
-set y [expr {$top + 3.0}]
-set top [row $y [list [list sg13_lv_nmos M8r 10 2 2 [alternate 2 vbo vss]]] {vbo vss} vbo vss]
-set y [expr {$top + 3.0}]
+foreach device [list [list M9 15 0.13 8 om vss] [list M8 10 2 8 out om] \
+                     [list M9r 15 0.13 2 bm vss] [list M8r 10 2 2 vbo bm]] {
+    lassign $device name w l nf drain source
+    set top [row $y [list [list sg13_lv_nmos $name $w $l $nf [alternate $nf $drain $source]]] \
+        [list $drain $source] vbo vss]
+    set y [expr {$top + 3.0}]
+}
 
 # ---------------------------------------------------------------- folding sinks
 # M3a and M3b share one row of 40 fingers; the drain stripes take turns, so
