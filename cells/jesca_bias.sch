@@ -117,12 +117,12 @@ C {lab_pin.sym} 1880 -840 0 0 {name=l129 lab=fastb}
 C {lab_pin.sym} 1920 -870 0 1 {name=l130 lab=lcn}
 C {lab_pin.sym} 1920 -840 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 1920 -810 0 1 {name=l132 lab=vcn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -700 0 0 {name=Mdn l=0.25u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -700 0 0 {name=Mdn l=0.5u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 -700 0 0 {name=l71 lab=vcn}
 C {lab_pin.sym} 1820 -730 0 1 {name=l72 lab=vcn}
 C {lab_pin.sym} 1820 -700 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 1820 -670 0 1 {name=l74 lab=cns}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -560 0 0 {name=Mdt l=4u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -560 0 0 {name=Mdt l=4u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 -560 0 0 {name=l75 lab=vcn}
 C {lab_pin.sym} 1820 -590 0 1 {name=l76 lab=cns}
 C {lab_pin.sym} 1820 -560 0 1 {name=l77 lab=vss}

@@ -24,12 +24,12 @@ C {lab_pin.sym} 220 -430 0 1 {name=l10 lab=tail}
 C {lab_pin.sym} 220 -400 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 220 -370 0 1 {name=l12 lab=trimn}
 T {current buffer: common-gate cascode, gmb 1.6 gm1, above the damping bound 2 gm1 CL / (CL + Cc); short channel for its higher threshold and lower Vdsat, which keep it saturated at 1.08 V, 70 C} -360 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=M4a l=0.25u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=M4a l=0.5u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 -200 0 0 {name=l13 lab=vcn}
 C {lab_pin.sym} -180 -230 0 1 {name=l14 lab=o1a}
 C {lab_pin.sym} -180 -200 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} -180 -170 0 1 {name=l16 lab=trimp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M4b l=0.25u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M4b l=0.5u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -200 0 0 {name=l17 lab=vcn}
 C {lab_pin.sym} 220 -230 0 1 {name=l18 lab=o1}
 C {lab_pin.sym} 220 -200 0 1 {name=l19 lab=vss}
