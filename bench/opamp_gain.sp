@@ -34,8 +34,8 @@ xbp   cbp  vbn  vss  vss  sg13_lv_nmos w=16u  l=2u   ng=2 m=1
 xbpc  vbp  vcn  cbp  vss  sg13_lv_nmos w=4u   l=0.5u ng=1 m=1
 xrp   vbp  vbp  vdd  vdd  sg13_lv_pmos w=8u   l=0.5u ng=1 m=1
 xcnp  vcn  vbp  vdd  vdd  sg13_lv_pmos w=8u   l=0.5u ng=1 m={cnunits}
-xdn   vcn  vcn  cns  vss  sg13_lv_nmos w=5u   l=0.25u ng=1 m=1
-xdt   cns  vcn  vss  vss  sg13_lv_nmos w=1.7u l=4u   ng=1 m=1
+xdn   vcn  vcn  cns  vss  sg13_lv_nmos w=7.5u l=0.5u  ng=1 m=1
+xdt   cns  vcn  vss  vss  sg13_lv_nmos w=2.2u l=4u   ng=1 m=1
 xcp   ccp  vbn  vss  vss  sg13_lv_nmos w=16u  l=2u   ng=2 m=1
 xcpx  vcp  vbn  vss  vss  sg13_lv_nmos w={cpxwidth} l=2u ng=1 m=1
 xcpc  vcp  vcn  ccp  vss  sg13_lv_nmos w=4u   l=0.5u ng=1 m=1

@@ -23,7 +23,7 @@ C {lab_pin.sym} 180 -400 0 0 {name=l9 lab=inp}
 C {lab_pin.sym} 220 -430 0 1 {name=l10 lab=tail}
 C {lab_pin.sym} 220 -400 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 220 -370 0 1 {name=l12 lab=trimn}
-T {current buffer: common-gate cascode, gmb 1.6 gm1, above the damping bound 2 gm1 CL / (CL + Cc); short channel for its higher threshold and lower Vdsat, which keep it saturated at 1.08 V, 70 C} -360 -260 0 0 0.2 0.2 {}
+T {current buffer: common-gate cascode, gmb 1.6 gm1, above the damping bound 2 gm1 CL / (CL + Cc); L 0.5u for first-stage gain, with vcn from a replica of one finger (Mdn) so the folding node stays put}  -360 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=M4a l=0.5u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 -200 0 0 {name=l13 lab=vcn}
 C {lab_pin.sym} -180 -230 0 1 {name=l14 lab=o1a}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 780 -400 0 0 {name=l41 lab=vcp}
 C {lab_pin.sym} 820 -430 0 1 {name=l42 lab=mb}
 C {lab_pin.sym} 820 -400 0 1 {name=l43 lab=mb}
 C {lab_pin.sym} 820 -370 0 1 {name=l44 lab=o1}
-T {second stage, 160 uA, near the density of M5} 1000 -680 0 0 0.2 0.2 {}
+T {second stage, 146 uA; W 21u lifts o1 for M4 at 1.08 V, 70 C, wider costs phase margin at ff_hot} 1000 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -600 0 0 {name=M7 l=0.4u w=21u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 -600 0 0 {name=l45 lab=o1}
 C {lab_pin.sym} 1120 -630 0 1 {name=l46 lab=vdd}

@@ -45,19 +45,19 @@ with the former ones alike.
    M0        PMOS  8 x (W 8 um, L 0.5 um)            77 uA        tail, eight vbp units
    M1a, M1b  PMOS  W 60 um (6 fingers), L 0.5 um     39 uA each   input pair, bulk on tail
    M3a, M3b  NMOS  10 x (W 16 um, L 2 um)            100 uA each  folding sinks, ten vbn units
-   M4a, M4b  NMOS  W 24 um (4 fingers), L 0.25 um    52 uA each   cascodes, M4b is the current buffer
+   M4a, M4b  NMOS  W 36 um (4 fingers), L 0.5 um     49 uA each   cascodes, M4b is the current buffer
    M5a, M5b  PMOS  W 12 um (2 fingers), L 1 um       50 uA each   mirror
    M6a, M6b  PMOS  W 48 um (4 fingers), L 0.5 um     50 uA each   mirror cascodes, gate vcp, bulk on source
-   M7        PMOS  W 18 um (2 fingers), L 0.4 um     151 uA       second stage
-   M8        NMOS  W 80 um (8 fingers), L 2 um       150 uA       output sink, upper row, out to om
-   M9        NMOS  W 120 um (8 fingers), L 0.13 um   150 uA       output sink, lower row in triode, om to vss
+   M7        PMOS  W 21 um (2 fingers), L 0.4 um     146 uA       second stage
+   M8        NMOS  W 80 um (8 fingers), L 2 um       146 uA       output sink, upper row, out to om
+   M9        NMOS  W 120 um (8 fingers), L 0.13 um   146 uA       output sink, lower row in triode, om to vss
    M8r       NMOS  W 20 um (2 fingers), L 2 um       38 uA        gate-line diode, upper row, vbo to bm
    M9r       NMOS  W 30 um (2 fingers), L 0.13 um    38 uA        gate-line lower row in triode, bm to vss
    M8s       PMOS  4 x (W 8 um, L 0.5 um)            38 uA        gate-line source, four vbp units
    Cc        MIM   29 um by 29 um                    n/a          1.27 pF at tt, bottom plate on out
    ========  ====  ================================  ===========  ===================================
 
-The stage draws 406 uA in the fast range and 53.9 uA in the slow range at tt
+The stage draws 454 uA in the fast range and 67.2 uA in the slow range at tt
 (``signoff sim signoff/jesca.toml supply --corner tt --schematic -j 1``),
 against limits of 700 uA and 80 uA.
 
