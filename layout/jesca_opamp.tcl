@@ -165,8 +165,8 @@ set top [row $y [list [list sg13_lv_nmos M3 8 2 40 $sinks]] {trimp vss trimn} vb
 set y [expr {$top + 3.0}]
 
 # ---------------------------------------------------------------- current buffer
-set top [row $y [list [list sg13_lv_nmos M4a 6 0.25 4 [alternate 4 o1a trimp]] \
-                      [list sg13_lv_nmos M4b 6 0.25 4 [alternate 4 o1 trimn]]] \
+set top [row $y [list [list sg13_lv_nmos M4a 9 0.5 4 [alternate 4 o1a trimp]] \
+                      [list sg13_lv_nmos M4b 9 0.5 4 [alternate 4 o1 trimn]]] \
     {o1a trimp o1 trimn} vcn vss]
 set y [expr {$top + 5.0}]
 
@@ -184,7 +184,7 @@ set top [row $y [list [list sg13_lv_pmos M5 6 1 4 {ma vdd mb vdd ma}]] {vdd ma m
 set y [expr {$top + 3.0}]
 
 # ---------------------------------------------------------------- second stage
-set top [row $y [list [list sg13_lv_pmos M7 9 0.4 2 {out vdd out}]] {out vdd} o1 vdd]
+set top [row $y [list [list sg13_lv_pmos M7 10.5 0.4 2 {out vdd out}]] {out vdd} o1 vdd]
 set y [expr {$top + 3.0}]
 
 # ---------------------------------------------------------------- tail and gate-line feed
