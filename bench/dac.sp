@@ -11,18 +11,23 @@
 * it does in the part. The mean step is the span over 63, and off_mid is the
 * offset at the middle code.
 *
-* Newton misses these operating points from the node sets, so ngspice steps
-* gmin and then the sources. Source stepping fails in the fast range at -10 C
-* and ends in the transient fallback, which lands off the forcing loop's
-* balance, so gmin stepping comes first in both ranges. Where the fast range
-* lands off the balance all the same, the point is taken again by source
-* stepping alone (option gminsteps=0, which each reset clears).
+* Newton from the node sets gives NaN within its first iterations: the inner
+* nodes of the replica's two 16-device triode chains (ra0 to ra14, rb0 to
+* rb14) must start within a few millivolts of their solution, closer than a
+* fixed node set holds over supply and process. ngspice therefore steps gmin,
+* which converges at every corner checked. Source stepping fails in the fast
+* range at -10 C, so gmin stepping comes first in both ranges. Where the fast range lands off the
+* balance all the same, the point is taken again by source stepping alone
+* (option gminsteps=0, which each reset clears).
 *
-* A forcing loop that finds no operating point leaves ngspice a transient one,
-* whose dV can be anything, so every operating point checks that the loop
-* holds fx on fy within 2 mV with fx above 0.3 V, and ends the run without
-* figures when it does not. Both at zero is the loop's off state, which a
-* fallback reached with the start helper gated from vpc.
+* ngspice's last resort, a transient operating point, is switched off (optran
+* step 0): its end state need not be a DC solution, and it cost minutes a
+* point. A point that no stepping finds ends the run with an error.
+*
+* Stepping can still land on the wrong state, so every operating point checks
+* that the loop holds fx on fy within 2 mV with fx above 0.3 V, and ends the
+* run without figures when it does not. Both at zero is the loop's off state,
+* which a fallback reached with the start helper gated from vpc.
 
 .include static_stage.spice
 .include forcing_nodeset.spice
@@ -34,6 +39,9 @@ rfast fast_s fast 1k
 vjoin out a 0
 
 .control
+set num_threads=1
+optran 1 1 1 0 10u 0
+
 * ---------------------------------------------------------------- fast range
 alterparam fastlevel=1
 alterparam code=32
@@ -42,7 +50,9 @@ op
 if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3 | v(xbias.fx) < 0.3
   reset
   option gminsteps=0
+  optran 1 0 1 0 10u 0
   op
+  optran 1 1 1 0 10u 0
 end
 if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3 | v(xbias.fx) < 0.3
   echo "DAC reference forcing loop off balance, no figures"
@@ -56,7 +66,9 @@ op
 if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3 | v(xbias.fx) < 0.3
   reset
   option gminsteps=0
+  optran 1 0 1 0 10u 0
   op
+  optran 1 1 1 0 10u 0
 end
 if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3 | v(xbias.fx) < 0.3
   echo "DAC reference forcing loop off balance, no figures"
@@ -70,7 +82,9 @@ op
 if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3 | v(xbias.fx) < 0.3
   reset
   option gminsteps=0
+  optran 1 0 1 0 10u 0
   op
+  optran 1 1 1 0 10u 0
 end
 if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3 | v(xbias.fx) < 0.3
   echo "DAC reference forcing loop off balance, no figures"

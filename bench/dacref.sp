@@ -4,8 +4,9 @@
 * ------------------------------------------------------------------------------
 * dV sets the DAC step through the input replica, so a forcing loop that has
 * lost its headroom shows here first: at ss, 1.08 V, -10 C the npn13G2 base-
-* emitter voltage leaves the PMOS pass devices about 0.35 V. A loop without
-* an operating point leaves ngspice a transient one, so the run ends without
+* emitter voltage leaves the PMOS pass devices about 0.35 V. The transient
+* operating point is switched off (optran step 0), so a point that gmin and
+* source stepping miss ends the run with an error, and the run ends without
 * figures unless the loop holds fx on fy within 2 mV with fx above 0.3 V
 * (both at zero is the loop's off state).
 
@@ -18,6 +19,8 @@ rfast fast_s fast 1k
 vjoin out a 0
 
 .control
+set num_threads=1
+optran 1 1 1 0 10u 0
 op
 if abs(v(xbias.fx) - v(xbias.fy)) > 2e-3 | v(xbias.fx) < 0.3
   echo "DAC reference forcing loop off balance, no figures"

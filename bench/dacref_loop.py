@@ -35,6 +35,7 @@ xw4 vcp vss cparasitic c=15f
 
 .control
 set num_threads=1
+optran 1 1 1 0 10u 0
 op
 let balance_mv = (v(xbias.fx) - v(xbias.fy)) * 1e3
 let dv_mv = (v(xbias.dvp) - v(xbias.dvn)) * 1e3
