@@ -18,8 +18,8 @@
 * which converges at every corner checked. Source stepping fails in the fast
 * range at -10 C, so gmin stepping comes first in both ranges. Where the fast
 * range lands off the balance all the same, the point is taken again by
-* source stepping alone (gminsteps=0 and optran 1 0 1, which each reset
-* clears).
+* source stepping alone (option gminsteps=0, which each reset clears, and
+* optran 1 0 1 for that point only).
 *
 * ngspice's last resort, a transient operating point, is switched off (optran
 * step 0): its end state need not be a DC solution, and it cost minutes a
