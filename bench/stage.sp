@@ -3,15 +3,16 @@
 * stage.sp   supply ramp, reset, trim search, then clocked 0.4 V steps
 * ------------------------------------------------------------------------------
 * The supply ramps in 10 us and the logic leaves reset at 20 us. The stage
-* clock rests low through the search and starts at 355 us, a dozen periods
-* before trim is released, so the clock generator must hold both phases off
-* with the clock running, until the first falling edge after the release.
-* Gain comes from the last two samples on the ADC capacitor after done.
+* clock rests low through the search and starts a period and a half before
+* trim is released (360.1 us with the present waits), so the clock generator
+* must hold both phases off with the clock running until the first falling
+* edge after the release. Gain comes from the last two samples on the ADC
+* capacitor after done, and the run ends about five periods after done.
 
 .include ../netlist/jesca_stage.spice
 .include adc_load.spice
 
-.param vrefv=0.6 vina='vrefv+0.1' vinb='vrefv+0.05' tclk=400n tstart=355u
+.param vrefv=0.6 vina='vrefv+0.1' vinb='vrefv+0.05' tclk=400n tstart=359.4u
 
 * ---------------------------------------------------------------- supplies and references
 vsup vdd 0 pwl(0 0 10u {vdd})
@@ -48,21 +49,60 @@ rc1 b1 code1 1k
 rc0 b0 code0 1k
 rtrim trim_a trim 1k
 
+* Once the stage clock runs, ngspice must land 5 ps after every rising edge of
+* the logic's 20 MHz clock (25 ns + k 50 ns). d_cosim then never has to cut a
+* step short for an output that the logic made inside it: a cut step that
+* ngspice rejected left Verilator ahead of the analog time at done ("XSPICE
+* time is behind vtime"), and one such run never advanced again.
+vedge edge 0 pulse(0 1 {354.975u + 5p} 0.5n 0.5n 24.5n 50n)
+redge edge 0 1k
+
 * ---------------------------------------------------------------- stage
 xdut vdd vss vin vref vcm clk fast trim code5 code4 code3 code2 code1 code0
 + out cmp p1 p2 p2b jesca_stage
 xadc vdd vss out p1 p2 p2b vcm adc_load
 
-* The DAC reference's forcing loop gives Newton more than one basin; these node
-* sets start the operating point near its running state.
-.nodeset v(xdut.xbias.fx)=0.6 v(xdut.xbias.fy)=0.6 v(xdut.xbias.fz)=0.55
-+ v(xdut.xbias.vgf)=0.7 v(xdut.xbias.fda)=0.7 v(xdut.xbias.fsu)=0
-
-.tran 0.5n 385u 0 20n
-.save v(clkin) v(xadc.s) v(done) v(fail) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(vdd)
+* Steps of up to 0.5 us suffice in the search, whose decisions last 30 us or
+* more; the clock's own edges and the logic edges above keep the steps short
+* once the stage clock runs.
+.tran 0.5n 385u 0 0.5u
+.save v(clkin) v(xadc.s) v(done) v(fail) v(trim_a) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(vdd)
 
 .control
-run
+* The run goes on in chunks of accepted steps, and each chunk must move time
+* on by 10 ns at least, so a run that stops advancing ends at once. It ends
+* 1.8 us after done rises, or at the stop time.
+let chunk_start = 0
+let finished = 0
+let done_time = -1
+while finished = 0
+  step 1000
+  let last = length(time) - 1
+  let now = time[last]
+  if now - chunk_start < 10n
+    echo "stage.sp: the run stopped advancing at $&now s"
+    quit 1
+  end
+  let chunk_start = time[last]
+  if done_time < 0 and v(done)[last] > v(vdd)[last]/2
+    let done_time = time[last]
+  end
+  if time[last] >= 385u - 1n
+    let finished = 1
+  end
+  if done_time > 0 and time[last] > done_time + 1.8u
+    let finished = 1
+  end
+end
+
+* the stage clock must run before trim is released
+meas tran clock_start when v(clkin)=0.6 rise=1
+meas tran trim_release when v(trim_a)=0.6 fall=1
+if clock_start > trim_release
+  echo "stage.sp: trim was released before the stage clock started; move tstart earlier"
+  quit 1
+end
+
 let last = length(time) - 1
 let supply = v(vdd)[last]
 let code_found = 32*(v(b5)[last] gt supply/2) + 16*(v(b4)[last] gt supply/2) + 8*(v(b3)[last] gt supply/2) + 4*(v(b2)[last] gt supply/2) + 2*(v(b1)[last] gt supply/2) + (v(b0)[last] gt supply/2)
