@@ -61,8 +61,17 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	cp build/layout/$*/$*.gds $@
 
 # ---------------------------------------------------------------- runs
-tt: netlists cosim
-	signoff sim $(CONFIG) settle_fast --corner tt
+# The main bench prints its figures and passes whenever it ran; a row that
+# misses its limit is reported, not failed. The target fails when a row got
+# no figure or signoff could not run.
+TT_OUT := build/signoff/tt
+
+tt: netlists cosim layout
+	@rm -f $(TT_OUT)/spec/table.md
+	@status=0; signoff sim $(CONFIG) settle_fast --corner tt -j 1 --out $(TT_OUT) || status=$$?; \
+	  test -s $(TT_OUT)/spec/table.md || { echo "signoff sim wrote no results table (exit $$status)"; exit 1; }; \
+	  if grep -q "| not measured |" $(TT_OUT)/spec/table.md; then echo "settle_fast gave no figure for a row"; exit 1; fi; \
+	  test $$status -le 1 || exit $$status
 
 # Every configuration in signoff/ runs, so that one that fails does not hide
 # the verdicts of the others.

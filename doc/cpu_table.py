@@ -47,19 +47,19 @@ def run_seconds(folder):
 
 
 def collect(root):
-    """{(configuration, bench): [run count, seconds, set of sources]}"""
+    """{(configuration, bench): [run count, seconds, set of sources]}. A
+    configuration is the path from root to a spec folder, so the reruns of
+    planted faults are counted apart."""
     table = {}
     if not os.path.isdir(root):
         raise TableError(f"{root} is not a folder")
-    for configuration in sorted(os.listdir(root)):
-        spec = os.path.join(root, configuration, "spec")
-        if not os.path.isdir(spec):
+    for folder, children, _ in os.walk(root):
+        children.sort()
+        if os.path.basename(folder) != "spec":
             continue
-        for bench in sorted(os.listdir(spec)):
-            folder = os.path.join(spec, bench)
-            if not os.path.isdir(folder):
-                continue
-            runs = [os.path.join(folder, run) for run in sorted(os.listdir(folder))]
+        configuration = os.path.relpath(os.path.dirname(folder), root)
+        for bench in sorted(children):
+            runs = [os.path.join(folder, bench, run) for run in sorted(os.listdir(os.path.join(folder, bench)))]
             runs = [run for run in runs if os.path.isdir(run)]
             if not runs:
                 continue
@@ -69,6 +69,7 @@ def collect(root):
                 entry[0] += 1
                 entry[1] += seconds
                 entry[2].add(source)
+        children.clear()
     if not table:
         raise TableError(f"{root} holds no bench runs (CONFIG/spec/BENCH/RUN)")
     return table

@@ -97,3 +97,11 @@ def test_script_prints_the_table(tree):
     done = subprocess.run([sys.executable, str(SCRIPT), str(tree)], capture_output=True, text=True)
     assert done.returncode == 0
     assert done.stdout.startswith("| Bench | Runs | CPU minutes |")
+
+
+def test_fault_reruns_and_tables_beside_the_benches(tree):
+    (tree / "jesca" / "spec" / "table.md").write_text("| Row |\n")
+    deck_run(tree / "jesca" / "faults" / "startup" / "spec" / "startup" / "tt", 240)
+    table = cpu_table.collect(tree)
+    assert table[("jesca/faults/startup", "startup")][:2] == [1, 240]
+    assert ("jesca", "table.md") not in table
