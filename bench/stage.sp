@@ -49,11 +49,14 @@ rc1 b1 code1 1k
 rc0 b0 code0 1k
 rtrim trim_a trim 1k
 
-* Once the stage clock runs, ngspice must land 5 ps after every rising edge of
-* the logic's 20 MHz clock (25 ns + k 50 ns). d_cosim then never has to cut a
-* step short for an output that the logic made inside it: a cut step that
-* ngspice rejected left Verilator ahead of the analog time at done ("XSPICE
-* time is behind vtime"), and one such run never advanced again.
+* Once the stage clock runs, ngspice lands 5 ps after every rising edge of
+* the logic's 20 MHz clock (25 ns + k 50 ns), so d_cosim never has to cut a
+* step short for an output that the logic made inside it. A step so cut and
+* then rejected left Verilator ahead of the analog time at done ("XSPICE time
+* is behind vtime"), and one such run never advanced again. In the search the
+* analog side is quiet and the 20 ns steps are kept: breakpoints on every
+* logic edge there tripled the run, and 0.5 us steps once ended in "timestep
+* too small" at a decision.
 vedge edge 0 pulse(0 1 {354.975u + 5p} 0.5n 0.5n 24.5n 50n)
 redge edge 0 1k
 
@@ -62,10 +65,7 @@ xdut vdd vss vin vref vcm clk fast trim code5 code4 code3 code2 code1 code0
 + out cmp p1 p2 p2b jesca_stage
 xadc vdd vss out p1 p2 p2b vcm adc_load
 
-* Steps of up to 0.5 us suffice in the search, whose decisions last 30 us or
-* more; the clock's own edges and the logic edges above keep the steps short
-* once the stage clock runs.
-.tran 0.5n 385u 0 0.5u
+.tran 0.5n 385u 0 20n
 .save v(clkin) v(xadc.s) v(done) v(fail) v(trim_a) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(vdd)
 
 .control
@@ -76,7 +76,7 @@ let chunk_start = 0
 let finished = 0
 let done_time = -1
 while finished = 0
-  step 1000
+  step 2000
   let last = length(time) - 1
   let now = time[last]
   if now - chunk_start < 10n
