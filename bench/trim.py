@@ -2,17 +2,10 @@
 # ------------------------------------------------------------------------------
 # trim.py   trim search on static comparator answers, held code over temperature
 # ------------------------------------------------------------------------------
-"""The trim logic's RTL runs in Icarus and asks, for every code that it presents
-with trim high, for the comparator level. Each answer is the kit AND gate's
-output cmp in an operating point of the stage at that code, from one ngspice
-process in pipe mode, so the kit's models load once a sample. The code found is
-then held with trim low at 27, -10 and 70 C, and the mid code at 27 C gives the
-offset before trim.
-
-A static answer stands for a comparator that settles within the logic's
-decision wait. The first sample of each range therefore also runs the full
-transient search of trim_search.spice, with the logic co-simulated on the
-transistors, and the run fails unless that search ends on the same code."""
+"""Each comparator answer is the AND gate's cmp in an operating point, which
+stands for a comparator that settles within the logic's decision wait. The
+first sample of each range therefore also runs the full transient search of
+trim_search.spice, and fails unless that search ends on the same code."""
 
 import argparse
 import os
