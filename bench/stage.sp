@@ -109,5 +109,6 @@ let code_found = 32*(v(b5)[last] gt supply/2) + 16*(v(b4)[last] gt supply/2) + 8
 let fail_flag = v(fail)[last] gt supply/2
 print code_found fail_flag
 wrdata stage.txt v(clkin) v(xadc.s) v(done)
+rusage time
 .endc
 .end
