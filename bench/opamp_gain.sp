@@ -40,7 +40,7 @@ xcp   ccp  vbn  vss  vss  sg13_lv_nmos w=16u  l=2u   ng=2 m=1
 xcpx  vcp  vbn  vss  vss  sg13_lv_nmos w={cpxwidth} l=2u ng=1 m=1
 xcpc  vcp  vcn  ccp  vss  sg13_lv_nmos w=4u   l=0.5u ng=1 m=1
 xdp   vcp  vcp  cps  cps  sg13_lv_pmos w=4.6u l=0.5u ng=1 m=1
-xdpt  cps  vcp  vdd  vdd  sg13_lv_pmos w=1u   l=1.3u ng=1 m=1
+xdpt  cps  vcp  vdd  vdd  sg13_lv_pmos w=1u   l=1u   ng=1 m=1
 
 * ---------------------------------------------------------------- op-amp
 vin inp vcm dc 0 ac 1
