@@ -34,9 +34,10 @@ ivbo 0 xopamp.vbo dc 0 ac {inject_vbo}
 cshort a vss {cshort}
 choldo1 xopamp.o1 vss {choldo1}
 
-* Cc copy, same size as in the op-amp
+* Cc copy, two halves as in the op-amp
 vcref cref 0 dc 0 ac 1
-xcref cref 0 cap_cmim w=29e-6 l=29e-6
+xcrefa cref 0 cap_cmim w=22e-6 l=22e-6
+xcrefb cref 0 cap_cmim w=22e-6 l=22e-6
 
 .control
 * ---------------------------------------------------------------- fast range

@@ -23,6 +23,12 @@ C {lab_pin.sym} 180 -400 0 0 {name=l9 lab=inp}
 C {lab_pin.sym} 220 -430 0 1 {name=l10 lab=tail}
 C {lab_pin.sym} 220 -400 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 220 -370 0 1 {name=l12 lab=trimn}
+T {gate-leakage cancel on inn: a PMOS in accumulation (gate 0.3 V over vss) draws from x about 0.9 of M1a's gate current at ff, 70 C and 0.5 to 0.7 of it elsewhere, always less, so the amplify-phase droop keeps its sign; L 0.13u for the least gate area on x} -360 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -700 0 0 {name=M1c l=0.13u w=80u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -220 -700 0 0 {name=l88 lab=inn}
+C {lab_pin.sym} -180 -730 0 1 {name=l89 lab=vss}
+C {lab_pin.sym} -180 -700 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} -180 -670 0 1 {name=l91 lab=vss}
 T {current buffer: common-gate cascode, gmb 1.6 gm1, above the damping bound 2 gm1 CL / (CL + Cc); L 0.5u for first-stage gain, with vcn from a replica of one finger (Mdn) so the folding node stays put}  -360 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=M4a l=0.5u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 -200 0 0 {name=l13 lab=vcn}
@@ -101,10 +107,13 @@ C {lab_pin.sym} 1380 300 0 0 {name=l84 lab=vbo}
 C {lab_pin.sym} 1420 270 0 1 {name=l85 lab=bm}
 C {lab_pin.sym} 1420 300 0 1 {name=l86 lab=vss}
 C {lab_pin.sym} 1420 330 0 1 {name=l87 lab=vss}
-T {Cc 1.27 pF from the cascode source, GBW = gm1 / (2 pi Cc), set by the phase margin at ff, 70 C, 1.08 V and 1.32 V; bottom plate on the driven output} 700 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=Cc model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
+T {Cc, two halves of 22u by 22u (1.46 pF in all), from the cascode source, GBW = gm1 / (2 pi Cc), set by the phase margin at ff, 70 C, 1.08 V and 1.32 V; bottom plate on the driven output} 700 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=Cca model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -230 0 1 {name=l53 lab=trimn}
 C {lab_pin.sym} 1000 -170 0 1 {name=l54 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1150 -200 0 0 {name=Ccb model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1150 -230 0 1 {name=l92 lab=trimn}
+C {lab_pin.sym} 1150 -170 0 1 {name=l93 lab=out}
 C {iopin.sym} -600 -700 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -680 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -660 0 0 {name=p3 lab=inp}

@@ -235,14 +235,36 @@ proc pair_row {y units suffix} {
 set top [pair_row $y {d a b a b a b d} r]
 set y [expr {$top + 3.0}]
 set top [pair_row $y {d b a b a b a d} s]
+set y [expr {$top + 3.0}]
+
+# ---------------------------------------------------------------- gate-leakage cancel
+# M1c's stripes, well and ring all sit on vss, so its gate on inn is held in
+# accumulation and draws the input pair's gate current back out of x. At
+# L 0.13 um the stripe pitch is too tight for vias side by side, so the stripes
+# take turns between two vss buses.
+set b [device sg13_lv_pmos M1c $x0 $y 20 0.13 4]
+lassign $b llx lly urx ury
+set cx [expr {($llx + $urx) / 2.0}]
+set cy [expr {($lly + $ury) / 2.0}]
+set upper [expr {$cy + 5.0}]
+set lower [expr {$cy - 5.0}]
+for {set i 0} {$i <= 4} {incr i} {
+    via1 [stripe_x $cx 0.13 4 $i] [expr {$i % 2 ? $lower : $upper}]
+}
+line vss $upper $urx 0.4
+line vss $lower $urx 0.4
+line inn [gates $cy 20 1] $urx 0.3
+line vss [ring $cx $cy 20] $urx 0.3
+set top $ury
 
 # ---------------------------------------------------------------- compensation
-# Cc sits left of the trunks. Its bottom plate (Metal5) is out; the top plate
+# Cc is two equal halves left of the trunks, because the generator draws
+# no MIM over 30 um a side. The bottom plate (Metal5) is out; the top plate
 # is brought down through TopMetal1 and TopVia1 to a Metal5 island on trimn.
 # Both leave on Metal4 for their trunks.
 box -40um 112um -40um 112um
-magic::gencell sg13g2::cap_cmim Cc w 29 l 29
-select cell Cc
+magic::gencell sg13g2::cap_cmim Cca w 22 l 22
+select cell Cca
 lassign [box values] cllx clly curx cury
 select clear
 set ccx [expr {($cllx + $curx) / 2.0}]
@@ -263,6 +285,16 @@ via4 [expr {$ccx + 1.0}] $yi
 hline metal4 [expr {$ccx + 1.0}] $trunk(trimn) $yi 0.6
 via3 $trunk(trimn) $yi
 lappend lines [list trimn $yi $trunk(trimn) 0]
+
+# The second half of Cc sits left of the first; Metal5 joins the bottom
+# plates and TopMetal1 the top plates.
+box [expr {$cllx - 28.0}]um ${clly}um [expr {$cllx - 28.0}]um ${clly}um
+magic::gencell sg13g2::cap_cmim Ccb w 22 l 22
+select cell Ccb
+lassign [box values] bllx blly burx bury
+select clear
+hline metal5 [expr {$burx - 1.0}] [expr {$cllx + 1.0}] $ccy 2.0
+hline metal6 [expr {($bllx + $burx) / 2.0}] $ccx $ccy 2.0
 
 # ---------------------------------------------------------------- lines and trunks
 # Each trunk spans its own lines; a port's trunk runs 1.5 um on for its label.
