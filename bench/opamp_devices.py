@@ -88,7 +88,8 @@ def read_value(text, name):
 
 
 def in_triode_by_design(terminals):
-    """Dummies of the input pair, whose drain and source are one net, and the
+    """Devices whose drain and source are one net (the dummies of the input
+    pair and the gate-leakage device M1c, which carry no current), and the
     lower rows of the output sink and its gate line (M9, M9r): on gate vbo with
     one end on vss, they sit near 0.06 V as degeneration under M8 and M8r."""
     drain, gate, source, _, _ = terminals
