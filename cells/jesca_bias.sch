@@ -164,7 +164,12 @@ C {lab_pin.sym} 2080 -560 0 0 {name=l91 lab=vbn}
 C {lab_pin.sym} 2120 -590 0 1 {name=l92 lab=ccp}
 C {lab_pin.sym} 2120 -560 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 2120 -530 0 1 {name=l94 lab=vss}
-T {vcp decoupling, 4 pF: a step of out kicks vcp through the mirror cascodes, and a small decap only stretches the recovery into the settling window. vcn has none: on M4's gates alone it recovers within a few ns, while 4 pF there left a recovery of tens of ns in the droop window at ff, 70 C} 1700 -420 0 0 0.2 0.2 {}
+T {vcp decoupling, 4 pF: a step of out kicks vcp through the mirror cascodes, and a small decap only stretches the recovery into the settling window. vcn keeps about 40 fF: on M4's gates it recovers within a few ns, while 4 pF there left a recovery of tens of ns in the droop window at ff, 70 C. Mcdn stays because without it the slow-range operating point at ss, 1.08 V, -10 C was not found} 1700 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -340 0 0 {name=Mcdn l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 -340 0 0 {name=l117 lab=vcn}
+C {lab_pin.sym} 1820 -370 0 1 {name=l118 lab=vss}
+C {lab_pin.sym} 1820 -340 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 1820 -310 0 1 {name=l120 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -340 0 0 {name=Mcdp l=10u w=34u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 -340 0 0 {name=l121 lab=vcp}
 C {lab_pin.sym} 2120 -370 0 1 {name=l122 lab=vdd}

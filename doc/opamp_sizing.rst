@@ -31,251 +31,280 @@ keeps its ratios.
 2 Device sizes
 ==============
 
-The sizes below are those of the schematic (cells/jesca_opamp.sch). Currents
-are for the fast range at tt, read by ``signoff sim signoff/jesca.toml
-opamp_op --corner tt --schematic``. The same run on the extracted op-amp finds
-no operating point at tt (gmin and source stepping fail), with these sizes and
-with the former ones alike.
+The sizes below are those of the schematic (cells/jesca_opamp.sch), which the
+layout copies finger for finger. Currents are for the fast range at tt, read
+by ``signoff sim signoff/jesca.toml opamp_op --corner tt -j 1`` on the
+extracted op-amp.
 
 .. table:: Devices
 
    ========  ====  ================================  ===========  ===================================
    Device    Type  Size                              Current      Role
    ========  ====  ================================  ===========  ===================================
-   M0        PMOS  8 x (W 8 um, L 0.5 um)            77 uA        tail, eight vbp units
-   M1a, M1b  PMOS  W 60 um (6 fingers), L 0.5 um     39 uA each   input pair, bulk on tail
-   M3a, M3b  NMOS  10 x (W 16 um, L 2 um)            100 uA each  folding sinks, ten vbn units
-   M4a, M4b  NMOS  W 36 um (4 fingers), L 0.5 um     49 uA each   cascodes, M4b is the current buffer
+   M0        PMOS  8 x (W 8 um, L 0.5 um)            72 uA        tail, eight vbp units
+   M1a, M1b  PMOS  W 60 um (6 fingers), L 0.5 um     36 uA each   input pair, bulk on tail
+   M1c       PMOS  W 80 um (4 fingers), L 0.13 um    none         gate on inn, drain, source and well on vss
+   M3a, M3b  NMOS  10 x (W 16 um, L 2 um)            91 uA each   folding sinks, ten vbn units
+   M4a, M4b  NMOS  W 36 um (4 fingers), L 0.5 um     50 uA each   cascodes, M4b is the current buffer
    M5a, M5b  PMOS  W 12 um (2 fingers), L 1 um       50 uA each   mirror
    M6a, M6b  PMOS  W 48 um (4 fingers), L 0.5 um     50 uA each   mirror cascodes, gate vcp, bulk on source
    M7        PMOS  W 21 um (2 fingers), L 0.4 um     146 uA       second stage
    M8        NMOS  W 80 um (8 fingers), L 2 um       146 uA       output sink, upper row, out to om
    M9        NMOS  W 120 um (8 fingers), L 0.13 um   146 uA       output sink, lower row in triode, om to vss
-   M8r       NMOS  W 20 um (2 fingers), L 2 um       38 uA        gate-line diode, upper row, vbo to bm
-   M9r       NMOS  W 30 um (2 fingers), L 0.13 um    38 uA        gate-line lower row in triode, bm to vss
-   M8s       PMOS  4 x (W 8 um, L 0.5 um)            38 uA        gate-line source, four vbp units
-   Cc        MIM   29 um by 29 um                    n/a          1.27 pF at tt, bottom plate on out
+   M8r       NMOS  W 20 um (2 fingers), L 2 um       37 uA        gate-line diode, upper row, vbo to bm
+   M9r       NMOS  W 30 um (2 fingers), L 0.13 um    37 uA        gate-line lower row in triode, bm to vss
+   M8s       PMOS  4 x (W 8 um, L 0.5 um)            37 uA        gate-line source, four vbp units
+   Cca, Ccb  MIM   2 x (22 um by 22 um)              n/a          1.46 pF at tt in all, bottom plates on out
    ========  ====  ================================  ===========  ===================================
 
-The stage draws 454 uA in the fast range and 67.2 uA in the slow range at tt
-(``signoff sim signoff/jesca.toml supply --corner tt --schematic -j 1``),
-against limits of 700 uA and 80 uA.
+Cc is drawn as two halves because the kit's generator draws no MIM capacitor
+over 30 um a side. M1c holds x's gate current down (Section 7). The extracted
+op-amp has 114 MOS instances. The stage draws 454.7 uA in the fast range and
+67.4 uA in the slow range at tt (``signoff sim signoff/jesca.toml supply
+--corner tt -j 1``), against limits of 700 uA and 80 uA.
 
 3 Headroom at o1
 ================
 
-The first-stage output o1 sits one Vsg of M7 below vdd. Above o1, that Vsg
-must hold the mirror device and its cascode, each 50 mV beyond its Vdsat.
-Below o1, the cascode M4b must stand over the folding node, which sits one Vgs
-of M4 below vcn. The mirror's drain voltage is set by vcp: M5 sees the drop of
-the bias cell's self-cascode replica (Mdpt), which is 0.36 V in the fast range
-at ff_hot and only 0.15 V in the slow range at every corner.
+The first-stage output o1 sits one Vsg of M7 below vdd, and that Vsg must hold
+the mirror device M5b and its cascode M6b, each 50 mV beyond its Vdsat. On the
+diode side the same holds for Vsg of M5 over M5a and M6a. vcp sets where the
+mirror's drain sits between the two. Vsg of M7 is nearly the same at every
+corner (0.63 V in the fast range), while Vdsat of M5 grows from 0.22 V at
+ss_cold to 0.35 V at ff_hot, so at ff_hot only about 100 mV remain to share
+on the o1 side. The bias cell's vcp leg moves the mirror's drain voltage three
+times as far over the corners as the centre of that window does (0.30, 0.39
+and 0.49 V at ss_cold, tt and ff_hot against about 0.36, 0.38 and 0.40 V), so
+M6b runs into triode at ff_hot.
 
-At 1.08 V and 70 C in the fast range the lower side is the short one. With M4
-at L 0.5 um and M7 at W 26 um, M4b had 91 mV across it against a Vdsat of
-158 mV at ss, 1.08 V, 70 C, and the loop lost about 13 dB of first-stage gain
-(Section 6). The cascodes are therefore drawn at L 0.25 um. At the same
-current the shorter device has a higher threshold and a lower Vdsat, so the
-folding node sits lower and M4b gains about 45 mV of margin there, while gmb
-rises and the gate area falls. M5 and M7 are also 1.5 times wider than before,
-at about the same density, so that o1a and o1 sit higher. The wider M5 lifts
-o1a by about 40 mV, but the wider M7 lifts o1 by only about 10 mV. The cascode
-M6 gives up the difference. It has about 130 mV to spare at the low supply,
-but at ff_hot in the fast range it was already in triode, and it goes further.
-
-The least saturation margin over the op-amp's devices is printed by
-``signoff sim signoff/jesca.toml opamp_op --corner CORNER`` (extracted
-op-amp), and at the two low-supply crossings by ``signoff sim
-crossings/jesca_crossings.toml opamp_op --corner CORNER -j 1``. The tt row
-comes from the schematic (``--schematic``), because the extracted op-amp finds
-no operating point there. Only the dummies of the input pair are left out,
-since they carry no current by design.
+The least saturation margin is printed by ``signoff sim signoff/jesca.toml
+opamp_op --corner CORNER -j 1`` (extracted op-amp). Devices whose drain and
+source are one net (the dummies of the input pair and M1c) and the triode rows
+M9 and M9r are left out.
 
 .. table:: Least Vds - Vdsat over the op-amp's devices (row limit 50 mV)
 
    ===========  ===========  ===================  ===========  =====================
    Corner       Fast range   Device               Slow range   Device
    ===========  ===========  ===================  ===========  =====================
-   tt           67.2 mV      M6a                  -5.6 mV      M5a
-   ss_cold      65.7 mV      M5a                  -11.0 mV     M5a
-   ff_hot       -80.9 mV     M6a                  5.7 mV       M5a
-   ss_hot_low   -21.5 mV     M4b                  -8.7 mV      M5a
-   ff_hot_low   -44.3 mV     M6a                  -1.3 mV      M5a
+   tt           64.5 mV      M8                   81.3 mV      M6b
+   ss_cold      54.2 mV      M3a                  52.8 mV      M3a
+   ff_hot       -40.1 mV     M6b                  -33.7 mV     M6b
    ===========  ===========  ===================  ===========  =====================
 
-Neither row is met. Before the change the fast range read 69.4, 40.6 and
--27.3 mV at tt, ss_cold and ff_hot and -66.7 mV (M4b) at ss_hot_low. With vcp
-as it is, a wider M6 lifts the slow-range margin of M5 (about 30 mV for three
-times the width) but pushes M6 into triode in the fast range at ff_hot. Both
-rows are met only when the bias cell holds the mirror near 0.2 V in both
-ranges and, at 1.08 V and 70 C, sets vcn about 70 mV lower in the fast range.
-The DC gain is met with these margins (Section 6).
+Both rows are missed at ff_hot only. Three changes were tried on the schematic
+with the same bench at the three corners. None was kept.
+
+.. table:: Attempts on the saturation rows (schematic, fast / slow range)
+
+   =====================================  ===============  ===============  ===============
+   Change                                 tt               ss_cold          ff_hot
+   =====================================  ===============  ===============  ===============
+   none                                   64.5 / 81.4 mV   54.2 / 52.8 mV   -40.1 / -33.7 mV
+   M5 at W 24 um (4 fingers)              41.2 / 46.3 mV   55.7 / 52.9 mV   -97.8 / -71.1 mV
+   Mdpt at W 2 um, Mdp's bulk on vdd      -4.8 / 45.4 mV   -10.8 / 32.5 mV  3.3 / 33.0 mV
+   M7 at W 14 um                          64.2 / 84.0 mV   53.8 / 52.3 mV   18.4 / -23.6 mV
+   =====================================  ===============  ===============  ===============
+
+The wider M5 lowers its Vdsat by about 80 mV and so widens the o1 side's
+window, but the mirror's drain stays where vcp puts it and M6a falls into
+triode on the diode side. Raising vcp (a wider Mdpt, and Mdp's bulk on vdd)
+mends M6b at ff_hot but moves the drain about 100 mV at every corner, so M5
+falls into triode at tt and ss_cold. A narrower M7 lowers o1 and mends M6b,
+but leaves M6a, which it does not reach, and costs 17 % of gm2. The rows need
+a vcp leg whose drop follows Vdsat of M5 and is flat over the corners, plus
+a little more room on the o1 side at ff_hot.
 
 4 Values read from the netlist
 ==============================
 
 The small-signal values below were printed by ``signoff sim
-signoff/jesca.toml opamp_op --corner CORNER`` on the extracted op-amp, fast
-range, and at the crossings by ``signoff sim crossings/jesca_crossings.toml
-opamp_op --corner CORNER -j 1``. The tt column is the schematic's
-(``--schematic``), without wiring. The loads are read at 10 MHz by an AC
-current into the output, Co1 and the folding node at 100 MHz with the op-amp
-output at AC ground. The bench reads Cc from a copy of the capacitor at 28 um
-by 28 um, so Cc and Cx below are its figures corrected by the area ratio
-841 / 784, which leaves out the edge term.
+signoff/jesca.toml opamp_op --corner CORNER -j 1`` on the extracted op-amp,
+fast range. The loads are read at 10 MHz by an AC current into the output,
+Co1 and the folding node at 100 MHz with the op-amp output at AC ground. Cc
+is read from copies of its two halves.
 
 .. table:: Values of the op-amp, fast range
 
-   ======================  =========  =========  =========  ==========  ==========
-   Quantity                tt         ss_cold    ff_hot     ss_hot_low  ff_hot_low
-   ======================  =========  =========  =========  ==========  ==========
-   gm1                     0.646 mS   0.518 mS   0.777 mS   0.557 mS    0.720 mS
-   gmb                     1.013 mS   0.816 mS   1.240 mS   0.900 mS    1.139 mS
-   gm2                     1.305 mS   1.098 mS   1.590 mS   1.163 mS    1.471 mS
-   Co1                     0.232 pF   0.228 pF   0.279 pF   0.287 pF    0.333 pF
-   Cc                      1.266 pF   1.392 pF   1.140 pF   1.393 pF    1.140 pF
-   Folding node Cx         0.176 pF   0.262 pF   0.271 pF   0.246 pF    0.256 pF
-   CL, sample phase        2.39 pF    2.19 pF    2.22 pF    2.42 pF     2.20 pF
-   CL, amplify phase       5.10 pF    5.53 pF    4.67 pF    5.53 pF     4.66 pF
-   GBW = gm1 / (2 pi Cc)   81.1 MHz   59.3 MHz   108.4 MHz  63.6 MHz    100.6 MHz
-   gmb / (2 pi Cx)         917 MHz    495 MHz    729 MHz    581 MHz     708 MHz
-   ======================  =========  =========  =========  ==========  ==========
+   ======================  =========  =========  =========
+   Quantity                tt         ss_cold    ff_hot
+   ======================  =========  =========  =========
+   gm1                     0.617 mS   0.493 mS   0.750 mS
+   gmb                     0.985 mS   0.810 mS   1.165 mS
+   gm2                     1.035 mS   0.856 mS   1.230 mS
+   Co1                     0.228 pF   0.207 pF   0.281 pF
+   Cc                      1.459 pF   1.604 pF   1.314 pF
+   Folding node Cx         0.185 pF   0.201 pF   0.168 pF
+   CL, sample phase        2.46 pF    2.24 pF    2.29 pF
+   CL, amplify phase       5.10 pF    5.54 pF    4.67 pF
+   GBW = gm1 / (2 pi Cc)   67.3 MHz   48.9 MHz   90.8 MHz
+   gmb / (2 pi Cx)         847 MHz    643 MHz    1105 MHz
+   Gate-line tau, fast     2.93 ns    3.15 ns    3.02 ns
+   Gate-line tau, slow     8.88 ns    10.2 ns    7.89 ns
+   ======================  =========  =========  =========
 
-The folding node, DAC switches and wiring included, stays under 0.35 pF, and
-its pole gmb / Cx stays above five times the GBW at every corner of the table
-(296 MHz at ss_cold against 495 MHz, 542 MHz at ff_hot against 729 MHz). The
-shorter cascode has a smaller gate area than the former one at L 0.5 um (Cx
-0.275 and 0.292 pF at ss_cold and ff_hot), so the folding-node pole gained
-more than the GBW lost to the larger Cc.
+vcn now carries only about 40 fF of decoupling (Section 7), so at these
+frequencies it follows the folding node through M4b's gate capacitance, which
+no longer loads that node in full. With the former 4 pF on vcn the same runs
+read Cx of 0.281, 0.277 and 0.287 pF and Co1 of 0.184, 0.171 and 0.232 pF.
+The folding-node pole stays above seven times the GBW at every corner. The
+gate line vbo recovers from an output step in about 3 ns (fast) and 10 ns
+(slow), against targets of 10 ns and 80 ns.
 
 5 Pole pair, damping and Cc
 ===========================
 
 Equation (10a) gives the natural frequency w0 = sqrt(gm2 gmb / (Co1 CL)) and
 equation (10b) the damping z = 1/2 sqrt(gmb Co1 / (gm2 CL)) (1 + CL / Cc). The
-values below are computed from the tt column of Section 4.
+values below are computed from the tt column of Section 4 as read with the
+former vcn decoupling (Co1 0.184 pF).
 
 .. table:: Pole pair from equations (10a) and (10b) at tt
 
    ==============  ========  ======
    Load            f0        zeta
    ==============  ========  ======
-   Sample phase    246 MHz   0.40
-   Amplify phase   168 MHz   0.47
+   Sample phase    239 MHz   0.36
+   Amplify phase   166 MHz   0.42
    ==============  ========  ======
 
 The damping condition after (10b), gmb > 2 gm1 CL / (CL + Cc), asks for
-0.84 mS with the sample-phase load at tt, and gmb is 1.01 mS (gmb / gm1 =
-1.57). A ratio of 2 needs a wider M4 or more current. A wider M4 loads the
-folding node and o1, and in the loop bench at ff_hot it cost phase margin
-(59.4 degrees at W 36 um against 61.0 degrees at W 24 um, both at L 0.5 um,
-schematic).
-
-With K = tan(PM) and gmb / gm1 = 1.42 (M4 at L 0.5 um), equation (14) gave
-the smallest Cc for a phase margin of the op-amp alone: 0.37 pF for 60 degrees
-and 0.46 pF for 70 degrees with the sample-phase load at tt. Cc is larger,
-1.27 pF, because the loop's margin is set by the sample-phase feedback
-network. A scratch copy of the loop bench that also measured the op-amp's own
-open-loop phase read -98 degrees at its unity-gain frequency at ff_hot, while
-the loop's margin was 62 degrees (schematic without wiring), so the x-to-out
-switch and the x node take about 20 degrees. Cc therefore sets the unity-gain
-frequency at ff_hot and at ff, 1.08 V, 70 C, where the constant-gm bias and the
-bcs capacitor make gm1 / Cc largest (1.83 times the ss_cold value). Cc was
-raised from 28 um to 29 um for the margin at ff, 1.08 V, 70 C (Section 6).
+0.77 mS with the sample-phase load at tt, and gmb is 0.985 mS. Equation (14)
+gives a far smaller Cc for the op-amp alone than is drawn, because the loop's
+margin is set by the sample-phase feedback network: the x-to-out switch and
+the x node take about 20 degrees at the unity-gain frequency. Cc therefore
+sets the unity-gain frequency at ff_hot, where the constant-gm bias and the
+bcs capacitor make gm1 / Cc largest. With the extracted op-amp at ff_hot the
+margin at a feedback factor of 1 read 54.3, 56.5, 58.5 and 60.5 degrees for
+Cc of 29, 30, 31 and 32 um a side (scratch copies of the bench, vcn with its
+former 4 pF), and M1c's gate on x costs about 0.6 degrees. Cc is 968 um2 in
+all, the area of a 31.1 um square.
 
 6 Loop results
 ==============
 
 The loop bench breaks the loop at the op-amp output by Tian's method, with the
 capacitor network and the ADC load in place. The figures below come from
-``signoff sim signoff/jesca.toml loop --corner CORNER`` with the extracted
-op-amp. The second-stage gain is the open-loop gain less the first stage's.
+``signoff sim signoff/jesca.toml loop --corner tt,ss_cold,ff_hot -j 2`` with
+the extracted op-amp.
 
-.. table:: Loop figures, extracted op-amp, fast range
+.. table:: Loop figures, extracted op-amp
 
-   =========  ===============  ===============  =========  ===========
-   Corner     Margin, beta 1   Margin, beta     DC gain    Second
-              (UGF)            0.2 (UGF)                   stage
-   =========  ===============  ===============  =========  ===========
-   tt         64.8 deg         85.1 deg         74.6 dB    31.2 dB
-              (65.9 MHz)       (14.4 MHz)
-   ss_cold    76.5 deg         88.7 deg         76.0 dB    31.9 dB
-              (47.6 MHz)       (10.7 MHz)
-   ff_hot     58.1 deg         83.1 deg         70.9 dB    30.4 dB
-              (88.1 MHz)       (18.6 MHz)
-   =========  ===============  ===============  =========  ===========
+   =========  =====  ===============  ===============  =========  ===========
+   Corner     Range  Margin, beta 1   Margin, beta     DC gain    Second
+                     (UGF)            0.2 (UGF)                   stage
+   =========  =====  ===============  ===============  =========  ===========
+   tt         fast   67.8 deg         85.8 deg         75.7 dB    29.7 dB
+                     (56.0 MHz)       (11.9 MHz)
+   tt         slow   81.4 deg         88.3 deg         88.8 dB    37.8 dB
+   ss_cold    fast   77.4 deg         88.6 deg         79.7 dB    33.3 dB
+                     (38.8 MHz)       (8.8 MHz)
+   ss_cold    slow   84.2 deg         89.2 deg         90.5 dB    39.4 dB
+   ff_hot     fast   62.1 deg         83.7 deg         68.7 dB    24.9 dB
+                     (75.9 MHz)       (15.6 MHz)
+   ff_hot     slow   75.8 deg         87.3 deg         83.9 dB    34.8 dB
+   =========  =====  ===============  ===============  =========  ===========
 
-In the slow range the same runs give 86.18, 83.84 and 84.58 dB of DC gain and
-at least 72.9 degrees of margin.
+Both locked rows are met: at least 62.1 degrees and 68.7 dB, both in the fast
+range at ff_hot. The DC gain there is held down by M6b in triode (Section 3).
 
-The op-amp's own configuration (signoff/jesca_opamp.toml) holds the
-open-loop DC gain of the extracted op-amp with its amplify-phase load, biased
-by copies of the bias cell's output legs: 69.5 dB (fast, ff_hot) and 69.6 dB
-(slow, ss_cold) at worst (``signoff run signoff/jesca_opamp.toml``). The slow
-range lost 4.2 dB there to the shorter cascode, whose output resistance is
-lower at one eighth of the current.
+The op-amp's own configuration (signoff/jesca_opamp.toml) holds the open-loop
+DC gain of the extracted op-amp with its amplify-phase load, biased by copies
+of the bias cell's output legs: 74.2, 76.8 and 68.5 dB in the fast range and
+76.7, 75.4 and 72.7 dB in the slow range at tt, ss_cold and ff_hot (``signoff
+run signoff/jesca_opamp.toml -j 2``, which also passes DRC, LVS and its
+planted fault). The copy of the vcp leg in that bench had its lower device at
+L 1.3 um against 1 um in the bias cell, which put the mirror's drain 0.1 V
+lower and read 65.5 dB at ff_hot. It now matches the bias cell.
 
-The crossings at 1.08 V were run on the extracted op-amp with ``signoff sim
-crossings/jesca_crossings.toml loop --corner CORNER -j 1``. The table below
-gives the fast range at a feedback factor of 1, where both figures are worst.
+The crossings at 1.08 V and 70 C were run with ``signoff sim
+crossings/jesca_crossings.toml loop --corner ff_hot_low,fs_hot_low,ss_hot_low
+-j 2`` on the extracted op-amp. The table gives the fast range at a feedback
+factor of 1.
 
-.. table:: Loop figures at the 1.08 V, 70 C crossings, fast range
+.. table:: Loop figures at the 1.08 V, 70 C crossings, fast range, beta 1
 
-   ==========  ===========  ===========  ===========  ===========
-   Crossing    DC gain      Margin       DC gain      Margin
-               (former)     (former)
-   ==========  ===========  ===========  ===========  ===========
-   ss_hot_low  61.7 dB      61.1 deg     68.7 dB      68.2 deg
-   ff_hot_low  59.6 dB      47.9 deg     66.3 dB      56.0 deg
-   ==========  ===========  ===========  ===========  ===========
+   ==========  ===========  ===========
+   Crossing    DC gain      Margin
+   ==========  ===========  ===========
+   ss_hot_low  71.6 dB      71.5 deg
+   ff_hot_low  67.2 dB      61.5 deg
+   fs_hot_low  63.9 dB      62.2 deg
+   ==========  ===========  ===========
 
-The slow range gives 81.7 and 82.1 dB and at least 71.6 degrees there. Each
-step of the change was run at both crossings before the sign-off corners. The
-steps are listed below, extracted unless marked, with M4 at W 24 um.
-
-.. table:: Steps at the 1.08 V, 70 C crossings, fast range, beta 1
-
-   ===================================  ==============  ==============  ======================
-   Sizes                                ss_hot_low      ff_hot_low      Sign-off corners
-   ===================================  ==============  ==============  ======================
-   M5 W 18 um, M7 W 40 um (schematic)   64.7 dB         63.3 dB,        not run
-                                                        53.8 deg
-   and M4 L 0.2 um (schematic)          69.7 dB         67.4 dB,        slow gain 65.0 dB at
-                                                        57.0 deg        ss_cold (own config)
-   and M4 L 0.3 um                      67.9 dB         65.5 dB,        not run
-                                                        53.7 deg
-   and M4 L 0.25 um                     68.7 dB         66.3 dB,        not run
-                                                        54.3 deg
-   and Cc 29 um                         68.7 dB,        66.3 dB,        every row held
-                                        68.2 deg        56.0 deg
-   ===================================  ==============  ==============  ======================
-
-The margin at ff_hot_low is 1.0 degree and the gain 0.3 dB above their rows,
-so these two figures have the least room of the design. The other six
-crossings of the configuration hold both rows with the same command, at worst
-62.3 degrees (ff_cold_low) and 73.1 dB (ff_hot_wcs).
+The slow range gives at least 81.8 dB and 74.5 degrees there. At fs_hot_low
+the first stage gives 38.5 dB, 4 to 5 dB below the other crossings, and the
+loop misses 66 dB by 2.1 dB. The other crossings were not rerun.
 
 7 Settling
 ==========
 
-The fast-range settling at ss_cold was 116.7 ns in the first cut. With the
-stacked output sink and no gate filter it rose to 132.8 ns: the output step
-kicked vbn by 10 mV and vbp and vcp followed, with a tail of about 40 ns (a
-scratch copy of the bench that saved the bias nodes). With
-the filter it was 103.0 ns on the schematic and 103.9 ns with the extracted
-op-amp, a single exponential with the amplify-phase loop's 14 ns time
-constant. With Cc at 29 um it is 109.5 ns with the extracted op-amp
-(``signoff sim signoff/jesca.toml settle_fast --corner ss_cold -j 1``), against
-the row of 150 ns. The stretch row of 100 ns is missed by 9.5 ns. A smaller
-Cc would meet it, at the cost of the margin at ff_hot and at ff, 1.08 V, 70 C
-(Section 5).
+The settling figures come from ``signoff sim signoff/jesca.toml settle_fast
+--corner tt,ss_cold,ff_hot -j 2`` and the same for settle_slow, extracted
+op-amp. The droop is the slope of the output over the last half of the
+amplify phase, fitted beside one decaying exponential.
 
-At the two 1.08 V, 70 C crossings the same bench (``signoff sim
-crossings/jesca_crossings.toml settle_fast --corner CORNER -j 1``) settles in
-98.2 ns (ss_hot_low) and 58.1 ns (ff_hot_low). The stage gain there rose with
-the loop's DC gain, from 3.908 to 3.966 and from 3.894 to 3.957, so
-ff_hot_low still misses the lower gain limit of 3.96 by 0.003. The droop fell
-from 1.88 to 0.67 mV/us and from 2.05 to 0.76 mV/us, still above its row.
+.. table:: Settling, extracted op-amp
+
+   =========  =====  ===========  =======  ============
+   Corner     Range  Settling     Gain     Droop
+   =========  =====  ===========  =======  ============
+   tt         fast   91.1 ns      3.9964   0.035 mV/us
+   ss_cold    fast   130.6 ns     3.9970   0.028 mV/us
+   ff_hot     fast   66.3 ns      3.9938   0.071 mV/us
+   tt         slow   438.2 ns     3.9991   0.008 mV/us
+   ss_cold    slow   650.9 ns     3.9993   0.001 mV/us
+   ff_hot     slow   309.8 ns     3.9987   0.064 mV/us
+   =========  =====  ===========  =======  ============
+
+Every row is met. The fast range at ss_cold settles in 130.6 ns against
+150 ns. The larger Cc and M1c's gate on x slowed it from 109.5 ns, so the
+stretch row of 100 ns is missed by more than before. At tt the fast-range
+operating point is found by source stepping after gmin stepping fails.
+
+In the amplify phase x has no DC path, so any current into x flows onto Cf
+(0.45 pF at ff_hot) and the output drifts at I / Cf. A scratch copy of
+settle_fast (schematic op-amp) that saved x, o1, vbo and the bias lines through
+the phase showed the output drifting 28 uV over the window at ff_hot while x
+moved less than
+0.4 uV, so charge was flowing into x. The gate current of M1a, printed from
+the operating point of opamp_op, is 94 pA at ff_hot, 22 pA at tt and 6 pA at
+ss_cold, most of it tunnelling at the gate-to-source overlap, and it accounts
+for nearly all of the drift. A narrower or shorter input pair does little,
+because Vsg grows and the current with it (W 40 um: 78 pA at ff_hot for 13 %
+less gm1). M1c, a PMOS with its gate on inn and everything else on vss, sits
+in accumulation at 0.3 V and draws 85, 16 and 3 pA back out of x at ff_hot,
+tt and ss_cold. It takes less than M1a gives at every corner, so the residual
+keeps one sign.
+
+With the leakage cancelled, freezing one bias line at a time with a 1 uF
+capacitor in scratch runs pointed at the recovery of vcn and, through the
+bias cell's vbp leg, of vbp and the tail: an output step kicks vcn through
+the cascodes M4, and its 4 pF decoupling capacitor stretched the recovery to
+tens of ns, into the window. The capacitor is now about 40 fF.
+
+.. table:: Fast-range droop at ff_hot, steps of the change
+
+   ==========================================  ===========  ==============
+   Change                                      Netlist      Droop
+   ==========================================  ===========  ==============
+   none                                        extracted    0.180 mV/us
+   none                                        schematic    0.236 mV/us
+   M1c at W 60 um                              schematic    0.100 mV/us
+   M1c at W 80 um, Cc 968 um2                  extracted    0.111 mV/us
+   and vcp held by 1 uF                        extracted    0.111 mV/us
+   and vbn held by 1 uF                        extracted    0.085 mV/us
+   and vcn held by 1 uF                        extracted    0.066 mV/us
+   and vbp held by 1 uF                        extracted    0.063 mV/us
+   and Mcdn at 8 um by 10 um (0.9 pF)          extracted    0.109 mV/us
+   and Mcdn removed                            extracted    0.060 mV/us
+   and Mcdn at 2 um by 2 um (final)            extracted    0.071 mV/us
+   ==========================================  ===========  ==============
+
+Without Mcdn the slow-range operating point at ss_cold was not found (the
+transient operating point failed), so Mcdn stays at 2 um by 2 um, where it was
+found. The smaller capacitor also raised the loop's margin at ff_hot from
+58.2 to 62.1 degrees.
 
 8 Layout
 ========
