@@ -266,8 +266,7 @@ In the amplify phase x has no DC path, so any current into x flows onto Cf
 (0.45 pF at ff_hot) and the output drifts at I / Cf. A scratch copy of
 settle_fast (schematic op-amp) that saved x, o1, vbo and the bias lines through
 the phase showed the output drifting 28 uV over the window at ff_hot while x
-moved less than
-0.4 uV, so charge was flowing into x. The gate current of M1a, printed from
+moved less than 0.4 uV, so charge was flowing into x. The gate current of M1a, printed from
 the operating point of opamp_op, is 94 pA at ff_hot, 22 pA at tt and 6 pA at
 ss_cold, most of it tunnelling at the gate-to-source overlap, and it accounts
 for nearly all of the drift. A narrower or shorter input pair does little,
