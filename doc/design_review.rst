@@ -144,3 +144,66 @@ design failures, the op-amp and trim DAC sizing notes and the crossings table.
                                                                for the headroom at o1 (D2), so its area fell
                                                                from 8.4 to 4.8 um2
    ====  ==========================================  ========  ===============================================  ==========================================
+
+4 Findings on the drawn design
+==============================
+
+The design with its op-amp and trim DAC drawn was read as netlists and
+waveforms, CI was run on a clean clone, and its short benches were run at
+further crossings, which gave findings F1 to F10. The plan's revision for them
+was read once more, which gave E1 to E5. Each is listed with its failing case,
+its severity, the fix that the design carries, and the row, run or test that
+covers it. Findings of the trim DAC and its reference (F4 to F6, F8, E1 to
+E3) are open and stand on the pending list. Sections are those of JESCA design
+failures.
+
+.. table:: Drawn-design findings F1 to F10 and E1 to E5
+
+   ====  ==========================================  ========  ===============================================  ==========================================
+   Id    Failing case                                Severity  Fix                                              Covered by
+   ====  ==========================================  ========  ===============================================  ==========================================
+   F1    Slow tail of the output step from the       high      Sink M8 on a short triode row M9, its gate line  rows droop_fast and droop_slow at every
+         sink's filtered gate line: 0.43 mV/us of              a diode-connected quarter copy (M8r, M9r) on     corner; opamp_op prints the gate line's
+         droop at ss_cold (slow), a doublet in the             four vbp units, no filter (Design failures,      time constant; rows model_fast, model_slow
+         loop phase                                            Section 46). Droop from the pair's gate current  and logic_bench after the refit
+                                                               cancelled by M1c, vcn decap cut (Section 49)
+   F2    Cascode biases do not follow the range:     high      Replica legs for vcp and vcn with a fixed share  rows opamp_sat_fast and opamp_sat_slow,
+         -80.8 mV on M6a (fast, ff_hot), -11.0 mV              of core units in both ranges. Met at tt and      pending at ff_hot; the opamp_op lines of
+         on M5a (slow, ss_cold)                                ss_cold, not at ff_hot, where the mirror's       the crossings table
+                                                               diode side leaves no room (Section 47, three
+                                                               attempts)
+   F3    Sign-off costs more than the machines       high      114 MOS instances. Trim search on static         the README's table of CPU minutes a bench,
+         carry: 351 CPU minutes, 404 MOS instances             answers (Section 45), stage run without the      from the CI run; the before-stop check of
+         in the extracted op-amp                               hang (Section 44), dac points without the        the run folders
+                                                               fallback (Sections 42 and 43)
+   F4    HBT pair of the DAC reference against the   high      Open: taken with the trim rework                 rows dac_*_mc, pending
+         kit's per-instance area mismatch
+   F5    Trim window measured from zero, so the      medium    Ends measured from the offset at zero            rows dac_trim_* at every corner; dac_*_mc
+         op-amp's offset moves it                              differential current, between codes 31 and 32    pending
+                                                               (Section 51). The reference's mismatch is still
+                                                               open
+   F6    The search reaches only part of the window  medium    Open: taken with the trim rework (two half       logic_bench, pending (offset_plus_15.0);
+         at one end                                            units)                                           trim_code_63, pending
+   F7    The forcing loop's stability is not shown   medium    Loop bench of the forcing loop by Tian's         row dac_forcing_pm (45 degrees, both
+                                                               method, and the start from zero in both ranges   ranges, every corner); row dac_flat_start
+                                                                                                                in both ranges; the dacref_loop lines of
+                                                                                                                the crossings table
+   F8    The drawn DAC is not in the settling rows   high      Open: taken with the trim rework                 trimdac_in_stage, pending
+   F9    Skewed process fs, 1.08 V, 70 C: gain       high      Cascode legs and M4 at L 0.5 um, M7 at W 21 um   the crossings table at fs_hot_low,
+         3.875, 60.2 dB, a cascode in triode                   (Section 48); the forcing loop converges at fs   fs_cold_low, sf_cold_high and sf_hot_low;
+                                                               and sf at -10 C (Section 42)                     the fs_hot_low DC gain is a listed miss
+   F10   The start-up branch stays on at ff, 1.32    high      The pull-up is cut off by a run detector once    row startup at every corner; the startup
+         V, -10 C with wcs passives                            the core carries current (Section 40)            lines of the crossings table,
+                                                                                                                ff_cold_high_wcs included; startup prints
+                                                                                                                the branch's share
+   E1    One end of the held window cannot be        high      Open: taken with the trim rework                 trim_code_63, pending
+         reached with one half unit
+   E2    MOS matching of the replica and its         high      Open: taken with the trim rework                 rows dac_*_mc, pending
+         mirrors
+   E3    A large dV compresses with temperature      medium    Open: taken with the trim rework                 rows dac_lsb_* at -10 and 70 C
+   E4    Slow-range current with the sink's gate     medium    The gate line runs at a quarter of the sink      row idd_slow
+         line                                                  current (four vbp units)
+   E5    Trim bench time                             medium    RTL in Icarus against static answers, one full   rows offset_trimmed and offset_untrimmed;
+                                                               transient search a range for the decision        the CPU table
+                                                               timing (Section 45)
+   ====  ==========================================  ========  ===============================================  ==========================================

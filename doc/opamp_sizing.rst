@@ -312,24 +312,27 @@ The layout is written by layout/jesca_opamp.tcl, which places the kit's
 devices through Magic's IHP generators and wires them with plain boxes and
 vias. Each row of devices carries its own Metal2 buses across the diffusion,
 and every net runs on a Metal3 trunk in a channel on the left, where the ports
-are labelled. The input pair is two rows of single fingers, cross-coupled
-(dummy a b a b a b dummy over dummy b a b a b a dummy) in wells on tail. The
-mirror M5a and M5b share one device in the order a b b a, and the folding
-sinks share one row of 40 fingers whose drains alternate, so that the fingers
-of each side come in pairs. Cc lies left of the trunks with its Metal5 bottom
-plate on out.
+are labelled. Every device keeps the finger width of the schematic, and a row
+holds one finger width. The input pair is two rows of single fingers,
+cross-coupled (dummy a b a b a b dummy over dummy b a b a b a dummy) in wells
+on tail. The mirror M5a and M5b share one device in the order a b b a, and the
+folding sinks share one row of 40 fingers whose drains alternate, so that the
+fingers of each side come in pairs. The cascodes M6a and M6b have rows and
+wells of their own, on their sources. The output sink, its triode row and the
+gate line's two devices take four rows at the bottom, and M8s shares the
+tail's row. Cc is drawn as two halves of 22 um, because the kit's MIM
+generator in Magic stops at 30 um a side, left of the trunks with their Metal5
+bottom plates on out.
 
 .. figure:: jesca_opamp_layout.png
 
    Op-amp layout (layout/layout_png.py)
 
-The op-amp's own configuration gives zero DRC errors, an LVS match and the
-gain rows above, and its planted fault (Cc drawn with its plates exchanged) is
-caught by LVS (``signoff run signoff/jesca_opamp.toml``, 21 s). The cell
-measures 41,452 um2 and carries 2.18 pF of extracted wiring capacitance, most
-of it on the sink's gate net vbn8, where it adds to the filter. The stage's
-own configuration takes the extracted op-amp for its loop, settle and trim
-rows.
+The op-amp's own configuration gives zero DRC errors, an LVS match and its
+gain rows, and its planted fault (Cc drawn with its plates exchanged) is
+caught by LVS (``signoff run signoff/jesca_opamp.toml``). The extracted
+netlist has 114 MOS instances against 404 for the stacked sink, and the cell
+measures 46,083 um2.
 
 9 Trim timing
 =============

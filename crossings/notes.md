@@ -1,12 +1,15 @@
 ## 10 Design state
 
 The tables above hold the last run of each testbench at each crossing, with
-the commit it ran on. The runs of the reworked op-amp (M4 at L 0.25 um, Cc
-29 um) and of the stabilised DAC reference are those of commit 06b7a25 and
-later. A line with an older commit is one whose testbench and cells did not
-change since, or it is named as such in Section 11. A commit marked
-"+changes" is one whose run was made while crossing or testbench files stood
-edited and uncommitted, with no cell changed.
+the commit it ran on. Every line is a run of the lean op-amp (single output
+sink on its triode row, diode gate line, replica cascode legs, Cc of 1.46 pF)
+with the start-up detector of the bias core and the dac window measured from
+its zero, commit f43b34c or later. The crossings fs_hot_low, fs_cold_low,
+sf_cold_high and sf_hot_low take the kit's skewed process corners, and
+ff_cold_high_wcs and ss_cold_high_bcs the fast and slow processes at the
+opposite supply and passive extremes. A commit marked "+changes" is one whose
+run was made while crossing or testbench files stood edited and uncommitted,
+with no cell changed.
 
 ## 11 Failing cases
 
@@ -67,65 +70,56 @@ commit 49398c2). The row adds
 four runs of the startup testbench, about 2 to 3 min of CI with two in
 parallel.
 
-### 11.2 Op-amp at 1.08 V and 70 C, fast range (mended; gain at ff_hot_low listed)
+### 11.2 Op-amp at the hot, low-supply crossings (one listed miss)
 
-On the design of cf33121 the loop testbench gave 61.7 dB of DC gain at
-ss_hot_low and 59.6 dB with 47.9 degrees of phase margin (beta 1) at
-ff_hot_low, against 66 dB and 55 degrees, because the current-buffer cascodes
-M4a and M4b ran in triode (Vds 91 mV against a Vdsat of 158 mV at ss_hot_low).
-The op-amp was reworked for it (M4 at L 0.25 um, M5 and M7 1.5 times wider,
-Cc 29 um, Design failures, Section 28). The loop now meets both rows at every
-crossing, with the least room at ff_hot_low (66.35 dB and 56.0 degrees).
+The lean op-amp meets the loop's rows at every crossing but one, with the
+least phase margin at ff_hot_low (61.5 degrees) and the least DC gain there
+(67.2 dB) among the met lines. At fs_hot_low, NMOS fast and PMOS slow at
+1.08 V and 70 C, the DC gain is 63.9 dB against 66 dB in the fast range,
+because the first stage gives only 38.5 dB with the cascodes near triode.
+A wider second stage (M7 at W 24 um) mended it (66.6 dB) but cut the phase
+margin at ff_hot to 55.9 degrees, so M7 stays at W 21 um and the case is a
+listed miss (Design failures, Section 48). The stage gain there is 3.980, and
+the stage gain of the former design at ff_hot_low (3.957) is now 3.989.
 
-The stage gain of the settle_fast testbench at ff_hot_low is 3.957 against
-3.96, while the small-signal loop gain there is met. The gain is the slope
-between two samples 0.1 V apart at the input, so the op-amp works at two
-output levels 0.4 V apart, where the operating point of the loop testbench
-does not reach. Which device limits the gain at those levels was not traced.
-This is a listed miss. At ss_hot_low the gain is met (3.966).
+The saturation margins of the opamp_op lines are missed at the hot crossings
+as at ff_hot (rows opamp_sat_fast and opamp_sat_slow, on the pending list,
+Design failures, Section 47).
 
-The saturation margins of the opamp_op lines explain the loop figures and are
-not crossing cases of their own. They are missed at the sign-off corners too
-(rows opamp_sat_fast and opamp_sat_slow, on the pending list).
+### 11.3 DAC reference and trim DAC (listed misses)
 
-### 11.3 DAC reference and trim DAC (mended, own row; one listed miss)
+The dac lines are those of the present reference, which is reworked with the
+trim. With the window measured from its zero, every figure is met at nine of
+the fourteen crossings. The misses are the step at the skewed corners and at
+the fast cold corner: 0.4684 mV (fast) and 14.98 to 15.00 mV at the window's
+ends at sf_hot_low, 0.4658 mV (slow) and 14.90 to 14.92 mV at fs_hot_low,
+0.5002 mV (slow) at sf_cold_high and 0.5072 mV (slow) at ff_cold_high_wcs,
+where dV reads 16.10 mV against 16.05 mV in the dacref and dacref_start lines.
 
-On the design of cf33121 the fast-range window fell to 7.72 mV at ff_cold_low
-and to 8.50 mV at tt_cold_bcs, with steps of 0.359 and 0.267 mV, and after a
-start from zero the reference's forcing loop stayed near a low-current state
-at seven of the eight crossings (dV 0.03 to 1.4 mV after 40 us). The loop
-oscillated, so its operating points were snapshots of the swing (Design
-failures, Section 22). With the loop stabilised, the dac, dacref and
-dacref_start lines of Sections 5 to 7 were run again on the present design.
-Every DAC figure is met at seven crossings, and dV after a start from zero
-lies between 15.37 and 15.78 mV at all eight. The start from zero is kept as
-the row dac_flat_start of the sign-off configuration, at every corner, read
-90 us after the start, before the trim logic ends its bias wait.
+At ss_cold_bcs the dac, dacref and dacref_loop benches give no figure. Gmin
+stepping lands on the forcing loop's running state (dV 15.596 mV), but fx sits
+2.12 mV above fy, outside the benches' 2 mV balance check: the forcing pair
+has only 49 to 61 mV across drain and source there and the loop gives 28 to
+32 dB (Design failures, Section 43). dacref_start reaches its design value
+there from zero.
 
-At ss_cold_bcs the dac and dacref benches give no figure. Their operating
-point does not find the forcing loop's running state and the balance check
-ends the run, while the transient start of dacref_start reaches 15.60 mV
-there. This is a listed miss of the operating-point benches, not of the
-circuit.
+### 11.4 Droop on the ADC capacitor (mended)
 
-### 11.4 Droop on the ADC capacitor (listed miss)
-
-The droop exceeds 0.1 mV/us at every crossing in both ranges, from 0.13 to
-0.73 mV/us in the fast range and from 0.23 to 0.37 mV/us in the slow range.
-It is not a case of the crossings alone, since the droop rows of the sign-off
-configuration are missed at tt too. Over the last half of each amplify phase
-the output moves as a straight ramp. The output step kicks the filtered gate
-of the op-amp's output sink (vbn8), whose recovery through the filter moves o1
-and x for microseconds (Design failures, Section 27). Settling time is met at
-every crossing.
+With the filtered sink gate the droop exceeded 0.1 mV/us at every crossing.
+With the lean op-amp it is met at every crossing in both ranges, at most
+0.081 mV/us (slow range, ff_hot_low). A droop near zero is printed as it
+stands (as_printed in both configurations), so the slow-range lines under
+0.01 mV/us give a figure.
 
 ## 12 Open items
 
-The misses of Section 11 are listed below as keys of the project's own, for the
-pending list. They gate nothing in CI, since the crossings are run by hand.
+The misses of Section 11 are listed below as keys of the project's own, for
+the pending list. They gate nothing in CI, since the crossings are run by
+hand.
 
 | Key | Best figure | Reason |
 |---|---|---|
-| crossings_gain_ff_hot_low | 3.957 | stage gain 0.1 % short at 1.08 V, 70 C, fast range; the limiting device at the two output levels was not traced |
-| crossings_dac_ss_cold_bcs | no figure | the operating point of the dac and dacref testbenches misses the forcing loop's running state; dacref_start reads 15.60 mV there |
-| crossings_droop | 0.13 to 0.73 mV/us (fast), 0.23 to 0.37 mV/us (slow) | kick of the output sink's filtered gate; also missed at tt in sign-off |
+| crossings_gain_fs_hot_low | 63.9 dB | first stage near triode at fs, 1.08 V, 70 C, fast range; a wider M7 costs the phase margin at ff_hot |
+| crossings_opamp_sat | -88.3 to 44.5 mV | the saturation rows are missed at the hot crossings as at ff_hot |
+| crossings_dac_skew | 0.4658 to 0.5072 mV | the DAC step at sf_hot_low, fs_hot_low, sf_cold_high and ff_cold_high_wcs, with the present reference |
+| crossings_dac_ss_cold_bcs | no figure | the forcing loop holds fx 2.12 mV off fy at ss_cold_bcs |

@@ -25,6 +25,12 @@ gives none.
 | ff_hot_wcs | ff | 1.32 V | 70 C | wcs | wcs | bcs |
 | tt_cold_bcs | tt | 1.08 V | -10 C | bcs | bcs | typ |
 | tt_hot_wcs | tt | 1.32 V | 70 C | wcs | wcs | typ |
+| fs_hot_low | fs | 1.08 V | 70 C | bcs | bcs | bcs |
+| fs_cold_low | fs | 1.08 V | -10 C | wcs | wcs | wcs |
+| sf_cold_high | sf | 1.32 V | -10 C | wcs | wcs | wcs |
+| sf_hot_low | sf | 1.08 V | 70 C | bcs | bcs | bcs |
+| ff_cold_high_wcs | ff | 1.32 V | -10 C | wcs | wcs | wcs |
+| ss_cold_high_bcs | ss | 1.32 V | -10 C | bcs | bcs | bcs |
 
 ## 2 Bias (start-up)
 
@@ -32,14 +38,20 @@ The figures of the startup testbench at each crossing are given below, worst ove
 
 | Crossing | startup (at most 5 us) | Run time | Commit | Command |
 |---|---|---|---|---|
-| ss_hot_low | 3.046 us at fast=0, met | 131 s | 2050b1b | `signoff sim crossings/jesca_crossings.toml startup --corner ss_hot_low -j 1` |
-| ss_hot_high | 2.312 us at fast=0, met | 133 s | 2050b1b | `signoff sim crossings/jesca_crossings.toml startup --corner ss_hot_high -j 1` |
-| ff_cold_low | 2.264 us at fast=0, met | 134 s | 2050b1b | `signoff sim crossings/jesca_crossings.toml startup --corner ff_cold_low -j 1` |
-| ff_hot_low | 1.304 us at fast=0, met | 128 s | 2050b1b | `signoff sim crossings/jesca_crossings.toml startup --corner ff_hot_low -j 1` |
-| ss_cold_bcs | 2.943 us at fast=0, met | 144 s | 2050b1b | `signoff sim crossings/jesca_crossings.toml startup --corner ss_cold_bcs -j 1` |
-| ff_hot_wcs | 1.226 us at fast=0, met | 127 s | 2050b1b | `signoff sim crossings/jesca_crossings.toml startup --corner ff_hot_wcs -j 1` |
-| tt_cold_bcs | 2.558 us at fast=0, met | 138 s | 2050b1b | `signoff sim crossings/jesca_crossings.toml startup --corner tt_cold_bcs -j 1` |
-| tt_hot_wcs | 1.655 us at fast=0, met | 124 s | 2050b1b | `signoff sim crossings/jesca_crossings.toml startup --corner tt_hot_wcs -j 1` |
+| ss_hot_low | 1.19 us at fast=0, met | 124 s | f43b34c | `signoff sim crossings/jesca_crossings.toml startup --corner ss_hot_low -j 1` |
+| ss_hot_high | 1.242 us at fast=1, met | 108 s | f43b34c | `signoff sim crossings/jesca_crossings.toml startup --corner ss_hot_high -j 1` |
+| ff_cold_low | 2.024 us at fast=1, met | 96 s | f43b34c | `signoff sim crossings/jesca_crossings.toml startup --corner ff_cold_low -j 1` |
+| ff_hot_low | 0.9881 us at fast=1, met | 93 s | f43b34c | `signoff sim crossings/jesca_crossings.toml startup --corner ff_hot_low -j 1` |
+| ss_cold_bcs | 1.444 us at fast=0, met | 108 s | f43b34c | `signoff sim crossings/jesca_crossings.toml startup --corner ss_cold_bcs -j 1` |
+| ff_hot_wcs | 1.426 us at fast=0, met | 82 s | f43b34c | `signoff sim crossings/jesca_crossings.toml startup --corner ff_hot_wcs -j 1` |
+| tt_cold_bcs | 1.148 us at fast=0, met | 98 s | f43b34c | `signoff sim crossings/jesca_crossings.toml startup --corner tt_cold_bcs -j 1` |
+| tt_hot_wcs | 1.36 us at fast=0, met | 115 s | f43b34c | `signoff sim crossings/jesca_crossings.toml startup --corner tt_hot_wcs -j 1` |
+| fs_hot_low | 0.9794 us at fast=0, met | 112 s | f43b34c | `signoff sim crossings/jesca_crossings.toml startup --corner fs_hot_low -j 1` |
+| fs_cold_low | 1.32 us at fast=0, met | 101 s | f43b34c | `signoff sim crossings/jesca_crossings.toml startup --corner fs_cold_low -j 1` |
+| sf_cold_high | 1.719 us at fast=1, met | 109 s | f43b34c | `signoff sim crossings/jesca_crossings.toml startup --corner sf_cold_high -j 1` |
+| sf_hot_low | 0.8893 us at fast=0, met | 93 s | f43b34c | `signoff sim crossings/jesca_crossings.toml startup --corner sf_hot_low -j 1` |
+| ff_cold_high_wcs | 1.523 us at fast=1, met | 92 s | f43b34c | `signoff sim crossings/jesca_crossings.toml startup --corner ff_cold_high_wcs -j 1` |
+| ss_cold_high_bcs | 1.992 us at fast=1, met | 104 s | f43b34c | `signoff sim crossings/jesca_crossings.toml startup --corner ss_cold_high_bcs -j 1` |
 
 ## 3 Op-amp (loop)
 
@@ -47,14 +59,20 @@ The figures of the loop testbench at each crossing are given below, worst over t
 
 | Crossing | phase_margin (at least 55 deg) | dc_gain (at least 66 dB) | Run time | Commit | Command |
 |---|---|---|---|---|---|
-| ss_hot_low | 68.21 deg at beta=1.0 fast=1, met | 68.74 dB at beta=0.2 fast=1, met | 83 s | 231c969 | `signoff sim crossings/jesca_crossings.toml loop --corner ss_hot_low -j 1` |
-| ss_hot_high | 66.74 deg at beta=1.0 fast=1, met | 73.81 dB at beta=0.2 fast=1, met | 97 s | 231c969 | `signoff sim crossings/jesca_crossings.toml loop --corner ss_hot_high -j 1` |
-| ff_cold_low | 62.31 deg at beta=1.0 fast=1, met | 75.2 dB at beta=0.2 fast=1, met | 78 s | 231c969 | `signoff sim crossings/jesca_crossings.toml loop --corner ff_cold_low -j 1` |
-| ff_hot_low | 56.03 deg at beta=1.0 fast=1, met | 66.35 dB at beta=0.2 fast=1, met | 57 s | 231c969 | `signoff sim crossings/jesca_crossings.toml loop --corner ff_hot_low -j 1` |
-| ss_cold_bcs | 70.85 deg at beta=1.0 fast=1, met | 74.71 dB at beta=0.2 fast=1, met | 59 s | 231c969 | `signoff sim crossings/jesca_crossings.toml loop --corner ss_cold_bcs -j 1` |
-| ff_hot_wcs | 65.95 deg at beta=1.0 fast=1, met | 73.12 dB at beta=0.2 fast=1, met | 60 s | 231c969 | `signoff sim crossings/jesca_crossings.toml loop --corner ff_hot_wcs -j 1` |
-| tt_cold_bcs | 65.39 deg at beta=1.0 fast=1, met | 74.81 dB at beta=0.2 fast=1, met | 88 s | 01f6bfb | `signoff sim crossings/jesca_crossings.toml loop --corner tt_cold_bcs -j 1` |
-| tt_hot_wcs | 66.4 deg at beta=1.0 fast=1, met | 73.69 dB at beta=0.2 fast=1, met | 53 s | 231c969 | `signoff sim crossings/jesca_crossings.toml loop --corner tt_hot_wcs -j 1` |
+| ss_hot_low | 71.48 deg at beta=1.0 fast=1, met | 71.63 dB at beta=1.0 fast=1, met | 88 s | f43b34c | `signoff sim crossings/jesca_crossings.toml loop --corner ss_hot_low -j 1` |
+| ss_hot_high | 70.36 deg at beta=1.0 fast=1, met | 73.97 dB at beta=1.0 fast=1, met | 80 s | f43b34c | `signoff sim crossings/jesca_crossings.toml loop --corner ss_hot_high -j 1` |
+| ff_cold_low | 64.45 deg at beta=1.0 fast=1, met | 76.64 dB at beta=0.2 fast=1, met | 59 s | f43b34c | `signoff sim crossings/jesca_crossings.toml loop --corner ff_cold_low -j 1` |
+| ff_hot_low | 61.53 deg at beta=1.0 fast=1, met | 67.18 dB at beta=0.2 fast=1, met | 54 s | f43b34c | `signoff sim crossings/jesca_crossings.toml loop --corner ff_hot_low -j 1` |
+| ss_cold_bcs | 73.02 deg at beta=1.0 fast=1, met | 78.2 dB at beta=1.0 fast=1, met | 68 s | f43b34c | `signoff sim crossings/jesca_crossings.toml loop --corner ss_cold_bcs -j 1` |
+| ff_hot_wcs | 69.45 deg at beta=1.0 fast=1, met | 71.62 dB at beta=0.2 fast=1, met | 63 s | f43b34c | `signoff sim crossings/jesca_crossings.toml loop --corner ff_hot_wcs -j 1` |
+| tt_cold_bcs | 67 deg at beta=1.0 fast=1, met | 77.39 dB at beta=0.2 fast=1, met | 69 s | f43b34c | `signoff sim crossings/jesca_crossings.toml loop --corner tt_cold_bcs -j 1` |
+| tt_hot_wcs | 70.12 deg at beta=1.0 fast=1, met | 72.9 dB at beta=0.2 fast=1, met | 64 s | f43b34c | `signoff sim crossings/jesca_crossings.toml loop --corner tt_hot_wcs -j 1` |
+| fs_hot_low | 62.2 deg at beta=1.0 fast=1, met | 63.86 dB at beta=0.2 fast=1, missed | 83 s | f43b34c | `signoff sim crossings/jesca_crossings.toml loop --corner fs_hot_low -j 1` |
+| fs_cold_low | 73.1 deg at beta=1.0 fast=1, met | 78.62 dB at beta=1.0 fast=1, met | 87 s | f43b34c | `signoff sim crossings/jesca_crossings.toml loop --corner fs_cold_low -j 1` |
+| sf_cold_high | 71.28 deg at beta=1.0 fast=1, met | 82.52 dB at beta=0.2 fast=1, met | 80 s | f43b34c | `signoff sim crossings/jesca_crossings.toml loop --corner sf_cold_high -j 1` |
+| sf_hot_low | 62.09 deg at beta=1.0 fast=1, met | 68.41 dB at beta=0.2 fast=1, met | 56 s | f43b34c | `signoff sim crossings/jesca_crossings.toml loop --corner sf_hot_low -j 1` |
+| ff_cold_high_wcs | 71.44 deg at beta=1.0 fast=1, met | 81.1 dB at beta=0.2 fast=1, met | 70 s | f43b34c | `signoff sim crossings/jesca_crossings.toml loop --corner ff_cold_high_wcs -j 1` |
+| ss_cold_high_bcs | 66.28 deg at beta=1.0 fast=1, met | 80.83 dB at beta=1.0 fast=1, met | 63 s | f43b34c | `signoff sim crossings/jesca_crossings.toml loop --corner ss_cold_high_bcs -j 1` |
 
 ## 4 Op-amp operating point (opamp_op)
 
@@ -62,14 +80,20 @@ The figures of the opamp_op testbench at each crossing are given below, worst ov
 
 | Crossing | opamp_sat_fast (at least 50 mV) | opamp_sat_slow (at least 50 mV) | Run time | Commit | Command |
 |---|---|---|---|---|---|
-| ss_hot_low | -21.5 mV, missed | -8.706 mV, missed | 72 s | 231c969 | `signoff sim crossings/jesca_crossings.toml opamp_op --corner ss_hot_low -j 1` |
-| ss_hot_high | 49.88 mV, missed | -4.174 mV, missed | 92 s | 231c969 | `signoff sim crossings/jesca_crossings.toml opamp_op --corner ss_hot_high -j 1` |
-| ff_cold_low | 71.35 mV, met | -6.321 mV, missed | 82 s | 231c969 | `signoff sim crossings/jesca_crossings.toml opamp_op --corner ff_cold_low -j 1` |
-| ff_hot_low | -44.3 mV, missed | -1.356 mV, missed | 64 s | 231c969 | `signoff sim crossings/jesca_crossings.toml opamp_op --corner ff_hot_low -j 1` |
-| ss_cold_bcs | 74.93 mV, met | -5.866 mV, missed | 41 s | 231c969 | `signoff sim crossings/jesca_crossings.toml opamp_op --corner ss_cold_bcs -j 1` |
-| ff_hot_wcs | -58.07 mV, missed | -1.98 mV, missed | 41 s | 231c969 | `signoff sim crossings/jesca_crossings.toml opamp_op --corner ff_hot_wcs -j 1` |
-| tt_cold_bcs | 82.28 mV, met | -6.142 mV, missed | 87 s | 01f6bfb | `signoff sim crossings/jesca_crossings.toml opamp_op --corner tt_cold_bcs -j 1` |
-| tt_hot_wcs | -4.373 mV, missed | -4.399 mV, missed | 39 s | 231c969 | `signoff sim crossings/jesca_crossings.toml opamp_op --corner tt_hot_wcs -j 1` |
+| ss_hot_low | -23.79 mV, missed | 56.19 mV, met | 82 s | f43b34c | `signoff sim crossings/jesca_crossings.toml opamp_op --corner ss_hot_low -j 1` |
+| ss_hot_high | 39.68 mV, missed | 55.86 mV, met | 66 s | f43b34c | `signoff sim crossings/jesca_crossings.toml opamp_op --corner ss_hot_high -j 1` |
+| ff_cold_low | 79.55 mV, met | 76.85 mV, met | 54 s | f43b34c | `signoff sim crossings/jesca_crossings.toml opamp_op --corner ff_cold_low -j 1` |
+| ff_hot_low | -31.34 mV, missed | -22.45 mV, missed | 43 s | f43b34c | `signoff sim crossings/jesca_crossings.toml opamp_op --corner ff_hot_low -j 1` |
+| ss_cold_bcs | 64.56 mV, met | 62.44 mV, met | 66 s | f43b34c | `signoff sim crossings/jesca_crossings.toml opamp_op --corner ss_cold_bcs -j 1` |
+| ff_hot_wcs | -18.02 mV, missed | -26.92 mV, missed | 48 s | f43b34c | `signoff sim crossings/jesca_crossings.toml opamp_op --corner ff_hot_wcs -j 1` |
+| tt_cold_bcs | 72.48 mV, met | 70.15 mV, met | 54 s | f43b34c | `signoff sim crossings/jesca_crossings.toml opamp_op --corner tt_cold_bcs -j 1` |
+| tt_hot_wcs | 27.25 mV, missed | 15.99 mV, missed | 46 s | f43b34c | `signoff sim crossings/jesca_crossings.toml opamp_op --corner tt_hot_wcs -j 1` |
+| fs_hot_low | -88.28 mV, missed | 44.48 mV, missed | 53 s | f43b34c | `signoff sim crossings/jesca_crossings.toml opamp_op --corner fs_hot_low -j 1` |
+| fs_cold_low | 61.19 mV, met | 61.06 mV, met | 50 s | f43b34c | `signoff sim crossings/jesca_crossings.toml opamp_op --corner fs_cold_low -j 1` |
+| sf_cold_high | 70.49 mV, met | 70.05 mV, met | 55 s | f43b34c | `signoff sim crossings/jesca_crossings.toml opamp_op --corner sf_cold_high -j 1` |
+| sf_hot_low | -39.08 mV, missed | -1.004 mV, missed | 51 s | f43b34c | `signoff sim crossings/jesca_crossings.toml opamp_op --corner sf_hot_low -j 1` |
+| ff_cold_high_wcs | 82.59 mV, met | 77.09 mV, met | 49 s | f43b34c | `signoff sim crossings/jesca_crossings.toml opamp_op --corner ff_cold_high_wcs -j 1` |
+| ss_cold_high_bcs | 62.74 mV, met | 75.1 mV, met | 56 s | f43b34c | `signoff sim crossings/jesca_crossings.toml opamp_op --corner ss_cold_high_bcs -j 1` |
 
 ## 5 Trim DAC (dac)
 
@@ -77,14 +101,20 @@ The figures of the dac testbench at each crossing are given below, worst over th
 
 | Crossing | dac_trim_neg_fast (at least 15 mV) | dac_trim_pos_fast (at least 15 mV) | dac_lsb_fast (at least 0.469 and at most 0.5 mV) | dac_trim_neg_slow (at least 15 mV) | dac_trim_pos_slow (at least 15 mV) | dac_lsb_slow (at least 0.469 and at most 0.5 mV) | Run time | Commit | Command |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_hot_low | 15.13 mV, met | 15.38 mV, met | 0.4767 mV, met | 15.26 mV, met | 15.09 mV, met | 0.4741 mV, met | 75 s | 6aff07f | `signoff sim crossings/jesca_crossings.toml dac --corner ss_hot_low -j 1` |
-| ss_hot_high | 15.4 mV, met | 15.31 mV, met | 0.4798 mV, met | 15.31 mV, met | 15.12 mV, met | 0.4754 mV, met | 76 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dac --corner ss_hot_high -j 1` |
-| ff_cold_low | 15.53 mV, met | 15.44 mV, met | 0.4839 mV, met | 15.95 mV, met | 15.74 mV, met | 0.4951 mV, met | 66 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dac --corner ff_cold_low -j 1` |
-| ff_hot_low | 15.27 mV, met | 16.03 mV, met | 0.489 mV, met | 15.3 mV, met | 15.18 mV, met | 0.4762 mV, met | 34 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dac --corner ff_hot_low -j 1` |
-| ss_cold_bcs | no figure (exit 1) | no figure (exit 1) | no figure (exit 1) | no figure (exit 1) | no figure (exit 1) | no figure (exit 1) | 10 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dac --corner ss_cold_bcs -j 1` |
-| ff_hot_wcs | 15.83 mV, met | 15.98 mV, met | 0.4971 mV, met | 15.46 mV, met | 15.37 mV, met | 0.4817 mV, met | 50 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dac --corner ff_hot_wcs -j 1` |
-| tt_cold_bcs | 15.34 mV, met | 15.21 mV, met | 0.4774 mV, met | 15.62 mV, met | 15.4 mV, met | 0.4848 mV, met | 65 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dac --corner tt_cold_bcs -j 1` |
-| tt_hot_wcs | 15.43 mV, met | 15.41 mV, met | 0.4819 mV, met | 15.23 mV, met | 15.07 mV, met | 0.4734 mV, met | 44 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dac --corner tt_hot_wcs -j 1` |
+| ss_hot_low | 15.15 mV, met | 15.12 mV, met | 0.4729 mV, met | 15.21 mV, met | 15.19 mV, met | 0.4749 mV, met | 83 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dac --corner ss_hot_low -j 1` |
+| ss_hot_high | 15.2 mV, met | 15.19 mV, met | 0.475 mV, met | 15.25 mV, met | 15.24 mV, met | 0.4764 mV, met | 73 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dac --corner ss_hot_high -j 1` |
+| ff_cold_low | 15.37 mV, met | 15.34 mV, met | 0.4799 mV, met | 15.89 mV, met | 15.86 mV, met | 0.4961 mV, met | 62 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dac --corner ff_cold_low -j 1` |
+| ff_hot_low | 15.43 mV, met | 15.41 mV, met | 0.4818 mV, met | 15.29 mV, met | 15.28 mV, met | 0.4776 mV, met | 54 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dac --corner ff_hot_low -j 1` |
+| ss_cold_bcs | no figure (exit 1) | no figure (exit 1) | no figure (exit 1) | no figure (exit 1) | no figure (exit 1) | no figure (exit 1) | 142 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dac --corner ss_cold_bcs -j 1` |
+| ff_hot_wcs | 15.66 mV, met | 15.66 mV, met | 0.4894 mV, met | 15.42 mV, met | 15.41 mV, met | 0.4817 mV, met | 49 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dac --corner ff_hot_wcs -j 1` |
+| tt_cold_bcs | 15.18 mV, met | 15.15 mV, met | 0.4739 mV, met | 15.55 mV, met | 15.52 mV, met | 0.4855 mV, met | 55 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dac --corner tt_cold_bcs -j 1` |
+| tt_hot_wcs | 15.24 mV, met | 15.23 mV, met | 0.4761 mV, met | 15.19 mV, met | 15.18 mV, met | 0.4744 mV, met | 37 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dac --corner tt_hot_wcs -j 1` |
+| fs_hot_low | 15.11 mV, met | 15.07 mV, met | 0.4715 mV, met | 14.92 mV, missed | 14.9 mV, missed | 0.4658 mV, missed | 48 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dac --corner fs_hot_low -j 1` |
+| fs_cold_low | 15.32 mV, met | 15.28 mV, met | 0.4782 mV, met | 15.76 mV, met | 15.72 mV, met | 0.4918 mV, met | 67 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dac --corner fs_cold_low -j 1` |
+| sf_cold_high | 15.45 mV, met | 15.43 mV, met | 0.4825 mV, met | 16.02 mV, met | 15.99 mV, met | 0.5002 mV, missed | 53 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dac --corner sf_cold_high -j 1` |
+| sf_hot_low | 15 mV, missed | 14.98 mV, missed | 0.4684 mV, missed | 15.24 mV, met | 15.23 mV, met | 0.4761 mV, met | 42 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dac --corner sf_hot_low -j 1` |
+| ff_cold_high_wcs | 15.7 mV, met | 15.69 mV, met | 0.4905 mV, met | 16.24 mV, met | 16.22 mV, met | 0.5072 mV, missed | 46 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dac --corner ff_cold_high_wcs -j 1` |
+| ss_cold_high_bcs | 15.15 mV, met | 15.13 mV, met | 0.4732 mV, met | 15.46 mV, met | 15.43 mV, met | 0.4826 mV, met | 53 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dac --corner ss_cold_high_bcs -j 1` |
 
 ## 6 DAC reference (dacref)
 
@@ -92,14 +122,20 @@ The figures of the dacref testbench at each crossing are given below, worst over
 
 | Crossing | dac_flat (at least 15.1 and at most 16.05 mV) | Run time | Commit | Command |
 |---|---|---|---|---|
-| ss_hot_low | 15.38 mV, met | 18 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref --corner ss_hot_low -j 1` |
-| ss_hot_high | 15.38 mV, met | 17 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref --corner ss_hot_high -j 1` |
-| ff_cold_low | 15.78 mV, met | 16 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref --corner ff_cold_low -j 1` |
-| ff_hot_low | 15.53 mV, met | 6 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref --corner ff_hot_low -j 1` |
-| ss_cold_bcs | no figure (exit 1) | 8 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref --corner ss_cold_bcs -j 1` |
-| ff_hot_wcs | 15.77 mV, met | 9 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref --corner ff_hot_wcs -j 1` |
-| tt_cold_bcs | 15.66 mV, met | 7 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref --corner tt_cold_bcs -j 1` |
-| tt_hot_wcs | 15.37 mV, met | 9 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref --corner tt_hot_wcs -j 1` |
+| ss_hot_low | 15.38 mV, met | 14 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref --corner ss_hot_low -j 1` |
+| ss_hot_high | 15.38 mV, met | 13 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref --corner ss_hot_high -j 1` |
+| ff_cold_low | 15.77 mV, met | 11 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref --corner ff_cold_low -j 1` |
+| ff_hot_low | 15.51 mV, met | 9 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref --corner ff_hot_low -j 1` |
+| ss_cold_bcs | no figure (exit 1) | 14 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref --corner ss_cold_bcs -j 1` |
+| ff_hot_wcs | 15.75 mV, met | 13 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref --corner ff_hot_wcs -j 1` |
+| tt_cold_bcs | 15.66 mV, met | 13 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref --corner tt_cold_bcs -j 1` |
+| tt_hot_wcs | 15.36 mV, met | 10 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref --corner tt_hot_wcs -j 1` |
+| fs_hot_low | 15.2 mV, met | 15 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref --corner fs_hot_low -j 1` |
+| fs_cold_low | 15.88 mV, met | 16 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref --corner fs_cold_low -j 1` |
+| sf_cold_high | 15.91 mV, met | 15 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref --corner sf_cold_high -j 1` |
+| sf_hot_low | 15.26 mV, met | 14 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref --corner sf_hot_low -j 1` |
+| ff_cold_high_wcs | 16.1 mV, missed | 13 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref --corner ff_cold_high_wcs -j 1` |
+| ss_cold_high_bcs | 15.63 mV, met | 11 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref --corner ss_cold_high_bcs -j 1` |
 
 ## 7 DAC reference from a start at zero (dacref_start)
 
@@ -107,56 +143,98 @@ The figures of the dacref_start testbench at each crossing are given below, wors
 
 | Crossing | dac_flat_start (at least 15.1 and at most 16.05 mV) | Run time | Commit | Command |
 |---|---|---|---|---|
-| ss_hot_low | 15.38 mV, met | 36 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ss_hot_low -j 1` |
-| ss_hot_high | 15.38 mV, met | 37 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ss_hot_high -j 1` |
-| ff_cold_low | 15.78 mV, met | 36 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ff_cold_low -j 1` |
-| ff_hot_low | 15.53 mV, met | 36 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ff_hot_low -j 1` |
-| ss_cold_bcs | 15.6 mV, met | 38 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ss_cold_bcs -j 1` |
-| ff_hot_wcs | 15.77 mV, met | 46 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ff_hot_wcs -j 1` |
-| tt_cold_bcs | 15.66 mV, met | 46 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref_start --corner tt_cold_bcs -j 1` |
-| tt_hot_wcs | 15.37 mV, met | 42 s | 06b7a25 | `signoff sim crossings/jesca_crossings.toml dacref_start --corner tt_hot_wcs -j 1` |
+| ss_hot_low | 15.34 mV at fast=0, met | 112 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ss_hot_low -j 1` |
+| ss_hot_high | 15.34 mV at fast=0, met | 110 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ss_hot_high -j 1` |
+| ff_cold_low | 15.77 mV at fast=1, met | 98 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ff_cold_low -j 1` |
+| ff_hot_low | 15.31 mV at fast=0, met | 91 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ff_hot_low -j 1` |
+| ss_cold_bcs | 15.6 mV at fast=1, met | 88 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ss_cold_bcs -j 1` |
+| ff_hot_wcs | 15.75 mV at fast=1, met | 73 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ff_hot_wcs -j 1` |
+| tt_cold_bcs | 15.66 mV at fast=1, met | 83 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner tt_cold_bcs -j 1` |
+| tt_hot_wcs | 15.25 mV at fast=0, met | 76 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner tt_hot_wcs -j 1` |
+| fs_hot_low | 15.16 mV at fast=0, met | 72 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner fs_hot_low -j 1` |
+| fs_cold_low | 15.88 mV at fast=1, met | 69 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner fs_cold_low -j 1` |
+| sf_cold_high | 15.91 mV at fast=1, met | 68 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner sf_cold_high -j 1` |
+| sf_hot_low | 15.13 mV at fast=0, met | 53 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner sf_hot_low -j 1` |
+| ff_cold_high_wcs | 16.1 mV at fast=1, missed | 71 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ff_cold_high_wcs -j 1` |
+| ss_cold_high_bcs | 15.63 mV at fast=1, met | 77 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_start --corner ss_cold_high_bcs -j 1` |
 
-## 8 Capacitor network and clock generator, fast range (settle_fast)
+## 8 dacref_loop
+
+The figures of the dacref_loop testbench at each crossing are given below, worst over the row's conditions.
+
+| Crossing | dac_forcing_pm (at least 45 deg) | Run time | Commit | Command |
+|---|---|---|---|---|
+| ss_hot_low | 76.83 deg at fast=0, met | 13 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_loop --corner ss_hot_low -j 1` |
+| ss_hot_high | 74.94 deg at fast=0, met | 11 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_loop --corner ss_hot_high -j 1` |
+| ff_cold_low | 76.78 deg at fast=0, met | 15 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_loop --corner ff_cold_low -j 1` |
+| ff_hot_low | 82.19 deg at fast=0, met | 13 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_loop --corner ff_hot_low -j 1` |
+| ss_cold_bcs | no figure (exit 1) | 16 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_loop --corner ss_cold_bcs -j 1` |
+| ff_hot_wcs | 75.16 deg at fast=0, met | 16 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_loop --corner ff_hot_wcs -j 1` |
+| tt_cold_bcs | 79.49 deg at fast=0, met | 11 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_loop --corner tt_cold_bcs -j 1` |
+| tt_hot_wcs | 75.06 deg at fast=0, met | 15 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_loop --corner tt_hot_wcs -j 1` |
+| fs_hot_low | 86.62 deg at fast=0, met | 11 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_loop --corner fs_hot_low -j 1` |
+| fs_cold_low | 74.56 deg at fast=0, met | 14 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_loop --corner fs_cold_low -j 1` |
+| sf_cold_high | 67.4 deg at fast=0, met | 13 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_loop --corner sf_cold_high -j 1` |
+| sf_hot_low | 82.08 deg at fast=0, met | 9 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_loop --corner sf_hot_low -j 1` |
+| ff_cold_high_wcs | 67.26 deg at fast=0, met | 16 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_loop --corner ff_cold_high_wcs -j 1` |
+| ss_cold_high_bcs | 75.28 deg at fast=0, met | 19 s | f43b34c | `signoff sim crossings/jesca_crossings.toml dacref_loop --corner ss_cold_high_bcs -j 1` |
+
+## 9 Capacitor network and clock generator, fast range (settle_fast)
 
 The figures of the settle_fast testbench at each crossing are given below, worst over the row's conditions.
 
 | Crossing | settle_fast (at most 150 ns) | gain (at least 3.96 and at most 4.04 V/V) | droop_fast (at most 0.1 mV/us) | Run time | Commit | Command |
 |---|---|---|---|---|---|---|
-| ss_hot_low | 97.94 ns, met | 3.966 V/V, met | 0.6011 mV/us, missed | 257 s | 231c969 | `signoff sim crossings/jesca_crossings.toml settle_fast --corner ss_hot_low -j 1` |
-| ss_hot_high | 87.09 ns, met | 3.984 V/V, met | 0.2241 mV/us, missed | 246 s | 231c969 | `signoff sim crossings/jesca_crossings.toml settle_fast --corner ss_hot_high -j 1` |
-| ff_cold_low | 64.07 ns, met | 3.984 V/V, met | 0.3773 mV/us, missed | 740 s | 231c969 | `signoff sim crossings/jesca_crossings.toml settle_fast --corner ff_cold_low -j 1` |
-| ff_hot_low | 57.84 ns, met | 3.957 V/V, missed | 0.73 mV/us, missed | 231 s | 231c969 | `signoff sim crossings/jesca_crossings.toml settle_fast --corner ff_hot_low -j 1` |
-| ss_cold_bcs | 77.89 ns, met | 3.983 V/V, met | 0.2499 mV/us, missed | 228 s | 231c969 | `signoff sim crossings/jesca_crossings.toml settle_fast --corner ss_cold_bcs -j 1` |
-| ff_hot_wcs | 77.82 ns, met | 3.984 V/V, met | 0.1333 mV/us, missed | 223 s | 231c969 | `signoff sim crossings/jesca_crossings.toml settle_fast --corner ff_hot_wcs -j 1` |
-| tt_cold_bcs | 69.66 ns, met | 3.983 V/V, met | 0.326 mV/us, missed | 617 s | 84c201a | `signoff sim crossings/jesca_crossings.toml settle_fast --corner tt_cold_bcs -j 1` |
-| tt_hot_wcs | 82.48 ns, met | 3.984 V/V, met | 0.1631 mV/us, missed | 227 s | 231c969 | `signoff sim crossings/jesca_crossings.toml settle_fast --corner tt_hot_wcs -j 1` |
+| ss_hot_low | 118.7 ns, met | 3.993 V/V, met | 0.01719 mV/us, met | 139 s | f43b34c | `signoff sim crossings/jesca_crossings.toml settle_fast --corner ss_hot_low -j 1` |
+| ss_hot_high | 105.2 ns, met | 3.996 V/V, met | 0.02486 mV/us, met | 128 s | f43b34c | `signoff sim crossings/jesca_crossings.toml settle_fast --corner ss_hot_high -j 1` |
+| ff_cold_low | 77.54 ns, met | 3.996 V/V, met | 0.03208 mV/us, met | 102 s | f43b34c | `signoff sim crossings/jesca_crossings.toml settle_fast --corner ff_cold_low -j 1` |
+| ff_hot_low | 72.77 ns, met | 3.989 V/V, met | 0.03826 mV/us, met | 101 s | f43b34c | `signoff sim crossings/jesca_crossings.toml settle_fast --corner ff_hot_low -j 1` |
+| ss_cold_bcs | 92.94 ns, met | 3.997 V/V, met | 0.03691 mV/us, met | 91 s | f43b34c | `signoff sim crossings/jesca_crossings.toml settle_fast --corner ss_cold_bcs -j 1` |
+| ff_hot_wcs | 94.55 ns, met | 3.995 V/V, met | 0.04254 mV/us, met | 94 s | f43b34c | `signoff sim crossings/jesca_crossings.toml settle_fast --corner ff_hot_wcs -j 1` |
+| tt_cold_bcs | 83.75 ns, met | 3.996 V/V, met | 0.03372 mV/us, met | 100 s | f43b34c | `signoff sim crossings/jesca_crossings.toml settle_fast --corner tt_cold_bcs -j 1` |
+| tt_hot_wcs | 99.57 ns, met | 3.996 V/V, met | 0.0429 mV/us, met | 229 s | f43b34c | `signoff sim crossings/jesca_crossings.toml settle_fast --corner tt_hot_wcs -j 1` |
+| fs_hot_low | 77.02 ns, met | 3.98 V/V, met | 0.01777 mV/us, met | 101 s | f43b34c | `signoff sim crossings/jesca_crossings.toml settle_fast --corner fs_hot_low -j 1` |
+| fs_cold_low | 118.8 ns, met | 3.997 V/V, met | 0.03347 mV/us, met | 106 s | f43b34c | `signoff sim crossings/jesca_crossings.toml settle_fast --corner fs_cold_low -j 1` |
+| sf_cold_high | 105.2 ns, met | 3.998 V/V, met | 0.03598 mV/us, met | 157 s | f43b34c | `signoff sim crossings/jesca_crossings.toml settle_fast --corner sf_cold_high -j 1` |
+| sf_hot_low | 77.29 ns, met | 3.99 V/V, met | 0.03555 mV/us, met | 93 s | f43b34c | `signoff sim crossings/jesca_crossings.toml settle_fast --corner sf_hot_low -j 1` |
+| ff_cold_high_wcs | 99.19 ns, met | 3.998 V/V, met | 0.03416 mV/us, met | 87 s | f43b34c | `signoff sim crossings/jesca_crossings.toml settle_fast --corner ff_cold_high_wcs -j 1` |
+| ss_cold_high_bcs | 78.54 ns, met | 3.998 V/V, met | 0.03572 mV/us, met | 140 s | f43b34c | `signoff sim crossings/jesca_crossings.toml settle_fast --corner ss_cold_high_bcs -j 1` |
 
-## 9 Capacitor network and clock generator, slow range (settle_slow)
+## 10 Capacitor network and clock generator, slow range (settle_slow)
 
 The figures of the settle_slow testbench at each crossing are given below, worst over the row's conditions.
 
 | Crossing | settle_slow (at most 1500 ns) | droop_slow (at most 0.1 mV/us) | Run time | Commit | Command |
 |---|---|---|---|---|---|
-| ss_hot_low | 846.1 ns, met | 0.2996 mV/us, missed | 255 s | 231c969+changes | `signoff sim crossings/jesca_crossings.toml settle_slow --corner ss_hot_low -j 1` |
-| ss_hot_high | 831.5 ns, met | 0.2784 mV/us, missed | 251 s | 231c969+changes | `signoff sim crossings/jesca_crossings.toml settle_slow --corner ss_hot_high -j 1` |
-| ff_cold_low | 1078 ns, met | 0.3223 mV/us, missed | 217 s | 01f6bfb | `signoff sim crossings/jesca_crossings.toml settle_slow --corner ff_cold_low -j 1` |
-| ff_hot_low | 781.9 ns, met | 0.2347 mV/us, missed | 259 s | 231c969 | `signoff sim crossings/jesca_crossings.toml settle_slow --corner ff_hot_low -j 1` |
-| ss_cold_bcs | 1125 ns, met | 0.37 mV/us, missed | 263 s | 231c969 | `signoff sim crossings/jesca_crossings.toml settle_slow --corner ss_cold_bcs -j 1` |
-| ff_hot_wcs | 751.7 ns, met | 0.2323 mV/us, missed | 287 s | 231c969 | `signoff sim crossings/jesca_crossings.toml settle_slow --corner ff_hot_wcs -j 1` |
-| tt_cold_bcs | 1084 ns, met | 0.3369 mV/us, missed | 481 s | ecd2997+changes | `signoff sim crossings/jesca_crossings.toml settle_slow --corner tt_cold_bcs -j 1` |
-| tt_hot_wcs | 865.2 ns, met | 0.2793 mV/us, missed | 278 s | 231c969 | `signoff sim crossings/jesca_crossings.toml settle_slow --corner tt_hot_wcs -j 1` |
+| ss_hot_low | 565.9 ns, met | 0.00184 mV/us, met | 84 s | 1a56026 | `signoff sim crossings/jesca_crossings.toml settle_slow --corner ss_hot_low -j 1` |
+| ss_hot_high | 505 ns, met | 0.00157 mV/us, met | 101 s | 1a56026 | `signoff sim crossings/jesca_crossings.toml settle_slow --corner ss_hot_high -j 1` |
+| ff_cold_low | 375.8 ns, met | 0.03655 mV/us, met | 107 s | f43b34c | `signoff sim crossings/jesca_crossings.toml settle_slow --corner ff_cold_low -j 1` |
+| ff_hot_low | 344.2 ns, met | 0.08094 mV/us, met | 113 s | f43b34c | `signoff sim crossings/jesca_crossings.toml settle_slow --corner ff_hot_low -j 1` |
+| ss_cold_bcs | 436.3 ns, met | 0.00032 mV/us, met | 94 s | 1a56026 | `signoff sim crossings/jesca_crossings.toml settle_slow --corner ss_cold_bcs -j 1` |
+| ff_hot_wcs | 457.1 ns, met | 0.06018 mV/us, met | 97 s | f43b34c | `signoff sim crossings/jesca_crossings.toml settle_slow --corner ff_hot_wcs -j 1` |
+| tt_cold_bcs | 401.6 ns, met | 0.01652 mV/us, met | 93 s | f43b34c | `signoff sim crossings/jesca_crossings.toml settle_slow --corner tt_cold_bcs -j 1` |
+| tt_hot_wcs | 478.2 ns, met | 0.02025 mV/us, met | 151 s | f43b34c | `signoff sim crossings/jesca_crossings.toml settle_slow --corner tt_hot_wcs -j 1` |
+| fs_hot_low | 350.1 ns, met | 0.00497 mV/us, met | 100 s | f43b34c | `signoff sim crossings/jesca_crossings.toml settle_slow --corner fs_hot_low -j 1` |
+| fs_cold_low | 586.8 ns, met | 0.00145 mV/us, met | 103 s | 1a56026 | `signoff sim crossings/jesca_crossings.toml settle_slow --corner fs_cold_low -j 1` |
+| sf_cold_high | 540.1 ns, met | 0.01276 mV/us, met | 117 s | f43b34c | `signoff sim crossings/jesca_crossings.toml settle_slow --corner sf_cold_high -j 1` |
+| sf_hot_low | 361 ns, met | 0.03234 mV/us, met | 109 s | f43b34c | `signoff sim crossings/jesca_crossings.toml settle_slow --corner sf_hot_low -j 1` |
+| ff_cold_high_wcs | 502.2 ns, met | 0.03065 mV/us, met | 158 s | f43b34c | `signoff sim crossings/jesca_crossings.toml settle_slow --corner ff_cold_high_wcs -j 1` |
+| ss_cold_high_bcs | 379.5 ns, met | 0.00023 mV/us, met | 77 s | 1a56026 | `signoff sim crossings/jesca_crossings.toml settle_slow --corner ss_cold_high_bcs -j 1` |
 
-The runs above add up to 134 min of run time.
+The runs above add up to 146 min of run time.
 
 ## 10 Design state
 
 The tables above hold the last run of each testbench at each crossing, with
-the commit it ran on. The runs of the reworked op-amp (M4 at L 0.25 um, Cc
-29 um) and of the stabilised DAC reference are those of commit 06b7a25 and
-later. A line with an older commit is one whose testbench and cells did not
-change since, or it is named as such in Section 11. A commit marked
-"+changes" is one whose run was made while crossing or testbench files stood
-edited and uncommitted, with no cell changed.
+the commit it ran on. Every line is a run of the lean op-amp (single output
+sink on its triode row, diode gate line, replica cascode legs, Cc of 1.46 pF)
+with the start-up detector of the bias core and the dac window measured from
+its zero, commit f43b34c or later. The crossings fs_hot_low, fs_cold_low,
+sf_cold_high and sf_hot_low take the kit's skewed process corners, and
+ff_cold_high_wcs and ss_cold_high_bcs the fast and slow processes at the
+opposite supply and passive extremes. A commit marked "+changes" is one whose
+run was made while crossing or testbench files stood edited and uncommitted,
+with no cell changed.
 
 ## 11 Failing cases
 
@@ -217,65 +295,56 @@ commit 49398c2). The row adds
 four runs of the startup testbench, about 2 to 3 min of CI with two in
 parallel.
 
-### 11.2 Op-amp at 1.08 V and 70 C, fast range (mended; gain at ff_hot_low listed)
+### 11.2 Op-amp at the hot, low-supply crossings (one listed miss)
 
-On the design of cf33121 the loop testbench gave 61.7 dB of DC gain at
-ss_hot_low and 59.6 dB with 47.9 degrees of phase margin (beta 1) at
-ff_hot_low, against 66 dB and 55 degrees, because the current-buffer cascodes
-M4a and M4b ran in triode (Vds 91 mV against a Vdsat of 158 mV at ss_hot_low).
-The op-amp was reworked for it (M4 at L 0.25 um, M5 and M7 1.5 times wider,
-Cc 29 um, Design failures, Section 28). The loop now meets both rows at every
-crossing, with the least room at ff_hot_low (66.35 dB and 56.0 degrees).
+The lean op-amp meets the loop's rows at every crossing but one, with the
+least phase margin at ff_hot_low (61.5 degrees) and the least DC gain there
+(67.2 dB) among the met lines. At fs_hot_low, NMOS fast and PMOS slow at
+1.08 V and 70 C, the DC gain is 63.9 dB against 66 dB in the fast range,
+because the first stage gives only 38.5 dB with the cascodes near triode.
+A wider second stage (M7 at W 24 um) mended it (66.6 dB) but cut the phase
+margin at ff_hot to 55.9 degrees, so M7 stays at W 21 um and the case is a
+listed miss (Design failures, Section 48). The stage gain there is 3.980, and
+the stage gain of the former design at ff_hot_low (3.957) is now 3.989.
 
-The stage gain of the settle_fast testbench at ff_hot_low is 3.957 against
-3.96, while the small-signal loop gain there is met. The gain is the slope
-between two samples 0.1 V apart at the input, so the op-amp works at two
-output levels 0.4 V apart, where the operating point of the loop testbench
-does not reach. Which device limits the gain at those levels was not traced.
-This is a listed miss. At ss_hot_low the gain is met (3.966).
+The saturation margins of the opamp_op lines are missed at the hot crossings
+as at ff_hot (rows opamp_sat_fast and opamp_sat_slow, on the pending list,
+Design failures, Section 47).
 
-The saturation margins of the opamp_op lines explain the loop figures and are
-not crossing cases of their own. They are missed at the sign-off corners too
-(rows opamp_sat_fast and opamp_sat_slow, on the pending list).
+### 11.3 DAC reference and trim DAC (listed misses)
 
-### 11.3 DAC reference and trim DAC (mended, own row; one listed miss)
+The dac lines are those of the present reference, which is reworked with the
+trim. With the window measured from its zero, every figure is met at nine of
+the fourteen crossings. The misses are the step at the skewed corners and at
+the fast cold corner: 0.4684 mV (fast) and 14.98 to 15.00 mV at the window's
+ends at sf_hot_low, 0.4658 mV (slow) and 14.90 to 14.92 mV at fs_hot_low,
+0.5002 mV (slow) at sf_cold_high and 0.5072 mV (slow) at ff_cold_high_wcs,
+where dV reads 16.10 mV against 16.05 mV in the dacref and dacref_start lines.
 
-On the design of cf33121 the fast-range window fell to 7.72 mV at ff_cold_low
-and to 8.50 mV at tt_cold_bcs, with steps of 0.359 and 0.267 mV, and after a
-start from zero the reference's forcing loop stayed near a low-current state
-at seven of the eight crossings (dV 0.03 to 1.4 mV after 40 us). The loop
-oscillated, so its operating points were snapshots of the swing (Design
-failures, Section 22). With the loop stabilised, the dac, dacref and
-dacref_start lines of Sections 5 to 7 were run again on the present design.
-Every DAC figure is met at seven crossings, and dV after a start from zero
-lies between 15.37 and 15.78 mV at all eight. The start from zero is kept as
-the row dac_flat_start of the sign-off configuration, at every corner, read
-90 us after the start, before the trim logic ends its bias wait.
+At ss_cold_bcs the dac, dacref and dacref_loop benches give no figure. Gmin
+stepping lands on the forcing loop's running state (dV 15.596 mV), but fx sits
+2.12 mV above fy, outside the benches' 2 mV balance check: the forcing pair
+has only 49 to 61 mV across drain and source there and the loop gives 28 to
+32 dB (Design failures, Section 43). dacref_start reaches its design value
+there from zero.
 
-At ss_cold_bcs the dac and dacref benches give no figure. Their operating
-point does not find the forcing loop's running state and the balance check
-ends the run, while the transient start of dacref_start reaches 15.60 mV
-there. This is a listed miss of the operating-point benches, not of the
-circuit.
+### 11.4 Droop on the ADC capacitor (mended)
 
-### 11.4 Droop on the ADC capacitor (listed miss)
-
-The droop exceeds 0.1 mV/us at every crossing in both ranges, from 0.13 to
-0.73 mV/us in the fast range and from 0.23 to 0.37 mV/us in the slow range.
-It is not a case of the crossings alone, since the droop rows of the sign-off
-configuration are missed at tt too. Over the last half of each amplify phase
-the output moves as a straight ramp. The output step kicks the filtered gate
-of the op-amp's output sink (vbn8), whose recovery through the filter moves o1
-and x for microseconds (Design failures, Section 27). Settling time is met at
-every crossing.
+With the filtered sink gate the droop exceeded 0.1 mV/us at every crossing.
+With the lean op-amp it is met at every crossing in both ranges, at most
+0.081 mV/us (slow range, ff_hot_low). A droop near zero is printed as it
+stands (as_printed in both configurations), so the slow-range lines under
+0.01 mV/us give a figure.
 
 ## 12 Open items
 
-The misses of Section 11 are listed below as keys of the project's own, for the
-pending list. They gate nothing in CI, since the crossings are run by hand.
+The misses of Section 11 are listed below as keys of the project's own, for
+the pending list. They gate nothing in CI, since the crossings are run by
+hand.
 
 | Key | Best figure | Reason |
 |---|---|---|
-| crossings_gain_ff_hot_low | 3.957 | stage gain 0.1 % short at 1.08 V, 70 C, fast range; the limiting device at the two output levels was not traced |
-| crossings_dac_ss_cold_bcs | no figure | the operating point of the dac and dacref testbenches misses the forcing loop's running state; dacref_start reads 15.60 mV there |
-| crossings_droop | 0.13 to 0.73 mV/us (fast), 0.23 to 0.37 mV/us (slow) | kick of the output sink's filtered gate; also missed at tt in sign-off |
+| crossings_gain_fs_hot_low | 63.9 dB | first stage near triode at fs, 1.08 V, 70 C, fast range; a wider M7 costs the phase margin at ff_hot |
+| crossings_opamp_sat | -88.3 to 44.5 mV | the saturation rows are missed at the hot crossings as at ff_hot |
+| crossings_dac_skew | 0.4658 to 0.5072 mV | the DAC step at sf_hot_low, fs_hot_low, sf_cold_high and ff_cold_high_wcs, with the present reference |
+| crossings_dac_ss_cold_bcs | no figure | the forcing loop holds fx 2.12 mV off fy at ss_cold_bcs |

@@ -292,3 +292,97 @@ The kick of Section 27 came from the gate filter of the output sink. A cascode o
 - A replica drawn with 16 um or 32 um fingers, to cut the extracted device count, dropped the phase margin at ff_hot (fast range, feedback factor 1) to 55.0 and 51.4 degrees.
 - Still missed: fast-range droop of 0.202 mV/us at ff_hot. x hardly moves there and the drift is the same after both step sizes, so a leakage into x at 70 C is the likely cause. Before, the kick drifted the other way and partly cancelled it (0.160 mV/us).
 - Not taken. CI on that design (commit c5a8101, in a clean clone) took the stage's configuration alone 35 minutes (spec 1,830 s, faults 274 s) against about 25 before: the extracted op-amp grew by about 217 devices, the trim runs took 2.4 minutes each and the stage run 24 minutes. The same run lost the dac bench's operating point at ss_cold, -10 C, and the fit under the planted Cs fault found no slow-range settling step, so that fault was not judged. With the remedy, the stage's gain error at tt fell from 0.39 % to 0.10 %, and the slow range settled in 560 ns at ss_cold against 1183 ns. The design was reverted to the filtered gate, and the droop rows stay pending. A replica with fewer devices that holds the phase margin at ff_hot would let it be taken.
+
+## 40 Start-up branch left on at ff, 1.32 V, -10 C
+
+At ff, 1.32 V, -10 C with wcs resistors and capacitors, slow range, the core ran at 1.95 uA while the start-up branch still carried 22 nA, 1.1 % of the core, at the end of every record, so the startup row read 10 us, the end of its record (drawn-design review, F10).
+
+- Cause: the pull-up of the start-up gate (Mpu, Mpu2) was gated by vcn, which sits low in the slow range. At 1.32 V that left about 0.8 V of source-gate voltage, and the pull-up was only outweighed by Mpd, not cut off.
+- Fix: the pull-up takes its gate from a detector node, run. Mrs, a copy of a core PMOS unit on vpc, feeds Mrl, a 0.15 um by 100 um NMOS that sinks 50 to 250 nA, so run is low while the core is off and sits within a few mV of vdd once it runs. The branch then carries 0.02 % of the core or less, and that crossing starts in 2.74 us (slow) and 2.37 us (fast) (`signoff sim crossings/jesca_crossings.toml startup --corner ff_cold_high_wcs -j 2`). The start at tt is slower, 3.33 us against 2.27 us, because the pull-up now stops near a tenth of the core current.
+
+## 41 Forcing loop's start helper gated from vpc
+
+With the start helper of the DAC reference's forcing loop (Pfs1, Pfs2) moved off vcn onto vpc, gmin and source stepping both failed in the fast range at ss, 1.08 V, -10 C. The transient fallback landed with fx and fy both near 3 mV, the loop's off state, which passed the bench's 2 mV balance check, and the dac bench printed a step of 9e-5 mV.
+
+- Cause: gated from vpc, the helper's pull-up follows the core's PMOS gate and is strongest while Newton's first iterations hold the core near zero, which steers the forcing loop into its off state.
+- Fix: the helper is gated from nb1, and every dac and dacref operating point must also hold fx above 0.3 V. Gmin stepping converges again (8 s for the stage).
+
+## 42 Source stepping first in the fast range of the dac bench
+
+The dac bench went straight to source stepping in the fast range (Section 34). At ss, 1.08 V, -10 C that failed every time, and the fallback landed off the balance (fx 0.66 V, dV 42 to 47 mV) before the gmin retry.
+
+- Fix: gmin stepping first in both ranges, straight source stepping only as the retry of a point that lands off balance, and `optran 1 1 1 0 10u 0`, so that a point which no stepping finds fails the run at once instead of taking the transient fallback. Every point then converges by gmin stepping at tt, ss_cold and ff_hot at -10 and 70 C, at fs_cold_low and sf_cold_high, and in two mismatch samples at tt, with figures equal in every printed digit.
+
+## 43 Newton's first step from the DAC reference's replica chains
+
+From the node sets, Newton gave NaN within its first iterations, even on the bias cell alone and even with no node sets at all.
+
+- Cause: the two chains of 16 triode devices in the replica (Mra, Mrb, bulk on rt) with Pcb, Ncb and Mcb. With node sets on all 30 inner chain nodes at their solution, Newton converges in 0.4 s, but a uniform setting or a ramp of 1 mV a node still gives NaN, so the chain nodes must start within a few millivolts of their solution, closer than fixed node sets hold over process and supply.
+- Not mended in the circuit. The replica is reworked for its mismatch in a later step. Gmin stepping finds every point (Section 42).
+- Tried and not taken: the code bits and the range from one swept source, so that a `dc` sweep continues from the first point. On the bias cell alone it works. On the stage each segment failed once and fell back to gmin stepping for steps of 0.05 to 1 code, and the run cost stayed at 22 to 27 s.
+
+## 44 Whole-stage run stopped at done
+
+The stage run stopped advancing at 368.12 us as done rose, with d_cosim printing "XSPICE time is behind vtime", until its 30-minute limit on one machine, while it finished on another (drawn-design review, F3).
+
+- Cause: when the logic changes an output inside an analog step longer than the d_cosim model's 10 ps delay, d_cosim asks ngspice to cut the step back to just after the edge. With the stage clock running, ngspice rejected that cut step and retried at an earlier time, so Verilator had already run past an edge that the analog time had not reached, and neither can undo a step. Which steps are rejected depends on rounding, so it differs between machines.
+- Fix: once the stage clock runs, ngspice takes a breakpoint 5 ps after every rising edge of the logic clock, so no cut is needed, and the run goes in chunks of 2,000 steps and fails if a chunk moves time by less than 10 ns. The clock starts 1.5 periods before trim is released and the run ends 1.8 us after done. The old design then ran in 8.4 CPU minutes against 19.3, with a gain error of 0.3915 % against 0.3919 % and code 32, with no "behind" message.
+- Tried and not taken: breakpoints from reset onwards tripled the run (98,000 points, 13 CPU minutes). Steps of 0.5 us in the search ended in "Timestep too small" at a decision, on the DAC reference's HBT, so the search keeps 20 ns steps.
+
+## 45 Trim search on static answers
+
+The 40 transient trim searches cost 134 CPU minutes in CI (drawn-design review, E5).
+
+- Fix: the logic's RTL runs in Icarus and gets the comparator level of each trial code from an ngspice operating point of the stage at that code, with trim high, from one ngspice process in pipe mode. The found code is held at 27, -10 and 70 C by operating points. The first sample of each range also runs the full co-simulated transient search, and the run fails unless it ends on the same code.
+- Failures met on the way: operating points without node sets fell back to a transient point that returned NaN after minutes, so the node sets of every node come from one power-up transient of the same sample, and ngspice's transient fallback is cut to 2 ns and counted as a failure. With the former op-amp the fast-range sample-phase points failed every stepping method even from their own converged state, so that range held its code in short power-up transients. In chunks with `stop when v(done)` the transient search jumped back in time at done, so it keeps a plain run with its own time limit.
+- Four runs at tt (two samples a range) took 6.8 CPU minutes against 14.6 on the former op-amp, with the same codes as the transient searches.
+
+## 46 Output sink behind a gate filter
+
+The drawn op-amp's output sink was 160 units of 16 um by 2 um in three stacked rows behind a 2 um by 48 um gate filter, about 5,100 um2 of gate. Every output step kicked the sink's gate by 15 to 20 mV, which recovered over microseconds: droop of 0.16 to 0.28 mV/us (fast) and 0.21 to 0.43 mV/us (slow), a slow-range step still 0.22 mV short 1.5 us into the phase at ss_cold, and 320 of the extracted op-amp's 404 MOS instances (drawn-design review, F1 and F3).
+
+- Fix: the sink M8 (80 um by 2 um, 8 fingers) stands on a short, wide triode row M9 (120 um by 0.13 um) with the same gate, and its gate line vbo is a diode-connected quarter copy of the pair (M8r over M9r) fed by four vbp units of the op-amp's own, with no filter. The gate line's time constant is 2.9 to 3.2 ns (fast) and 7.9 to 10.2 ns (slow) at the three corners (opamp_op, extracted op-amp), and the extraction has 114 MOS instances.
+- A single sink held only about 25 dB, and with it the loop read 66.4 dB at tt (fast range), on the row. A lower row at L 2 um damped the sink too little (about 34 uS of output conductance). The short triode row cuts the sink's output conductance from about 61 to about 22 uS at tt for the same gate area.
+- The same-gate stack leaves little room for M8: with out at rest near 0.30 V, M8's Vdsat stays at 0.15 to 0.22 V whatever its width, and every extra dB from the stack costs M8 margin. Wider upper rows (120 um and 160 um at L 2 um) read 25 to 42 mV of margin on M8 at tt, ff and ss in a bench of the sink alone, so the row was kept at 80 um.
+
+## 47 Cascode bias legs over range and corner
+
+The self-cascode vcp left the mirror's drain 0.36 V below vdd at ff_hot in the fast range and 0.15 V in the slow range: -80.8 mV of saturation margin on M6a (fast, ff_hot) and -11.0 mV on M5a (slow, ss_cold) (drawn-design review, F2).
+
+- A leg scaled by 8 with the range starves the slow range: a self-cascode gives about n Ut ln(ratio) in weak inversion but grows with overdrive in strong inversion, while the kit's vdss has a floor of 0.12 to 0.15 V. Mixing a fixed current of core units into the legs (vcn three units in both ranges and five more in the fast range, vcp one more unit through Mcpx in both ranges) raised M3 from 22 to 78 mV in the slow range at tt.
+- Replica legs (Mdn a copy of an M4 finger, Mdp of M6 with its bulk on its source) meet both rows at tt (64.5 and 81.3 mV, extracted) and ss_cold (54.2 and 52.8 mV), but not at ff_hot (-40.1 mV fast and -33.8 mV slow, M6b).
+- Cause at ff_hot: on the mirror's diode side Vsg5 = Vsd5 + Vsd6a, so the headroom to share is Vsg5 - vdss5 - vdss6, which must reach 100 mV for 50 mV on each. In the slow range at ff_hot Vsg5 is near 0.35 V against a vdss floor of 0.12 to 0.15 V a device, and a mirror dense enough for the slow range squeezes M4 and M3 below o1 at 1.08 V in the fast range, with the range's current ratio of 8.
+- Attempts (schematic, least margin fast and slow at tt, ss_cold and ff_hot): M5 at W 24 um, 41/46, 56/53 and -98/-71 mV. Mdpt at W 2 um with Mdp's bulk on vdd, -5/45, -11/32 and 3/33 mV. M7 at W 14 um, 64/84, 54/52 and 18/-24 mV. None was kept. The rows need a vcp leg whose drop follows Vdsat of M5 and stays flat over corners: the present leg puts the mirror's drain 0.30, 0.39 and 0.49 V below vdd against about 0.36, 0.38 and 0.40 V wanted. Both rows stay pending.
+
+## 48 Cascodes and second stage at 1.08 V and 70 C
+
+- M4 at L 0.5 um (for first-stage gain) pushed the cascodes into triode at ss, 1.08 V, 70 C: M4b at -35 mV and 65.7 dB, because the folding node rose with the new replica. Widening Mdt from 1.7 to 2.2 um lowered the folding node and gave 70.3 dB there.
+- At fs, 1.08 V, 70 C the loop read 59.4 dB and 53.8 degrees with M4 in triode. M7 at W 24 um mended it (66.6 dB, 58.4 degrees) but cut the margin at ff_hot to 55.9 degrees. M7 stays at W 21 um to hold the locked phase-margin row, which leaves that crossing at 63.9 dB (fast range, pending).
+- PMOS fingers wider than about 20 um raise |Vth| by about 0.15 V in the kit's model. A copy of M6 drawn as 2 fingers of 24 um read margins 40 to 80 mV off from the schematic's 12 um fingers, so the layout keeps the schematic's finger widths.
+
+## 49 Droop from the input pair's gate current
+
+With the new sink the fast-range droop at ff_hot was still 0.18 mV/us on the extracted op-amp (0.236 on the schematic), against 0.1 mV/us.
+
+- Cause: M1a's gate tunnelling current, mostly at the gate-to-source overlap (94, 22 and 6 pA at ff_hot, tt and ss_cold), charges the floating x node in the amplify phase. Narrowing the pair does little, because Vsg rises with it.
+- Fix: M1c, a PMOS of 80 um by 0.13 um with its gate on inn and drain, source and well on vss, draws 85, 16 and 3 pA back out of x, always less than M1a gives, so the residual keeps one sign.
+- A second share came from vcn's 4 pF decoupling device: the output step kicks vcn through the cascodes, and vbp and the tail follow into x through Cgs, with a recovery of tens of ns inside the droop window. Holding single bias lines with 1 uF in scratch runs read 0.111 (vcp), 0.085 (vbn), 0.066 (vcn) and 0.063 mV/us (vbp). Mcdn at 2 um by 2 um (about 40 fF) gives 0.071 mV/us at ff_hot and raised the margin there from 58.2 to 62.1 degrees. Mcdn removed altogether lost the slow-range operating point at ss_cold (transient fallback, time step too small), a fragility whose cause was not traced.
+- Cc grew to 1.46 pF (two halves of 22 um, because Magic's MIM generator stops at 30 um a side) for the margin at ff_hot. The fast settling at ss_cold is 130.6 ns against 150 ns, so the stretch row of 100 ns moved further off (110 ns before).
+
+## 50 Gain bench's bias copy apart from the bias cell
+
+The op-amp's own configuration read 65.5 dB at ff_hot (fast range) against 66 dB. Its bench biases the op-amp from copies of the bias cell's legs, and the copy of vcp's lower device was L 1.3 um against 1 um in the cell, so the mirror's drain sat about 0.1 V lower. With the copy matched the bench reads 68.5 dB.
+
+## 51 Trim window moved by the op-amp's own offset
+
+With the lean op-amp the dac bench read an offset of 0.50 to 0.83 mV at the mid code in the fast range (0.37 to 0.41 mV slow), and with the window's ends measured from zero dac_trim_pos_fast fell to 14.52 mV at ss_cold, 70 C (`signoff sim signoff/jesca.toml dac --corner tt,ss_cold,ff_hot --samples 0 -j 6`), while its negative end rose to 15.75 mV.
+
+- Cause: the bench measured the window from zero, so the op-amp's systematic offset, which the trim cancels like any other, moved the window (drawn-design review, F5).
+- Fix: each end is measured from the offset at zero differential current from the DAC, the mean of codes 31 and 32, which the bench prints on its own as off_zero. At tt the ends are then 15.25 and 15.23 mV (fast) and 15.21 and 15.20 mV (slow) at worst over -10 and 70 C.
+
+## 52 Logic testbench: slow-range cases near a level after the refit
+
+With the model refitted on the lean op-amp, level_16_below and level_48_above pass in the fast range, where the kick of Section 27 had slowed them, but miss in the slow range, one code off (`signoff sim signoff/jesca.toml logic --corner tt`).
+
+- Not the fitted kick: with KICK_SLOW set to zero in a scratch copy of the parameters both still miss. Not the decision wait: with WAIT_SLOW at 5,000 cycles in a scratch copy of the testbench and the RTL both still miss.
+- The fit moved the slow range's DC gain from 20,400 to 27,500 and its unity-gain frequency from 97.9 to 87.6 Mrad/s (Cc grew to 1.46 pF). The cause is not traced, and both cases stay listed as misses.
