@@ -84,9 +84,13 @@ def settle(time, clock, output, step, band, input_step):
         raise MeasureError(f"only {len(windows)} amplify phases were recorded")
     finals = [value_at(time, output, stop) for _, stop in windows]
     starts = [value_at(time, output, start) for start, _ in windows]
-    full = [index for index in range(1, len(windows)) if abs(finals[index] - starts[index]) >= 0.75 * step]
-    if not full:
+    # Full steps are judged against the largest one recorded, so that a stage
+    # of another gain still tells its two input steps apart.
+    sizes = {index: abs(finals[index] - starts[index]) for index in range(1, len(windows))}
+    largest = max(sizes.values(), default=0.0)
+    if largest < 0.75 * step:
         raise MeasureError("no amplify phase carries a full output step")
+    full = [index for index, size in sizes.items() if size >= 0.75 * largest]
     times = [last_exit(time, output, *windows[index], finals[index], band) - windows[index][0] for index in full]
     last = full[-1]
     partner = last - 1 if last - 1 >= 1 and last - 1 not in full else last + 1

@@ -68,6 +68,9 @@ xadc vdd vss out p1 p2 p2b vcm adc_load
 .tran 0.5n 385u 0 20n
 .save v(clkin) v(xadc.s) v(done) v(fail) v(trim_a) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(vdd)
 
+* KLU solves the stage about a third faster than Sparse 1.3, with the same figures
+.option klu
+
 .control
 * The run goes on in chunks of accepted steps, and each chunk must move time
 * on by 10 ns at least, so a run that stops advancing ends at once. It ends

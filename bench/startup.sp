@@ -50,6 +50,9 @@ ssoff xdut.xbias.su vss soff 0 swoff
 .save @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]
 .save @n.xdut.xbias.xms.nsg13_lv_nmos[ids] @n.xdut.xbias.xmpu.nsg13_lv_pmos[ids] v(vdd)
 
+* KLU solves the stage about a third faster than Sparse 1.3, with the same figures
+.option klu
+
 .control
 * target: full supply at once, start-up gate tied low after 5 us
 alterparam tramp=10p
@@ -66,10 +69,11 @@ meas tran startup_held_na find held_na at=15u
 set core_ref = $&core_ref_end
 alterparam toff=1
 
-* 1 us ramp
+* 1 us ramp, resolved by steps of at most 5 ns: at 25 ns the step collapsed on
+* the DAC reference's HBT at ss_cold with the start-up branch left on
 alterparam tramp=1u
 reset
-tran 10n 11u 0 25n uic
+tran 10n 11u 0 5n uic
 let core = (@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]) * 1e6
 let branch = (abs(@n.xdut.xbias.xms.nsg13_lv_nmos[ids]) + abs(@n.xdut.xbias.xmpu.nsg13_lv_pmos[ids])) * 1e6
 let target = core * 0 + $core_ref

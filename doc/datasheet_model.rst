@@ -11,15 +11,16 @@ gain. The op-amp is a DC gain with the complex pole pair of the
 current-buffer equations (w0 and zeta for each load and range), limited by
 its slew rates in both directions. Its input offset adds the trim code through
 the DAC step, with the half unit steered by ``trim``, and an offset that
-follows each output step and recovers over microseconds, the kick of the
-output sink's filtered gate. While ``trim`` is high the op-amp runs open-loop
+follows each output step and recovers with a time constant of its own, the
+kick of a bias line. With the lean op-amp the fitted kick is small (table
+below). While ``trim`` is high the op-amp runs open-loop
 from the rail that the previous code left, and cmp is its output through the
 gate threshold, as the trim logic sees it.
 
 The parameters are fitted by ``signoff sim signoff/jesca.toml model --corner
 tt`` from block simulations of the extracted op-amp and the DAC, and written
 to model/jesca_stage_params.svh, which says so. The fit run on
-the design of commit dff4214 gave the values below.
+the design of commit 7a04404 gave the values below.
 
 .. list-table:: Fitted model parameters at tt
    :header-rows: 1
@@ -28,26 +29,30 @@ the design of commit dff4214 gave the values below.
      - Fast range
      - Slow range
    * - DC gain
-     - 74.6 dB
-     - 86.2 dB
+     - 75.7 dB
+     - 88.8 dB
    * - Unity-gain frequency
-     - 76.6 MHz
-     - 15.6 MHz
+     - 65.2 MHz
+     - 13.9 MHz
    * - Pole pair, sample load (f0, zeta)
-     - 304 MHz, 0.31
-     - 66 MHz, 0.27
+     - 288 MHz, 0.45
+     - 67 MHz, 0.29
    * - Pole pair, amplify load (f0, zeta)
-     - 173 MHz, 0.50
-     - 41 MHz, 0.27
+     - 153 MHz, 0.44
+     - 42 MHz, 0.25
    * - Slew rate, rising and falling
-     - 45.2 and 22.4 V/us
-     - 13.3 and 2.5 V/us
+     - 38.2 and 20.9 V/us
+     - 11.1 and 2.9 V/us
    * - DAC step, half unit
-     - 0.480 mV, -0.240 mV
-     - 0.482 mV, -0.239 mV
+     - 0.477 mV, -0.238 mV
+     - 0.484 mV, -0.240 mV
    * - Offset after a step, recovery
-     - -1.08 mV/V, 4.9 us
-     - -0.82 mV/V, 1.4 us
+     - -0.008 mV/V, 5 us
+     - -0.37 mV/V, 40 us
+
+The slow range's recovery sits at the fit's upper bound of 40 us: over a
+2 us phase the fit sees only a slope, which the droop row holds at
+0.008 mV/us at tt.
 
 To use the model, compile it with Icarus Verilog 13 (``iverilog -g2012 -I
 model``) in place of the stage. It integrates in fixed steps of 0.05 ns
@@ -58,8 +63,9 @@ offset is given by OFFSET_EXTRA, or during a run through the variable
 and no mismatch of its own. Its 0.1 % settling time is compared with the
 transistors' at tt by the rows model_fast and model_slow of Section 4.
 
-Long settling sweeps run on the model (``make model-sweep``, with the fit run
-on the design of commit dff4214). Over steps of 0.05 V to 0.6 V, codes 0, 16,
+Long settling sweeps run on the model (``make model-sweep``). The figures
+below are those of the former fit, run on the design of commit dff4214, with
+the filtered sink gate, and the sweep was not rerun on the present fit. Over steps of 0.05 V to 0.6 V, codes 0, 16,
 32, 48 and 63 and both ranges, every one of the 120 cases settled to 0.1 %
 within the clock phase: 77.0 to 91.7 ns in the fast range, longest for the
 0.05 V step, and 1062 to 1117 ns in the slow range. The trim code moves these

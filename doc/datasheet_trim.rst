@@ -26,15 +26,14 @@ stuck-low comparator does. Such a search ends at code 63 with ``fail`` set.
 Through the logic the negative end of the trim range therefore lies about
 half a step short of the DAC's own end of 15 mV (Section 9).
 
-Near a code level the decision is slower than the wait was sized for. Every
-output step kicks the gate of the op-amp's output sink, and the kick follows
-the slope of the output, so the open-loop output approaches its final level
-about 3.5 times more slowly in the fast range. In scratch runs of the logic
-testbench on the stage model (fast range, fit of commit 4ae8b6d), a residual 0.15 LSB
-(0.072 mV) past a code level gave the neighbouring code and one of 0.20 LSB
-(0.096 mV) gave the right one, against 0.06 mV in the offset budget. A
-residual inside that band can give the neighbouring code, which leaves the
-trimmed offset within about 0.34 mV at 27 C.
+Near a code level the decision takes longest. With the lean op-amp the
+output step no longer kicks the output sink's gate, and in the logic
+testbench on the stage model (fit of commit 7a04404) a residual 0.05 LSB past
+a code level gives the right code in the fast range. In the slow range the
+same cases end one code off, which leaves a residual of about 0.55 LSB
+(0.27 mV) at 27 C. Neither the fitted kick nor a longer slow
+decision wait mends them, and their cause is not traced (JESCA design
+failures, Section 52).
 
 The waits are parameters of jesca_trim, counted in cycles of the 20 MHz
 clock. The times below follow from them.

@@ -73,6 +73,20 @@ def test_settle_refuses_steps_outside_the_amplify_phase():
         measure.settle(time, clock, shifted, 0.4, 0.4e-3, 0.05)
 
 
+def test_settle_tells_the_steps_apart_at_another_gain():
+    # a gain of 6 makes the smaller step 0.3 V, three quarters of the nominal 0.4 V
+    time, clock, output = clocked_record([10e-9], steps=(0.6, 0.3))
+    worst, gain = measure.settle(time, clock, output, 0.4, 0.4e-3, 0.05)
+    assert gain == pytest.approx(6.0, rel=1e-3)
+    assert worst == pytest.approx(10e-9 * math.log(0.6 / 0.4e-3), rel=0.01)
+
+
+def test_settle_refuses_a_record_without_a_full_step():
+    time, clock, output = clocked_record([10e-9], steps=(0.25, 0.125))
+    with pytest.raises(measure.MeasureError):
+        measure.settle(time, clock, output, 0.4, 0.4e-3, 0.05)
+
+
 def test_gain_sign_follows_the_larger_step():
     time, clock, output = clocked_record([5e-9], steps=(0.4, 0.2))
     _, gain = measure.settle(time, clock, output, 0.4, 0.4e-3, 0.05)

@@ -386,3 +386,17 @@ With the model refitted on the lean op-amp, level_16_below and level_48_above pa
 
 - Not the fitted kick: with KICK_SLOW set to zero in a scratch copy of the parameters both still miss. Not the decision wait: with WAIT_SLOW at 5,000 cycles in a scratch copy of the testbench and the RTL both still miss.
 - The fit moved the slow range's DC gain from 20,400 to 27,500 and its unity-gain frequency from 97.9 to 87.6 Mrad/s (Cc grew to 1.46 pF). The cause is not traced, and both cases stay listed as misses.
+
+## 53 Planted faults that crashed instead of failing their rows
+
+The CI run of f680719 (clean clone beside the shared folder, 15 min 12 s, 111.6 CPU minutes) ended in SIGNOFF FAIL on two planted faults, whose benches stopped with errors rather than failing their rows, and a crash is no catch.
+
+- cs_units_doubled: with six Cs units the stage amplifies by 6, so its two input steps give 0.6 V and 0.3 V, and the smaller one reached 0.75 of the nominal 0.4 V, where the settling measurement counted it as a full step and found no smaller step beside the last full one. Fix: full steps are judged against the largest step recorded (bench/measure.py, with a known-answer test at a gain of 6). The fault then reads 33.2 % (fast) and 33.4 % (slow) against 15 % (`signoff sim signoff/jesca.toml model --corner tt` on a patched copy).
+- startup_gate_vdd: with the start-up device held on, the 1 us ramp of the startup bench stopped with "Timestep too small" on the DAC reference's HBT at ss_cold, fast range off. Fix: that record takes steps of at most 5 ns against 25 ns. The patched copy then reads 10 us in both rows at ss_cold, and the design's own figures move by at most 0.02 us (startup_cold_low 2.0085 us against 2.0237 us at ff_hot).
+
+## 54 KLU in the operating-point and long transient benches
+
+To keep CI within its 120 CPU minutes, the dac, startup, supply and stage benches use ngspice's KLU solver. A dac run took 27 s against 38 s, with every printed figure equal at ss_cold and ff_hot, and the stage run 247 s with the same gain error (0.0893 %).
+
+- Not taken in the trim bench: with KLU the static search stopped on "singular matrix" at its operating points (codes 48 and 36 at tt), which Sparse 1.3 solves.
+- Not taken in the settle benches: the fast range's droop at tt moved from 0.0345 to 0.0442 mV/us, a slope of a few microvolts over the window, so the row keeps the solver it was met with. The noise bench keeps Sparse 1.3 too, because KLU breaks .noise.
