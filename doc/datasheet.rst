@@ -155,8 +155,9 @@ simulated with the bench sources behind real impedances (vin 500 ohm, vref
 
 The sign-off corners are tt (1.2 V, 27 C, typical passives), ss_cold (ss,
 1.08 V, -10 C, wcs passives) and ff_hot (ff, 1.32 V, 70 C, bcs passives). The
-crossings of these ranges (ss at 70 C, ff at 1.08 V, each process with the
-opposite passives) were run outside CI, and their table is kept in the
+crossings of these ranges (ss at 70 C, ff at 1.08 V, the skewed processes fs
+and sf at their hard extremes, each process with the opposite passives) were
+run outside CI, and their table is kept in the
 project's crossing corners record.
 
 4 Electrical characteristics
@@ -178,7 +179,10 @@ the slowest corner.
 
 Figure 2 shows the loop gain of the op-amp in its sample loop (feedback
 factor 1) and its amplify loop (feedback factor about 0.2) at tt, broken at
-the output by Tian's method.
+the output by Tian's method. The amplify loop's phase dips near 15 kHz
+because the testbench sets the floating x node with a 10 Mohm resistor across
+Cf, which raises the feedback factor towards 1 below about 30 kHz. The dip
+belongs to the testbench, not to the op-amp.
 
 .. figure:: loop.png
 

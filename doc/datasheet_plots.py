@@ -183,7 +183,7 @@ def plot_loop(run, label):
 # ---------------------------------------------------------------- offset
 def plot_offset(run, label):
     samples = {}
-    for log in sorted((run / "trim").glob("tt_fast_*_sample_*/run.log")):
+    for log in sorted((run / "trim").glob("tt_fast_*_sample_*/command.log")):
         match = re.search(r"tt_fast_(\d)_sample_(\d+)", str(log))
         figures = dict(re.findall(r"^(vos_untrimmed_mv|vos_trimmed_mv) = (\S+)", log.read_text(), re.M))
         if len(figures) == 2:

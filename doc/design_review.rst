@@ -166,7 +166,10 @@ failures.
          sink's filtered gate line: 0.43 mV/us of              a diode-connected quarter copy (M8r, M9r) on     corner; opamp_op prints the gate line's
          droop at ss_cold (slow), a doublet in the             four vbp units, no filter (Design failures,      time constant; rows model_fast, model_slow
          loop phase                                            Section 46). Droop from the pair's gate current  and logic_bench after the refit
-                                                               cancelled by M1c, vcn decap cut (Section 49)
+                                                               cancelled by M1c, vcn decap cut (Section 49).
+                                                               The phase dip near 15 kHz is the loop bench's
+                                                               DC resistor across Cf, not a doublet of the
+                                                               op-amp (Section 55)
    F2    Cascode biases do not follow the range:     high      Replica legs for vcp and vcn with a fixed share  rows opamp_sat_fast and opamp_sat_slow,
          -80.8 mV on M6a (fast, ff_hot), -11.0 mV              of core units in both ranges. Met at tt and      pending at ff_hot; the opamp_op lines of
          on M5a (slow, ss_cold)                                ss_cold, not at ff_hot, where the mirror's       the crossings table

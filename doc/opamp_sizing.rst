@@ -344,5 +344,8 @@ fast range and 4,000 cycles (200 us) in the slow range, after a bias wait of
 2,000 cycles. A search of eight decisions (six bits and the checks at C - 1
 and C + 2) therefore ends after 0.34 ms (fast) or 1.70 ms (slow) from reset.
 The waits were fixed from one seed of each range on the first-cut op-amp
-(schematic), which took 21 s (fast) and 42 s (slow) with
-``signoff sim signoff/jesca.toml trim --corner tt --samples 2 -j 2``.
+(schematic). The trim bench now runs the logic against the comparator's
+static answers, one operating point a trial code, and keeps one transient
+search a range for the decision timing. On the lean op-amp each of those two
+transient searches ends on the same code as the static search of its sample
+(CI run of a42f513).

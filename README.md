@@ -25,63 +25,92 @@ JESCA is a switched-capacitor gain stage of +4 and ADC driver for the ECG and PP
 
 ## 2 Results
 
-The tables below are signoff's own results tables from the CI run of commit d980a5e (`.ci/run` in a clean clone with nothing beside it, with an empty HOME, 27 min 45 s on 8 cores), copied unchanged. The stage's configuration ended in SIGNOFF OPEN, every row and planted fault that it missed being on the pending list, and the configurations of the two drawn cells in SIGNOFF PASS. Three of the stage's four planted faults were caught (the start-up gate, six Cs units against the model, fail left out of the logic's reset); the fourth aims at the logic testbench row, which misses without it, so it cannot be judged. signoff also noted operating points that converged only through ngspice's transient fallback: one dac run at ss_cold, -10 C, whose forcing loop the bench found in balance, the five mismatch samples of the dac rows at -10 C that gave no value, and one hold run of the trim bench (slow range, sample 7), whose forcing loop the bench also found in balance. The stage rows simulate the op-amp extracted from its layout, with the trim DAC and the other blocks from their schematics, so signoff's status column names the schematic. The model rows compare the real-number model with those transistors, the logic rows run the RTL in Icarus Verilog, and the flow rows time the routed gates of the stock flow. Every figure is the worst over the row's corners, temperatures and samples, and rows that are not met stand in signoff/pending with their reasons.
+The tables below are signoff's own results tables from the CI run of commit a42f513 (`.ci/run` in a clean clone beside the shared folder, with an empty HOME, 15 min 41 s of wall time and 116.2 CPU minutes on 8 cores, measured by `/usr/bin/time`), copied unchanged. The stage's configuration ended in SIGNOFF OPEN, every row and planted fault that it missed being on the pending list, and the configurations of the two drawn cells in SIGNOFF PASS. Three of the stage's four planted faults were caught (the start-up gate, six Cs units against the model, fail left out of the logic's reset). The fourth aims at the logic testbench row, which misses without it, so it cannot be judged. No operating point came from ngspice's transient fallback. The stage rows simulate the op-amp extracted from its layout, with the trim DAC and the other blocks from their schematics, so signoff's status column names the schematic. The model rows compare the real-number model with those transistors, the logic rows run the RTL in Icarus Verilog, and the flow rows time the routed gates of the stock flow. Every figure is the worst over the row's corners, temperatures and samples, and rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Fast range, 0.1 % settling of a 0.4 V output step (transistors) | at most 150 | 110.01 | ns | ss_cold | 54.282 | 110.01 | met on the schematic |
-| Slow range, 0.1 % settling of a 0.4 V output step (transistors) | at most 1500 | 1183.5 | ns | ss_cold | 759.61 | 1183.5 | met on the schematic |
-| Fast range, 0.1 % settling within 100 ns (stretch) | at most 100 | 110.01 | ns | ss_cold | 54.282 | 110.01 | missed on the schematic (stretch) |
-| Closed-loop gain of the whole stage, fast range (transistors) | at least 3.96, at most 4.04 | 3.9804 | V/V | ff_hot | 3.9804 | 3.9852 | met on the schematic |
-| Whole stage with trim logic: power-up, search, amplify (transistors) | at most 1 | 0.3919 | % | tt | 0.3919 | 0.3919 | met on the schematic |
-| Loop phase margin at feedback factors 1 and 0.2, both ranges (extracted op-amp) | at least 55 | 58.248 | deg | ff_hot beta=1.0 fast=1 | 58.248 | 89.55 | met on the schematic |
-| Open-loop DC gain, both ranges (extracted op-amp) | at least 66 | 70.87 | dB | ff_hot beta=0.2 fast=1 | 70.87 | 86.18 | met on the schematic |
-| Largest input offset after trim, -10 to 70 C, both ranges, code found at 27 C | at most 1 | 0.45493 | mV | tt fast=1 sample 16 | 0.020501 | 0.45493 | met on the schematic |
-| Input offset before trim, both ranges, 27 C (reported) | no limit | 1.7531 | mV | tt fast=0, sigma of 20 samples | 1.6875 | 1.7531 | measured on the schematic (stretch) |
-| Supply current, fast range (transistors) | at most 700 | 434.86 | uA | tt | 434.86 | 434.86 | met on the schematic |
-| Supply current, slow range (transistors) | at most 80 | 56.426 | uA | tt | 56.426 | 56.426 | met on the schematic |
-| Bias start-up after a supply ramp, both ranges (transistors) | at most 5 | 3.0305 | us | ss_cold fast=0 | 0.8522 | 3.0305 | met on the schematic |
-| Slow range input-referred noise, 0.5 Hz to 10 MHz, estimate from .noise | at most 150 | 96.874 | uV | ff_hot | 83.66 | 96.874 | met on the schematic (stretch) |
-| Model against transistors, 0.1 % settling time, fast range | at most 15 | 2.612 | % | tt | 2.612 | 2.612 | met on the schematic |
-| Model against transistors, 0.1 % settling time, slow range | at most 15 | 5.712 | % | tt | 5.712 | 5.712 | met on the schematic |
-| Trim logic bench around the model: failed checks | at most 0 | 5 |  | tt | 5 | 5 | missed |
+| Fast range, 0.1 % settling of a 0.4 V output step (transistors) | at most 150 | 130.63 | ns | ss_cold | 66.314 | 130.63 | met on the schematic |
+| Slow range, 0.1 % settling of a 0.4 V output step (transistors) | at most 1500 | 650.89 | ns | ss_cold | 309.81 | 650.89 | met on the schematic |
+| Fast range, 0.1 % settling within 100 ns (stretch) | at most 100 | 130.63 | ns | ss_cold | 66.314 | 130.63 | missed on the schematic (stretch) |
+| Closed-loop gain of the whole stage, fast range (transistors) | at least 3.96, at most 4.04 | 3.9938 | V/V | ff_hot | 3.9938 | 3.997 | met on the schematic |
+| Whole stage with trim logic: power-up, search, amplify (transistors) | at most 1 | 0.0893 | % | tt | 0.0893 | 0.0893 | met on the schematic |
+| Loop phase margin at feedback factors 1 and 0.2, both ranges (extracted op-amp) | at least 55 | 62.106 | deg | ff_hot beta=1.0 fast=1 | 62.106 | 89.177 | met on the schematic |
+| Open-loop DC gain, both ranges (extracted op-amp) | at least 66 | 68.725 | dB | ff_hot beta=0.2 fast=1 | 68.725 | 90.526 | met on the schematic |
+| Largest input offset after trim, -10 to 70 C, both ranges, code found at 27 C | at most 1 | 0.44528 | mV | tt fast=1 sample 17 | 0.0183 | 0.44528 | met on the schematic |
+| Input offset before trim, both ranges, 27 C (reported) | no limit | 0.75589 | mV | tt fast=0, sigma of 20 samples | 0.65848 | 0.75589 | measured on the schematic (stretch) |
+| Supply current, fast range (transistors) | at most 700 | 454.74 | uA | tt | 454.74 | 454.74 | met on the schematic |
+| Supply current, slow range (transistors) | at most 80 | 67.44 | uA | tt | 67.44 | 67.44 | met on the schematic |
+| Bias start-up after a supply ramp, both ranges (transistors) | at most 5 | 1.5839 | us | ss_cold fast=0 | 1.1817 | 1.5839 | met on the schematic |
+| Slow range input-referred noise, 0.5 Hz to 10 MHz, estimate from .noise | at most 150 | 94.918 | uV | ff_hot | 80.491 | 94.918 | met on the schematic (stretch) |
+| Model against transistors, 0.1 % settling time, fast range | at most 15 | 2.303 | % | tt | 2.303 | 2.303 | met on the schematic |
+| Model against transistors, 0.1 % settling time, slow range | at most 15 | 2.82 | % | tt | 2.82 | 2.82 | met on the schematic |
+| Trim logic bench around the model: failed checks | at most 0 | 3 |  | tt | 3 | 3 | missed |
 | Trim logic reset test in Icarus: unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Trim logic, stock OpenROAD flow: routing and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Trim logic at 20 MHz: worst setup slack, slow and fast corners | at least 0 | 38.047 | ns | tt | 38.047 | 38.047 | met |
 | Trim logic at 20 MHz: worst hold slack, slow and fast corners | at least 0 | 0.127 | ns | tt | 0.127 | 0.127 | met |
-| Trim DAC, negative end of the trim window, fast range (transistors) | at least 15 | 14.852 | mV | ss_cold temp=70 | 14.852 | 15.465 | missed on the schematic |
-| Trim DAC, positive end of the trim window, fast range (transistors) | at least 15 | 15.359 | mV | ss_cold temp=-10 | 15.359 | 16.441 | met on the schematic |
-| Trim DAC step referred to the input, fast range (transistors) | at least 0.469, at most 0.5 | 0.49634 | mV | ff_hot temp=70 | 0.47506 | 0.49634 | met on the schematic |
-| Trim DAC, negative end of the trim window, slow range (transistors) | at least 15 | 15.033 | mV | ss_cold temp=70 | 15.033 | 15.875 | met on the schematic |
-| Trim DAC, positive end of the trim window, slow range (transistors) | at least 15 | 15.226 | mV | tt temp=70 | 15.226 | 15.842 | met on the schematic |
-| Trim DAC step referred to the input, slow range (transistors) | at least 0.469, at most 0.5 | 0.49557 | mV | ff_hot temp=-10 | 0.47347 | 0.49557 | met on the schematic |
-| Trim DAC, negative end of the trim window, fast range, 20 mismatch samples (transistors) | at least 15 |  | mV |  |  |  | not measured |
-| Trim DAC, positive end of the trim window, fast range, 20 mismatch samples (transistors) | at least 15 |  | mV |  |  |  | not measured |
-| Trim DAC step referred to the input, fast range, 20 mismatch samples (transistors) | at least 0.469, at most 0.5 |  | mV |  |  |  | not measured |
-| Trim DAC, negative end of the trim window, slow range, 20 mismatch samples (transistors) | at least 15 |  | mV |  |  |  | not measured |
-| Trim DAC, positive end of the trim window, slow range, 20 mismatch samples (transistors) | at least 15 |  | mV |  |  |  | not measured |
-| Trim DAC step referred to the input, slow range, 20 mismatch samples (transistors) | at least 0.469, at most 0.5 |  | mV |  |  |  | not measured |
-| DAC reference flat voltage dV at ss, 1.08 V, -10 C (transistors) | at least 15.1, at most 16.05 | 15.796 | mV | ss_cold | 15.796 | 15.796 | met on the schematic |
-| Drift of the ADC capacitor over the last half of the amplify phase, fast range (transistors) | at most 0.1 | 0.28276 | mV/us | ss_cold | 0.15979 | 0.28276 | missed on the schematic |
-| Drift of the ADC capacitor over the last half of the amplify phase, slow range (transistors) | at most 0.1 | 0.4293 | mV/us | ss_cold | 0.20958 | 0.4293 | missed on the schematic |
-| DAC reference flat voltage dV 90 us after a start from zero, fast range (transistors) | at least 15.1, at most 16.05 | 15.796 | mV | ss_cold | 15.552 | 15.796 | met on the schematic |
-| Op-amp, least Vds - Vdsat over its devices, fast range (schematic) | at least 50 | -80.82 | mV | ff_hot | -80.82 | 67.11 | missed on the schematic |
-| Op-amp, least Vds - Vdsat over its devices, slow range (schematic) | at least 50 | -10.96 | mV | ss_cold | -10.96 | 5.641 | missed on the schematic |
-| Bias start-up after a supply ramp at 1.08 V and -10 C, both ranges (transistors) | at most 5 | 2.5965 | us | tt fast=0 temp=-10 vdd=1.08 | 2.0352 | 2.5965 | met on the schematic |
+| Trim DAC, negative end of the trim window, fast range (transistors) | at least 15 | 15.147 | mV | ss_cold temp=70 | 15.147 | 15.591 | met on the schematic |
+| Trim DAC, positive end of the trim window, fast range (transistors) | at least 15 | 15.114 | mV | ss_cold temp=-10 | 15.114 | 15.587 | met on the schematic |
+| Trim DAC step referred to the input, fast range (transistors) | at least 0.469, at most 0.5 | 0.47287 | mV | ss_cold temp=70 | 0.47287 | 0.48716 | met on the schematic |
+| Trim DAC, negative end of the trim window, slow range (transistors) | at least 15 | 15.209 | mV | ss_cold temp=70 | 15.209 | 15.938 | met on the schematic |
+| Trim DAC, positive end of the trim window, slow range (transistors) | at least 15 | 15.186 | mV | ss_cold temp=70 | 15.186 | 15.919 | met on the schematic |
+| Trim DAC step referred to the input, slow range (transistors) | at least 0.469, at most 0.5 | 0.49777 | mV | ff_hot temp=-10 | 0.47492 | 0.49777 | met on the schematic |
+| Trim DAC, negative end of the trim window, fast range, 20 mismatch samples (transistors) | at least 15 | 14.64 | mV | tt temp=-10 sample 1 | 14.64 | 15.461 | missed on the schematic |
+| Trim DAC, positive end of the trim window, fast range, 20 mismatch samples (transistors) | at least 15 | 14.652 | mV | tt temp=70 sample 3 | 14.652 | 15.455 | missed on the schematic |
+| Trim DAC step referred to the input, fast range, 20 mismatch samples (transistors) | at least 0.469, at most 0.5 | 0.45829 | mV | tt temp=70 sample 3 | 0.45829 | 0.48304 | missed on the schematic |
+| Trim DAC, negative end of the trim window, slow range, 20 mismatch samples (transistors) | at least 15 | 14.411 | mV | tt temp=70 sample 1 | 14.411 | 16.05 | missed on the schematic |
+| Trim DAC, positive end of the trim window, slow range, 20 mismatch samples (transistors) | at least 15 | 14.405 | mV | tt temp=70 sample 1 | 14.405 | 16.073 | missed on the schematic |
+| Trim DAC step referred to the input, slow range, 20 mismatch samples (transistors) | at least 0.469, at most 0.5 | 0.45025 | mV | tt temp=70 sample 1 | 0.45025 | 0.50191 | missed on the schematic |
+| DAC reference flat voltage dV at ss, 1.08 V, -10 C (transistors) | at least 15.1, at most 16.05 | 15.793 | mV | ss_cold | 15.793 | 15.793 | met on the schematic |
+| Drift of the ADC capacitor over the last half of the amplify phase, fast range (transistors) | at most 0.1 | 0.07104 | mV/us | ff_hot | 0.02756 | 0.07104 | met on the schematic |
+| Drift of the ADC capacitor over the last half of the amplify phase, slow range (transistors) | at most 0.1 | 0.06436 | mV/us | ff_hot | 0.00051 | 0.06436 | met on the schematic |
+| DAC reference flat voltage dV 90 us after a start from zero, both ranges (transistors) | at least 15.1, at most 16.05 | 15.793 | mV | ss_cold fast=1 | 15.367 | 15.793 | met on the schematic |
+| Phase margin of the DAC reference's forcing loop, both ranges (transistors) | at least 45 | 71.637 | deg | ss_cold fast=0 | 71.637 | 80.996 | met on the schematic |
+| Op-amp, least Vds - Vdsat over its devices, fast range (extracted op-amp) | at least 50 | -40.13 | mV | ff_hot | -40.13 | 64.54 | missed on the schematic |
+| Op-amp, least Vds - Vdsat over its devices, slow range (extracted op-amp) | at least 50 | -33.75 | mV | ff_hot | -33.75 | 81.35 | missed on the schematic |
+| Bias start-up after a supply ramp at 1.08 V and -10 C, both ranges (transistors) | at most 5 | 2.0085 | us | ff_hot fast=1 temp=-10 vdd=1.08 | 1.037 | 2.0085 | met on the schematic |
 
 The op-amp alone, extracted, in its own configuration (DRC and LVS clean, planted layout fault caught):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Op-amp alone, open-loop DC gain with the amplify-phase load, fast range | at least 66 | 69.504 | dB | ff_hot | 69.504 | 74.227 | met |
-| Op-amp alone, open-loop DC gain with the amplify-phase load, slow range | at least 66 | 69.641 | dB | ss_cold | 69.641 | 77.481 | met |
+| Op-amp alone, open-loop DC gain with the amplify-phase load, fast range | at least 66 | 68.459 | dB | ff_hot | 68.459 | 76.751 | met |
+| Op-amp alone, open-loop DC gain with the amplify-phase load, slow range | at least 66 | 72.713 | dB | ff_hot | 72.713 | 76.701 | met |
 
 The trim DAC alone, extracted, in its own configuration (DRC and LVS clean):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Trim DAC alone (drawn), step referred to the op-amp input, fast range | at most 0.5 | 0.49638 | mV | ff_hot | 0.47512 | 0.49638 | met |
-| Trim DAC alone (drawn), step referred to the op-amp input, slow range | at most 0.5 | 0.48783 | mV | ss_cold | 0.48114 | 0.48783 | met |
+| Trim DAC alone (drawn), step referred to the op-amp input, fast range | at most 0.5 | 0.4872 | mV | ff_hot | 0.473 | 0.4872 | met |
+| Trim DAC alone (drawn), step referred to the op-amp input, slow range | at most 0.5 | 0.48889 | mV | ss_cold | 0.48267 | 0.48889 | met |
+
+CI prints the CPU time of each bench from its run folders (doc/cpu_table.py). The same run gave the table below. The remaining 8 CPU minutes of the run went to the netlists, the co-simulation library, the layouts, the tests and the kit-rule script. Planted faults rerun their rows and are listed apart.
+
+| Bench | Runs | CPU minutes |
+|---|---:|---:|
+| jesca/trim | 40 | 29.5 |
+| jesca/dac | 46 | 23.9 |
+| jesca/settle_slow | 3 | 8.1 |
+| jesca/startup | 10 | 6.2 |
+| jesca/model | 1 | 5.7 |
+| jesca/stage | 1 | 5.2 |
+| jesca/faults/startup_gate_vdd/run/startup | 6 | 4.8 |
+| jesca/logic | 1 | 2.9 |
+| jesca/settle_fast | 3 | 2.7 |
+| jesca/faults/trim_fail_not_reset/run/logic | 1 | 2.5 |
+| jesca/faults/cs_units_doubled/run/model | 1 | 2.5 |
+| jesca/flow | 1 | 2.4 |
+| jesca/faults/trim_restart_rising_only/run/logic | 1 | 2.4 |
+| jesca/dacref_start | 6 | 2.0 |
+| jesca/supply | 1 | 1.8 |
+| jesca/loop | 12 | 1.7 |
+| jesca/opamp_op | 3 | 1.5 |
+| jesca_trimdac/dac_step | 3 | 1.5 |
+| jesca/dacref_loop | 6 | 0.3 |
+| jesca/noise | 3 | 0.2 |
+| jesca_opamp/opamp_gain | 3 | 0.1 |
+| jesca/dacref | 1 | 0.1 |
+| Total | 153 | 108.0 |
 
 The datasheet, doc/datasheet.rst, gives these figures with the main curves, the trim timing and the model. The layouts of the two drawn cells are shown below (layout/layout_png.py).
 
@@ -96,6 +125,8 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 Run the main bench, fast-range settling at the typical corner:
 
     make tt
+
+It prints the bench's figures and rows and exits 0 when the bench ran, a missed row included, and fails only when the bench gave no figure.
 
 Run the tests (measurement and kit-rule tests, the kit-rule script on both layouts, then the sign-off of every configuration in signoff/, as CI does):
 

@@ -400,3 +400,10 @@ To keep CI within its 120 CPU minutes, the dac, startup, supply and stage benche
 
 - Not taken in the trim bench: with KLU the static search stopped on "singular matrix" at its operating points (codes 48 and 36 at tt), which Sparse 1.3 solves.
 - Not taken in the settle benches: the fast range's droop at tt moved from 0.0345 to 0.0442 mV/us, a slope of a few microvolts over the window, so the row keeps the solver it was met with. The noise bench keeps Sparse 1.3 too, because KLU breaks .noise.
+
+## 55 Amplify-phase phase dip of the loop plot
+
+The loop plot of the datasheet showed the amplify phase's phase dipping to about -130 degrees near 15 kHz (slow range) and -105 degrees (fast range) before it returned to -90 degrees, which the drawn-design review read as a doublet of the sink's gate line (F1). The lean op-amp's plot (CI run of a42f513) shows the same dip.
+
+- Cause: the loop bench's 10 Mohm resistor from out to x, which sets the operating point of the floating x node, turns the feedback factor from 1 at DC to 0.185 between about 6 kHz (with Cs, Cf and x) and 32 kHz (with Cf), a pole and zero of the bench, not of the op-amp. In a scratch copy of the bench with 1 Gohm the amplify-phase phase at tt (slow range) falls smoothly to -89.0 degrees at 15 kHz against -131.4 degrees with 10 Mohm, and the margins and DC gains are unchanged (`signoff sim signoff/jesca.toml loop --corner tt -j 4` on the copy).
+- Not changed: with 1 Gohm the leakage into x at 70 C, a few picoamperes after the gate-current cancellation, would move the operating point by millivolts, so the bench keeps 10 Mohm and the plot keeps the dip, named as the bench's.
