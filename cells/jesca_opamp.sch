@@ -6,13 +6,13 @@ S {}
 E {}
 T {jesca_opamp.sch  two-stage op-amp, current-buffer compensated} -200 -900 0 0 0.4 0.4 {}
 T {Currents are for the fast range; the slow range runs every branch at one eighth.} -200 -860 0 0 0.25 0.25 {}
-T {tail 80 uA, eight vbp units} 40 -640 0 0 0.2 0.2 {}
+T {tail about 75 uA, eight vbp units} 40 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M0 l=0.5u w=8u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -600 0 0 {name=l1 lab=vbp}
 C {lab_pin.sym} 20 -630 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -600 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -570 0 1 {name=l4 lab=tail}
-T {input pair, gm1 0.64 mS at 40 uA; bulk on its own well at tail} -360 -480 0 0 0.2 0.2 {}
+T {input pair, gm1 0.63 mS at 36 uA; bulk on its own well at tail} -360 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -400 0 0 {name=M1a l=0.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -220 -400 0 0 {name=l5 lab=inn}
 C {lab_pin.sym} -180 -430 0 1 {name=l6 lab=tail}
