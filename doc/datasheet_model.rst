@@ -63,13 +63,12 @@ offset is given by OFFSET_EXTRA, or during a run through the variable
 and no mismatch of its own. Its 0.1 % settling time is compared with the
 transistors' at tt by the rows model_fast and model_slow of Section 4.
 
-Long settling sweeps run on the model (``make model-sweep``). The figures
-below are those of the former fit, run on the design of commit dff4214, with
-the filtered sink gate, and the sweep was not rerun on the present fit. Over steps of 0.05 V to 0.6 V, codes 0, 16,
-32, 48 and 63 and both ranges, every one of the 120 cases settled to 0.1 %
-within the clock phase: 77.0 to 91.7 ns in the fast range, longest for the
-0.05 V step, and 1062 to 1117 ns in the slow range. The trim code moves these
-by less than 2.4 ns and 3.4 ns.
+Long settling sweeps run on the model (``make model-sweep``, with the fit run
+on the design of commit 7a04404, swept on commit a9b9fe7). Over steps of
+0.05 V to 0.6 V, codes 0, 16, 32, 48 and 63 and both ranges, every one of the
+120 cases settled to 0.1 % within the clock phase: 88.9 to 89.3 ns in the
+fast range and 424.5 to 457.3 ns in the slow range, longest for the 0.05 V
+step. The trim code moves these by less than 0.04 ns and 4.2 ns.
 
 .. figure:: model_sweep.png
 
