@@ -19,12 +19,15 @@ The sequence is:
 4. C is applied, ``trim`` falls so the half unit moves to its hold side, and
    after one more stage sample ``done`` rises together with ``fail``.
 
-The check above C is clamped at code 63. While ``trim`` is high the half unit
-shifts the DAC by half a step, so code 63 corrects about 30.5 steps (14.7 mV
-at tt), and a larger negative offset reads low at every code, as a
-stuck-low comparator does. Such a search ends at code 63 with ``fail`` set.
-Through the logic the negative end of the trim range therefore lies about
-half a step short of the DAC's own end of 15 mV (Section 9).
+The checks are clamped at codes 0 and 63. While ``trim`` is high the half
+unit shifts the DAC by half a step, so the search window reaches about 30.5
+steps at one end, and it sits off the held window by the stage's own offset.
+An offset near 15 mV at that end reads alike at every code, as a stuck
+comparator does, and the search ends at code 0 or 63 with ``fail`` set. With
+the model fitted on the present op-amp (offset +0.59 mV in the fast range)
+that is the positive end, where an offset of 15.0 mV ends in ``fail`` in the
+logic testbench. Through the logic one end of the trim range therefore lies
+about half a step short of the DAC's own end of 15 mV (Section 9).
 
 Near a code level the decision takes longest. With the lean op-amp the
 output step no longer kicks the output sink's gate, and in the logic
