@@ -5,7 +5,7 @@
 * The op-amp runs in unity gain with its positive input on vcm, so out - vcm
 * is its input-referred offset, and the DAC's share of it moves by 2 Iu / gm1
 * for each code. The step is the move from code 0 to code 63 over 63, with the
-* half unit on its held (trim low) side. The bias cell and the op-amp are the
+* half units held on opposite sides. The bias cell and the op-amp are the
 * schematic netlists from build/xschem, wrapped here as subcircuits because
 * xschem writes a top cell's own netlist without the subcircuit lines.
 *
@@ -33,12 +33,11 @@ vgnd vss 0 0
 vvcm vcm 0 0.3
 
 * ---------------------------------------------------------------- code pins
-* every bit from 0 to vdd at 1 us, so the code goes from 0 to 63; each pin
-* through 1 kohm
+* every bit from 0 to vdd at 1 us, so the code goes from 0 to 63, halves
+* held; each pin through 1 kohm
 .param fastlevel=1
 vfast fast_s 0 {fastlevel*vdd}
 rfast fast_s fast 1k
-rtrim trim vss 1k
 vc5 c5 0 pwl(0 0 1u 0 1.1u {vdd})
 vc4 c4 0 pwl(0 0 1u 0 1.1u {vdd})
 vc3 c3 0 pwl(0 0 1u 0 1.1u {vdd})
@@ -51,10 +50,12 @@ rc3 c3 code3 1k
 rc2 c2 code2 1k
 rc1 c1 code1 1k
 rc0 c0 code0 1k
+rh1 half1 vdd 1k
+rh0 half0 vss 1k
 
 * ---------------------------------------------------------------- blocks
 xbias  vdd vss fast vbp vbn vcp vcn idac jesca_bias
-xdac   vdd vss code5 code4 code3 code2 code1 code0 trim idac trimp trimn jesca_trimdac
+xdac   vdd vss code5 code4 code3 code2 code1 code0 half1 half0 idac trimp trimn jesca_trimdac
 xopamp vdd vss vcm out out trimp trimn vbp vbn vcp vcn jesca_opamp
 xload  out vss cap_cmim w=16.7e-6 l=16.7e-6
 

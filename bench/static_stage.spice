@@ -39,6 +39,12 @@ rc3 c3 code3 1k
 rc2 c2 code2 1k
 rc1 c1 code1 1k
 rc0 c0 code0 1k
+* half units from half1level and half0level (default held, 1 and 0)
+.param half1level=1 half0level=0
+vh1 h1 0 {half1level*vdd}
+vh0 h0 0 {half0level*vdd}
+rh1 h1 half1 1k
+rh0 h0 half0 1k
 
 * ---------------------------------------------------------------- clock
 * The trim-hold flip-flop is bistable under a static clock. Its state is the
@@ -62,7 +68,7 @@ rholdm1 xclk.m1 vss 1k
 
 * ---------------------------------------------------------------- leaf cells
 xbias  vdd vss fast vbp vbn vcp vcn idac jesca_bias
-xdac   vdd vss code5 code4 code3 code2 code1 code0 trim idac trimp trimn jesca_trimdac
+xdac   vdd vss code5 code4 code3 code2 code1 code0 half1 half0 idac trimp trimn jesca_trimdac
 xopamp vdd vss vcm x a trimp trimn vbp vbn vcp vcn jesca_opamp
 xcap   vdd vss vin vref vcm x out p1 p1b p1e p1eb p2 p2b tr trb jesca_capnet
 xclk   vdd vss clk trim p1 p1b p1e p1eb p2 p2b tr trb jesca_clkgen

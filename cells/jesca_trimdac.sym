@@ -24,8 +24,9 @@ L 4 -120 -60 -100 -60 {}
 L 4 -120 -30 -100 -30 {}
 L 4 -120 0 -100 0 {}
 L 4 -120 30 -100 30 {}
-L 4 -120 80 -100 80 {}
-L 4 -120 130 -100 130 {}
+L 4 -120 70 -100 70 {}
+L 4 -120 100 -100 100 {}
+L 4 -120 140 -100 140 {}
 L 4 100 -30 120 -30 {}
 L 4 100 30 120 30 {}
 B 5 -2.5 -182.5 2.5 -177.5 {name=vdd dir=inout}
@@ -36,8 +37,9 @@ B 5 -122.5 -62.5 -117.5 -57.5 {name=code3 dir=in}
 B 5 -122.5 -32.5 -117.5 -27.5 {name=code2 dir=in}
 B 5 -122.5 -2.5 -117.5 2.5 {name=code1 dir=in}
 B 5 -122.5 27.5 -117.5 32.5 {name=code0 dir=in}
-B 5 -122.5 77.5 -117.5 82.5 {name=trim dir=in}
-B 5 -122.5 127.5 -117.5 132.5 {name=idac dir=inout}
+B 5 -122.5 67.5 -117.5 72.5 {name=half1 dir=in}
+B 5 -122.5 97.5 -117.5 102.5 {name=half0 dir=in}
+B 5 -122.5 137.5 -117.5 142.5 {name=idac dir=inout}
 B 5 117.5 -32.5 122.5 -27.5 {name=trimp dir=out}
 B 5 117.5 27.5 122.5 32.5 {name=trimn dir=out}
 T {vdd} 5 -155 0 0 0.2 0.2 {}
@@ -48,8 +50,9 @@ T {code3} -95 -70 0 0 0.2 0.2 {}
 T {code2} -95 -40 0 0 0.2 0.2 {}
 T {code1} -95 -10 0 0 0.2 0.2 {}
 T {code0} -95 20 0 0 0.2 0.2 {}
-T {trim} -95 70 0 0 0.2 0.2 {}
-T {idac} -95 120 0 0 0.2 0.2 {}
+T {half1} -95 60 0 0 0.2 0.2 {}
+T {half0} -95 90 0 0 0.2 0.2 {}
+T {idac} -95 130 0 0 0.2 0.2 {}
 T {trimp} 95 -40 0 1 0.2 0.2 {}
 T {trimn} 95 20 0 1 0.2 0.2 {}
 T {@symname} -60 -190 0 0 0.25 0.25 {}

@@ -7,6 +7,12 @@
 # which leave on Metal2 stubs to Metal3 lines. Every line runs left into a
 # channel of Metal4 trunks, one per net, where the ports are labelled.
 
+# ---------------------------------------------------------------- unit device
+# Finger of a mirror unit in um; a unit is two such fingers (w 16u ng 2 in the
+# schematic). The bus pitch in a row shrinks with the finger width.
+set unit_width  8
+set unit_length 10
+
 drc off
 snap internal
 load jesca_trimdac -silent
@@ -36,15 +42,16 @@ proc device {type name x y w l nf args} {
 }
 
 # ---------------------------------------------------------------- net trunks
-set nets {vss vdd idac tail0 tail1 tail2 tail3 tail4 tail5 tail_half half_mid trimp trimn
-          code0 code1 code2 code3 code4 code5 trim
-          code0_b code1_b code2_b code3_b code4_b code5_b trim_b}
+set nets {vss vdd idac tail0 tail1 tail2 tail3 tail4 tail5
+          half1_tail half1_mid half0_tail half0_mid trimp trimn
+          code0 code1 code2 code3 code4 code5 half1 half0
+          code0_b code1_b code2_b code3_b code4_b code5_b half1_b half0_b}
 set index 0
 foreach net $nets {
     set trunk($net) [expr {2.0 + 1.6 * $index}]
     incr index
 }
-set x0 [expr {$trunk(trim_b) + 5.0}]
+set x0 [expr {$trunk(half0_b) + 5.0}]
 
 # Every line that must reach a trunk is kept as net, y, right end, width and
 # layer; the lines are drawn once all devices are placed.
@@ -68,6 +75,9 @@ proc bus_y {cy w buses net} {
     if {$n == 1} { return $cy }
     set top [expr {$cy + $w / 2.0 - 0.6}]
     set span [expr {$w - 1.2}]
+    if {$span / ($n - 1) < 0.61} {
+        error "$n Metal2 buses do not fit a finger of $w um"
+    }
     return [expr {$top - $k * $span / ($n - 1)}]
 }
 
@@ -83,26 +93,27 @@ proc ring {x cy w} {
 }
 
 # One array row: a device of two fingers a slot, sources on vdd. A slot holds
-# a unit's drain net, vdd for a dummy, or "half" for the first slot of the
-# half unit, which takes two slots: MH1's two fingers outside, MH2's inside.
-# Dummies sit only at the row ends. LVS drops a dummy only with its gate on
-# vdd too, so the fingers' gates are left apart: the units' top gate contacts
-# are joined on Metal2 and leave on Metal3 over the left dummies, and the
-# dummies' bottom gate contacts drop onto the vdd ring line. A row of dummies
-# alone keeps the generator's joined gates, on vdd.
+# a unit's drain net, vdd for a dummy, or half1 or half0 for the first slot of
+# a half unit, which takes two slots: the upper device's two fingers outside
+# (MH1, MH3), the lower device's inside (MH2, MH4). Dummies sit only at the row
+# ends. LVS drops a dummy only with its gate on vdd too, so the fingers' gates
+# are left apart: the units' top gate contacts are joined on Metal2 and leave
+# on Metal3 over the left dummies, and the dummies' bottom gate contacts drop
+# onto the vdd ring line. A row of dummies alone keeps the generator's joined
+# gates, on vdd.
 proc array_row {y slots} {
-    global x0
-    set w 8
-    set l 10
+    global x0 unit_width unit_length
+    set w $unit_width
+    set l $unit_length
     set nf [expr {2 * [llength $slots]}]
     set stripes [lrepeat [expr {$nf + 1}] vdd]
     set units {}
     set k 0
     foreach slot $slots {
-        if {$slot eq "half"} {
-            lset stripes [expr {2 * $k + 1}] half_mid
-            lset stripes [expr {2 * $k + 2}] tail_half
-            lset stripes [expr {2 * $k + 3}] half_mid
+        if {$slot in {half1 half0}} {
+            lset stripes [expr {2 * $k + 1}] ${slot}_mid
+            lset stripes [expr {2 * $k + 2}] ${slot}_tail
+            lset stripes [expr {2 * $k + 3}] ${slot}_mid
         } elseif {$slot ne "" && [lindex $stripes [expr {2 * $k + 1}]] eq "vdd"} {
             lset stripes [expr {2 * $k + 1}] $slot
         }
@@ -232,11 +243,10 @@ proc small_lines {bar top stubs} {
 # ---------------------------------------------------------------- code inverters
 set inverters_n {}
 set inverters_p {}
-foreach bit {0 1 2 3 4 5 H} {
-    set in [expr {$bit eq "H" ? "trim" : "code$bit"}]
-    set out [expr {$bit eq "H" ? "trim_b" : "code${bit}_b"}]
-    lappend inverters_n [list sg13_lv_nmos MIN$bit 0.15 0.13 $in vss $out]
-    lappend inverters_p [list sg13_lv_pmos MIP$bit 0.3 0.13 $in vdd $out]
+foreach in {code0 code1 code2 code3 code4 code5 half1 half0} \
+        suffix {0 1 2 3 4 5 H1 H0} {
+    lappend inverters_n [list sg13_lv_nmos MIN$suffix 0.15 0.13 $in vss ${in}_b]
+    lappend inverters_p [list sg13_lv_pmos MIP$suffix 0.3 0.13 $in vdd ${in}_b]
 }
 
 # A row's base sits clear of the lines above the row below it and of its own
@@ -266,8 +276,10 @@ foreach bit {0 1 2 3 4 5} width {0.3 0.3 0.3 0.3 0.6 1.2} {
     lappend switches [list sg13_lv_pmos MSP$bit $width 0.5 code${bit}_b tail$bit trimp]
     lappend switches [list sg13_lv_pmos MSN$bit $width 0.5 code$bit tail$bit trimn]
 }
-lappend switches [list sg13_lv_pmos MSPH 0.3 0.5 trim tail_half trimp]
-lappend switches [list sg13_lv_pmos MSNH 0.3 0.5 trim_b tail_half trimn]
+foreach half {1 0} {
+    lappend switches [list sg13_lv_pmos MSPH$half 0.3 0.5 half${half}_b half${half}_tail trimp]
+    lappend switches [list sg13_lv_pmos MSNH$half 0.3 0.5 half$half half${half}_tail trimn]
+}
 
 set y [base $high $switches]
 lassign [small_row $y $switches] bar top stubs
@@ -275,11 +287,12 @@ lassign [small_lines $bar $top $stubs] low high
 set tie_vdd_s $bar
 
 # ---------------------------------------------------------------- unit placement
-# Seven rows of eleven slots. Bit 0 takes the centre with bit 1 on either side;
-# the half unit takes the two slots left of these, mirrored by two bit 5 units.
-# The four corners are dummies. The other slots pair through the centre, and
-# the pairs go, nearest the centre first, to whichever of the diode and bits 2
-# to 5 lags most behind its share, so each spreads evenly outwards.
+# Seven rows of eleven slots. Bit 0 takes the centre with bit 1 on either side.
+# The two half units sit above and below these, one the mirror of the other
+# through the centre, and two opposite corners are dummies. The other slots
+# pair through the centre, and the pairs go, nearest the centre first, to
+# whichever of the diode and bits 2 to 5 lags most behind its share, so each
+# spreads evenly outwards.
 set rows 7
 set columns 11
 for {set r 0} {$r < $rows} {incr r} {
@@ -287,8 +300,8 @@ for {set r 0} {$r < $rows} {incr r} {
         set slot($r,$c) ""
     }
 }
-foreach {r c net} {3 5 tail0  3 4 tail1  3 6 tail1  3 2 half  3 3 hold  3 7 tail5  3 8 tail5
-                   0 0 vdd  0 10 vdd  6 0 vdd  6 10 vdd} {
+foreach {r c net} {3 5 tail0  3 4 tail1  3 6 tail1  2 4 half1  2 5 hold  4 5 half0  4 6 hold
+                   0 0 vdd  6 10 vdd} {
     set slot($r,$c) $net
 }
 
@@ -304,8 +317,8 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 set pairs [lsort -real -index 0 $pairs]
 
-set shares {idac 4 tail2 2 tail3 4 tail4 8 tail5 15}
-set total 33
+set shares {idac 4 tail2 2 tail3 4 tail4 8 tail5 16}
+set total 34
 dict for {net count} $shares { set given($net) 0 }
 set done 0
 foreach pair $pairs {
@@ -344,7 +357,7 @@ set top [array_row $y $dummies]
 # Each trunk spans its own lines; a port's trunk runs 1.5 um on for its label.
 # Metal2 lines climb to the trunk through a Via2 and Via3 stack, Metal3 lines
 # through a Via3.
-set ports {vdd vss code5 code4 code3 code2 code1 code0 trim idac trimp trimn}
+set ports {vdd vss code5 code4 code3 code2 code1 code0 half1 half0 idac trimp trimn}
 foreach l $lines {
     lassign $l net y xr width layer
     hline $layer [expr {$trunk($net) - 0.2}] $xr $y $width
