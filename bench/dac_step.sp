@@ -1,4 +1,4 @@
-* dac_step: trim DAC step referred to the op-amp input, both ranges
+* dac_step: trim DAC step and half units at the op-amp input, both ranges
 * ------------------------------------------------------------------------------
 * dac_step.sp   step of the drawn DAC against the schematic bias and op-amp
 * ------------------------------------------------------------------------------
@@ -15,6 +15,20 @@
 * bits rise together at 1 us, and the output is read at 10 and 20 us. A run
 * whose output still moves between the two by 0.2 % of the span, or whose idac
 * has moved by 1 mV, is voided.
+*
+* Each half unit is then read against the step between codes 31 and 32, in
+* four states of 4 us around the zero of the correction:
+*
+*   from 20 us   code 32, halves held     +0.5 step
+*   from 24 us   code 32, both low         0
+*   from 28 us   code 31, both low        -1
+*   from 32 us   code 31, half0 high      -0.5
+*
+* The step at mid-scale is taken locally because the input pair's response to
+* the DAC current is not linear over the window: at code 63 in the slow range
+* at ss_cold a step reads about 4 % above the mean step. Each state is read
+* 0.1 us before its end, and the run is voided if the output moved by 1 % of
+* a half step over the microsecond before.
 
 .subckt jesca_bias vdd vss fast vbp vbn vcp vcn idac
 .include $ROOT/build/xschem/jesca_bias.spice
@@ -33,25 +47,26 @@ vgnd vss 0 0
 vvcm vcm 0 0.3
 
 * ---------------------------------------------------------------- code pins
-* every bit from 0 to vdd at 1 us, so the code goes from 0 to 63, halves
-* held; each pin through 1 kohm
+* code 0, 63, 32, 31 from 0, 1, 20 and 28 us; each pin through 1 kohm
 .param fastlevel=1
 vfast fast_s 0 {fastlevel*vdd}
 rfast fast_s fast 1k
-vc5 c5 0 pwl(0 0 1u 0 1.1u {vdd})
-vc4 c4 0 pwl(0 0 1u 0 1.1u {vdd})
-vc3 c3 0 pwl(0 0 1u 0 1.1u {vdd})
-vc2 c2 0 pwl(0 0 1u 0 1.1u {vdd})
-vc1 c1 0 pwl(0 0 1u 0 1.1u {vdd})
-vc0 c0 0 pwl(0 0 1u 0 1.1u {vdd})
+vc5 c5 0 pwl(0 0 1u 0 1.1u {vdd} 28u {vdd} 28.1u 0)
+vc4 c4 0 pwl(0 0 1u 0 1.1u {vdd} 20u {vdd} 20.1u 0 28u 0 28.1u {vdd})
+vc3 c3 0 pwl(0 0 1u 0 1.1u {vdd} 20u {vdd} 20.1u 0 28u 0 28.1u {vdd})
+vc2 c2 0 pwl(0 0 1u 0 1.1u {vdd} 20u {vdd} 20.1u 0 28u 0 28.1u {vdd})
+vc1 c1 0 pwl(0 0 1u 0 1.1u {vdd} 20u {vdd} 20.1u 0 28u 0 28.1u {vdd})
+vc0 c0 0 pwl(0 0 1u 0 1.1u {vdd} 20u {vdd} 20.1u 0 28u 0 28.1u {vdd})
 rc5 c5 code5 1k
 rc4 c4 code4 1k
 rc3 c3 code3 1k
 rc2 c2 code2 1k
 rc1 c1 code1 1k
 rc0 c0 code0 1k
-rh1 half1 vdd 1k
-rh0 half0 vss 1k
+vh1 h1 0 pwl(0 {vdd} 24u {vdd} 24.1u 0)
+vh0 h0 0 pwl(0 0 32u 0 32.1u {vdd})
+rh1 h1 half1 1k
+rh0 h0 half0 1k
 
 * ---------------------------------------------------------------- blocks
 xbias  vdd vss fast vbp vbn vcp vcn idac jesca_bias
@@ -65,7 +80,7 @@ save v(out) v(idac)
 * ---------------------------------------------------------------- fast range
 alterparam fastlevel=1
 reset
-tran 10n 20u
+tran 10n 36u
 meas tran low_fast find v(out) at=0.9u
 meas tran mid_fast find v(out) at=10u
 meas tran high_fast find v(out) at=20u
@@ -79,10 +94,30 @@ end
 let step_fast_mv = (high_fast - low_fast) / 63 * 1e3
 print step_fast_mv
 
+meas tran plus_early_fast find v(out) at=22.9u
+meas tran plus_fast find v(out) at=23.9u
+meas tran zero_early_fast find v(out) at=26.9u
+meas tran zero_fast find v(out) at=27.9u
+meas tran minus_early_fast find v(out) at=30.9u
+meas tran minus_fast find v(out) at=31.9u
+meas tran half_early_fast find v(out) at=34.9u
+meas tran half_fast find v(out) at=35.9u
+let local = zero_fast - minus_fast
+let limit = 5e-3 * abs(local)
+let moving = abs(plus_fast - plus_early_fast) gt limit or abs(zero_fast - zero_early_fast) gt limit
+let moving = moving or abs(minus_fast - minus_early_fast) gt limit or abs(half_fast - half_early_fast) gt limit
+if moving
+  echo "dac_step: fast-range output has not settled in a half-unit state"
+  let fail_half_fast = not_a_vector
+end
+let half1_fast = (plus_fast - zero_fast) / local
+let half0_fast = (half_fast - minus_fast) / local
+print half1_fast half0_fast
+
 * ---------------------------------------------------------------- slow range
 alterparam fastlevel=0
 reset
-tran 10n 20u
+tran 10n 36u
 meas tran low_slow find v(out) at=0.9u
 meas tran mid_slow find v(out) at=10u
 meas tran high_slow find v(out) at=20u
@@ -95,5 +130,25 @@ if moving
 end
 let step_slow_mv = (high_slow - low_slow) / 63 * 1e3
 print step_slow_mv
+
+meas tran plus_early_slow find v(out) at=22.9u
+meas tran plus_slow find v(out) at=23.9u
+meas tran zero_early_slow find v(out) at=26.9u
+meas tran zero_slow find v(out) at=27.9u
+meas tran minus_early_slow find v(out) at=30.9u
+meas tran minus_slow find v(out) at=31.9u
+meas tran half_early_slow find v(out) at=34.9u
+meas tran half_slow find v(out) at=35.9u
+let local = zero_slow - minus_slow
+let limit = 5e-3 * abs(local)
+let moving = abs(plus_slow - plus_early_slow) gt limit or abs(zero_slow - zero_early_slow) gt limit
+let moving = moving or abs(minus_slow - minus_early_slow) gt limit or abs(half_slow - half_early_slow) gt limit
+if moving
+  echo "dac_step: slow-range output has not settled in a half-unit state"
+  let fail_half_slow = not_a_vector
+end
+let half1_slow = (plus_slow - zero_slow) / local
+let half0_slow = (half_slow - minus_slow) / local
+print half1_slow half0_slow
 .endc
 .end
