@@ -407,3 +407,17 @@ The loop plot of the datasheet showed the amplify phase's phase dipping to about
 
 - Cause: the loop bench's 10 Mohm resistor from out to x, which sets the operating point of the floating x node, turns the feedback factor from 1 at DC to 0.185 between about 6 kHz (with Cs, Cf and x) and 32 kHz (with Cf), a pole and zero of the bench, not of the op-amp. In a scratch copy of the bench with 1 Gohm the amplify-phase phase at tt (slow range) falls smoothly to -89.0 degrees at 15 kHz against -131.4 degrees with 10 Mohm, and the margins and DC gains are unchanged (`signoff sim signoff/jesca.toml loop --corner tt -j 4` on the copy).
 - Not changed: with 1 Gohm the leakage into x at 70 C, a few picoamperes after the gate-current cancellation, would move the operating point by millivolts, so the bench keeps 10 Mohm and the plot keeps the dip, named as the bench's.
+
+## 56 Stage runs with the extracted trim DAC: the stalled run of Section 30 traced
+
+Section 30's settle_fast run at tt, with both drawn cells extracted on commit fbf36d8, had not finished after 25 CPU minutes. Shortened copies of that bench on fbf36d8 (the first 0.4 us of the 2.8 us record, `signoff sim` on a scratch configuration holding only the copy) gave the figures below.
+
+| DAC | Maximum step | Time points | Transient CPU |
+|---|---|---|---|
+| schematic | 0.5 ns | 1,032 | 12.8 s |
+| extracted | 0.5 ns | 1,032 | 84.6 s |
+| schematic | 0.1 ns | 4,179 | 38.5 s |
+| extracted | 0.1 ns | 4,182 | 241.9 s |
+
+- Cause: no node of the drawn DAC holds the time step, since both DACs take the same time points. The bench of fbf36d8 fixed a maximum step of 0.1 ns, about 28,000 points a run, and with the 404-MOS op-amp of that commit each point cost 6.6 times as much with the extracted DAC (262 MOS instances, 88 of them dummies on vdd) as with its schematic, so the whole run needed about 30 CPU minutes.
+- Fix: the settle benches let the time-step control choose the step since Section 32, and the lean op-amp has 114 MOS instances (Section 46). On the present design the first 0.8 us at tt take 2,248 points with the extracted DAC against 2,245 with the schematic, at 1.9 times the CPU a point (20.2 s against 10.7 s), and KLU does not change that (19.0 s). Whole settle_fast runs with the extracted DAC take 98 s (tt), 138 s (ss_cold) and 120 s (ff_hot), and settle_slow 141 s at tt, against 344 s with the schematic DAC (`signoff sim signoff/jesca.toml settle_fast --corner C -j 1`). Every stage bench now simulates both drawn cells.
