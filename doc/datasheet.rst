@@ -32,8 +32,8 @@ The stage contains five transistor blocks and one logic block.
      - PMOS-input folded cascode whose NMOS cascode is the current buffer of
        Cc, PMOS common-source second stage (drawn)
    * - jesca_trimdac
-     - 6-bit binary current DAC into the first-stage load, half unit steered
-       by ``trim`` (drawn)
+     - 6-bit binary current DAC into the first-stage load, with two half
+       units steered by ``half1`` and ``half0`` (drawn)
    * - jesca_capnet
      - cap_cmim Cs and Cf with transmission-gate switches
    * - jesca_clkgen
@@ -77,11 +77,15 @@ from the chip.
      - Range select, high for the fast range
    * - trim
      - input
-     - From jesca_trim, high while a search runs: both phases are held off,
-       x is tied to vcm and the half unit sits on its search side
+     - From jesca_trim, high while a search runs: both phases are held off
+       and x is tied to vcm
    * - code5 .. code0
      - input
      - Trim code from jesca_trim
+   * - half1, half0
+     - input
+     - Half units of the trim DAC from jesca_trim, each steered to trimp
+       when high and to trimn when low
    * - out
      - output
      - Stage output, drives the ADC's sampling switch and capacitor
@@ -115,6 +119,10 @@ from the chip.
    * - code[5:0]
      - output
      - Trim code
+   * - half[1:0]
+     - output
+     - Half units of the trim DAC: 00 in the search, 11 for the check at
+       code 63, 10 once the code is held
    * - trim
      - output
      - High from reset or a range change until the held code is applied
