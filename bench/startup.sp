@@ -6,8 +6,9 @@
 * for 10 us, so a core held up by the start-up branch, or one that never leaves
 * zero, cannot meet it. A transient sets the target because the stage's
 * operating point does not converge at every crossing, and ngspice's fallback
-* lands on the zero state of the core. Three transients follow from all nodes
-* at zero (uic): a 1 us ramp, a 100 us ramp, and the full supply at once.
+* lands on the zero state of the core. Three transients run from all nodes at
+* zero (uic): the full supply at once, whose first 10 us are the zero-state
+* record and whose last 10 us set the target, a 1 us ramp and a 100 us ramp.
 * Each record also prints the start-up branch's share of the core current at
 * its end (branch_*_pct), against the 1 % that the row allows.
 
@@ -56,26 +57,44 @@ ssoff xdut.xbias.su vss soff 0 swoff
 .option klu
 
 .control
-* target: full supply at once, start-up gate tied low after 5 us
+* full supply at once: zero-state record, then target
+* The run pauses just before the start-up gate is tied low at 10 us and keeps
+* a copy of the record so far, the zero-state record, which is written once
+* the target, the core current 10 us after the gate is tied, is known.
 alterparam tramp=10p
-alterparam toff=5u
+alterparam toff=10u
 reset
-tran 10n 15u 0 25n uic
+stop when time > 9.999u
+tran 10n 20u 0 25n uic
+let zero_time = time
+let zero_core = (@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]) * 1e6
+let zero_branch = (abs(@n.xdut.xbias.xms.nsg13_lv_nmos[ids]) + abs(@n.xdut.xbias.xmpu.nsg13_lv_pmos[ids])) * 1e6
+let branch_zero_pct = 100 * zero_branch[length(zero_branch) - 1] / zero_core[length(zero_core) - 1]
+print branch_zero_pct
+delete all
+resume
 let core_ref_ua = (@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]) * 1e6
-meas tran core_ref_end find core_ref_ua at=15u
-meas tran core_ref_mid find core_ref_ua at=10u
+meas tran core_ref_end find core_ref_ua at=20u
+meas tran core_ref_mid find core_ref_ua at=15u
 let core_ref_drift_pct = 100 * (core_ref_end / core_ref_mid - 1)
 print core_ref_drift_pct
 let held_na = abs(@n.xdut.xbias.xms.nsg13_lv_nmos[ids]) * 1e9
-meas tran startup_held_na find held_na at=15u
+meas tran startup_held_na find held_na at=20u
 set core_ref = $&core_ref_end
+setplot new
+let time = tran1.zero_time
+setscale time
+let core = tran1.zero_core
+let branch = tran1.zero_branch
+let target = core * 0 + $core_ref
+wrdata zero.txt core branch target
 alterparam toff=1
 
-* 1 us ramp, resolved by steps of at most 5 ns: at 25 ns the step collapsed on
+* 1 us ramp, resolved by steps of at most 10 ns: at 25 ns the step collapsed on
 * the DAC reference's HBT at ss_cold with the start-up branch left on
 alterparam tramp=1u
 reset
-tran 10n 11u 0 5n uic
+tran 10n 11u 0 10n uic
 let core = (@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]) * 1e6
 let branch = (abs(@n.xdut.xbias.xms.nsg13_lv_nmos[ids]) + abs(@n.xdut.xbias.xmpu.nsg13_lv_pmos[ids])) * 1e6
 let target = core * 0 + $core_ref
@@ -86,23 +105,12 @@ meas tran branch_ramp1_pct find share at=11u
 * 100 us ramp
 alterparam tramp=100u
 reset
-tran 50n 110u 0 100n uic
+tran 50n 110u 0 250n uic
 let core = (@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]) * 1e6
 let branch = (abs(@n.xdut.xbias.xms.nsg13_lv_nmos[ids]) + abs(@n.xdut.xbias.xmpu.nsg13_lv_pmos[ids])) * 1e6
 let target = core * 0 + $core_ref
 wrdata ramp100.txt core branch target
 let share = 100 * branch / core
 meas tran branch_ramp100_pct find share at=110u
-
-* supply present, core forced to zero
-alterparam tramp=10p
-reset
-tran 10n 10u 0 25n uic
-let core = (@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]) * 1e6
-let branch = (abs(@n.xdut.xbias.xms.nsg13_lv_nmos[ids]) + abs(@n.xdut.xbias.xmpu.nsg13_lv_pmos[ids])) * 1e6
-let target = core * 0 + $core_ref
-wrdata zero.txt core branch target
-let share = 100 * branch / core
-meas tran branch_zero_pct find share at=10u
 .endc
 .end
