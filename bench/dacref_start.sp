@@ -20,7 +20,7 @@ vjoin out a 0
 .save @n.xbias.xmn1.nsg13_lv_nmos[ids] @n.xbias.xmn2.nsg13_lv_nmos[ids]
 
 .control
-tran 20n 90u 0 20n uic
+tran 20n 90u 0 100n uic
 let dv_now = (v(xbias.dvp) - v(xbias.dvn)) * 1e3
 let fx_now = v(xbias.fx) * 1e3
 meas tran dv_20us_mv find dv_now at=20u

@@ -10,7 +10,7 @@
 .option klu
 
 .control
-tran 0.2n 2.4u 0 1n
+tran 0.2n 2.4u 0 2n
 meas tran ifast avg i(vsup) from=0.8u to=2.4u
 let idd_fast_ua = -ifast * 1e6
 set idd_fast = $&idd_fast_ua
