@@ -5,7 +5,12 @@
 .param tclk=400n fastlevel=1
 .include settle_common.spice
 
-.tran 0.1n 2.8u 0 0.5n
+* The record ends just after the sixth amplify phase, the last one that the
+* measurement reads. Gmin stepping fails on this operating point at tt and
+* ss_cold but is kept, unlike in settle_slow.sp, because at ff_hot it
+* converges where source stepping lands on a point whose droop reads
+* 0.010 mV/us lower.
+.tran 0.1n 2.41u 0 2n
 .save v(clkin) v(xadc.s) v(out)
 
 .control
