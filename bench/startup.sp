@@ -71,6 +71,7 @@ let zero_core = (@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn2.nsg1
 let zero_branch = (abs(@n.xdut.xbias.xms.nsg13_lv_nmos[ids]) + abs(@n.xdut.xbias.xmpu.nsg13_lv_pmos[ids])) * 1e6
 let branch_zero_pct = 100 * zero_branch[length(zero_branch) - 1] / zero_core[length(zero_core) - 1]
 print branch_zero_pct
+* the stop condition stays set and would pause the run again at the next step
 delete all
 resume
 let core_ref_ua = (@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]) * 1e6
