@@ -421,3 +421,10 @@ Section 30's settle_fast run at tt, with both drawn cells extracted on commit fb
 
 - Cause: no node of the drawn DAC holds the time step, since both DACs take the same time points. The bench of fbf36d8 fixed a maximum step of 0.1 ns, about 28,000 points a run, and with the 404-MOS op-amp of that commit each point cost 6.6 times as much with the extracted DAC (262 MOS instances, 88 of them dummies on vdd) as with its schematic, so the whole run needed about 30 CPU minutes.
 - Fix: the settle benches let the time-step control choose the step since Section 32, and the lean op-amp has 114 MOS instances (Section 46). On the present design the first 0.8 us at tt take 2,248 points with the extracted DAC against 2,245 with the schematic, at 1.9 times the CPU a point (20.2 s against 10.7 s), and KLU does not change that (19.0 s). Whole settle_fast runs with the extracted DAC take 98 s (tt), 138 s (ss_cold) and 120 s (ff_hot), and settle_slow 141 s at tt, against 344 s with the schematic DAC (`signoff sim signoff/jesca.toml settle_fast --corner C -j 1`). Every stage bench now simulates both drawn cells.
+
+## 57 Settle benches' operating points on the extracted trim DAC
+
+With the extracted trim DAC in the stage, gmin stepping fails on the settle benches' operating point in the slow range at every corner and in the fast range at tt and ss_cold, and source stepping then finds it, except at ss_cold. In the slow range at tt the failed gmin stepping took about 350 of 450 CPU seconds (`signoff sim signoff/jesca.toml settle_slow --corner tt -j 1`).
+
+- Fix: settle_slow starts with source stepping (`.option gminsteps=0`), which gives the same point as before at every corner, and its run at tt takes 71 s with the same figures. settle_fast keeps gmin stepping, because at ff_hot, where gmin stepping converges, source stepping lands on a point whose droop reads 0.0625 against 0.0730 mV/us.
+- Other cuts with the same figures: the settle records end after the last phase that is read (2.41 and 24.1 us), with largest steps of 2 ns and 10 ns; one startup run gives both the zero-state record and the target; dacref_start and supply take longer largest steps. The figures move by at most 0.007 us (start-up), 3.9 ns (slow settling at ff_hot), 0.0001 (gain) and 0.0018 mV/us (droop), and these benches' CI share falls from about 43.5 to 25.9 CPU minutes on the extracted DAC (each bench at tt, ss_cold and ff_hot, `/usr/bin/time signoff sim signoff/jesca.toml BENCH --corner C -j 1`).
