@@ -34,7 +34,8 @@ vclk clkin 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
 rclk clkin clk 1k
 
 * ---------------------------------------------------------------- static pins
-* mid code 32, range and trim from the supply rails through a resistance
+* mid code 32 with the half units apart, range and trim from the supply rails
+* through a resistance
 vfast fast_s 0 {fastlevel*vdd}
 rfast fast_s fast 1k
 rtrim trim vss 1k
@@ -44,10 +45,12 @@ rc3 code3 vss 1k
 rc2 code2 vss 1k
 rc1 code1 vss 1k
 rc0 code0 vss 1k
+rh1 half1 vdd 1k
+rh0 half0 vss 1k
 
 * ---------------------------------------------------------------- stage and ADC
 xdut vdd vss vin vref vcm clk fast trim code5 code4 code3 code2 code1 code0
-+ out cmp p1 p2 p2b jesca_stage
++ half1 half0 out cmp p1 p2 p2b jesca_stage
 xadc vdd vss out p1 p2 p2b vcm adc_load
 
 * The DAC reference's forcing loop gives Newton more than one basin; these node

@@ -33,9 +33,11 @@ rc3 code3 vss 1k
 rc2 code2 vss 1k
 rc1 code1 vss 1k
 rc0 code0 vss 1k
+rh1 half1 vdd 1k
+rh0 half0 vss 1k
 
 xdut vdd vss vin vref vcm clk fast trim code5 code4 code3 code2 code1 code0
-+ out cmp p1 p2 p2b jesca_stage
++ half1 half0 out cmp p1 p2 p2b jesca_stage
 xload out vss cap_cmim w=52e-6 l=52e-6
 
 * start-up gate tied low from toff on

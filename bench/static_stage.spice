@@ -25,6 +25,9 @@ rvin vin_s vin 500
 
 * ---------------------------------------------------------------- static pins
 rtrim trim vss 1k
+* half units apart, as with a code held
+rh1 half1 vdd 1k
+rh0 half0 vss 1k
 * code from the parameter code (default mid scale), one bit a pin
 .param code=32
 vc5 c5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
@@ -62,7 +65,7 @@ rholdm1 xclk.m1 vss 1k
 
 * ---------------------------------------------------------------- leaf cells
 xbias  vdd vss fast vbp vbn vcp vcn idac jesca_bias
-xdac   vdd vss code5 code4 code3 code2 code1 code0 trim idac trimp trimn jesca_trimdac
+xdac   vdd vss code5 code4 code3 code2 code1 code0 half1 half0 idac trimp trimn jesca_trimdac
 xopamp vdd vss vcm x a trimp trimn vbp vbn vcp vcn jesca_opamp
 xcap   vdd vss vin vref vcm x out p1 p1b p1e p1eb p2 p2b tr trb jesca_capnet
 xclk   vdd vss clk trim p1 p1b p1e p1eb p2 p2b tr trb jesca_clkgen

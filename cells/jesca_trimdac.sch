@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-L 4 -320 -900 2340 -900 {}
+L 4 -320 -900 2860 -900 {}
 T {jesca_trimdac.sch  6-bit binary current trim DAC} -320 -880 0 0 0.5 0.5 {}
-L 4 -320 -830 2340 -830 {}
+L 4 -320 -830 2860 -830 {}
 C {iopin.sym} -300 -640 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -610 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -580 0 0 {name=p3 lab=code5}
@@ -15,12 +15,13 @@ C {ipin.sym} -300 -520 0 0 {name=p5 lab=code3}
 C {ipin.sym} -300 -490 0 0 {name=p6 lab=code2}
 C {ipin.sym} -300 -460 0 0 {name=p7 lab=code1}
 C {ipin.sym} -300 -430 0 0 {name=p8 lab=code0}
-C {ipin.sym} -300 -400 0 0 {name=p9 lab=trim}
-C {iopin.sym} -300 -370 0 0 {name=p10 lab=idac}
-C {opin.sym} -300 -340 0 0 {name=p11 lab=trimp}
-C {opin.sym} -300 -310 0 0 {name=p12 lab=trimn}
+C {ipin.sym} -300 -400 0 0 {name=p9 lab=half1}
+C {ipin.sym} -300 -370 0 0 {name=p10 lab=half0}
+C {iopin.sym} -300 -340 0 0 {name=p11 lab=idac}
+C {opin.sym} -300 -310 0 0 {name=p12 lab=trimp}
+C {opin.sym} -300 -280 0 0 {name=p13 lab=trimn}
 T {Reference diode and bit sources} -40 -760 0 0 0.3 0.3 {}
-L 4 -40 -730 2340 -730 {}
+L 4 -40 -730 2860 -730 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -640 0 0 {name=MD l=10u w=16u ng=2 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -610 0 1 {name=l1 lab=idac}
 C {lab_pin.sym} 20 -670 0 1 {name=l2 lab=vdd}
@@ -64,21 +65,33 @@ C {lab_pin.sym} 1540 -640 0 0 {name=l27 lab=idac}
 C {lab_pin.sym} 1580 -640 0 1 {name=l28 lab=vdd}
 T {bit 5, 32 units} 1520 -595 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 -640 0 0 {name=MH1 l=10u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 -610 0 1 {name=l29 lab=half_mid}
+C {lab_pin.sym} 1840 -610 0 1 {name=l29 lab=half1_mid}
 C {lab_pin.sym} 1840 -670 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 1800 -640 0 0 {name=l31 lab=idac}
 C {lab_pin.sym} 1840 -640 0 1 {name=l32 lab=vdd}
-T {half unit, upper} 1780 -595 0 0 0.2 0.2 {}
+T {half unit 1, upper} 1780 -595 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -640 0 0 {name=MH2 l=10u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 -610 0 1 {name=l33 lab=tail_half}
-C {lab_pin.sym} 2100 -670 0 1 {name=l34 lab=half_mid}
+C {lab_pin.sym} 2100 -610 0 1 {name=l33 lab=tail_half1}
+C {lab_pin.sym} 2100 -670 0 1 {name=l34 lab=half1_mid}
 C {lab_pin.sym} 2060 -640 0 0 {name=l35 lab=idac}
 C {lab_pin.sym} 2100 -640 0 1 {name=l36 lab=vdd}
-T {half unit, lower} 2040 -595 0 0 0.2 0.2 {}
+T {half unit 1, lower} 2040 -595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 -640 0 0 {name=MH3 l=10u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2360 -610 0 1 {name=l149 lab=half0_mid}
+C {lab_pin.sym} 2360 -670 0 1 {name=l150 lab=vdd}
+C {lab_pin.sym} 2320 -640 0 0 {name=l151 lab=idac}
+C {lab_pin.sym} 2360 -640 0 1 {name=l152 lab=vdd}
+T {half unit 0, upper} 2300 -595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -640 0 0 {name=MH4 l=10u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -610 0 1 {name=l153 lab=tail_half0}
+C {lab_pin.sym} 2620 -670 0 1 {name=l154 lab=half0_mid}
+C {lab_pin.sym} 2580 -640 0 0 {name=l155 lab=idac}
+C {lab_pin.sym} 2620 -640 0 1 {name=l156 lab=vdd}
+T {half unit 0, lower} 2560 -595 0 0 0.2 0.2 {}
 T {The mirror gates load idac with about 30 pF in the slow range and 55 pF in the fast range.} -40 -560 0 0 0.2 0.2 {}
-T {The half unit is two unit devices in series, so it keeps the unit width and tracks the unit in both ranges.} -40 -535 0 0 0.2 0.2 {}
+T {Each half unit is two unit devices in series, so it keeps the unit width and tracks the unit in both ranges.} -40 -535 0 0 0.2 0.2 {}
 T {Steering switches} -40 -480 0 0 0.3 0.3 {}
-L 4 -40 -450 2340 -450 {}
+L 4 -40 -450 2860 -450 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -370 0 0 {name=MSP0 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -340 0 1 {name=l37 lab=trimp}
 C {lab_pin.sym} 280 -400 0 1 {name=l38 lab=tail0}
@@ -153,19 +166,31 @@ C {lab_pin.sym} 1580 -230 0 1 {name=l84 lab=vdd}
 T {bit 5 to trimn, 4x W} 1520 -185 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 -370 0 0 {name=MSPH l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 -340 0 1 {name=l85 lab=trimp}
-C {lab_pin.sym} 1840 -400 0 1 {name=l86 lab=tail_half}
-C {lab_pin.sym} 1800 -370 0 0 {name=l87 lab=trim}
+C {lab_pin.sym} 1840 -400 0 1 {name=l86 lab=tail_half1}
+C {lab_pin.sym} 1800 -370 0 0 {name=l87 lab=half1_b}
 C {lab_pin.sym} 1840 -370 0 1 {name=l88 lab=vdd}
-T {half to trimp} 1780 -325 0 0 0.2 0.2 {}
+T {half 1 to trimp} 1780 -325 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 -230 0 0 {name=MSNH l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 -200 0 1 {name=l89 lab=trimn}
-C {lab_pin.sym} 1840 -260 0 1 {name=l90 lab=tail_half}
-C {lab_pin.sym} 1800 -230 0 0 {name=l91 lab=trim_b}
+C {lab_pin.sym} 1840 -260 0 1 {name=l90 lab=tail_half1}
+C {lab_pin.sym} 1800 -230 0 0 {name=l91 lab=half1}
 C {lab_pin.sym} 1840 -230 0 1 {name=l92 lab=vdd}
-T {half to trimn} 1780 -185 0 0 0.2 0.2 {}
+T {half 1 to trimn} 1780 -185 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -370 0 0 {name=MSPH0 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 -340 0 1 {name=l157 lab=trimp}
+C {lab_pin.sym} 2100 -400 0 1 {name=l158 lab=tail_half0}
+C {lab_pin.sym} 2060 -370 0 0 {name=l159 lab=half0_b}
+C {lab_pin.sym} 2100 -370 0 1 {name=l160 lab=vdd}
+T {half 0 to trimp} 2040 -325 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -230 0 0 {name=MSNH0 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 -200 0 1 {name=l161 lab=trimn}
+C {lab_pin.sym} 2100 -260 0 1 {name=l162 lab=tail_half0}
+C {lab_pin.sym} 2060 -230 0 0 {name=l163 lab=half0}
+C {lab_pin.sym} 2100 -230 0 1 {name=l164 lab=vdd}
+T {half 0 to trimn} 2040 -185 0 0 0.2 0.2 {}
 T {Switches use L = 0.5u so that the tail capacitance does not load trimp and trimn.} -40 -150 0 0 0.2 0.2 {}
 T {Code inverters} -40 -80 0 0 0.3 0.3 {}
-L 4 -40 -50 2340 -50 {}
+L 4 -40 -50 2860 -50 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 40 0 0 {name=MIP0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 70 0 1 {name=l93 lab=code0_b}
 C {lab_pin.sym} 280 10 0 1 {name=l94 lab=vdd}
@@ -239,14 +264,26 @@ C {lab_pin.sym} 1540 170 0 0 {name=l139 lab=code5}
 C {lab_pin.sym} 1580 170 0 1 {name=l140 lab=vss}
 T {pull-down, minimum} 1520 215 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 40 0 0 {name=MIPH l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 70 0 1 {name=l141 lab=trim_b}
+C {lab_pin.sym} 1840 70 0 1 {name=l141 lab=half1_b}
 C {lab_pin.sym} 1840 10 0 1 {name=l142 lab=vdd}
-C {lab_pin.sym} 1800 40 0 0 {name=l143 lab=trim}
+C {lab_pin.sym} 1800 40 0 0 {name=l143 lab=half1}
 C {lab_pin.sym} 1840 40 0 1 {name=l144 lab=vdd}
 T {pull-up} 1780 85 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 170 0 0 {name=MINH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 140 0 1 {name=l145 lab=trim_b}
+C {lab_pin.sym} 1840 140 0 1 {name=l145 lab=half1_b}
 C {lab_pin.sym} 1840 200 0 1 {name=l146 lab=vss}
-C {lab_pin.sym} 1800 170 0 0 {name=l147 lab=trim}
+C {lab_pin.sym} 1800 170 0 0 {name=l147 lab=half1}
 C {lab_pin.sym} 1840 170 0 1 {name=l148 lab=vss}
 T {pull-down, minimum} 1780 215 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 40 0 0 {name=MIPH0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 70 0 1 {name=l165 lab=half0_b}
+C {lab_pin.sym} 2100 10 0 1 {name=l166 lab=vdd}
+C {lab_pin.sym} 2060 40 0 0 {name=l167 lab=half0}
+C {lab_pin.sym} 2100 40 0 1 {name=l168 lab=vdd}
+T {pull-up} 2040 85 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 170 0 0 {name=MINH0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 140 0 1 {name=l169 lab=half0_b}
+C {lab_pin.sym} 2100 200 0 1 {name=l170 lab=vss}
+C {lab_pin.sym} 2060 170 0 0 {name=l171 lab=half0}
+C {lab_pin.sym} 2100 170 0 1 {name=l172 lab=vss}
+T {pull-down, minimum} 2040 215 0 0 0.2 0.2 {}

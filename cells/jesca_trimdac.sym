@@ -24,7 +24,8 @@ L 4 -120 -60 -100 -60 {}
 L 4 -120 -30 -100 -30 {}
 L 4 -120 0 -100 0 {}
 L 4 -120 30 -100 30 {}
-L 4 -120 80 -100 80 {}
+L 4 -120 60 -100 60 {}
+L 4 -120 90 -100 90 {}
 L 4 -120 130 -100 130 {}
 L 4 100 -30 120 -30 {}
 L 4 100 30 120 30 {}
@@ -36,7 +37,8 @@ B 5 -122.5 -62.5 -117.5 -57.5 {name=code3 dir=in}
 B 5 -122.5 -32.5 -117.5 -27.5 {name=code2 dir=in}
 B 5 -122.5 -2.5 -117.5 2.5 {name=code1 dir=in}
 B 5 -122.5 27.5 -117.5 32.5 {name=code0 dir=in}
-B 5 -122.5 77.5 -117.5 82.5 {name=trim dir=in}
+B 5 -122.5 57.5 -117.5 62.5 {name=half1 dir=in}
+B 5 -122.5 87.5 -117.5 92.5 {name=half0 dir=in}
 B 5 -122.5 127.5 -117.5 132.5 {name=idac dir=inout}
 B 5 117.5 -32.5 122.5 -27.5 {name=trimp dir=out}
 B 5 117.5 27.5 122.5 32.5 {name=trimn dir=out}
@@ -48,7 +50,8 @@ T {code3} -95 -70 0 0 0.2 0.2 {}
 T {code2} -95 -40 0 0 0.2 0.2 {}
 T {code1} -95 -10 0 0 0.2 0.2 {}
 T {code0} -95 20 0 0 0.2 0.2 {}
-T {trim} -95 70 0 0 0.2 0.2 {}
+T {half1} -95 50 0 0 0.2 0.2 {}
+T {half0} -95 80 0 0 0.2 0.2 {}
 T {idac} -95 120 0 0 0.2 0.2 {}
 T {trimp} 95 -40 0 1 0.2 0.2 {}
 T {trimn} 95 20 0 1 0.2 0.2 {}

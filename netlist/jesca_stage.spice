@@ -6,12 +6,12 @@
 * so the gate has no static path while out rests at analog levels.
 
 .subckt jesca_stage vdd vss vin vref vcm clk fast trim code5 code4 code3 code2
-+ code1 code0 out cmp p1 p2 p2b
++ code1 code0 half1 half0 out cmp p1 p2 p2b
 
 * ---------------------------------------------------------------- blocks
 xbias  vdd vss fast vbp vbn vcp vcn idac                     jesca_bias
-xdac   vdd vss code5 code4 code3 code2 code1 code0 trim idac
-+      trimp trimn                                            jesca_trimdac
+xdac   vdd vss code5 code4 code3 code2 code1 code0 half1 half0
++      idac trimp trimn                                       jesca_trimdac
 xopamp vdd vss vcm x out trimp trimn vbp vbn vcp vcn          jesca_opamp
 xcap   vdd vss vin vref vcm x out p1 p1b p1e p1eb p2 p2b tr trb jesca_capnet
 xclk   vdd vss clk trim p1 p1b p1e p1eb p2 p2b tr trb         jesca_clkgen
