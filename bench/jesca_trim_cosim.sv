@@ -8,7 +8,7 @@
 // Override the waits at compile time with iverilog -P jesca_trim_cosim.WAIT_SLOW=3000
 // or with -GWAIT_SLOW=3000 for Verilator. The shims take the ports in declaration
 // order, inputs before outputs and each vector from its MSB, so code[5] is the first
-// d_out bit.
+// d_out bit and half[1] the seventh.
 module jesca_trim_cosim #(
   parameter int BIAS_WAIT  = 2000,
   parameter int WAIT_FAST  = 600,
@@ -19,6 +19,7 @@ module jesca_trim_cosim #(
   input  logic       fast,
   input  logic       cmp,
   output logic [5:0] code,
+  output logic [1:0] half,
   output logic       trim,
   output logic       done,
   output logic       fail
@@ -53,6 +54,7 @@ module jesca_trim_cosim #(
     .fast  (fast),
     .cmp   (cmp),
     .code  (code),
+    .half  (half),
     .trim  (trim),
     .done  (done),
     .fail  (fail)

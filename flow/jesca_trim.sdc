@@ -19,7 +19,7 @@ set_timing_derate -late  1.05
 
 # ---------------------------------------------------------------- ports
 set inputs  [get_ports {rst_n fast cmp}]
-set outputs [get_ports {code[*] trim done fail}]
+set outputs [get_ports {code[*] half[*] trim done fail}]
 
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X $inputs
 set_load 0.010 $outputs

@@ -14,6 +14,7 @@ module jesca_trim #(
   input  logic       fast,
   input  logic       cmp,
   output logic [5:0] code,
+  output logic [1:0] half,
   output logic       trim,
   output logic       done,
   output logic       fail
@@ -29,6 +30,13 @@ module jesca_trim #(
   localparam int COUNT_BITS    = $clog2(LONGEST + 1);
 
   localparam logic [5:0] MID_CODE = 6'b100000;
+
+  // Half units of the trim DAC (half[1] drives half1): both low in the search
+  // and the checks, both high to test the positive end at code 63, and on
+  // opposite sides to hold the code.
+  localparam logic [1:0] HALVES_SEARCH = 2'b00;
+  localparam logic [1:0] HALVES_END    = 2'b11;
+  localparam logic [1:0] HALVES_HOLD   = 2'b10;
 
   typedef enum logic [2:0] {
     BIAS_SETTLE,
@@ -47,6 +55,7 @@ module jesca_trim #(
   logic [5:0]            kept_code;
   logic [5:0]            code_below;
   logic [5:0]            code_above;
+  logic [1:0]            halves_above;
   logic                  failed;
 
   logic fast_meta, fast_sync, fast_last;
@@ -86,8 +95,10 @@ module jesca_trim #(
 
     // A high output means the trial code is too large
     kept_code  = cmp_sync ? (code & ~trial) : code;
-    code_below = (kept_code == 6'd0) ? 6'd0 : kept_code - 6'd1;
-    code_above = (held >= 6'd62) ? 6'd63 : held + 6'd2;
+    // Checks at C - 1 and C + 2, or at the DAC's ends of -32 and +32 steps
+    code_below   = (kept_code == 6'd0) ? 6'd0 : kept_code - 6'd1;
+    code_above   = (held >= 6'd62) ? 6'd63 : held + 6'd2;
+    halves_above = (held >= 6'd62) ? HALVES_END : HALVES_SEARCH;
   end
 
   // --------------------------------------------------------------------------
@@ -102,6 +113,7 @@ module jesca_trim #(
       held   <= MID_CODE;
       failed <= 1'b0;
       code   <= MID_CODE;
+      half   <= HALVES_SEARCH;
       trim   <= 1'b1;
       done   <= 1'b0;
       fail   <= 1'b0;
@@ -111,6 +123,7 @@ module jesca_trim #(
       trial  <= MID_CODE;
       failed <= 1'b0;
       code   <= MID_CODE;
+      half   <= HALVES_SEARCH;
       trim   <= 1'b1;
       done   <= 1'b0;
       fail   <= 1'b0;
@@ -140,6 +153,7 @@ module jesca_trim #(
         CHECK_BELOW: begin
           failed <= cmp_sync;
           code   <= code_above;
+          half   <= halves_above;
           count  <= decision_wait;
           state  <= CHECK_ABOVE;
         end
@@ -148,6 +162,7 @@ module jesca_trim #(
         CHECK_ABOVE: begin
           failed <= failed | ~cmp_sync;
           code   <= held;
+          half   <= HALVES_HOLD;
           trim   <= 1'b0;
           count  <= COUNT_BITS'(DONE_DELAY - 1);
           state  <= RELEASE;

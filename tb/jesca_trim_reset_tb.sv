@@ -16,6 +16,7 @@ module jesca_trim_reset_tb;
   logic       fast;
   logic       cmp;
   logic [5:0] code;
+  logic [1:0] half;
   logic       trim;
   logic       done;
   logic       fail;
@@ -38,6 +39,7 @@ module jesca_trim_reset_tb;
     .fast  (fast),
     .cmp   (cmp),
     .code  (code),
+    .half  (half),
     .trim  (trim),
     .done  (done),
     .fail  (fail)
@@ -91,17 +93,17 @@ module jesca_trim_reset_tb;
     samples++;
     // Icarus 13 returns 1 from $isunknown on a concatenation of known bits,
     // so the reduction XOR stands in for it.
-    if ((^{code, trim, done, fail}) === 1'bx) begin
+    if ((^{code, half, trim, done, fail}) === 1'bx) begin
       unknowns++;
       if (unknowns <= 10)
-        $display("unknown output at %0.1f ns (%s): code %b trim %b done %b fail %b rst_n %b",
-                 $realtime, where, code, trim, done, fail, rst_n);
+        $display("unknown output at %0.1f ns (%s): code %b half %b trim %b done %b fail %b rst_n %b",
+                 $realtime, where, code, half, trim, done, fail, rst_n);
     end
   endtask
 
   always @(posedge clk) #1ns sample("after rising edge");
   always @(negedge clk) sample("falling edge");
-  always @(code, trim, done, fail) #0 sample("output change");
+  always @(code, half, trim, done, fail) #0 sample("output change");
 
   always @(posedge done) completions++;
 

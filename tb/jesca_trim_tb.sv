@@ -23,6 +23,10 @@ module jesca_trim_tb;
   localparam int      HOLD_CYCLES  = 400;
   localparam real     TRIM_RANGE   = 15.0e-3;
 
+  // Span cases: inside must end in done with the nearest code, beyond in fail
+  localparam int      ANY_SPAN     = -1;
+  localparam int      INSIDE_SPAN  = 0;
+  localparam int      BEYOND_SPAN  = 1;
 
   typedef enum int {FREE, STUCK_LOW, STUCK_HIGH} mode_t;
 
@@ -32,6 +36,7 @@ module jesca_trim_tb;
   logic       cmp;
   logic       cmp_model;
   logic [5:0] code;
+  logic [1:0] half;
   logic       trim;
   logic       done;
   logic       fail;
@@ -70,6 +75,7 @@ module jesca_trim_tb;
     .fast  (fast),
     .cmp   (cmp),
     .code  (code),
+    .half  (half),
     .trim  (trim),
     .done  (done),
     .fail  (fail)
@@ -85,6 +91,8 @@ module jesca_trim_tb;
     .fast  (fast),
     .trim  (trim),
     .code  (code),
+    .half1 (half[1]),
+    .half0 (half[0]),
     .out   (out),
     .cmp   (cmp_model)
   );
@@ -107,11 +115,15 @@ module jesca_trim_tb;
     return range ? stage.LSB_FAST : stage.LSB_SLOW;
   endfunction
 
-  // Input offset of the stage model while trim is asserted
-  function automatic real residual(input int trial, input logic range);
-    return (range ? stage.OFFSET_FAST + offset_fast : stage.OFFSET_SLOW + offset_slow)
-         + lsb(range) * (real'(trial) - 32.0)
-         + (range ? stage.HALF_SHIFT_FAST : stage.HALF_SHIFT_SLOW);
+  // Offset of the stage model with no current from the DAC, case offset included
+  function automatic real untrimmed(input logic range);
+    return range ? stage.OFFSET_FAST + offset_fast : stage.OFFSET_SLOW + offset_slow;
+  endfunction
+
+  // Input offset of the stage model at a trial code and half-unit state
+  function automatic real residual(input int trial, input logic [1:0] halves, input logic range);
+    return untrimmed(range)
+         + lsb(range) * (real'(trial) - 31.5 + 0.5 * (real'(halves[1]) + real'(halves[0]) - 1.0));
   endfunction
 
   // Input offset at which the settled output meets the logic threshold
@@ -119,21 +131,22 @@ module jesca_trim_tb;
     return (stage.LOGIC_THRESHOLD - vcm) / (range ? stage.A0_FAST : stage.A0_SLOW);
   endfunction
 
-  function automatic logic decides_high(input int trial, input logic range);
+  function automatic logic decides_high(input int trial, input logic [1:0] halves, input logic range);
     case (mode)
       STUCK_LOW:  return 1'b0;
       STUCK_HIGH: return 1'b1;
-      default:    return residual(trial, range) > threshold(range);
+      default:    return residual(trial, halves, range) > threshold(range);
     endcase
   endfunction
 
-  // Search with settled decisions, then the checks at C - 1 and C + 2
+  // Search with settled decisions and both half units low, then the checks at
+  // C - 1 and C + 2, or at code 0 with both low and code 63 with both high
   function automatic int expected_code(input logic range);
     int trial;
     trial = 0;
     for (int b = 5; b >= 0; b--) begin
       trial = trial | (1 << b);
-      if (decides_high(trial, range)) trial = trial & ~(1 << b);
+      if (decides_high(trial, 2'b00, range)) trial = trial & ~(1 << b);
     end
     return trial;
   endfunction
@@ -141,17 +154,36 @@ module jesca_trim_tb;
   function automatic logic expected_fail(input logic range);
     int found;
     found = expected_code(range);
-    return decides_high((found == 0) ? 0 : found - 1, range)
-         | ~decides_high((found >= 62) ? 63 : found + 2, range);
+    return decides_high((found == 0) ? 0 : found - 1, 2'b00, range)
+         | ~((found >= 62) ? decides_high(63, 2'b11, range) : decides_high(found + 2, 2'b00, range));
+  endfunction
+
+  // Held code that leaves the least offset with the half units apart
+  function automatic int nearest_code(input logic range);
+    int   best;
+    real  least;
+    best  = 0;
+    least = $abs(residual(0, 2'b10, range));
+    for (int trial = 1; trial < 64; trial++)
+      if ($abs(residual(trial, 2'b10, range)) < least) begin
+        best  = trial;
+        least = $abs(residual(trial, 2'b10, range));
+      end
+    return best;
   endfunction
 
   function automatic realtime search_time(input logic range);
     return (BIAS_WAIT + 8 * (range ? WAIT_FAST : WAIT_SLOW) + DONE_DELAY) * PERIOD;
   endfunction
 
-  // Case offset at which the settled decision for a code changes
+  // Case offset at which the settled decision for a search code changes
   function automatic real level(input int trial, input logic range);
-    return threshold(range) - residual(trial, range) + (range ? offset_fast : offset_slow);
+    return threshold(range) - residual(trial, 2'b00, range) + (range ? offset_fast : offset_slow);
+  endfunction
+
+  // Case offset that puts the stage's own offset at a number of steps
+  function automatic real steps(input real count, input logic range);
+    return count * lsb(range) - (range ? stage.OFFSET_FAST : stage.OFFSET_SLOW);
   endfunction
 
   // Cases are dealt round the parallel runs of this bench by +group and +groups
@@ -190,9 +222,9 @@ module jesca_trim_tb;
     event_time = $realtime;
     repeat (SYNC_CYCLES) @(posedge clk);
     #1ns;
-    if (done !== 1'b0 || trim !== 1'b1)
-      miss($sformatf("no restart within %0d cycles of the range change (done %b, trim %b)",
-                     SYNC_CYCLES, done, trim));
+    if (done !== 1'b0 || trim !== 1'b1 || half !== 2'b00)
+      miss($sformatf("no restart within %0d cycles of the range change (done %b, trim %b, half %b)",
+                     SYNC_CYCLES, done, trim, half));
   endtask
 
   task automatic await_done(input logic range, output realtime elapsed);
@@ -206,10 +238,12 @@ module jesca_trim_tb;
   // Checks and report
   // --------------------------------------------------------------------------
 
-  task automatic check_search(input string name, input logic range, input realtime elapsed);
+  task automatic check_search(input string name, input logic range, input realtime elapsed,
+                              input int span);
     int         found;
     logic       flagged;
     logic [5:0] held;
+    logic [1:0] halves;
     realtime    nominal;
     string      shown;
 
@@ -234,14 +268,22 @@ module jesca_trim_tb;
     if (mode == FREE && $abs(range ? offset_fast : offset_slow) <= TRIM_RANGE && fail !== 1'b0)
       miss("fail asserted inside the trim range of the specification");
     if (trim !== 1'b0)       miss("trim still asserted at done");
+    if (half !== 2'b10)      miss($sformatf("half units %b at done, expected 10", half));
+    if (span == INSIDE_SPAN && fail !== 1'b0)
+      miss("fail asserted for an offset inside the DAC's span of 32 steps");
+    if (span == INSIDE_SPAN && code !== 6'(nearest_code(range)))
+      miss($sformatf("code %0d held, the nearest is %0d", code, nearest_code(range)));
+    if (span == BEYOND_SPAN && fail !== 1'b1)
+      miss("no fail for an offset beyond the DAC's span of 32 steps");
     if (elapsed < nominal - PERIOD || elapsed > nominal + SYNC_CYCLES * PERIOD)
       miss($sformatf("done after %0.3f us, expected %0.3f us", elapsed / 1us, nominal / 1us));
 
     held    = code;
+    halves  = half;
     flagged = fail;
     repeat (HOLD_CYCLES) @(posedge clk);
     #1ns;
-    if (code !== held || done !== 1'b1 || fail !== flagged || trim !== 1'b0)
+    if (code !== held || half !== halves || done !== 1'b1 || fail !== flagged || trim !== 1'b0)
       miss("outputs moved after done");
   endtask
 
@@ -250,7 +292,7 @@ module jesca_trim_tb;
   // --------------------------------------------------------------------------
 
   task automatic search_case(input string name, input logic range, input real offset,
-                             input mode_t cmp_mode);
+                             input mode_t cmp_mode, input int span = ANY_SPAN);
     realtime elapsed;
     if (!mine()) return;
     mode        = cmp_mode;
@@ -258,7 +300,7 @@ module jesca_trim_tb;
     offset_slow = offset;
     apply_reset(range);
     await_done(range, elapsed);
-    check_search(name, range, elapsed);
+    check_search(name, range, elapsed, span);
   endtask
 
   // The offsets differ by range, so that a missed restart keeps a code that
@@ -273,14 +315,14 @@ module jesca_trim_tb;
 
     if (after_done) begin
       await_done(first_range, elapsed);
-      check_search({name, " first"}, first_range, elapsed);
+      check_search({name, " first"}, first_range, elapsed, ANY_SPAN);
     end else begin
       repeat (BIAS_WAIT + 3 * (first_range ? WAIT_FAST : WAIT_SLOW) + 100) @(posedge clk);
     end
 
     change_range();
     await_done(~first_range, elapsed);
-    check_search(name, ~first_range, elapsed);
+    check_search(name, ~first_range, elapsed, ANY_SPAN);
   endtask
 
   task automatic reset_case(input string name, input logic range, input real offset);
@@ -295,16 +337,16 @@ module jesca_trim_tb;
     off_edge();
     rst_n = 1'b0;
     #1ns;
-    if (code !== 6'd32 || trim !== 1'b1 || done !== 1'b0 || fail !== 1'b0)
-      miss($sformatf("reset in mid-search left code %0d, trim %b, done %b, fail %b",
-                     code, trim, done, fail));
+    if (code !== 6'd32 || half !== 2'b00 || trim !== 1'b1 || done !== 1'b0 || fail !== 1'b0)
+      miss($sformatf("reset in mid-search left code %0d, half %b, trim %b, done %b, fail %b",
+                     code, half, trim, done, fail));
     repeat (20) @(posedge clk);
     off_edge();
     rst_n      = 1'b1;
     event_time = $realtime;
 
     await_done(range, elapsed);
-    check_search(name, range, elapsed);
+    check_search(name, range, elapsed, ANY_SPAN);
   endtask
 
   initial begin
@@ -341,6 +383,15 @@ module jesca_trim_tb;
     search_case("offset_minus_15.0", 1'b1, -15.0e-3, FREE);
     search_case("beyond_plus_16",    1'b1,  16.0e-3, FREE);
     search_case("beyond_minus_16",   1'b1, -16.0e-3, FREE);
+
+    // Ends of the DAC's span, 32 steps of the fitted step from the stage's
+    // offset with no current from the DAC
+    for (int r = 1; r >= 0; r--) begin
+      search_case("span_plus_31.95",  r, steps( 31.95, r), FREE, INSIDE_SPAN);
+      search_case("span_plus_32.05",  r, steps( 32.05, r), FREE, BEYOND_SPAN);
+      search_case("span_minus_31.95", r, steps(-31.95, r), FREE, INSIDE_SPAN);
+      search_case("span_minus_32.05", r, steps(-32.05, r), FREE, BEYOND_SPAN);
+    end
 
     // Stuck comparator
     search_case("stuck_low",  1'b1, 0.0, STUCK_LOW);
