@@ -23,12 +23,11 @@ PARAMETER_NAMES = [
     "SLEW_UP_FAST", "SLEW_DOWN_FAST", "SLEW_UP_SLOW", "SLEW_DOWN_SLOW",
     "RAIL_LOW_FAST", "RAIL_HIGH_FAST", "RAIL_LOW_SLOW", "RAIL_HIGH_SLOW",
     "OFFSET_FAST", "OFFSET_SLOW", "LSB_FAST", "LSB_SLOW",
-    "HALF_SHIFT_FAST", "HALF_SHIFT_SLOW",
     "KICK_FAST", "KICK_SLOW", "KICK_TIME_FAST", "KICK_TIME_SLOW",
 ]
 
 UNITS = {"A0": "V/V", "WU": "rad/s", "W0": "rad/s", "ZETA": "", "SLEW": "V/s",
-         "RAIL": "V", "OFFSET": "V", "LSB": "V", "HALF": "V", "KICK": "V/V", "KICK_TIME": "s"}
+         "RAIL": "V", "OFFSET": "V", "LSB": "V", "KICK": "V/V", "KICK_TIME": "s"}
 
 # amplify-phase feedback factor of the drawn network, Cf / (Cs + Cf + Cx), as
 # the model takes it
@@ -231,8 +230,10 @@ def largest_slopes(time, output, stretch):
 
 def bias_recovery(time, output, stretch, start=51e-9, settled=150e-9, end=999e-9):
     """Input-referred offset per volt of output step, and its recovery time,
-    from the tail c + a exp(-t / tau) that follows the linear settling of the
-    vref step in the amplify loop. The offset moves the output by 1 / beta."""
+    from the tail c + d t + a exp(-t / tau) that follows the linear settling
+    of the vref step in the amplify loop. The offset moves the output by
+    1 / beta. The term d t takes the droop of the floating x node, which the
+    model leaves out."""
     start, settled, end = start * stretch, settled * stretch, end * stretch
     inside = (time >= start + settled) & (time <= end)
     if numpy.count_nonzero(inside) < 20:
@@ -240,11 +241,11 @@ def bias_recovery(time, output, stretch, start=51e-9, settled=150e-9, end=999e-9
     after, tail = time[inside] - start, output[inside]
     best = None
     for recovery in numpy.geomspace(20e-9 * stretch, 5e-6 * stretch, 200):
-        basis = numpy.column_stack([numpy.ones_like(after), numpy.exp(-after / recovery)])
+        basis = numpy.column_stack([numpy.ones_like(after), after / (end - start), numpy.exp(-after / recovery)])
         weights, *_ = numpy.linalg.lstsq(basis, tail, rcond=None)
         residual = float(numpy.sum((basis @ weights - tail) ** 2))
         if best is None or residual < best[0]:
-            best = (residual, recovery, weights[1])
+            best = (residual, recovery, weights[2])
     _, recovery, amplitude = best
     step = float(numpy.interp(end, time, output) - numpy.interp(start - 2e-9, time, output))
     if abs(step) < 0.3:
@@ -255,10 +256,11 @@ def bias_recovery(time, output, stretch, start=51e-9, settled=150e-9, end=999e-9
 def block_parameters(folder, name):
     prefix = name.upper()
     values, notes = {}, []
-    off_mid, off_low, off_high, off_trim = read_line(os.path.join(folder, "offsets.txt"), "offsets", 4)
-    values[f"OFFSET_{prefix}"] = off_mid
+    # The offset is read at zero differential current from the DAC (code 32,
+    # both half units low), the step between the ends held at codes 0 and 63.
+    off_zero, off_low, off_high = read_line(os.path.join(folder, "offsets.txt"), "offsets", 3)
+    values[f"OFFSET_{prefix}"] = off_zero
     values[f"LSB_{prefix}"] = (off_high - off_low) / 63
-    values[f"HALF_SHIFT_{prefix}"] = off_trim - off_mid
 
     # DC gain and GBW come from the unity-gain loop alone, where Cs and Cf set
     # no feedback factor, so the model's drawn network is not fitted into them.

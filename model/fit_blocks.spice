@@ -6,12 +6,13 @@
 *   phase 0  sample: clock low, x tied to out, op-amp in unity gain
 *   phase 1  amplify: clock high, Cs bottom plate on vref, ADC capacitor on out
 *   phase 2  trim: generator trim high, x tied to vcm, op-amp open loop
-* The DAC's trim pin is driven apart from the generator's, so that the half
-* unit can be read in the closed sample loop.
+* The DAC's two half units are driven apart from the generator, so that every
+* DAC state can be read in the closed sample loop.
 
 .include ../bench/adc_load.spice
 
-.param phase=0 code=32 dactrim=0 probev=0 probei=0 toamplify=0 dcpath=0
+* halves 1 0 hold the code, 0 0 with code 32 is zero differential current
+.param phase=0 code=32 half1=1 half0=0 probev=0 probei=0 toamplify=0 dcpath=0
 * the slow range slews and settles about eight times slower
 .param stretch={fastlevel > 0.5 ? 1 : 8}
 .csparam fastrange={fastlevel}
@@ -37,8 +38,10 @@ rvin vin_s vin 500
 * ---------------------------------------------------------------- static pins
 vfast fast_s 0 {fastlevel*vdd}
 rfast fast_s fast 1k
-vdt dactrim_s 0 {dactrim*vdd}
-rdt dactrim_s dactrim 1k
+vh1 h1 0 {half1*vdd}
+vh0 h0 0 {half0*vdd}
+rh1 h1 half1 1k
+rh0 h0 half0 1k
 vc5 c5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
 vc4 c4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 vc3 c3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
@@ -84,11 +87,11 @@ rholdm1 xclk.m1 clktrim 1k
 
 * ---------------------------------------------------------------- blocks
 xbias  vdd vss fast vbp vbn vcp vcn idac jesca_bias
-xdac   vdd vss code5 code4 code3 code2 code1 code0 dactrim idac trimp trimn jesca_trimdac
+xdac   vdd vss code5 code4 code3 code2 code1 code0 half1 half0 idac trimp trimn jesca_trimdac
 xopamp vdd vss vcm x a trimp trimn vbp vbn vcp vcn jesca_opamp
 xcap   vdd vss vin vref vcm x out p1 p1b p1e p1eb p2 p2b tr trb jesca_capnet
 xclk   vdd vss clk clktrim p1 p1b p1e p1eb p2 p2b tr trb jesca_clkgen
-xcmp   cmp out dactrim vdd vss sg13g2_and2_1
+xcmp   cmp out clktrim vdd vss sg13g2_and2_1
 xadc   vdd vss out p1 p2 p2b vcm adc_load
 xw1 vbn vss cparasitic c=15f
 xw2 vbp vss cparasitic c=15f
@@ -126,6 +129,7 @@ set wr_vecnames
 * from the source-stepped point it ran half again as long.
 alterparam phase=0
 alterparam code=32
+alterparam half1=0
 reset
 option gminsteps=0
 op
@@ -135,9 +139,10 @@ if balance > 2e-3 or settled = 0
   echo "fit_blocks: sample-phase operating point off balance"
   quit 1
 end
-let off_mid = v(out) - v(vcm)
-set off_mid_v = $&off_mid
+let off_zero = v(out) - v(vcm)
+set off_zero_v = $&off_zero
 
+alterparam half1=1
 alterparam code=0
 reset
 option gminsteps=0
@@ -160,31 +165,17 @@ if balance > 2e-3
   quit 1
 end
 let off_high = v(out) - v(vcm)
-set off_high_v = $&off_high
-
-alterparam code=32
-alterparam dactrim=1
-reset
-option gminsteps=0
-op
-let balance = abs(v(xbias.fx) - v(xbias.fy))
-if balance > 2e-3
-  echo "fit_blocks: half-unit operating point off balance"
-  quit 1
-end
-let off_trim = v(out) - v(vcm)
-let off_mid = $off_mid_v
+let off_zero = $off_zero_v
 let off_low = $off_low_v
-let off_high = $off_high_v
-echo "offsets $&off_mid $&off_low $&off_high $&off_trim" > offsets.txt
-print off_mid off_low off_high off_trim
+echo "offsets $&off_zero $&off_low $&off_high" > offsets.txt
+print off_zero off_low off_high
 
 * ---------------------------------------------------------------- loop gain
 * Tian's method, as in the loop bench: a voltage and then a current injection
 * at the op-amp output, in the sample loop and then the amplify loop. The
 * plots are named from curplot, because ngspice numbers them on from the
 * operating points.
-alterparam dactrim=0
+alterparam code=32
 alterparam phase=0
 alterparam probev=1
 reset
@@ -247,7 +238,7 @@ wrdata slew.txt v(out)
 * ---------------------------------------------------------------- rails
 alterparam phase=2
 alterparam toamplify=0
-alterparam dactrim=1
+alterparam half1=0
 alterparam code=0
 reset
 option gminsteps=0

@@ -19,6 +19,8 @@ module jesca_stage_model #(
   input  logic       fast,
   input  logic       trim,
   input  logic [5:0] code,
+  input  logic       half1,
+  input  logic       half0,
   output real        out,
   output logic       cmp
 );
@@ -127,16 +129,18 @@ module jesca_stage_model #(
   // --------------------------------------------------------------------------
 
   real step;
-  bit  in_trim, fast_range;
+  bit  in_trim, fast_range, upper_half, lower_half;
   real dc_gain, unity_gain, natural, damping;
   real slew_up, slew_down, rail_low, rail_high;
   real difference, rate, accel, previous;
 
-  // Unknown range or trim inputs, as before a reset, count as low, so that
-  // they never put an unknown value into the integrated state.
+  // Unknown range, trim or half inputs, as before a reset, count as low, so
+  // that they never put an unknown value into the integrated state.
   initial forever begin
     in_trim    = (trim === 1'b1);
     fast_range = (fast === 1'b1);
+    upper_half = (half1 === 1'b1);
+    lower_half = (half0 === 1'b1);
     step = in_trim ? STEP_TRIM_NS : (fast_range ? STEP_FAST_NS : STEP_SLOW_NS);
     #(step);
     step = step * 1.0e-9;
@@ -151,10 +155,10 @@ module jesca_stage_model #(
     rail_low   = fast_range ? RAIL_LOW_FAST  : RAIL_LOW_SLOW;
     rail_high  = fast_range ? RAIL_HIGH_FAST : RAIL_HIGH_SLOW;
 
-    // input offset with the trim DAC, half unit on the trim side while trim is high
+    // input offset with the trim DAC, in steps C - 31.5 + (half1 + half0 - 1) / 2
     offset = (fast_range ? OFFSET_FAST : OFFSET_SLOW)
-           + (fast_range ? LSB_FAST : LSB_SLOW) * ($itor(code) - 32.0)
-           + (in_trim ? (fast_range ? HALF_SHIFT_FAST : HALF_SHIFT_SLOW) : 0.0)
+           + (fast_range ? LSB_FAST : LSB_SLOW)
+             * ($itor(code) - 32.0 + 0.5 * (real'(upper_half) + real'(lower_half)))
            + offset_extra + kick;
 
     // inverting input: tied to vcm in a trim, to out in p1, else set by the

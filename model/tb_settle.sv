@@ -22,18 +22,22 @@ module tb_settle;
   logic       fast;
   logic       trim;
   logic [5:0] code;
+  logic       half1;
+  logic       half0;
   logic       cmp;
 
   jesca_stage_model #(.SUPPLY(SUPPLY)) dut (
-    .vin  (vin),
-    .vref (vref),
-    .vcm  (vcm),
-    .clk  (clk),
-    .fast (fast),
-    .trim (trim),
-    .code (code),
-    .out  (out),
-    .cmp  (cmp)
+    .vin   (vin),
+    .vref  (vref),
+    .vcm   (vcm),
+    .clk   (clk),
+    .fast  (fast),
+    .trim  (trim),
+    .code  (code),
+    .half1 (half1),
+    .half0 (half0),
+    .out   (out),
+    .cmp   (cmp)
   );
 
   // --------------------------------------------------------------------------
@@ -43,13 +47,15 @@ module tb_settle;
   // The transistor benches ramp clk over 1 ns from PERIOD/2 and vin over 2 ns
   // from PERIOD/2 + 20 ns, so the edges here sit at the middle of those ramps.
   initial begin
-    vref = VREF;
-    vcm  = 0.3;
-    vin  = VREF + STEP_LOW;
-    clk  = 1'b0;
-    fast = FAST[0];
-    trim = 1'b0;
-    code = CODE[5:0];
+    vref  = VREF;
+    vcm   = 0.3;
+    vin   = VREF + STEP_LOW;
+    clk   = 1'b0;
+    fast  = FAST[0];
+    trim  = 1'b0;
+    code  = CODE[5:0];
+    half1 = 1'b1;
+    half0 = 1'b0;
   end
 
   initial begin

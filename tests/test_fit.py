@@ -56,6 +56,19 @@ def test_bias_recovery_of_a_known_tail():
     assert kick == pytest.approx(-3e-3 * fit.FEEDBACK / 0.6, rel=0.05)
 
 
+@pytest.mark.parametrize("stretch", [1, 8])
+def test_bias_recovery_leaves_a_droop_out(stretch):
+    time = numpy.arange(0, 1250e-9 * stretch, 0.1e-9 * stretch)
+    step = numpy.clip((time - 51e-9 * stretch) / (10e-9 * stretch), 0, 1) * 0.4
+    droop = numpy.where(time > 51e-9 * stretch, 0.02e-3 / 1e-6 * (time - 51e-9 * stretch), 0.0)
+    tail = numpy.where(time > 51e-9 * stretch, -1e-3 * numpy.exp(-(time - 51e-9 * stretch) / (300e-9 * stretch)), 0.0)
+    kick, recovery = fit.bias_recovery(time, 0.3 + step + droop + tail, stretch)
+    assert recovery == pytest.approx(300e-9 * stretch, rel=0.05)
+    assert kick == pytest.approx(-1e-3 * fit.FEEDBACK / 0.4, rel=0.05)
+    kick, _ = fit.bias_recovery(time, 0.3 + step + droop, stretch)
+    assert abs(kick) < 1e-6
+
+
 def test_read_line_refuses_missing_values(tmp_path):
     path = tmp_path / "rails.txt"
     path.write_text("rails 0.05\n")
