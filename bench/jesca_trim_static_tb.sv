@@ -5,11 +5,11 @@
 
 `timescale 1ns / 1ps
 
-// Each code that the logic presents with trim high is printed as "trial CODE",
-// and the run stops until the comparator level (0 or 1) arrives on stdin from
-// an operating point of the stage at that code. The level then holds until
-// the next code. With trim low the kit AND gate holds cmp low, so no
-// operating point is asked for.
+// Each code and half-unit state that the logic presents with trim high is
+// printed as "trial CODE HALF1 HALF0", and the run stops until the comparator
+// level (0 or 1) arrives on stdin from an operating point of the stage in that
+// state. The level then holds until the next state. With trim low the kit AND
+// gate holds cmp low, so no operating point is asked for.
 module jesca_trim_static_tb;
 
   localparam realtime PERIOD   = 50ns;
@@ -22,10 +22,12 @@ module jesca_trim_static_tb;
   logic       fast;
   logic       cmp;
   logic [5:0] code;
+  logic [1:0] half;
   logic       trim;
   logic       done;
   logic       fail;
 
+  logic [7:0] shown;
   int         level;
   int         answers;
 
@@ -39,6 +41,7 @@ module jesca_trim_static_tb;
     .fast  (fast),
     .cmp   (cmp),
     .code  (code),
+    .half  (half),
     .trim  (trim),
     .done  (done),
     .fail  (fail)
@@ -68,15 +71,19 @@ module jesca_trim_static_tb;
   // Comparator answers
   // --------------------------------------------------------------------------
 
-  always @(code or trim or rst_n) begin
+  // The outputs are read on the falling clock edge, half a cycle after the
+  // logic moves them together, so a code and its half units make one trial.
+  always @(negedge clk) begin
     if (!rst_n || !trim) begin
-      cmp = 1'b0;
-    end else begin
-      $fdisplay(STDOUT, "trial %0d", code);
+      cmp   = 1'b0;
+      shown = 'x;
+    end else if ({code, half} !== shown) begin
+      shown = {code, half};
+      $fdisplay(STDOUT, "trial %0d %0d %0d", code, half[1], half[0]);
       $fflush(STDOUT);
       answers = $fscanf(STDIN, "%d", level);
       if (answers != 1) begin
-        $display("error: no comparator level for code %0d", code);
+        $display("error: no comparator level for code %0d, half units %b", code, half);
         $finish;
       end
       cmp = (level != 0);
@@ -92,7 +99,7 @@ module jesca_trim_static_tb;
     fork
       begin
         wait (done === 1'b1);
-        $fdisplay(STDOUT, "done %0d %0d", code, fail);
+        $fdisplay(STDOUT, "done %0d %0d %0d %0d", code, half[1], half[0], fail);
       end
       begin
         repeat (LONGEST) @(posedge clk);

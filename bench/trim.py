@@ -26,6 +26,7 @@ COLD, HOT = -10.0, 70.0
 LOGIC_THRESHOLD = 0.55      # V, the co-simulation's adc_bridge on cmp
 BALANCE = 2e-3              # V, |fx - fy| of the DAC reference's forcing loop
 MID_CODE = 32
+HOLD_HALVES = (1, 0)
 SYNC = "@@sync"
 
 # ngspice's own words for an operating point that Newton, gmin stepping and
@@ -55,6 +56,16 @@ POWERUP_STEP = 0.5e-6
 SEARCH_STATE = 99e-6
 HOLD_STATE = 115e-6
 NODE_NAME = re.compile(r"^[a-z_][\w.]*$", re.I)
+
+# Node sets taken from a converged operating point leave out the pins that
+# alter moves and the DAC's switch nodes behind them: a node set that holds a
+# pin at its former level sent Newton into gmin stepping at every other code.
+PIN_NODE = re.compile(r"^(c\d|code\d|h\d\w*|half\d|xdut\.xdac\.(code\d_b|half\d_b|tail\w*))$", re.I)
+
+# Dynamic gmin stepping may grow its factor up to 1000 a step, against 10 by
+# default; the end point is solved at the same tolerances, and the search's
+# stepped points took about 40 % less time.
+SOLVER = ["optran 1 1 1 1n 2n 0", "option gminfactor=1000"]
 
 SEARCH_DECK = """* trim: transient search, fast = {fast}
 .include {header}
@@ -137,30 +148,31 @@ class Stage:
         self.points = 0
         self.stepped = 0
 
-    def pins(self, code, trim):
+    def pins(self, code, trim, halves):
         levels = [("vtrim", self.supply if trim else 0.0)]
         levels += [(f"vc{bit}", self.supply if code >> bit & 1 else 0.0) for bit in range(6)]
+        levels += [(name, self.supply if half else 0.0) for name, half in zip(("vh1", "vh0"), halves)]
         return [f"alter {name} dc={level:.6g}" for name, level in levels]
 
-    def point(self, code, trim, temperature=None):
+    def point(self, code, trim, halves, temperature=None):
         """Newton from the power-up node sets, then gmin and source stepping,
         and if that fails, straight source stepping as in the dac bench.
         ngspice's transient fallback is cut to a few nanoseconds, because any
         point that it gives is refused."""
         temperature = self.temperature if temperature is None else temperature
-        state = f"code {code}, trim {'high' if trim else 'low'}, {temperature:g} C"
-        values, first = self.solve(code, trim, temperature, [])
+        state = f"code {code}, half units {halves[0]}{halves[1]}, trim {'high' if trim else 'low'}, {temperature:g} C"
+        values, first = self.solve(code, trim, halves, temperature, [])
         if values is None and not self.retry:
             raise TrimError(f"no operating point at {state}: {first}")
         if values is None:
-            values, second = self.solve(code, trim, temperature, ["optran 1 0 1 1n 2n 0", "option gminsteps=0"])
-            self.spice.ask(["optran 1 1 1 1n 2n 0", "option gminsteps=1"])
+            values, second = self.solve(code, trim, halves, temperature, ["optran 1 0 1 1n 2n 0", "option gminsteps=0"])
+            self.spice.ask([SOLVER[0], "option gminsteps=1"])
             if values is None:
                 raise TrimError(f"no operating point at {state}: {first}; then {second}")
         return values
 
-    def solve(self, code, trim, temperature, settings):
-        lines = self.spice.ask([*self.pins(code, trim), f"option temp={temperature:g}", *settings,
+    def solve(self, code, trim, halves, temperature, settings):
+        lines = self.spice.ask([*self.pins(code, trim, halves), f"option temp={temperature:g}", *settings,
                                 "op", *(f"print {probe}" for probe in self.PROBES)])
         self.points += 1
         if broken := [line for line in lines if BROKEN.search(line) or FALLBACK.search(line)]:
@@ -178,6 +190,24 @@ class Stage:
         return values, ""
 
 
+def node_names(spice):
+    listed = spice.ask(["display"])
+    names = [match[1] for line in listed if (match := re.match(r"\s*(\S+)\s*:\s*voltage", line))]
+    return [name for name in names if NODE_NAME.match(name) and name.lower() not in ("time", "vdd")]
+
+
+def solved_nodesets(spice):
+    """.nodeset lines from the last operating point, pins and DAC switch nodes left out."""
+    names = [name for name in node_names(spice) if not PIN_NODE.match(name)]
+    values = {}
+    for start in range(0, len(names), 40):
+        values |= printed(spice.ask([f"print {' '.join(f'v({name})' for name in names[start:start + 40])}"]))
+    settings = [f".nodeset v({name})={values[f'v({name.lower()})']:.9g}" for name in names if f"v({name.lower()})" in values]
+    if len(settings) < len(names) // 2:
+        raise TrimError("the operating point printed too few node voltages")
+    return "\n".join(settings)
+
+
 # ---------------------------------------------------------------- power-up
 def powerup_nodesets(folder, header, netlist, fast, log):
     """out - vcm at the mid code in the sample phase at the end, and the node
@@ -190,9 +220,7 @@ def powerup_nodesets(folder, header, netlist, fast, log):
         lines = spice.ask([f"tran {POWERUP_STEP:g} {HOLD_STATE:g}"])
         if broken := [line for line in lines if BROKEN.search(line) or FALLBACK.search(line)]:
             raise TrimError(f"the power-up transient failed: {broken[0].strip()}")
-        listed = spice.ask(["display"])
-        names = [match[1] for line in listed if (match := re.match(r"\s*(\S+)\s*:\s*voltage", line))]
-        names = [name for name in names if NODE_NAME.match(name) and name.lower() not in ("time", "vdd")]
+        names = node_names(spice)
         if not names:
             raise TrimError("the power-up transient listed no node voltages")
         states = []
@@ -227,7 +255,8 @@ def build_logic(folder):
 
 
 def search(stage, logic, fast, log):
-    """The code and fail flag that the RTL ends on, with one operating point a new trial code."""
+    """The code and fail flag that the RTL ends on, with one operating point a
+    new trial code and half-unit state."""
     answers = {}
     process = subprocess.Popen(["vvp", "-n", logic, f"+fast={fast}"], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                stderr=subprocess.STDOUT, text=True, bufsize=1)
@@ -236,15 +265,19 @@ def search(stage, logic, fast, log):
             log.write(line)
             words = line.split()
             if words[:1] == ["trial"]:
-                code = int(words[1])
-                if code not in answers:
-                    values = stage.point(code, trim=True)
-                    answers[code] = int(values["v(cmp)"] > LOGIC_THRESHOLD)
-                    log.write(f"code {code}: out {values['v(out)']:.6f} V, cmp {values['v(cmp)']:.6f} V, level {answers[code]}\n")
-                process.stdin.write(f"{answers[code]}\n")
+                trial = (int(words[1]), (int(words[2]), int(words[3])))
+                if trial not in answers:
+                    values = stage.point(trial[0], True, trial[1])
+                    answers[trial] = int(values["v(cmp)"] > LOGIC_THRESHOLD)
+                    log.write(f"code {trial[0]}, half units {trial[1][0]}{trial[1][1]}: out {values['v(out)']:.6f} V, "
+                              f"cmp {values['v(cmp)']:.6f} V, level {answers[trial]}\n")
+                process.stdin.write(f"{answers[trial]}\n")
                 process.stdin.flush()
             elif words[:1] == ["done"]:
-                return int(words[1]), int(words[2]), len(answers)
+                code, halves, failed = int(words[1]), (int(words[2]), int(words[3])), int(words[4])
+                if halves != HOLD_HALVES:
+                    raise TrimError(f"the logic holds code {code} with half units {halves[0]}{halves[1]}, not 10")
+                return code, failed, len(answers)
             elif words[:1] == ["error:"]:
                 raise TrimError(f"static testbench: {line.strip()}")
         raise TrimError("the static testbench ended before done")
@@ -255,7 +288,7 @@ def search(stage, logic, fast, log):
 
 
 def residual(stage, code, temperature=None):
-    values = stage.point(code, trim=False, temperature=temperature)
+    values = stage.point(code, False, HOLD_HALVES, temperature=temperature)
     return values["v(out)"] - values["v(vcm)"]
 
 
@@ -305,14 +338,22 @@ def transient_search(folder, header, netlist, fast, minutes):
         reason = broken[0].strip() if done.returncode == 0 else f"exit {done.returncode}"
         raise TrimError(f"the transient search failed ({reason}), see search/run.log")
     values = printed(text.splitlines())
-    if not {"code_found", "done_flag", "fail_flag"} <= values.keys():
+    if not {"code_found", "halves_found", "done_flag", "fail_flag"} <= values.keys():
         raise TrimError("the transient search printed no code, see search/run.log")
     if values["done_flag"] < 0.5:
         raise TrimError("done never rose in the transient search, see search/run.log")
+    if int(values["halves_found"]) != 2 * HOLD_HALVES[0] + HOLD_HALVES[1]:
+        raise TrimError("the transient search ended with the half units not apart, see search/run.log")
     return int(values["code_found"]), int(values["fail_flag"])
 
 
 # ---------------------------------------------------------------- main
+def cpu_seconds():
+    """CPU time of this script and of the child processes that have ended."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
@@ -338,22 +379,36 @@ def main(argv):
         logic = build_logic(args.dir)
         with open(os.path.join(args.dir, "static.log"), "w") as log:
             mid_residual, search_state, hold_state = powerup_nodesets(args.dir, args.header, args.netlist, args.fast, log)
+            log.write(f"cpu after the power-up transient: {cpu_seconds():.1f} s\n")
             for name, nodesets in (("search", search_state), ("hold", hold_state)):
                 with open(os.path.join(args.dir, f"{name}.sp"), "w") as handle:
                     handle.write(STATIC_DECK.format(fast=args.fast, header=args.header, cells=standard_cells(args.netlist),
                                                     netlist=args.netlist, root=ROOT, powerup=0, code=MID_CODE, nodesets=nodesets))
             spice = Spice("search.sp", args.dir, log)
-            spice.ask(["optran 1 1 1 1n 2n 0"])
+            spice.ask(SOLVER)
             stage = Stage(spice, args.supply, args.temperature)
             code, failed, trials = search(stage, logic, args.fast, log)
             spice.close()
+            log.write(f"cpu after the search: {cpu_seconds():.1f} s\n")
             spice = Spice("hold.sp", args.dir, log)
-            spice.ask(["optran 1 1 1 1n 2n 0"])
+            spice.ask(SOLVER)
             stepped = stage.stepped
             stage = Stage(spice, args.supply, args.temperature, retry=False)
             temperatures = [args.temperature, COLD, HOT]
             try:
-                held, cold, hot = [residual(stage, code, temperature) for temperature in temperatures]
+                # The power-up transient's hold state sends Newton into gmin
+                # stepping, so the other hold points start from the first one.
+                held = residual(stage, code)
+                nodesets = solved_nodesets(spice)
+                spice.close()
+                stepped, stage = stepped + stage.stepped, None
+                with open(os.path.join(args.dir, "hold_op.sp"), "w") as handle:
+                    handle.write(STATIC_DECK.format(fast=args.fast, header=args.header, cells=standard_cells(args.netlist),
+                                                    netlist=args.netlist, root=ROOT, powerup=0, code=code, nodesets=nodesets))
+                spice = Spice("hold_op.sp", args.dir, log)
+                spice.ask(SOLVER)
+                stage = Stage(spice, args.supply, args.temperature, retry=False)
+                cold, hot = [residual(stage, code, temperature) for temperature in temperatures[1:]]
                 untrimmed = residual(stage, MID_CODE)
                 hold_method = 0
             except TrimError as error:
@@ -365,7 +420,8 @@ def main(argv):
                 untrimmed = mid_residual
                 hold_method = 1
             spice.close()
-            stepped += stage.stepped
+            stepped += stage.stepped if stage else 0
+            log.write(f"cpu after the hold: {cpu_seconds():.1f} s\n")
         if timed:
             transient_code, transient_failed = transient_search(args.dir, args.header, args.netlist, args.fast, args.minutes)
             if (transient_code, transient_failed) != (code, failed):
@@ -390,8 +446,7 @@ def main(argv):
     print(f"shift_hot_mv = {(hot - held) * 1e3:.5f}")
     print(f"vos_trimmed_mv = {max(abs(held), abs(cold), abs(hot)) * 1e3:.5f}")
     print(f"vos_untrimmed_mv = {untrimmed * 1e3:.5f}")
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

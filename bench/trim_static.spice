@@ -2,12 +2,11 @@
 * trim_static.spice   stage under static pins for trim operating points
 * ------------------------------------------------------------------------------
 * The including deck sets fast (0 or 1), code and powerup. With powerup = 1 the
-* supply ramps from zero in 10 us and trim is released at 100 us, for a
-* power-up transient; with powerup = 0 both stand still for operating points.
-* The
-* clock rests low, and the trim pin, the code pins and the temperature are
-* changed with alter between operating points, so the kit's models load once
-* for a whole search:
+* supply ramps from zero in 10 us and trim is released at 100 us, where half1
+* rises as the logic's does, for a power-up transient; with powerup = 0 they
+* stand still for operating points. The clock rests low, and the trim, code
+* and half-unit pins and the temperature are changed with alter between
+* operating points, so the kit's models load once for a whole search:
 *   trim high   generator holds both phases off, x on vcm, op-amp open loop
 *               as the comparator, cmp is the AND gate's answer
 *   trim low    sample phase, op-amp in unity gain, out - vcm is the offset
@@ -36,6 +35,11 @@ rfast fast_s fast 1k
 vtrim trim_s 0 {vdd}
 vrelease trim_r trim_s pwl(0 0 100u 0 100.01u {-powerup*vdd})
 rtrim trim_r trim 1k
+vh1 h1_s 0 0
+vhold h1_r h1_s pwl(0 0 100u 0 100.01u {powerup*vdd})
+rh1 h1_r half1 1k
+vh0 h0 0 0
+rh0 h0 half0 1k
 vc5 c5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
 vc4 c4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 vc3 c3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
@@ -51,7 +55,7 @@ rc0 c0 code0 1k
 
 * ---------------------------------------------------------------- stage
 xdut vdd vss vin vref vcm clk fast trim code5 code4 code3 code2 code1 code0
-+ out cmp p1 p2 p2b jesca_stage
++ half1 half0 out cmp p1 p2 p2b jesca_stage
 xadc vdd vss out p1 p2 p2b vcm adc_load
 
 * The trim-hold flip-flop is bistable under a static clock with trim low, and
