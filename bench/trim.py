@@ -210,37 +210,33 @@ def solved_nodesets(spice):
 
 # ---------------------------------------------------------------- power-up
 def powerup_nodesets(folder, header, netlist, fast, log):
-    """out - vcm at the mid code in the sample phase at the end, and the node
-    sets of the search state and of the hold state, as .nodeset lines."""
+    """The node sets of the search state at the end of the power-up transient,
+    as .nodeset lines. The transient stops before trim is released: the
+    release stopped some samples on "timestep too small", and the hold points
+    start from a converged operating point instead."""
     with open(os.path.join(folder, "powerup.sp"), "w") as handle:
         handle.write(STATIC_DECK.format(fast=fast, header=header, cells=standard_cells(netlist), netlist=netlist, root=ROOT,
                                         powerup=1, code=MID_CODE, nodesets=""))
     spice = Spice("powerup.sp", folder, log)
     try:
-        lines = spice.ask([f"tran {POWERUP_STEP:g} {HOLD_STATE:g}"])
+        lines = spice.ask([f"tran {POWERUP_STEP:g} {SEARCH_STATE:g}"])
         if broken := [line for line in lines if BROKEN.search(line) or FALLBACK.search(line)]:
             raise TrimError(f"the power-up transient failed: {broken[0].strip()}")
         names = node_names(spice)
         if not names:
             raise TrimError("the power-up transient listed no node voltages")
-        states = []
-        ending = printed(spice.ask(["let at = length(time) - 1", *(f"print {probe[2:-1]}[at]" for probe in Stage.PROBES)]))
-        ending = {name.replace("[at]", ""): value for name, value in ending.items()}
-        if abs(ending.get("xdut.xbias.fx", 0) - ending.get("xdut.xbias.fy", 1)) > BALANCE:
+        values = {}
+        for start in range(0, len(names), 40):
+            group = names[start:start + 40]
+            values |= printed(spice.ask(["let at = length(time) - 1", *(f"print {name}[at]" for name in group)]))
+        if abs(values.get("xdut.xbias.fx[at]", 0) - values.get("xdut.xbias.fy[at]", 1)) > BALANCE:
             raise TrimError("the DAC reference's forcing loop is off balance at the end of the power-up transient")
-        states.append(ending["out"] - ending["vcm"])
-        for index in (f"mean(time lt {SEARCH_STATE:g}) * length(time)", "length(time) - 1"):
-            values = {}
-            for start in range(0, len(names), 40):
-                group = names[start:start + 40]
-                values |= printed(spice.ask([f"let at = {index}", *(f"print {name}[at]" for name in group)]))
-            settings = [f"v({name})={values[name.lower() + '[at]']:.6g}" for name in names if name.lower() + "[at]" in values]
-            if len(settings) < len(names) // 2:
-                raise TrimError("the power-up transient printed too few node voltages")
-            states.append("\n".join(f".nodeset {setting}" for setting in settings))
+        settings = [f"v({name})={values[name.lower() + '[at]']:.6g}" for name in names if name.lower() + "[at]" in values]
+        if len(settings) < len(names) // 2:
+            raise TrimError("the power-up transient printed too few node voltages")
     finally:
         spice.close()
-    return states
+    return "\n".join(f".nodeset {setting}" for setting in settings)
 
 
 # ---------------------------------------------------------------- static search
@@ -378,46 +374,43 @@ def main(argv):
     try:
         logic = build_logic(args.dir)
         with open(os.path.join(args.dir, "static.log"), "w") as log:
-            mid_residual, search_state, hold_state = powerup_nodesets(args.dir, args.header, args.netlist, args.fast, log)
+            search_state = powerup_nodesets(args.dir, args.header, args.netlist, args.fast, log)
             log.write(f"cpu after the power-up transient: {cpu_seconds():.1f} s\n")
-            for name, nodesets in (("search", search_state), ("hold", hold_state)):
-                with open(os.path.join(args.dir, f"{name}.sp"), "w") as handle:
-                    handle.write(STATIC_DECK.format(fast=args.fast, header=args.header, cells=standard_cells(args.netlist),
-                                                    netlist=args.netlist, root=ROOT, powerup=0, code=MID_CODE, nodesets=nodesets))
+            with open(os.path.join(args.dir, "search.sp"), "w") as handle:
+                handle.write(STATIC_DECK.format(fast=args.fast, header=args.header, cells=standard_cells(args.netlist),
+                                                netlist=args.netlist, root=ROOT, powerup=0, code=MID_CODE, nodesets=search_state))
             spice = Spice("search.sp", args.dir, log)
             spice.ask(SOLVER)
             stage = Stage(spice, args.supply, args.temperature)
             code, failed, trials = search(stage, logic, args.fast, log)
-            spice.close()
             log.write(f"cpu after the search: {cpu_seconds():.1f} s\n")
-            spice = Spice("hold.sp", args.dir, log)
-            spice.ask(SOLVER)
             stepped = stage.stepped
             stage = Stage(spice, args.supply, args.temperature, retry=False)
             temperatures = [args.temperature, COLD, HOT]
             try:
-                # The power-up transient's hold state sends Newton into gmin
-                # stepping, so the other hold points start from the first one.
+                # The first hold point is stepped from the search state in the
+                # same process, and the others start from its solution.
                 held = residual(stage, code)
                 nodesets = solved_nodesets(spice)
                 spice.close()
                 stepped, stage = stepped + stage.stepped, None
-                with open(os.path.join(args.dir, "hold_op.sp"), "w") as handle:
+                with open(os.path.join(args.dir, "hold.sp"), "w") as handle:
                     handle.write(STATIC_DECK.format(fast=args.fast, header=args.header, cells=standard_cells(args.netlist),
                                                     netlist=args.netlist, root=ROOT, powerup=0, code=code, nodesets=nodesets))
-                spice = Spice("hold_op.sp", args.dir, log)
+                spice = Spice("hold.sp", args.dir, log)
                 spice.ask(SOLVER)
                 stage = Stage(spice, args.supply, args.temperature, retry=False)
                 cold, hot = [residual(stage, code, temperature) for temperature in temperatures[1:]]
                 untrimmed = residual(stage, MID_CODE)
                 hold_method = 0
             except TrimError as error:
-                # In the fast range Newton, gmin and source stepping all miss
-                # the sample-phase point, as in the dac bench, so the code is
-                # held in the short power-up transients instead.
+                # With the former op-amp Newton, gmin and source stepping all
+                # missed the fast range's sample-phase point, as in the dac
+                # bench, so a code that finds no hold point is held in short
+                # power-up transients instead.
                 log.write(f"hold by transients: {error}\n")
                 held, cold, hot = hold_transients(args.dir, args.header, args.netlist, args.fast, code, temperatures, log)
-                untrimmed = mid_residual
+                untrimmed, = hold_transients(args.dir, args.header, args.netlist, args.fast, MID_CODE, temperatures[:1], log)
                 hold_method = 1
             spice.close()
             stepped += stage.stepped if stage else 0

@@ -2,9 +2,9 @@
 * trim_static.spice   stage under static pins for trim operating points
 * ------------------------------------------------------------------------------
 * The including deck sets fast (0 or 1), code and powerup. With powerup = 1 the
-* supply ramps from zero in 10 us and trim is released at 100 us, where half1
-* rises as the logic's does, for a power-up transient; with powerup = 0 they
-* stand still for operating points. The clock rests low, and the trim, code
+* supply ramps from zero in 10 us, half1 rises at 99.5 us and trim is released
+* at 100 us, for a power-up transient; with powerup = 0 they stand still for
+* operating points. The clock rests low, and the trim, code
 * and half-unit pins and the temperature are changed with alter between
 * operating points, so the kit's models load once for a whole search:
 *   trim high   generator holds both phases off, x on vcm, op-amp open loop
@@ -36,7 +36,9 @@ vtrim trim_s 0 {vdd}
 vrelease trim_r trim_s pwl(0 0 100u 0 100.01u {-powerup*vdd})
 rtrim trim_r trim 1k
 vh1 h1_s 0 0
-vhold h1_r h1_s pwl(0 0 100u 0 100.01u {powerup*vdd})
+* half1 rises half a microsecond before the release: on the release edge, or
+* 2 us after it, some samples stopped on "timestep too small" just after 100 us
+vhold h1_r h1_s pwl(0 0 99.5u 0 99.51u {powerup*vdd})
 rh1 h1_r half1 1k
 vh0 h0 0 0
 rh0 h0 half0 1k
