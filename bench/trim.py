@@ -47,13 +47,14 @@ STATIC_DECK = """* trim: static stage, fast = {fast}
 
 # The DAC reference's forcing loop and the bias core give Newton several
 # basins, and gmin and source stepping miss the running state at some codes.
-# A real power-up transient at the mid code reaches it, with trim high until
-# 100 us and released after. Its points at 99 us (comparator state) and at the
-# end (sample phase) become node sets on every node for the two kinds of
-# operating point, each in an ngspice process of its own, so no node inside a
-# block is named here.
+# A real power-up transient at the mid code reaches it with trim high, and its
+# last point becomes the node sets on every node of the search, so no node
+# inside a block is named here. The forcing loop was balanced by 40 us in the
+# samples tried (not yet at 25 us), so the transient ends at 60 us. The hold
+# transients of the fallback release trim at 100 us and read the sample phase
+# at 115 us.
 POWERUP_STEP = 0.5e-6
-SEARCH_STATE = 99e-6
+SEARCH_STATE = 60e-6
 HOLD_STATE = 115e-6
 NODE_NAME = re.compile(r"^[a-z_][\w.]*$", re.I)
 
