@@ -203,42 +203,42 @@ T {DAC reference} 2400 -1220 0 0 0.3 0.3 {}
 T {flat current: npn13G2 pair 1:8, Vbe / R1 + dVbe / R0, forced by an NMOS-input amplifier through PMOS pass devices} 2400 -1180 0 0 0.2 0.2 {}
 T {R0 sets the PTAT share near 0.36, so dV falls 4 % from -10 to 70 C, which holds the step flat in both ranges} 2400 -1160 0 0 0.2 0.2 {}
 T {all resistors are rhigh, so dV is a resistor ratio times Vbe and dVbe; self-heating is off because the operating point fails on it (under 1 uA, it is negligible)} 2400 -1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -1000 0 0 {name=Pf1 l=20u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -1000 0 0 {name=Pf1 l=30u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -1000 0 0 {name=l201 lab=vgf}
 C {lab_pin.sym} 2420 -1030 0 1 {name=l202 lab=vdd}
 C {lab_pin.sym} 2420 -1000 0 1 {name=l203 lab=vdd}
 C {lab_pin.sym} 2420 -970 0 1 {name=l204 lab=fx}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -1000 0 0 {name=Pf2 l=20u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -1000 0 0 {name=Pf2 l=30u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 -1000 0 0 {name=l205 lab=vgf}
 C {lab_pin.sym} 2620 -1030 0 1 {name=l206 lab=vdd}
 C {lab_pin.sym} 2620 -1000 0 1 {name=l207 lab=vdd}
 C {lab_pin.sym} 2620 -970 0 1 {name=l208 lab=fy}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -1000 0 0 {name=Pf3 l=20u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -1000 0 0 {name=Pf3 l=30u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2780 -1000 0 0 {name=l209 lab=vgf}
 C {lab_pin.sym} 2820 -1030 0 1 {name=l210 lab=vdd}
 C {lab_pin.sym} 2820 -1000 0 1 {name=l211 lab=vdd}
 C {lab_pin.sym} 2820 -970 0 1 {name=l212 lab=dvp}
-C {sg13g2_pr/npn13G2.sym} 2100 -650 0 0 {name=Q1[7:0] model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {sg13g2_pr/npn13G2.sym} 2100 -650 0 0 {name=Q1[31:0] model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 2120 -680 0 1 {name=l213 lab=fx}
 C {lab_pin.sym} 2080 -650 0 0 {name=l214 lab=fx}
 C {lab_pin.sym} 2120 -620 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 2120 -650 0 1 {name=l216 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2600 -500 0 0 {name=Q2[63:0] model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {sg13g2_pr/npn13G2.sym} 2600 -500 0 0 {name=Q2[255:0] model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 2620 -530 0 1 {name=l221 lab=fz}
 C {lab_pin.sym} 2580 -500 0 0 {name=l222 lab=fz}
 C {lab_pin.sym} 2620 -470 0 1 {name=l223 lab=vss}
 C {lab_pin.sym} 2620 -500 0 1 {name=l224 lab=vss}
-C {sg13g2_pr/rhigh.sym} 2300 -800 0 0 {name=R1a w=0.5e-6 l=700e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2300 -800 0 0 {name=R1a w=1e-6 l=1461e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 -830 0 1 {name=l253 lab=fx}
 C {lab_pin.sym} 2300 -770 0 1 {name=l254 lab=vss}
-C {sg13g2_pr/rhigh.sym} 2700 -800 0 0 {name=R1b w=0.5e-6 l=700e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2700 -800 0 0 {name=R1b w=1e-6 l=1461e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2700 -830 0 1 {name=l255 lab=fy}
 C {lab_pin.sym} 2700 -770 0 1 {name=l256 lab=vss}
-C {sg13g2_pr/rhigh.sym} 2600 -800 0 0 {name=R0 w=1e-6 l=226e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2600 -800 0 0 {name=R0 w=2e-6 l=328e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 -830 0 1 {name=l257 lab=fy}
 C {lab_pin.sym} 2600 -770 0 1 {name=l258 lab=fz}
 T {dV near 16 mV, common level at vcm} 2800 -880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2800 -800 0 0 {name=Rdv w=8e-6 l=217e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2800 -800 0 0 {name=Rdv w=16e-6 l=465e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -830 0 1 {name=l259 lab=dvp}
 C {lab_pin.sym} 2800 -770 0 1 {name=l260 lab=dvn}
 C {sg13g2_pr/rhigh.sym} 2800 -650 0 0 {name=Rcm w=0.5e-6 l=186e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -247,11 +247,6 @@ C {lab_pin.sym} 2800 -620 0 1 {name=l262 lab=vss}
 T {forcing amplifier, tail from the core so it does not follow the range} 3000 -1100 0 0 0.2 0.2 {}
 T {tail at 1/16 of a core unit and 3 pF on vgf: with a 1.25 uA tail the loop crossed over above the fy pole and relaxed at 60 kHz} 3000 -1080 0 0 0.2 0.2 {}
 T {Pfa and Pfb are sized so fda sits near vgf; at W 16u L 12u the mirror's Vds step left 3.6 mV of offset} 3000 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -1150 0 0 {name=Pfc l=20u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3280 -1150 0 0 {name=l479 lab=vgf}
-C {lab_pin.sym} 3320 -1180 0 1 {name=l480 lab=vdd}
-C {lab_pin.sym} 3320 -1150 0 1 {name=l481 lab=vdd}
-C {lab_pin.sym} 3320 -1120 0 1 {name=l482 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -800 0 0 {name=Nfa l=10u w=10u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3080 -800 0 0 {name=l263 lab=fy}
 C {lab_pin.sym} 3120 -830 0 1 {name=l264 lab=fda}
@@ -262,17 +257,17 @@ C {lab_pin.sym} 3280 -800 0 0 {name=l267 lab=fx}
 C {lab_pin.sym} 3320 -830 0 1 {name=l268 lab=vgf}
 C {lab_pin.sym} 3320 -800 0 1 {name=l269 lab=vss}
 C {lab_pin.sym} 3320 -770 0 1 {name=l270 lab=fta}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -650 0 0 {name=Nft l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -650 0 0 {name=Nft l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3180 -650 0 0 {name=l271 lab=nb1}
 C {lab_pin.sym} 3220 -680 0 1 {name=l272 lab=fta}
 C {lab_pin.sym} 3220 -650 0 1 {name=l273 lab=vss}
 C {lab_pin.sym} 3220 -620 0 1 {name=l274 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -1000 0 0 {name=Pfa l=24u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -1000 0 0 {name=Pfa l=24u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3080 -1000 0 0 {name=l275 lab=fda}
 C {lab_pin.sym} 3120 -1030 0 1 {name=l276 lab=vdd}
 C {lab_pin.sym} 3120 -1000 0 1 {name=l277 lab=vdd}
 C {lab_pin.sym} 3120 -970 0 1 {name=l278 lab=fda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -1000 0 0 {name=Pfb l=24u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -1000 0 0 {name=Pfb l=24u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3280 -1000 0 0 {name=l279 lab=fda}
 C {lab_pin.sym} 3320 -1030 0 1 {name=l280 lab=vdd}
 C {lab_pin.sym} 3320 -1000 0 1 {name=l281 lab=vdd}
@@ -300,182 +295,12 @@ C {lab_pin.sym} 3720 -750 0 1 {name=l297 lab=vss}
 C {lab_pin.sym} 3720 -720 0 1 {name=l298 lab=vss}
 T {input replica: one vbp unit as tail, each side 16 M1-shaped segments (12 fingers of 10u, L 0.5u) in series,} 4000 -1180 0 0 0.2 0.2 {}
 T {which is the current density of M1 at 1/8 of its tail; bulk on the tail as M1} 4000 -1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -1050 0 0 {name=Mrt l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -1050 0 0 {name=Mrt0 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3980 -1050 0 0 {name=l299 lab=vbp}
 C {lab_pin.sym} 4020 -1080 0 1 {name=l300 lab=vdd}
 C {lab_pin.sym} 4020 -1050 0 1 {name=l301 lab=vdd}
 C {lab_pin.sym} 4020 -1020 0 1 {name=l302 lab=rt}
 T {slow range only: a sliver of tail that lifts the slow step 2.5 %, so both ranges centre in one window} 3700 -1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -1200 0 0 {name=Msx l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3680 -1200 0 0 {name=l303 lab=fast}
-C {lab_pin.sym} 3720 -1230 0 1 {name=l304 lab=vdd}
-C {lab_pin.sym} 3720 -1200 0 1 {name=l305 lab=vdd}
-C {lab_pin.sym} 3720 -1170 0 1 {name=l306 lab=rxs}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -1050 0 0 {name=Mrx l=0.5u w=0.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3680 -1050 0 0 {name=l307 lab=vbp}
-C {lab_pin.sym} 3720 -1080 0 1 {name=l308 lab=rxs}
-C {lab_pin.sym} 3720 -1050 0 1 {name=l309 lab=vdd}
-C {lab_pin.sym} 3720 -1020 0 1 {name=l310 lab=rt}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -950 0 0 {name=Mra0 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 -950 0 0 {name=l311 lab=dvn}
-C {lab_pin.sym} 4020 -980 0 1 {name=l312 lab=rt}
-C {lab_pin.sym} 4020 -950 0 1 {name=l313 lab=rt}
-C {lab_pin.sym} 4020 -920 0 1 {name=l314 lab=ra0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -850 0 0 {name=Mra1 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 -850 0 0 {name=l315 lab=dvn}
-C {lab_pin.sym} 4020 -880 0 1 {name=l316 lab=ra0}
-C {lab_pin.sym} 4020 -850 0 1 {name=l317 lab=rt}
-C {lab_pin.sym} 4020 -820 0 1 {name=l318 lab=ra1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -750 0 0 {name=Mra2 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 -750 0 0 {name=l319 lab=dvn}
-C {lab_pin.sym} 4020 -780 0 1 {name=l320 lab=ra1}
-C {lab_pin.sym} 4020 -750 0 1 {name=l321 lab=rt}
-C {lab_pin.sym} 4020 -720 0 1 {name=l322 lab=ra2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -650 0 0 {name=Mra3 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 -650 0 0 {name=l323 lab=dvn}
-C {lab_pin.sym} 4020 -680 0 1 {name=l324 lab=ra2}
-C {lab_pin.sym} 4020 -650 0 1 {name=l325 lab=rt}
-C {lab_pin.sym} 4020 -620 0 1 {name=l326 lab=ra3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -550 0 0 {name=Mra4 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 -550 0 0 {name=l327 lab=dvn}
-C {lab_pin.sym} 4020 -580 0 1 {name=l328 lab=ra3}
-C {lab_pin.sym} 4020 -550 0 1 {name=l329 lab=rt}
-C {lab_pin.sym} 4020 -520 0 1 {name=l330 lab=ra4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -450 0 0 {name=Mra5 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 -450 0 0 {name=l331 lab=dvn}
-C {lab_pin.sym} 4020 -480 0 1 {name=l332 lab=ra4}
-C {lab_pin.sym} 4020 -450 0 1 {name=l333 lab=rt}
-C {lab_pin.sym} 4020 -420 0 1 {name=l334 lab=ra5}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -350 0 0 {name=Mra6 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 -350 0 0 {name=l335 lab=dvn}
-C {lab_pin.sym} 4020 -380 0 1 {name=l336 lab=ra5}
-C {lab_pin.sym} 4020 -350 0 1 {name=l337 lab=rt}
-C {lab_pin.sym} 4020 -320 0 1 {name=l338 lab=ra6}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -250 0 0 {name=Mra7 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 -250 0 0 {name=l339 lab=dvn}
-C {lab_pin.sym} 4020 -280 0 1 {name=l340 lab=ra6}
-C {lab_pin.sym} 4020 -250 0 1 {name=l341 lab=rt}
-C {lab_pin.sym} 4020 -220 0 1 {name=l342 lab=ra7}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -150 0 0 {name=Mra8 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 -150 0 0 {name=l343 lab=dvn}
-C {lab_pin.sym} 4020 -180 0 1 {name=l344 lab=ra7}
-C {lab_pin.sym} 4020 -150 0 1 {name=l345 lab=rt}
-C {lab_pin.sym} 4020 -120 0 1 {name=l346 lab=ra8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -50 0 0 {name=Mra9 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 -50 0 0 {name=l347 lab=dvn}
-C {lab_pin.sym} 4020 -80 0 1 {name=l348 lab=ra8}
-C {lab_pin.sym} 4020 -50 0 1 {name=l349 lab=rt}
-C {lab_pin.sym} 4020 -20 0 1 {name=l350 lab=ra9}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 50 0 0 {name=Mra10 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 50 0 0 {name=l351 lab=dvn}
-C {lab_pin.sym} 4020 20 0 1 {name=l352 lab=ra9}
-C {lab_pin.sym} 4020 50 0 1 {name=l353 lab=rt}
-C {lab_pin.sym} 4020 80 0 1 {name=l354 lab=ra10}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 150 0 0 {name=Mra11 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 150 0 0 {name=l355 lab=dvn}
-C {lab_pin.sym} 4020 120 0 1 {name=l356 lab=ra10}
-C {lab_pin.sym} 4020 150 0 1 {name=l357 lab=rt}
-C {lab_pin.sym} 4020 180 0 1 {name=l358 lab=ra11}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 250 0 0 {name=Mra12 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 250 0 0 {name=l359 lab=dvn}
-C {lab_pin.sym} 4020 220 0 1 {name=l360 lab=ra11}
-C {lab_pin.sym} 4020 250 0 1 {name=l361 lab=rt}
-C {lab_pin.sym} 4020 280 0 1 {name=l362 lab=ra12}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 350 0 0 {name=Mra13 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 350 0 0 {name=l363 lab=dvn}
-C {lab_pin.sym} 4020 320 0 1 {name=l364 lab=ra12}
-C {lab_pin.sym} 4020 350 0 1 {name=l365 lab=rt}
-C {lab_pin.sym} 4020 380 0 1 {name=l366 lab=ra13}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 450 0 0 {name=Mra14 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 450 0 0 {name=l367 lab=dvn}
-C {lab_pin.sym} 4020 420 0 1 {name=l368 lab=ra13}
-C {lab_pin.sym} 4020 450 0 1 {name=l369 lab=rt}
-C {lab_pin.sym} 4020 480 0 1 {name=l370 lab=ra14}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 550 0 0 {name=Mra15 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 550 0 0 {name=l371 lab=dvn}
-C {lab_pin.sym} 4020 520 0 1 {name=l372 lab=ra14}
-C {lab_pin.sym} 4020 550 0 1 {name=l373 lab=rt}
-C {lab_pin.sym} 4020 580 0 1 {name=l374 lab=ra}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -950 0 0 {name=Mrb0 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 -950 0 0 {name=l375 lab=dvp}
-C {lab_pin.sym} 4220 -980 0 1 {name=l376 lab=rt}
-C {lab_pin.sym} 4220 -950 0 1 {name=l377 lab=rt}
-C {lab_pin.sym} 4220 -920 0 1 {name=l378 lab=rb0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -850 0 0 {name=Mrb1 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 -850 0 0 {name=l379 lab=dvp}
-C {lab_pin.sym} 4220 -880 0 1 {name=l380 lab=rb0}
-C {lab_pin.sym} 4220 -850 0 1 {name=l381 lab=rt}
-C {lab_pin.sym} 4220 -820 0 1 {name=l382 lab=rb1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -750 0 0 {name=Mrb2 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 -750 0 0 {name=l383 lab=dvp}
-C {lab_pin.sym} 4220 -780 0 1 {name=l384 lab=rb1}
-C {lab_pin.sym} 4220 -750 0 1 {name=l385 lab=rt}
-C {lab_pin.sym} 4220 -720 0 1 {name=l386 lab=rb2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -650 0 0 {name=Mrb3 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 -650 0 0 {name=l387 lab=dvp}
-C {lab_pin.sym} 4220 -680 0 1 {name=l388 lab=rb2}
-C {lab_pin.sym} 4220 -650 0 1 {name=l389 lab=rt}
-C {lab_pin.sym} 4220 -620 0 1 {name=l390 lab=rb3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -550 0 0 {name=Mrb4 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 -550 0 0 {name=l391 lab=dvp}
-C {lab_pin.sym} 4220 -580 0 1 {name=l392 lab=rb3}
-C {lab_pin.sym} 4220 -550 0 1 {name=l393 lab=rt}
-C {lab_pin.sym} 4220 -520 0 1 {name=l394 lab=rb4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -450 0 0 {name=Mrb5 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 -450 0 0 {name=l395 lab=dvp}
-C {lab_pin.sym} 4220 -480 0 1 {name=l396 lab=rb4}
-C {lab_pin.sym} 4220 -450 0 1 {name=l397 lab=rt}
-C {lab_pin.sym} 4220 -420 0 1 {name=l398 lab=rb5}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -350 0 0 {name=Mrb6 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 -350 0 0 {name=l399 lab=dvp}
-C {lab_pin.sym} 4220 -380 0 1 {name=l400 lab=rb5}
-C {lab_pin.sym} 4220 -350 0 1 {name=l401 lab=rt}
-C {lab_pin.sym} 4220 -320 0 1 {name=l402 lab=rb6}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -250 0 0 {name=Mrb7 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 -250 0 0 {name=l403 lab=dvp}
-C {lab_pin.sym} 4220 -280 0 1 {name=l404 lab=rb6}
-C {lab_pin.sym} 4220 -250 0 1 {name=l405 lab=rt}
-C {lab_pin.sym} 4220 -220 0 1 {name=l406 lab=rb7}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -150 0 0 {name=Mrb8 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 -150 0 0 {name=l407 lab=dvp}
-C {lab_pin.sym} 4220 -180 0 1 {name=l408 lab=rb7}
-C {lab_pin.sym} 4220 -150 0 1 {name=l409 lab=rt}
-C {lab_pin.sym} 4220 -120 0 1 {name=l410 lab=rb8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -50 0 0 {name=Mrb9 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 -50 0 0 {name=l411 lab=dvp}
-C {lab_pin.sym} 4220 -80 0 1 {name=l412 lab=rb8}
-C {lab_pin.sym} 4220 -50 0 1 {name=l413 lab=rt}
-C {lab_pin.sym} 4220 -20 0 1 {name=l414 lab=rb9}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 50 0 0 {name=Mrb10 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 50 0 0 {name=l415 lab=dvp}
-C {lab_pin.sym} 4220 20 0 1 {name=l416 lab=rb9}
-C {lab_pin.sym} 4220 50 0 1 {name=l417 lab=rt}
-C {lab_pin.sym} 4220 80 0 1 {name=l418 lab=rb10}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 150 0 0 {name=Mrb11 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 150 0 0 {name=l419 lab=dvp}
-C {lab_pin.sym} 4220 120 0 1 {name=l420 lab=rb10}
-C {lab_pin.sym} 4220 150 0 1 {name=l421 lab=rt}
-C {lab_pin.sym} 4220 180 0 1 {name=l422 lab=rb11}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 250 0 0 {name=Mrb12 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 250 0 0 {name=l423 lab=dvp}
-C {lab_pin.sym} 4220 220 0 1 {name=l424 lab=rb11}
-C {lab_pin.sym} 4220 250 0 1 {name=l425 lab=rt}
-C {lab_pin.sym} 4220 280 0 1 {name=l426 lab=rb12}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 350 0 0 {name=Mrb13 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 350 0 0 {name=l427 lab=dvp}
-C {lab_pin.sym} 4220 320 0 1 {name=l428 lab=rb12}
-C {lab_pin.sym} 4220 350 0 1 {name=l429 lab=rt}
-C {lab_pin.sym} 4220 380 0 1 {name=l430 lab=rb13}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 450 0 0 {name=Mrb14 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 450 0 0 {name=l431 lab=dvp}
-C {lab_pin.sym} 4220 420 0 1 {name=l432 lab=rb13}
-C {lab_pin.sym} 4220 450 0 1 {name=l433 lab=rt}
-C {lab_pin.sym} 4220 480 0 1 {name=l434 lab=rb14}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 550 0 0 {name=Mrb15 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 550 0 0 {name=l435 lab=dvp}
-C {lab_pin.sym} 4220 520 0 1 {name=l436 lab=rb14}
-C {lab_pin.sym} 4220 550 0 1 {name=l437 lab=rt}
-C {lab_pin.sym} 4220 580 0 1 {name=l438 lab=rb}
 T {loads: the b side is mirrored into the a side, whose excess is the replica output;} 4500 -1180 0 0 0.2 0.2 {}
 T {every leg is cascoded from ncasc so the mirrors see equal drain voltages} 4500 -1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -1050 0 0 {name=Pcb l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -493,7 +318,7 @@ C {lab_pin.sym} 4680 -900 0 0 {name=l447 lab=ncasc}
 C {lab_pin.sym} 4720 -930 0 1 {name=l448 lab=rb}
 C {lab_pin.sym} 4720 -900 0 1 {name=l449 lab=vss}
 C {lab_pin.sym} 4720 -870 0 1 {name=l450 lab=lbs}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4700 -750 0 0 {name=Mldb l=20u w=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 -750 0 0 {name=Mldb l=40u w=64u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4680 -750 0 0 {name=l451 lab=rb}
 C {lab_pin.sym} 4720 -780 0 1 {name=l452 lab=lbs}
 C {lab_pin.sym} 4720 -750 0 1 {name=l453 lab=vss}
@@ -503,7 +328,7 @@ C {lab_pin.sym} 4880 -900 0 0 {name=l455 lab=ncasc}
 C {lab_pin.sym} 4920 -930 0 1 {name=l456 lab=ra}
 C {lab_pin.sym} 4920 -900 0 1 {name=l457 lab=vss}
 C {lab_pin.sym} 4920 -870 0 1 {name=l458 lab=las}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -750 0 0 {name=Mlda l=20u w=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -750 0 0 {name=Mlda l=40u w=64u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4880 -750 0 0 {name=l459 lab=rb}
 C {lab_pin.sym} 4920 -780 0 1 {name=l460 lab=las}
 C {lab_pin.sym} 4920 -750 0 1 {name=l461 lab=vss}
@@ -513,7 +338,7 @@ C {lab_pin.sym} 5080 -900 0 0 {name=l463 lab=ncasc}
 C {lab_pin.sym} 5120 -930 0 1 {name=l464 lab=ra}
 C {lab_pin.sym} 5120 -900 0 1 {name=l465 lab=vss}
 C {lab_pin.sym} 5120 -870 0 1 {name=l466 lab=rdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5100 -750 0 0 {name=Mdo l=16u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 -750 0 0 {name=Mdo l=32u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5080 -750 0 0 {name=l467 lab=ra}
 C {lab_pin.sym} 5120 -780 0 1 {name=l468 lab=rdd}
 C {lab_pin.sym} 5120 -750 0 1 {name=l469 lab=vss}
@@ -523,8 +348,36 @@ C {lab_pin.sym} 5280 -900 0 0 {name=l471 lab=ncasc}
 C {lab_pin.sym} 5320 -930 0 1 {name=l472 lab=idac}
 C {lab_pin.sym} 5320 -900 0 1 {name=l473 lab=vss}
 C {lab_pin.sym} 5320 -870 0 1 {name=l474 lab=rdo}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5300 -750 0 0 {name=Mdo2 l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5300 -750 0 0 {name=Mdo2 l=32u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5280 -750 0 0 {name=l475 lab=ra}
 C {lab_pin.sym} 5320 -780 0 1 {name=l476 lab=rdo}
 C {lab_pin.sym} 5320 -750 0 1 {name=l477 lab=vss}
 C {lab_pin.sym} 5320 -720 0 1 {name=l478 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -850 0 0 {name=Mra l=8u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 -850 0 0 {name=l801 lab=dvn}
+C {lab_pin.sym} 4020 -880 0 1 {name=l802 lab=rt}
+C {lab_pin.sym} 4020 -850 0 1 {name=l803 lab=rt}
+C {lab_pin.sym} 4020 -820 0 1 {name=l804 lab=ra}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -850 0 0 {name=Mrb l=8u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 -850 0 0 {name=l805 lab=dvp}
+C {lab_pin.sym} 4220 -880 0 1 {name=l806 lab=rt}
+C {lab_pin.sym} 4220 -850 0 1 {name=l807 lab=rt}
+C {lab_pin.sym} 4220 -820 0 1 {name=l808 lab=rb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -1050 0 0 {name=Mrt1 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 -1050 0 0 {name=l809 lab=vbp}
+C {lab_pin.sym} 4220 -1080 0 1 {name=l810 lab=vdd}
+C {lab_pin.sym} 4220 -1050 0 1 {name=l811 lab=vdd}
+C {lab_pin.sym} 4220 -1020 0 1 {name=l812 lab=rt}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -1050 0 0 {name=Mrt2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4380 -1050 0 0 {name=l813 lab=vbp}
+C {lab_pin.sym} 4420 -1080 0 1 {name=l814 lab=vdd}
+C {lab_pin.sym} 4420 -1050 0 1 {name=l815 lab=vdd}
+C {lab_pin.sym} 4420 -1020 0 1 {name=l816 lab=rt}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -1050 0 0 {name=Mrt3 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4580 -1050 0 0 {name=l817 lab=vbp}
+C {lab_pin.sym} 4620 -1080 0 1 {name=l818 lab=vdd}
+C {lab_pin.sym} 4620 -1050 0 1 {name=l819 lab=vdd}
+C {lab_pin.sym} 4620 -1020 0 1 {name=l820 lab=rt}
+C {sg13g2_pr/cap_cmim.sym} 3300 -1250 0 0 {name=Cfc model=cap_cmim w=63e-6 l=63e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3300 -1280 0 1 {name=l821 lab=vgf}
+C {lab_pin.sym} 3300 -1220 0 1 {name=l822 lab=vdd}
