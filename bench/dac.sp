@@ -13,15 +13,16 @@
 * both printed as magnitudes. The mean step is the span over 63, and off_zero
 * is the offset that the window corrects, printed on its own.
 *
-* Newton from the node sets gives NaN within its first iterations: the inner
-* nodes of the replica's two 16-device triode chains (ra0 to ra14, rb0 to
-* rb14) must start within a few millivolts of their solution, closer than a
-* fixed node set holds over supply and process. ngspice therefore steps gmin,
-* which converges at every corner checked. Source stepping fails in the fast
-* range at -10 C, so gmin stepping comes first in both ranges. Where a point
-* lands off the balance all the same, it is taken again by source stepping
-* alone (option gminsteps=0, which each reset clears, and optran 1 0 1 for
-* that point only).
+* Plain Newton does not converge from the stage's start, even with every
+* named node set to its solution, because the device-internal nodes of the
+* PSP and VBIC models start at zero. Each point therefore begins with gmin
+* stepping (optran 1 1 1), which converges at every corner checked. Source
+* stepping alone is about twice as fast but fails at ss, 1.08 V, -10 C, so it
+* is kept for the retry. Where a point lands off the balance all the same, it
+* is taken again by source stepping alone (option gminsteps=0, which each
+* reset clears, and optran 1 0 1 for that point only). About half the time of
+* a point goes to the reference's 288 npn13G2 instances, which the kit's
+* per-instance area mismatch makes necessary.
 *
 * ngspice's last resort, a transient operating point, is switched off (optran
 * step 0): its end state need not be a DC solution, and it cost minutes a

@@ -238,7 +238,7 @@ C {sg13g2_pr/rhigh.sym} 2600 -800 0 0 {name=R0 w=2e-6 l=328e-6 model=rhigh body=
 C {lab_pin.sym} 2600 -830 0 1 {name=l257 lab=fy}
 C {lab_pin.sym} 2600 -770 0 1 {name=l258 lab=fz}
 T {dV near 16 mV, common level at vcm} 2800 -880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2800 -800 0 0 {name=Rdv w=16e-6 l=465e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2800 -800 0 0 {name=Rdv w=16e-6 l=459e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -830 0 1 {name=l259 lab=dvp}
 C {lab_pin.sym} 2800 -770 0 1 {name=l260 lab=dvn}
 C {sg13g2_pr/rhigh.sym} 2800 -650 0 0 {name=Rcm w=0.5e-6 l=186e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -257,17 +257,17 @@ C {lab_pin.sym} 3280 -800 0 0 {name=l267 lab=fx}
 C {lab_pin.sym} 3320 -830 0 1 {name=l268 lab=vgf}
 C {lab_pin.sym} 3320 -800 0 1 {name=l269 lab=vss}
 C {lab_pin.sym} 3320 -770 0 1 {name=l270 lab=fta}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -650 0 0 {name=Nft l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -650 0 0 {name=Nft l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3180 -650 0 0 {name=l271 lab=nb1}
 C {lab_pin.sym} 3220 -680 0 1 {name=l272 lab=fta}
 C {lab_pin.sym} 3220 -650 0 1 {name=l273 lab=vss}
 C {lab_pin.sym} 3220 -620 0 1 {name=l274 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -1000 0 0 {name=Pfa l=24u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -1000 0 0 {name=Pfa l=24u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3080 -1000 0 0 {name=l275 lab=fda}
 C {lab_pin.sym} 3120 -1030 0 1 {name=l276 lab=vdd}
 C {lab_pin.sym} 3120 -1000 0 1 {name=l277 lab=vdd}
 C {lab_pin.sym} 3120 -970 0 1 {name=l278 lab=fda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -1000 0 0 {name=Pfb l=24u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -1000 0 0 {name=Pfb l=24u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3280 -1000 0 0 {name=l279 lab=fda}
 C {lab_pin.sym} 3320 -1030 0 1 {name=l280 lab=vdd}
 C {lab_pin.sym} 3320 -1000 0 1 {name=l281 lab=vdd}
@@ -338,7 +338,7 @@ C {lab_pin.sym} 5080 -900 0 0 {name=l463 lab=ncasc}
 C {lab_pin.sym} 5120 -930 0 1 {name=l464 lab=ra}
 C {lab_pin.sym} 5120 -900 0 1 {name=l465 lab=vss}
 C {lab_pin.sym} 5120 -870 0 1 {name=l466 lab=rdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5100 -750 0 0 {name=Mdo l=32u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 -750 0 0 {name=Mdo l=64u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5080 -750 0 0 {name=l467 lab=ra}
 C {lab_pin.sym} 5120 -780 0 1 {name=l468 lab=rdd}
 C {lab_pin.sym} 5120 -750 0 1 {name=l469 lab=vss}
@@ -348,7 +348,7 @@ C {lab_pin.sym} 5280 -900 0 0 {name=l471 lab=ncasc}
 C {lab_pin.sym} 5320 -930 0 1 {name=l472 lab=idac}
 C {lab_pin.sym} 5320 -900 0 1 {name=l473 lab=vss}
 C {lab_pin.sym} 5320 -870 0 1 {name=l474 lab=rdo}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5300 -750 0 0 {name=Mdo2 l=32u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5300 -750 0 0 {name=Mdo2 l=64u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5280 -750 0 0 {name=l475 lab=ra}
 C {lab_pin.sym} 5320 -780 0 1 {name=l476 lab=rdo}
 C {lab_pin.sym} 5320 -750 0 1 {name=l477 lab=vss}
@@ -378,6 +378,6 @@ C {lab_pin.sym} 4580 -1050 0 0 {name=l817 lab=vbp}
 C {lab_pin.sym} 4620 -1080 0 1 {name=l818 lab=vdd}
 C {lab_pin.sym} 4620 -1050 0 1 {name=l819 lab=vdd}
 C {lab_pin.sym} 4620 -1020 0 1 {name=l820 lab=rt}
-C {sg13g2_pr/cap_cmim.sym} 3300 -1250 0 0 {name=Cfc model=cap_cmim w=63e-6 l=63e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3300 -1250 0 0 {name=Cfc model=cap_cmim w=89e-6 l=89e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3300 -1280 0 1 {name=l821 lab=vgf}
 C {lab_pin.sym} 3300 -1220 0 1 {name=l822 lab=vdd}
