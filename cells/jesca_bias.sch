@@ -200,20 +200,20 @@ C {opin.sym} -600 -900 0 0 {name=p6 lab=vcp}
 C {opin.sym} -600 -880 0 0 {name=p7 lab=vcn}
 C {iopin.sym} -600 -860 0 0 {name=p8 lab=idac}
 T {DAC reference} 2400 -1220 0 0 0.3 0.3 {}
-T {flat current: npn13G2 pair 1:8, Vbe / R1 + dVbe / R0, forced by an NMOS-input amplifier through PMOS pass devices} 2400 -1180 0 0 0.2 0.2 {}
-T {R0 sets the PTAT share near 0.36, so dV falls 4 % from -10 to 70 C, which holds the step flat in both ranges} 2400 -1160 0 0 0.2 0.2 {}
+T {flat current: npn13G2 pair of 32 and 256 instances (1:8), Vbe / R1 + dVbe / R0, forced by an NMOS-input amplifier through PMOS pass devices; the kit draws 10 % of area for every instance, so the count sets the pair's matching} 2400 -1180 0 0 0.2 0.2 {}
+T {R0 sets the PTAT share near 0.5 at tt, 27 C: at a share of 0.41 the step fell 4 % (fast) and 6 % (slow) from -10 to 70 C, because the replica's gain falls with temperature} 2400 -1160 0 0 0.2 0.2 {}
 T {all resistors are rhigh, so dV is a resistor ratio times Vbe and dVbe; self-heating is off because the operating point fails on it (under 1 uA, it is negligible)} 2400 -1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -1000 0 0 {name=Pf1 l=30u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -1000 0 0 {name=Pf1 l=30u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -1000 0 0 {name=l201 lab=vgf}
 C {lab_pin.sym} 2420 -1030 0 1 {name=l202 lab=vdd}
 C {lab_pin.sym} 2420 -1000 0 1 {name=l203 lab=vdd}
 C {lab_pin.sym} 2420 -970 0 1 {name=l204 lab=fx}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -1000 0 0 {name=Pf2 l=30u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -1000 0 0 {name=Pf2 l=30u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 -1000 0 0 {name=l205 lab=vgf}
 C {lab_pin.sym} 2620 -1030 0 1 {name=l206 lab=vdd}
 C {lab_pin.sym} 2620 -1000 0 1 {name=l207 lab=vdd}
 C {lab_pin.sym} 2620 -970 0 1 {name=l208 lab=fy}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -1000 0 0 {name=Pf3 l=30u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -1000 0 0 {name=Pf3 l=30u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2780 -1000 0 0 {name=l209 lab=vgf}
 C {lab_pin.sym} 2820 -1030 0 1 {name=l210 lab=vdd}
 C {lab_pin.sym} 2820 -1000 0 1 {name=l211 lab=vdd}
@@ -237,16 +237,16 @@ C {lab_pin.sym} 2700 -770 0 1 {name=l256 lab=vss}
 C {sg13g2_pr/rhigh.sym} 2600 -800 0 0 {name=R0 w=2e-6 l=328e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 -830 0 1 {name=l257 lab=fy}
 C {lab_pin.sym} 2600 -770 0 1 {name=l258 lab=fz}
-T {dV near 16 mV, common level at vcm} 2800 -880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2800 -800 0 0 {name=Rdv w=16e-6 l=459e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {dV near 19 mV, common level near vcm; Rdv 16u wide for 0.06 % of mismatch} 2800 -880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2800 -800 0 0 {name=Rdv w=16e-6 l=464e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -830 0 1 {name=l259 lab=dvp}
 C {lab_pin.sym} 2800 -770 0 1 {name=l260 lab=dvn}
 C {sg13g2_pr/rhigh.sym} 2800 -650 0 0 {name=Rcm w=0.5e-6 l=186e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -680 0 1 {name=l261 lab=dvn}
 C {lab_pin.sym} 2800 -620 0 1 {name=l262 lab=vss}
 T {forcing amplifier, tail from the core so it does not follow the range} 3000 -1100 0 0 0.2 0.2 {}
-T {tail at 1/16 of a core unit and 3 pF on vgf: with a 1.25 uA tail the loop crossed over above the fy pole and relaxed at 60 kHz} 3000 -1080 0 0 0.2 0.2 {}
-T {Pfa and Pfb are sized so fda sits near vgf; at W 16u L 12u the mirror's Vds step left 3.6 mV of offset} 3000 -1060 0 0 0.2 0.2 {}
+T {tail W 4u L 8u (about 0.8 uA at ss, -10 C) and 12 pF of MIM on vgf: with a 1.25 uA tail and only the pass-device gates on vgf the loop relaxed at 60 kHz; the MIM adds no gate leakage to vgf, and the larger tail shrinks the offset that the pass devices' gate leakage (about 1.2 pA/um2) leaves between fx and fy} 3000 -1080 0 0 0.2 0.2 {}
+T {Pfa and Pfb have the pass devices' length at their density, so fda follows vgf: at W 4u L 24u fda sat 50 mV under vgf, Nfa neared triode and fx sat 2.7 mV under fy at ss, 1.08 V, -10 C, bcs resistors} 3000 -1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -800 0 0 {name=Nfa l=10u w=10u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3080 -800 0 0 {name=l263 lab=fy}
 C {lab_pin.sym} 3120 -830 0 1 {name=l264 lab=fda}
@@ -262,12 +262,12 @@ C {lab_pin.sym} 3180 -650 0 0 {name=l271 lab=nb1}
 C {lab_pin.sym} 3220 -680 0 1 {name=l272 lab=fta}
 C {lab_pin.sym} 3220 -650 0 1 {name=l273 lab=vss}
 C {lab_pin.sym} 3220 -620 0 1 {name=l274 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -1000 0 0 {name=Pfa l=24u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -1000 0 0 {name=Pfa l=30u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3080 -1000 0 0 {name=l275 lab=fda}
 C {lab_pin.sym} 3120 -1030 0 1 {name=l276 lab=vdd}
 C {lab_pin.sym} 3120 -1000 0 1 {name=l277 lab=vdd}
 C {lab_pin.sym} 3120 -970 0 1 {name=l278 lab=fda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -1000 0 0 {name=Pfb l=24u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -1000 0 0 {name=Pfb l=30u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3280 -1000 0 0 {name=l279 lab=fda}
 C {lab_pin.sym} 3320 -1030 0 1 {name=l280 lab=vdd}
 C {lab_pin.sym} 3320 -1000 0 1 {name=l281 lab=vdd}
@@ -293,14 +293,13 @@ C {lab_pin.sym} 3680 -750 0 0 {name=l295 lab=fsu}
 C {lab_pin.sym} 3720 -780 0 1 {name=l296 lab=vgf}
 C {lab_pin.sym} 3720 -750 0 1 {name=l297 lab=vss}
 C {lab_pin.sym} 3720 -720 0 1 {name=l298 lab=vss}
-T {input replica: one vbp unit as tail, each side 16 M1-shaped segments (12 fingers of 10u, L 0.5u) in series,} 4000 -1180 0 0 0.2 0.2 {}
-T {which is the current density of M1 at 1/8 of its tail; bulk on the tail as M1} 4000 -1160 0 0 0.2 0.2 {}
+T {input replica: four vbp units as tail, one instance each, because the kit draws L once per instance; each side one device of 48 fingers of 10u at L 8u, the density of M1 at 16 times its length} 4000 -1180 0 0 0.2 0.2 {}
+T {the former chains of 16 short segments a side needed gmin stepping from a NaN Newton start; bulk on the tail as M1} 4000 -1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -1050 0 0 {name=Mrt0 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3980 -1050 0 0 {name=l299 lab=vbp}
 C {lab_pin.sym} 4020 -1080 0 1 {name=l300 lab=vdd}
 C {lab_pin.sym} 4020 -1050 0 1 {name=l301 lab=vdd}
 C {lab_pin.sym} 4020 -1020 0 1 {name=l302 lab=rt}
-T {slow range only: a sliver of tail that lifts the slow step 2.5 %, so both ranges centre in one window} 3700 -1280 0 0 0.2 0.2 {}
 T {loads: the b side is mirrored into the a side, whose excess is the replica output;} 4500 -1180 0 0 0.2 0.2 {}
 T {every leg is cascoded from ncasc so the mirrors see equal drain voltages} 4500 -1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -1050 0 0 {name=Pcb l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -381,3 +380,6 @@ C {lab_pin.sym} 4620 -1020 0 1 {name=l820 lab=rt}
 C {sg13g2_pr/cap_cmim.sym} 3300 -1250 0 0 {name=Cfc model=cap_cmim w=89e-6 l=89e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3300 -1280 0 1 {name=l821 lab=vgf}
 C {lab_pin.sym} 3300 -1220 0 1 {name=l822 lab=vdd}
+T {Pf1 to Pf3 W 12u L 30u in strong inversion for matching; wider gates leak more into vgf, and at W/L 0.27 vgf left Nfb 90 mV of Vds at fs, 1.08 V, 70 C} 2400 -1120 0 0 0.2 0.2 {}
+T {output mirror 5 to 1 in units of W 4u L 64u: the gate ra must hold Mca out of triode; at L 32u ra fell 50 mV and the fast step rose 3 % from -10 to 70 C} 5100 -650 0 0 0.2 0.2 {}
+T {difference mirror W 64u L 40u: at L 80u Mlda lost its Vds at 70 C} 4700 -650 0 0 0.2 0.2 {}
