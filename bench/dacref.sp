@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 * dV sets the DAC step through the input replica, so a forcing loop that has
 * lost its headroom shows here first: at ss, 1.08 V, -10 C the npn13G2 base-
-* emitter voltage leaves the PMOS pass devices about 0.35 V. The transient
+* emitter voltage leaves the PMOS pass devices about 0.48 V. The transient
 * operating point is switched off (optran step 0), so a point that gmin and
 * source stepping miss ends the run with an error, and the run ends without
 * figures unless the loop holds fx on fy within 2 mV with fx above 0.3 V

@@ -238,7 +238,7 @@ C {sg13g2_pr/rhigh.sym} 2600 -800 0 0 {name=R0 w=2e-6 l=328e-6 model=rhigh body=
 C {lab_pin.sym} 2600 -830 0 1 {name=l257 lab=fy}
 C {lab_pin.sym} 2600 -770 0 1 {name=l258 lab=fz}
 T {dV near 19 mV, common level near vcm; Rdv 16u wide for 0.06 % of mismatch} 2800 -880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2800 -800 0 0 {name=Rdv w=16e-6 l=464e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2800 -800 0 0 {name=Rdv w=16e-6 l=458e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -830 0 1 {name=l259 lab=dvp}
 C {lab_pin.sym} 2800 -770 0 1 {name=l260 lab=dvn}
 C {sg13g2_pr/rhigh.sym} 2800 -650 0 0 {name=Rcm w=0.5e-6 l=186e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
