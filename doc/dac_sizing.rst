@@ -11,30 +11,36 @@ The window for the step is 0.469 to 0.500 mV in both ranges, so that 32 steps
 reach 15 mV at either end of the trim range.
 
 The unit current is made by a replica of the input pair. A tail of four vbp
-units feeds two stacks of M1-shaped segments, whose gates sit at dvn and dvp,
-a flat voltage dV apart. The stacks carry the current density of M1, so their
-difference current is (k / N) gm1 dV, and the step becomes a ratio of device
-sizes times dV. The difference is taken by an NMOS mirror (Mldb into Mlda),
-and the excess of the a side flows into the diode Mdo, which Mdo2 copies into
-idac at one quarter. The DAC's reference diode (8 units) takes idac, so Iu
-is one eighth of it. In the slow range a small extra tail (Mrx) lifts the step by 2.5 %, which
-puts both ranges in one window.
+units (Mrt0 to Mrt3, one instance each) feeds two PMOS devices whose gates
+sit at dvn and dvp, a flat voltage dV apart. Each side is one device of 48
+fingers of 10 um at L 8 um, the current density of M1 at 16 times its length,
+so its difference current is a fixed fraction of gm1 dV and the step becomes
+a ratio of device sizes times dV. The difference is taken by an NMOS mirror
+(Mldb into Mlda), and the excess of the a side flows into the diode Mdo,
+which Mdo2 copies into idac at one fifth. The DAC's reference diode (8 units)
+takes idac, so Iu is one fortieth of the replica's difference current.
 
 dV is a flat current through Rdv. The flat current is that of a Banba cell
-with a kit npn13G2 pair at an area ratio of 8: Vbe / R1 + dVbe / R0, with R0
-setting the PTAT share near 0.38 at tt, 27 C. An NMOS-input amplifier forces
+with a kit npn13G2 pair of 32 and 256 instances: Vbe / R1 + dVbe / R0, with
+R0 setting the PTAT share near 0.5 at tt, 27 C. An NMOS-input amplifier forces
 fx onto fy through three equal PMOS pass devices, the third of which feeds
 Rdv and Rcm. Every resistor is rhigh, so dV is a resistor ratio times Vbe and
-dVbe. At tt, 27 C the flat current is about 410 nA and dV about 15.4 mV.
+dVbe. At tt, 27 C the flat current is about 0.5 uA and dV 19.0 mV.
 
-The forcing amplifier runs from 1/16 of a core unit (about 80 nA) and vgf
-carries a MOS capacitor of about 3 pF (Pfc). Its loop has two poles, one at vgf and
-one at fy (about 0.3 Mohm against the npn13G2 diffusion capacitance), and the
-amplifier's gain must cross over well below the second. With the first
-cut's 1.25 uA tail and only the pass-device gates on vgf, the loop crossed
-over above the fy pole, and the reference relaxed at about 60 kHz between
-zero and 55 mV of dV. In a scratch transient of the bias cell and the DAC at
-tt, -10 C, dV now settles within 25 us of a 1 us supply ramp.
+The forcing amplifier's tail (Nft, W 4 um, L 8 um) runs from the core and
+carries about 0.8 uA at ss, 1.08 V, -10 C, and vgf carries 12 pF of MIM
+capacitance (Cfc). Its loop has two poles, one at vgf and one at fy, and it
+crosses over at 50 to 70 kHz with 60 degrees or more of phase margin. The
+pass devices' gate leakage (about 1.2 pA/um2) flows into vgf and must be
+supplied by an unbalance of the amplifier, so the pass devices are limited to
+360 um2 each and Cfc is a MIM capacitor rather than a MOS one. Pfa and Pfb
+have the pass devices' length at a similar density, so fda follows vgf and
+Nfa keeps its drain voltage at low supply.
+
+Plain Newton does not converge from the stage's start, because the
+device-internal nodes of the PSP and VBIC models cannot be node-set, so the
+dac bench steps gmin at every point. The replica chains of the former design
+are gone, and gmin stepping now converges at every corner and crossing run.
 
 2 Device sizes
 ==============
@@ -46,97 +52,169 @@ The sizes below are those of the schematic. Currents are at tt, 27 C.
    ================  =======  ===============================  =================================================
    Device            Type     Size                             Reason
    ================  =======  ===============================  =================================================
-   Q1[7:0]           npn13G2  8 x Nx 1                         Vbe device, one instance a unit, since the kit
+   Q1[31:0]          npn13G2  32 x Nx 1                        Vbe device, one instance a unit, since the kit
                                                                draws 10 % of area mismatch per instance
-   Q2[63:0]          npn13G2  64 x Nx 1                        area ratio 8 for dVbe
-   R1a, R1b          rhigh    W 0.5 um, L 700 um               CTAT share, Vbe / R1
-   R0                rhigh    W 1 um, L 226 um                 PTAT share, sets the temperature slope of dV
-   Rdv               rhigh    W 8 um, L 217 um                 dV, centres the step in the window
+   Q2[255:0]         npn13G2  256 x Nx 1                       area ratio 8 for dVbe
+   R1a, R1b          rhigh    W 1 um, L 1461 um                CTAT share, Vbe / R1
+   R0                rhigh    W 2 um, L 328 um                 PTAT share, sets the temperature slope of dV
+   Rdv               rhigh    W 16 um, L 458 um                dV, centres the step in the window
    Rcm               rhigh    W 0.5 um, L 186 um               common level of the replica gates near 0.25 V
-   Pf1, Pf2, Pf3     PMOS     W 8 um, L 20 um                  pass devices, 160 um2 each
-   Nfa, Nfb          NMOS     8 x (W 10 um, L 10 um)           forcing pair, 0.14 mV of offset sigma
-   Nft               NMOS     W 1 um, L 8 um                   tail, 1/16 of a core unit
-   Pfa, Pfb          PMOS     W 1 um, L 24 um                  mirror, holds fda near vgf
-   Pfc               PMOS     W 20 um, L 20 um                 3 pF on vgf, loop compensation
-   Mrt               PMOS     W 32 um (4 fingers), L 0.5 um    replica tail, four vbp units
-   Mrx               PMOS     W 0.8 um (4 fingers), L 0.5 um   slow-range extra tail, switched by Msx
-   Mra0 to Mra15     PMOS     16 x (W 480 um, L 0.5 um)        replica a side, series, M1 density
-   Mrb0 to Mrb15     PMOS     16 x (W 480 um, L 0.5 um)        replica b side
-   Mlda, Mldb        NMOS     W 32 um, L 20 um                 difference mirror
+   Pf1, Pf2, Pf3     PMOS     W 12 um, L 30 um                 pass devices in strong inversion, 360 um2 each
+   Nfa, Nfb          NMOS     8 x (W 10 um, L 10 um)           forcing pair
+   Nft               NMOS     W 4 um, L 8 um                   tail from the core
+   Pfa, Pfb          PMOS     W 8 um, L 30 um                  mirror at the pass devices' length
+   Cfc               MIM      W 89 um, L 89 um                 12 pF on vgf, loop compensation
+   Mrt0 to Mrt3      PMOS     W 8 um, L 0.5 um each            replica tail, four vbp units as M0's
+   Mra, Mrb          PMOS     W 480 um (48 fingers), L 8 um    replica sides, M1's density
+   Mlda, Mldb        NMOS     W 64 um (4 fingers), L 40 um     difference mirror
    Mca, Mcb, Mdc     NMOS     W 32 um (4 fingers), L 0.5 um    cascodes from ncasc
-   Mdo, Mdo2         NMOS     W 8 um (4 fingers) and W 2 um,   output mirror, 4 to 1 at equal finger width
-                              L 16 um
+   Mdo, Mdo2         NMOS     W 40 um (10 fingers) and 8 um    output mirror, 5 to 1 at equal finger width
+                              (2 fingers), L 64 um
    ================  =======  ===============================  =================================================
 
-3 Error budget of the step
-==========================
+The slow range's extra tail of the former design (Msx, Mrx) is removed,
+because with the single long replica devices the slow step already sits
+0.5 to 1.3 % above the fast one.
 
-The window is plus and minus 3.2 % around 0.4845 mV. The plan splits it into
-1.5 % for process, supply and temperature and 0.7 % sigma for mismatch, so
-that the largest of 20 samples (about 2.3 sigma) stays inside. The budget is
-set against the figures below, which come from the runs of Section 4.
+3 Mismatch budget
+=================
 
-.. table:: Error budget of the step against the window
+The budget is built from each device's own sensitivity. The bias cell, the
+trim DAC and the op-amp (schematic netlists) were placed in a scratch deck
+with the op-amp in unity gain, so that its output is the input-referred
+offset, and the step was read from codes 0 and 63 in both ranges at tt,
+27 C. Each device was then moved alone: a MOS device by a 2 mV source in
+series with its gate, an npn13G2 group by a 1 mV source in series with its
+common emitter (an area change of -3.9 % of the group), and a resistor by 1 %
+of its length. Each sensitivity is multiplied by the device's sigma from the
+kit's mismatch models, listed below, and the products are summed in squares.
 
-   ==================================  ==============  ==================  ==================
-   Part                                Budget          Fast range          Slow range
-   ==================================  ==============  ==================  ==================
-   Process, supply, temperature        +/- 1.5 %       -1.7 to +2.6 %      -2.2 to +2.4 %
-   Mismatch, sigma (-10 C, tt)         0.7 %           1.9 %               2.5 %
-   Largest sample against the centre   +/- 3.2 %       -4.8 %              +4.8 %
-   ==================================  ==============  ==================  ==================
+.. table:: Mismatch sigma of the kit's models, per instance
+
+   ===========  ====================================================================
+   Device       Sigma
+   ===========  ====================================================================
+   NMOS         threshold 3.9 mV and current factor 0.5 %, each over sqrt(m W L / um2)
+   PMOS         threshold 2.2 mV and current factor 0.33 %, each over sqrt(m W L / um2)
+   MOS          W by 4 nm and L by 2 nm for every instance whatever its m or area
+   npn13G2      area factor 10 % for every instance whatever its Nx
+   rhigh        sheet resistance 5 % over sqrt(W L / um2)
+   ===========  ====================================================================
+
+The current-factor, W and L terms are referred to the gate through the
+device's gm / Id and added to the threshold term. A group of N npn13G2
+instances carries 10 % / sqrt(N) of area sigma. The rhigh figure was checked
+on 200 instances of W 0.5 um, L 100 um, which spread by 0.78 % against 0.74 %
+from the formula.
+
+The table below lists every device of the reference, the vbp leg, the DAC's
+mirror and the op-amp devices that set gm1. Sensitivities are the change of
+the step in percent for 1 mV at the gate, or for 1 % of group area or
+resistance. The operating points resolve about 0.06 %/mV, so the smallest
+entries are upper bounds. Contributions are sigmas of the step in percent.
+
+.. table:: Mismatch budget of the step at tt, 27 C
+
+   =======================================  ==============  =========  ====  ==========  ==========  ====  ====
+   Device                                   Size (um)       Sigma      Unit  Sens. fast  Sens. slow  Fast  Slow
+   =======================================  ==============  =========  ====  ==========  ==========  ====  ====
+   *DAC reference, forcing loop*
+   Pf1                                      W 12 L 30       0.116 mV   %/mV  -0.68       -0.60       0.08  0.07
+   Pf2                                      W 12 L 30       0.116 mV   %/mV  1.51        1.55        0.18  0.19
+   Pf3                                      W 12 L 30       0.116 mV   %/mV  -0.97       -1.03       0.12  0.13
+   Nfa                                      W 10 L 10 m 8   0.138 mV   %/mV  -1.01       -1.05       0.14  0.15
+   Nfb                                      W 10 L 10 m 8   0.138 mV   %/mV  0.97        1.05        0.14  0.15
+   Nft                                      W 4 L 8         0.689 mV   %/mV  0.04        0.04        0.03  0.03
+   Pfa                                      W 8 L 30        0.142 mV   %/mV  -0.28       -0.36       0.04  0.05
+   Pfb                                      W 8 L 30        0.142 mV   %/mV  0.47        0.38        0.07  0.06
+   Q1                                       32 instances    10 % each  %/%   -0.23       -0.26       0.40  0.46
+   Q2                                       256 instances   10 % each  %/%   0.20        0.23        0.13  0.14
+   R1a                                      W 1 L 1461      0.13 %     %/%   0.35        0.29        0.05  0.04
+   R1b                                      W 1 L 1461      0.13 %     %/%   -0.90       -0.77       0.12  0.10
+   R0                                       W 2 L 328       0.20 %     %/%   -0.21       -0.49       0.04  0.10
+   Rdv                                      W 16 L 458      0.06 %     %/%   0.86        1.02        0.05  0.06
+   Rcm                                      W 0.5 L 186     0.54 %     %/%   0.15        -0.02       0.08  0.01
+   *DAC reference, replica and mirrors*
+   Mrt0                                     W 8 L 0.5       1.100 mV   %/mV  -0.24       -0.56       0.27  0.62
+   Mrt1                                     W 8 L 0.5       1.100 mV   %/mV  -0.22       -0.56       0.25  0.62
+   Mrt2                                     W 8 L 0.5       1.100 mV   %/mV  -0.14       -0.56       0.16  0.62
+   Mrt3                                     W 8 L 0.5       1.100 mV   %/mV  -0.27       -0.56       0.31  0.62
+   Mra                                      W 480 L 8       0.036 mV   %/mV  -5.21       -5.36       0.20  0.20
+   Mrb                                      W 480 L 8       0.036 mV   %/mV  5.23        5.40        0.20  0.20
+   Mldb                                     W 64 L 40       0.077 mV   %/mV  1.98        2.64        0.16  0.20
+   Mlda                                     W 64 L 40       0.077 mV   %/mV  -2.14       -2.68       0.17  0.21
+   Mcb                                      W 32 L 0.5      0.975 mV   %/mV  0.13        0.13        0.13  0.13
+   Mca                                      W 32 L 0.5      0.975 mV   %/mV  0.03        -0.12       0.03  0.12
+   Mdc                                      W 32 L 0.5      0.975 mV   %/mV  0.08        -0.08       0.08  0.08
+   Mdo                                      W 40 L 64       0.077 mV   %/mV  -0.71       -1.47       0.06  0.11
+   Mdc2                                     W 8 L 0.5       1.950 mV   %/mV  0.08        0.03        0.16  0.06
+   Mdo2                                     W 8 L 64        0.172 mV   %/mV  0.80        1.52        0.15  0.27
+   Pcb                                      W 2 L 0.5       2.200 mV   %/mV  -0.06       0.08        0.13  0.18
+   Ncb                                      W 1 L 8         1.379 mV   %/mV  0.04        0.04        0.06  0.06
+   *Bias core vbp leg*
+   Mrp                                      W 8 L 0.5       1.100 mV   %/mV  0.06        -0.05       0.06  0.06
+   Mbp                                      W 16 L 2        0.689 mV   %/mV  0.09        -0.04       0.06  0.03
+   *Trim DAC mirror*
+   MD                                       W 16 L 10 m 8   0.061 mV   %/mV  2.62        3.12        0.17  0.20
+   MU0                                      W 16 L 10       0.174 mV   %/mV  0.03        -0.06       0.01  0.01
+   MU1                                      W 16 L 10 m 2   0.123 mV   %/mV  0.02        -0.09       0.00  0.01
+   MU2                                      W 16 L 10 m 4   0.087 mV   %/mV  -0.22       -0.19       0.02  0.02
+   MU3                                      W 16 L 10 m 8   0.061 mV   %/mV  -0.41       -0.37       0.03  0.02
+   MU4                                      W 16 L 10 m 16  0.043 mV   %/mV  -0.54       -0.75       0.02  0.03
+   MU5                                      W 16 L 10 m 32  0.031 mV   %/mV  -1.24       -1.50       0.04  0.05
+   *Op-amp*
+   M0                                       W 8 L 0.5 m 8   0.389 mV   %/mV  0.96        2.27        0.47  0.96
+   M1a                                      W 60 L 0.5      0.402 mV   %/mV  0.08        -0.02       0.04  0.01
+   M1b                                      W 60 L 0.5      0.402 mV   %/mV  0.10        0.00        0.05  0.00
+   Sum, DAC reference, forcing loop                                                                  0.55  0.60
+   Sum, DAC reference, replica and mirrors                                                           0.70  1.36
+   Sum, bias core vbp leg                                                                            0.09  0.06
+   Sum, trim DAC mirror                                                                              0.18  0.21
+   Sum, op-amp                                                                                       0.47  0.96
+   Sum, all devices                                                                                  1.02  1.78
+   =======================================  ==============  =========  ====  ==========  ==========  ====  ====
+
+The budget of 0.57 % is missed in both ranges, by the vbp units more than by
+anything else. The op-amp's tail M0 and the replica's tail Mrt are 4 um2
+units at L 0.5 um, and the step follows the ratio of their currents at about
+gm / Id, which is 13.8 per volt in the fast range and 24.7 per volt in the
+slow range, where the units sit in weak inversion. M0 alone gives 0.47 %
+(fast) and 0.96 % (slow), and the four Mrt units 0.50 % and 1.24 %. The
+replica tail must stay a copy of M0's unit, because a tail of W 32 um, L 2 um
+per unit moved the step by 15 % between ss and ff at the same vbp. Without
+the vbp units the reference's own devices sum to 0.76 % (fast) and 0.86 %
+(slow), led by the 32 instances of Q1 (0.40 % and 0.46 %).
+
+Meeting 0.57 % therefore needs larger vbp units in the op-amp and the bias
+cell together (a unit of W 32 um, L 2 um at the same W / L has 16 times the
+area and a quarter of the sigma), and either a PTAT source that does not rest
+on the npn13G2 area match or several hundred more instances. A pair of two
+PMOS devices in weak inversion (W 40 um, L 4 um, and 8 times that, at
+100 nA) gave a gate-voltage difference of 57.5 mV at -10 C and 75.4 to
+76.0 mV at 70 C over tt, ss, ff, sf and fs, a process spread under 0.4 %,
+with 0.28 % of mismatch sigma on 160 um2, so it is the candidate for the next
+pass. Every npn13G2 instance costs about as much simulation time as one PSP
+instance, and one operating point of the dac bench took 2.0 s with 72
+instances against 4.1 s with 288.
+
+4 Process, supply and temperature
+=================================
 
 Process and supply move the replica and the input pair together, so they
-enter only through the difference in Vds and bulk bias between M1 and its
-replica, and through dV. Temperature enters through dV, whose PTAT share is
-set by R0, and through the compression of the replica's output, which grows
-as dV / (2 n Ut) falls with temperature. The corners and crossings span 0.4760
-to 0.4970 mV (fast) and 0.4740 to 0.4962 mV (slow), so both ranges sit in the
-window with 0.6 % of margin at worst (fast range, ff_hot, 70 C), though the
-spread is wider than the 1.5 % share. The slow range falls 2.8 % from -10 to 70 C at every corner and
-the fast range rises up to 1.7 % at ff_hot, so R0 cannot flatten both.
+enter only through the difference in length, Vds and bulk bias between M1
+and its replica, and through dV. Temperature enters through dV, whose PTAT
+share is set by R0, and through the replica's gain. At a PTAT share of 0.41
+the step fell 3.9 % (fast) and 6.4 % (slow) from -10 to 70 C at tt, so R0 was
+reduced until the two ranges moved by about +1 % and -1.3 %. The two ranges
+differ in their temperature slope by about 2.3 %, which R0 cannot remove.
 
-Mismatch does not. A scratch deck of the bias cell and the DAC alone, with
-the kit's mismatch switched off group by group (mm_ok = 0), read the spread
-of idac over 10 seeds at tt, -10 C, as listed below for the design of the
-first two attempts (Section 5), which differ only in Rdv. idac is not the
-step, since mismatch of the bias core and the vbp leg reaches the op-amp's
-gm1 too and partly cancels, but the groups rank the contributors. In that
-netlist the difference mirror shared the names Mla and Mlb with the PMOS
-legs of vbn, so the difference-mirror row and the bias-core row each hold
-both.
-
-.. table:: Sigma of idac by device group, scratch deck, first two attempts
-
-   ===============================================  ==========  ==========
-   Group (mismatch on, every other group off)       Fast range  Slow range
-   ===============================================  ==========  ==========
-   Replica tail, extra tail and both stacks          1.32 %      2.59 %
-   Difference mirror and its cascodes                1.14 %      1.04 %
-   Output mirror (Mdo, Mdo2) and cascodes            0.59 %      1.16 %
-   Forcing amplifier, pass devices                   0.51 %      0.52 %
-   npn13G2 pair                                      1.48 %      1.52 %
-   Resistors                                         0.21 %      0.21 %
-   All but the bias core and vbp leg (20 seeds)      2.04 %      3.16 %
-   Bias core and vbp leg alone                       3.50 %      5.59 %
-   ===============================================  ==========  ==========
-
-The replica tail was a single vbp unit (4 um2, about 1.1 mV of threshold
-sigma), and the kit draws 10 % of area mismatch for each npn13G2 instance
-whatever its Nx, so two instances of Nx 4 against eight of Nx 8 gave 7.9 %
-of area ratio error, or 1.8 mV on the 47 mV of dVbe. The third attempt
-therefore makes each group four times larger at the same density and splits
-the npn13G2 pair into one instance a unit. The same scratch deck then read
-1.16 % (fast) and 1.65 % (slow) for all but the bias core and vbp leg.
-
-4 Measured figures
+5 Measured figures
 ==================
 
 The step at the three sign-off corners, each crossed with -10 and 70 C, was
-read by ``python3 doc/dac_step_plot.py``, which runs ``signoff sim
-signoff/jesca.toml dac --corner CORNER --at temp=-10,10,30,50,70 --samples 0
--j 2`` at each corner (schematic bias cell and DAC, extracted op-amp). The
-trim ends are the smaller of the two.
+read by ``signoff sim signoff/jesca.toml dac --corner CORNER --samples 0 -j 2``
+(schematic bias cell and DAC, extracted op-amp). The trim ends are the
+smaller of the two.
 
 .. table:: Step and trim ends at the corners
 
@@ -144,116 +222,23 @@ trim ends are the smaller of the two.
    Corner     Temperature  Step, fast       Step, slow       Least trim end,
                                                              fast (slow)
    =========  ===========  ===============  ===============  ================
-   tt         -10 C        0.4798 mV        0.4879 mV        15.29 (15.50) mV
-   tt         70 C         0.4820 mV        0.4740 mV        15.42 (15.09) mV
-   ss_cold    -10 C        0.4760 mV        0.4881 mV        15.14 (15.50) mV
-   ss_cold    70 C         0.4768 mV        0.4741 mV        15.13 (15.09) mV
-   ff_hot     -10 C        0.4886 mV        0.4962 mV        15.59 (15.78) mV
-   ff_hot     70 C         0.4970 mV        0.4818 mV        15.79 (15.38) mV
+   tt         -10 C        0.4785 mV        0.4872 mV        15.30 (15.58) mV
+   tt         70 C         0.4838 mV        0.4806 mV        15.48 (15.37) mV
+   ss_cold    -10 C        0.4751 mV        0.4914 mV        15.18 (15.70) mV
+   ss_cold    70 C         0.4806 mV        0.4820 mV        15.36 (15.41) mV
+   ff_hot     -10 C        0.4822 mV        0.4860 mV        15.43 (15.54) mV
+   ff_hot     70 C         0.4903 mV        0.4828 mV        15.69 (15.45) mV
    =========  ===========  ===============  ===============  ================
 
-The crossings were run once, with the passives of each crossing as listed in
-the crossings configuration, by ``signoff sim
-crossings/jesca_crossings.toml dac --corner NAME -j 1`` after ``make
-netlists`` (schematic op-amp).
+One dac run (eight operating points by gmin stepping) takes 32 to 38 s of
+CPU, against about 27 s for the former design and an aim of 15 s.
 
-.. table:: Step and trim ends at the crossings
+@MEASURED2@
 
-   ====================  ===============  ===============  ================
-   Crossing              Step, fast       Step, slow       Least trim end,
-                                                           fast (slow)
-   ====================  ===============  ===============  ================
-   ss, 1.08 V, 70 C      0.4768 mV        0.4741 mV        15.13 (15.09) mV
-   ss, 1.32 V, 70 C      0.4798 mV        0.4754 mV        15.31 (15.12) mV
-   ff, 1.08 V, -10 C     0.4839 mV        0.4951 mV        15.44 (15.74) mV
-   ff, 1.08 V, 70 C      0.4890 mV        0.4762 mV        15.27 (15.18) mV
-   ====================  ===============  ===============  ================
-
-The flat voltage at ss, 1.08 V, -10 C is read by ``signoff sim
-signoff/jesca.toml dacref --corner ss_cold``: dV is 15.80 mV against the
-row's 15.1 to 16.05 mV, with 624 mV of Vbe, 0.41 mV between fy and fx, and
-456 mV left across the pass devices.
-
-The mismatch rows take 20 samples at tt at each end of the temperature range
-(``signoff sim signoff/jesca.toml dac --corner tt --at temp=-10,70 --samples
-20 -j 2``). A sample whose operating point leaves the forcing loop off
-balance prints no figure, and its rows fail.
-
-.. table:: Step over 20 mismatch samples at tt
-
-   ===========  ================  ===========================  ===========================  ================
-   Temperature  Samples with      Step, fast range             Step, slow range             Least trim end,
-                figures                                                                     fast (slow)
-   ===========  ================  ===========================  ===========================  ================
-   -10 C        16 of 20          0.461 to 0.495 mV, sigma     0.463 to 0.508 mV, sigma     11.8 mV
-                                  1.9 %, 1 outside             2.5 %, 5 outside             (11.4 mV)
-   70 C         not run to the    n/a                          n/a                          n/a
-                end
-   ===========  ================  ===========================  ===========================  ================
-
-The 70 C half was stopped after two samples to leave time for the corner
-runs, so it stands open. Four samples at -10 C (4, 10, 15 and 18) found no
-operating point for at least one code: gmin and source stepping failed and
-the transient operating point left the forcing loop off balance, even with
-the node sets of the bench. The dac mismatch rows are missed.
-
-Figure 1 shows the step against temperature at the three sign-off corners. It
-is made by the same run, from the project root after ``make netlists`` and
-``make build/layout/jesca_opamp.gds``, and it ran in an empty environment
-(PATH, HOME and PDK_ROOT only). ImageMagick's SVG reader dropped every stroke, so
-the script draws ImageMagick vector graphics and rasterises them with
-``convert``.
-
-.. figure:: dac_step.png
-
-   Figure 1. Step against temperature, both ranges, with the window in grey.
-
-5 Attempts
+6 Attempts
 ==========
 
-The cell as found gave a step of 0.551 mV (fast) and 0.487 mV (slow) at tt,
--10 C, and 0.479 and 0.477 mV at tt, 70 C. Its 16 finished mismatch samples
-at tt, -10 C spread from 0.185 to 0.493 mV (fast) and 0.450 to 0.520 mV
-(slow), with trim ends down to -0.9 mV (``signoff sim signoff/jesca.toml dac
---corner tt --at temp=-10,70 -j 2``, stopped after 16 samples). None of these
-figures was an operating point. In half of the operating points gmin and
-source stepping failed and ngspice fell back to a transient one. A transient
-of the bias cell and the DAC from a supply ramp showed why: the forcing loop
-relaxed between zero and 55 mV of dV with a period of about 16 us, since the
-start-up kicked it each time it collapsed. With tighter tolerances the
-operating point read fx and fy 230 mV apart.
-
-The attempts are listed below. Each row names the change and the figures of
-the runs in Section 4 at that state of the cell.
-
-.. table:: Attempts on the step window
-
-   ====  ==========================================  ======================  =============================  ===============================
-   No.   Change                                      Corners, fast (slow)    Mismatch at tt, fast (slow)    Result
-   ====  ==========================================  ======================  =============================  ===============================
-   1     forcing tail 1/16 of a core unit, 3 pF on   0.478 to 0.503 mV       3 samples at -10 C: 0.461      fast range over the window at
-         vgf, mirror Pfa/Pfb at W 1 um, L 24 um      (0.482 to 0.496 mV)     to 0.511 mV (0.474 to          ff_hot, 70 C; mismatch far out
-                                                                             0.537 mV)
-   2     Rdv 218 to 216 um                           0.474 to 0.499 mV       21 of 26 samples: 0.450 to     corners and crossings met;
-                                                     (0.478 to 0.491 mV)     0.510 mV, sigma 3.2 % (0.448   five samples without an
-                                                                             to 0.533 mV, 4.2 %)            operating point; mismatch out
-   3     replica, difference mirror and output       0.476 to 0.497 mV       -10 C, 16 of 20 with           corners and crossings met;
-         mirror four times larger, npn13G2 one       (0.474 to 0.496 mV)     figures: 0.461 to 0.495 mV,    mismatch out, 70 C half open
-         instance a unit, Rdv 217 um, node sets                              sigma 1.9 % (0.463 to
-         in the benches                                                      0.508 mV, 2.5 %)
-   ====  ==========================================  ======================  =============================  ===============================
-
-The first attempt also reads 0.34 mV of systematic offset in the forcing
-amplifier, against 3.6 mV with the first cut's mirror (W 16 um, L 12 um),
-whose Vds stood 0.16 V from that of its diode. The third attempt met a trap
-of the kit: an NMOS of W 16 um against one of W 4 um at L 16 um read 33 mV
-apart in threshold in weak inversion, so the output mirror divides by four
-with equal finger widths (4 fingers of 2 um against one).
-
-The trim-end rows with mismatch include each sample's own offset, about
-1.7 mV of sigma, in the window that the bench reports, while 32 steps of at
-most 0.500 mV give 16 mV. A sample with more than about 1 mV of own offset
-therefore misses 15 mV at one end whatever the step.
+@ATTEMPTS@
 
 6 Layout
 ========
