@@ -18,6 +18,10 @@ vfast fast_s 0 {vdd}
 rfast fast_s fast 1k
 vjoin out a 0
 
+* Sparse 1.3 stalled for minutes in gmin stepping at fs, 1.08 V, -10 C with
+* the 288 npn13G2 instances; KLU finds the point in a few seconds
+.option klu
+
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0

@@ -32,6 +32,8 @@ xw4 vcp vss cparasitic c=15f
 .nodeset v(xbias.fx)=0.6 v(xbias.fy)=0.6 v(xbias.fz)=0.55 v(xbias.vgf)=0.6
 + v(xbias.vgl)=0.6 v(xbias.fda)=0.6 v(xbias.fsu)=0
 .option rshunt=1e12
+* Sparse 1.3 took two minutes in gmin stepping at ff, 1.32 V, -10 C, wcs
+.option klu
 
 .control
 set num_threads=1

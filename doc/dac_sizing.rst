@@ -233,12 +233,108 @@ smaller of the two.
 One dac run (eight operating points by gmin stepping) takes 32 to 38 s of
 CPU, against about 27 s for the former design and an aim of 15 s.
 
-@MEASURED2@
+The crossings were run once by ``python3 crossings/crossings.py --bench dac
+--bench dacref --bench dacref_loop --corner NAME`` after ``make netlists``,
+with the passives of each crossing as listed in the crossings configuration.
+Every crossing gave a figure, ss, 1.08 V, -10 C with bcs resistors included,
+which found no operating point with the former reference.
+
+.. table:: Step, trim ends and forcing loop at the crossings
+
+   ====================  ===========  ===========  ================  =========  ======
+   Crossing              Step, fast   Step, slow   Least trim end,   dV         Phase
+                                                   fast (slow)                  margin
+   ====================  ===========  ===========  ================  =========  ======
+   fs, 1.08 V, 70 C      0.4787 mV    0.4722 mV    15.30 (15.10) mV  18.83 mV   72.5
+   fs, 1.08 V, -10 C     0.4765 mV    0.4845 mV    15.23 (15.49) mV  19.01 mV   56.5
+   sf, 1.32 V, -10 C     0.4834 mV    0.4972 mV    15.46 (15.90) mV  19.09 mV   51.0
+   sf, 1.08 V, 70 C      0.4811 mV    0.4805 mV    15.39 (15.37) mV  18.89 mV   71.0
+   ff, 1.32 V, -10 C     0.4849 mV    0.4913 mV    15.51 (15.71) mV  19.06 mV   54.8
+   ss, 1.32 V, -10 C     0.4764 mV    0.4867 mV    15.23 (15.56) mV  18.93 mV   58.8
+   ss, 1.08 V, -10 C,    0.4769 mV    0.4889 mV    15.24 (15.63) mV  19.08 mV   61.0
+   bcs resistors
+   ====================  ===========  ===========  ================  =========  ======
+
+The phase margin is the least of the two ranges, in degrees. fx stays within
+1.4 mV of fy at every crossing (dacref bench), against the 2 mV check of the
+benches.
+
+The flat voltage and the forcing loop at the sign-off corners are listed
+below (``signoff sim signoff/jesca.toml dacref --corner ss_cold``, and the
+dacref_start and dacref_loop benches at each corner, both ranges).
+
+.. table:: DAC reference at the corners
+
+   =========  =============  ===================  ==================
+   Corner     dV (dacref)    dV 90 us after a     Phase margin,
+                             start, slow (fast)   slow (fast)
+   =========  =============  ===================  ==================
+   tt         n/a            18.94 (18.97) mV     62.8 (62.8) deg
+   ss_cold    19.06 mV       19.05 (19.06) mV     52.9 (52.9) deg
+   ff_hot     n/a            18.93 (19.01) mV      70.7 (70.7) deg
+   =========  =============  ===================  ==================
+
+At ss, 1.08 V, -10 C the pass devices keep 480 mV and fx sits 0.09 mV above
+fy. A start from zero settles within 40 us in both ranges.
+
+The mismatch rows take 20 samples at tt at each end of the temperature range
+(``signoff sim signoff/jesca.toml dac --corner tt --samples 20 -j 3``). Every
+sample gave a figure from gmin stepping.
+
+.. table:: Step over 20 mismatch samples at tt
+
+   ===========  ===========================  ===========================  ================
+   Temperature  Step, fast range             Step, slow range             Least trim end,
+                                                                          fast (slow)
+   ===========  ===========================  ===========================  ================
+   -10 C        0.4628 to 0.4854 mV, sigma   0.4615 to 0.5103 mV, sigma   14.79 mV
+                1.1 %, 1 outside             2.2 %, 2 outside             (14.71 mV)
+   70 C         0.4700 to 0.4898 mV, sigma   0.4606 to 0.4937 mV, sigma   15.03 mV
+                1.0 %, none outside          1.6 %, 1 outside             (14.71 mV)
+   ===========  ===========================  ===========================  ================
+
+The measured sigmas agree with the budget of Section 3 (1.02 % and 1.78 %
+at 27 C), against 1.9 % and 2.5 % for the former reference. The mismatch rows
+are still missed: sample 14 gives 0.4628 mV in the fast range at -10 C, and
+samples 13 and 14 leave the window in the slow range. The run took 1,688 s of
+CPU for 42 runs, about 40 s a run on a shared machine.
 
 6 Attempts
 ==========
 
-@ATTEMPTS@
+The former reference (a replica of two chains of 16 short segments, one
+4 um2 tail, an npn13G2 pair of 8 and 64 instances) held the corners but gave
+0.450 to 0.502 mV over 20 samples at tt, with sigmas of 1.9 % (fast) and
+2.5 % (slow), after three recorded attempts (JESCA design failures,
+Section 24). Its operating points needed gmin stepping from a NaN Newton
+start. The rework was made in the steps listed below. Each row names the
+change and the figures at that state of the cell (schematic bias cell and
+DAC, extracted op-amp, or the scratch deck of Section 3 where noted).
+
+.. table:: Steps of the rework
+
+   ====  ==========================================  =============================  =================================
+   No.   Change                                      Figures                        Result
+   ====  ==========================================  =============================  =================================
+   1     single replica devices at L 8 um, four      scratch deck, tt, 27 C: fx     pass devices' gate leakage
+         tail instances, Q1 32 and Q2 256 with a     5 mV above fy                  (about 6 nA on 6,250 um2) unbalanced
+         current ratio of 8 (Pf1 eight times Pf2)                                   the forcing amplifier
+   2     equal branches (area ratio 8), Pf W 8 um    corners 0.4781 to 0.4935 mV    fx 0.8 to 1.6 mV above fy, close
+         L 30 um, MIM Cfc, tail twice, R0 for a      (fast), 0.4843 to 0.4937 mV    to the 2 mV check at ff_hot, 70 C;
+         PTAT share near 0.5, extra slow tail off    (slow)                         32 to 37 s of CPU a dac run
+   3     tail four times the first, Cfc 12 pF,       corners 0.4768 to 0.4904 mV    fx 2.7 mV above fy at fs, 1.08 V,
+         output mirror in units of L 64 um           (fast), 0.4815 to 0.4933 mV    70 C, bcs: Pf's Vsg left Nfb
+                                                     (slow)                         90 mV of Vds, no figure
+   4     Pf W 12 um L 30 um, Pfa and Pfb W 8 um      corners 0.4751 to 0.4903 mV    corners met; fx within -0.1 to
+         L 30 um, Rdv 458 um                         (fast), 0.4806 to 0.4914 mV    1.4 mV of fy over the crossings
+                                                     (slow)                         (scratch deck)
+   ====  ==========================================  =============================  =================================
+
+Two changes were tried and not taken. A difference mirror at L 80 um and an
+output mirror of units at L 32 um each squeezed a cascode out of
+saturation at 70 C, and the fast step rose 3 % from -10 to 70 C. A replica
+tail of W 32 um, L 2 um per unit carried far less current than M0's unit at
+the same vbp, and the step spread by 15 % over process.
 
 6 Layout
 ========
