@@ -280,9 +280,9 @@ fy. A start from zero settles within 40 us in both ranges.
 The reference starts late after a supply ramp, because its start helper
 (Nfs2) must pull vgf down against Cfc and the pass devices' gates, about
 22 pF in all. At ss, 1.08 V, -10 C fx rises about 3.8 us after the end of a
-1 us ramp, and the step of fta couples into the core's gate line nb1 through
-the forcing tail and the helper's pull-ups, which lifts the core current by
-5 % for about 0.1 us. The startup bench therefore reads 2.86 us (ff_hot),
+1 us ramp. The loop's start lifts the core's gate line nb1 by about 2 mV,
+where the forcing tail and the helper's pull-ups hang, and the core current
+by 5 % for about 0.1 us (a forcing tail of W 1 um moved it little). The startup bench therefore reads 2.86 us (ff_hot),
 2.91 us (tt) and 3.90 us (ss_cold) against 5 us, and 2.66 to 3.15 us for
 startup_cold_low, where the former reference read 1.2 to 2.0 us. A stronger
 helper (Nfs2 W 2 um, L 0.5 um) moved the kick only 0.7 us earlier with a
