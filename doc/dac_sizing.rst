@@ -30,10 +30,11 @@ dVbe. At tt, 27 C the flat current is about 0.5 uA and dV 19.0 mV.
 The forcing amplifier's tail (Nft, W 4 um, L 8 um) runs from the core and
 carries about 0.8 uA at ss, 1.08 V, -10 C, and vgf carries 12 pF of MIM
 capacitance (Cfc). Its loop has two poles, one at vgf and one at fy, and it
-crosses over at 50 to 70 kHz with 60 degrees or more of phase margin. The
-pass devices' gate leakage (about 1.2 pA/um2) flows into vgf and must be
-supplied by an unbalance of the amplifier, so the pass devices are limited to
-360 um2 each and Cfc is a MIM capacitor rather than a MOS one. Pfa and Pfb
+crosses over at 46 to 81 kHz with 51 degrees or more of phase margin over
+the corners and crossings (Section 5). The pass devices' gate leakage (about
+1.2 pA/um2) flows into vgf and must be supplied by an unbalance of the
+amplifier, so the pass devices are limited to 360 um2 each and Cfc is a MIM
+capacitor rather than a MOS one. Pfa and Pfb
 have the pass devices' length at a similar density, so fda follows vgf and
 Nfa keeps its drain voltage at low supply.
 
