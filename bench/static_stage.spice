@@ -27,12 +27,30 @@ rvin vin_s vin 500
 rtrim trim vss 1k
 * code from the parameter code (default mid scale), one bit a pin
 .param code=32
-vc5 c5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
-vc4 c4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
-vc3 c3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-vc2 c2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-vc1 c1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vc0 c0 0 {vdd*(code - 2*floor(code/2))}
+* A deck may step the code pins in a transient, from code to codeat1 at 1 us,
+* to codeat21 at 21 us and to codeat41 at 41 us; -1 keeps the code before.
+.param codeat1=-1 codeat21=-1 codeat41=-1
+.param codeb='codeat1 < 0 ? code : codeat1'
+.param codec='codeat21 < 0 ? codeb : codeat21'
+.param coded='codeat41 < 0 ? codec : codeat41'
+vc5 c5 0 dc {vdd*(floor(code/32) - 2*floor(code/64))}
++ pwl(0 {vdd*(floor(code/32) - 2*floor(code/64))} 1u {vdd*(floor(code/32) - 2*floor(code/64))} 1.1u {vdd*(floor(codeb/32) - 2*floor(codeb/64))} 21u {vdd*(floor(codeb/32) - 2*floor(codeb/64))}
++ 21.1u {vdd*(floor(codec/32) - 2*floor(codec/64))} 41u {vdd*(floor(codec/32) - 2*floor(codec/64))} 41.1u {vdd*(floor(coded/32) - 2*floor(coded/64))})
+vc4 c4 0 dc {vdd*(floor(code/16) - 2*floor(code/32))}
++ pwl(0 {vdd*(floor(code/16) - 2*floor(code/32))} 1u {vdd*(floor(code/16) - 2*floor(code/32))} 1.1u {vdd*(floor(codeb/16) - 2*floor(codeb/32))} 21u {vdd*(floor(codeb/16) - 2*floor(codeb/32))}
++ 21.1u {vdd*(floor(codec/16) - 2*floor(codec/32))} 41u {vdd*(floor(codec/16) - 2*floor(codec/32))} 41.1u {vdd*(floor(coded/16) - 2*floor(coded/32))})
+vc3 c3 0 dc {vdd*(floor(code/8) - 2*floor(code/16))}
++ pwl(0 {vdd*(floor(code/8) - 2*floor(code/16))} 1u {vdd*(floor(code/8) - 2*floor(code/16))} 1.1u {vdd*(floor(codeb/8) - 2*floor(codeb/16))} 21u {vdd*(floor(codeb/8) - 2*floor(codeb/16))}
++ 21.1u {vdd*(floor(codec/8) - 2*floor(codec/16))} 41u {vdd*(floor(codec/8) - 2*floor(codec/16))} 41.1u {vdd*(floor(coded/8) - 2*floor(coded/16))})
+vc2 c2 0 dc {vdd*(floor(code/4) - 2*floor(code/8))}
++ pwl(0 {vdd*(floor(code/4) - 2*floor(code/8))} 1u {vdd*(floor(code/4) - 2*floor(code/8))} 1.1u {vdd*(floor(codeb/4) - 2*floor(codeb/8))} 21u {vdd*(floor(codeb/4) - 2*floor(codeb/8))}
++ 21.1u {vdd*(floor(codec/4) - 2*floor(codec/8))} 41u {vdd*(floor(codec/4) - 2*floor(codec/8))} 41.1u {vdd*(floor(coded/4) - 2*floor(coded/8))})
+vc1 c1 0 dc {vdd*(floor(code/2) - 2*floor(code/4))}
++ pwl(0 {vdd*(floor(code/2) - 2*floor(code/4))} 1u {vdd*(floor(code/2) - 2*floor(code/4))} 1.1u {vdd*(floor(codeb/2) - 2*floor(codeb/4))} 21u {vdd*(floor(codeb/2) - 2*floor(codeb/4))}
++ 21.1u {vdd*(floor(codec/2) - 2*floor(codec/4))} 41u {vdd*(floor(codec/2) - 2*floor(codec/4))} 41.1u {vdd*(floor(coded/2) - 2*floor(coded/4))})
+vc0 c0 0 dc {vdd*(code - 2*floor(code/2))}
++ pwl(0 {vdd*(code - 2*floor(code/2))} 1u {vdd*(code - 2*floor(code/2))} 1.1u {vdd*(codeb - 2*floor(codeb/2))} 21u {vdd*(codeb - 2*floor(codeb/2))}
++ 21.1u {vdd*(codec - 2*floor(codec/2))} 41u {vdd*(codec - 2*floor(codec/2))} 41.1u {vdd*(coded - 2*floor(coded/2))})
 rc5 c5 code5 1k
 rc4 c4 code4 1k
 rc3 c3 code3 1k
