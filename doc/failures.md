@@ -428,3 +428,40 @@ With the extracted trim DAC in the stage, gmin stepping fails on the settle benc
 
 - Fix: settle_slow starts with source stepping (`.option gminsteps=0`), which gives the same point as before at every corner, and its run at tt takes 71 s with the same figures. settle_fast keeps gmin stepping, because at ff_hot, where gmin stepping converges, source stepping lands on a point whose droop reads 0.0625 against 0.0730 mV/us.
 - Other cuts with the same figures: the settle records end after the last phase that is read (2.41 and 24.1 us), with largest steps of 2 ns and 10 ns; one startup run gives both the zero-state record and the target; dacref_start and supply take longer largest steps. The figures move by at most 0.007 us (start-up), 3.9 ns (slow settling at ff_hot), 0.0001 (gain) and 0.0018 mV/us (droop), and these benches' CI share falls from about 43.5 to 25.9 CPU minutes on the extracted DAC (each bench at tt, ss_cold and ff_hot, `/usr/bin/time signoff sim signoff/jesca.toml BENCH --corner C -j 1`).
+
+## 58 Trim DAC step over mismatch samples: the reference reworked from a budget
+
+After Section 24, the mismatch budget of the step was built first (JESCA trim DAC, Section 3): each device of the reference, the DAC's mirror and the devices that set gm1 moved alone on the schematic, times its sigma from the kit's mismatch models, summed in squares. It put the former reference at 1.9 % (fast) and 2.5 % (slow), as measured, against 0.57 %.
+
+- Fourth attempt, the rework: one long replica device a side (48 fingers of 10 um at L 8 um, the density of M1 at 16 times its length) in place of the two chains of 16 short segments, which also ends the NaN Newton start; four separate vbp units in the replica tail; an npn13G2 pair of 32 and 256 instances; pass devices of W 12 um, L 30 um in strong inversion; a 12 pF MIM capacitor on vgf; longer difference and output mirrors; dV 19.0 mV. Over 20 samples at tt the step reads 0.4628 to 0.4898 mV (fast, sigma 1.0 to 1.1 %, 1 of 40 outside) and 0.4606 to 0.5103 mV (slow, sigma 1.6 to 2.2 %, 3 of 40 outside), against a budget of 1.02 % and 1.78 % (`signoff sim signoff/jesca.toml dac --corner tt --samples 20 -j 3`, schematic DAC). Every sample gives a figure without the transient fallback, and the corners, the crossings (ss, 1.08 V, -10 C with bcs resistors included) and the forcing loop's rows hold.
+- Why it still misses: the largest terms are the op-amp tail M0 (0.47 % and 0.96 %) and the replica's tail units (0.50 % and 1.24 %), both made of 4 um2 vbp units whose current ratio the step follows at gm/Id of 13.8 and 24.7 per volt, and the Vbe group Q1 (0.40 % and 0.46 %). A replica tail of 32u/2u units spread the step by 15 % over process. Larger vbp units in the drawn op-amp and the bias cell together, and a PMOS PTAT pair in weak inversion (0.28 % of mismatch and under 0.4 % of spread over tt, ss, ff, sf and fs in a scratch deck), are the next levers. The rows stay pending with these figures.
+- On the way: the pass devices' gate current (about 1.2 pA/um2 into vgf, 6,250 um2 with a MOS capacitor) put fx 5 mV off fy, so the branches are equal at 360 um2 each and the capacitor is a MIM one; pass devices at W/L 0.27 left the forcing pair 90 mV of drain-source voltage at fs, 1.08 V, 70 C (fx 2.66 mV above fy), and a mirror of W 4 um, L 24 um left fx 2.7 mV below fy at ss, 1.08 V, -10 C, bcs; a difference mirror at L 80 um and output units at L 32 um pushed a cascode out of saturation at 70 C. The dacref bench's gmin stepping at fs, 1.08 V, -10 C, wcs ran over 3 minutes with Sparse 1.3 and takes 7 s with KLU.
+- Cost: the start helper must now charge about 22 pF on vgf, so the bias starts in 2.9 to 3.9 us against 1.2 to 2.0 us before, within the 5 us row; the 288 npn13G2 instances take about half of each operating point of the stage.
+
+## 59 Logic testbench: the span's ends in the fast range
+
+With two half units the logic tests exactly -32 steps at code 0 (halves 00) and +32 steps at code 63 (halves 11). In the fast range span_plus_32.05 ends in done without fail and span_minus_31.95 ends in fail (`signoff sim signoff/jesca.toml logic --corner tt`).
+
+- Cause: the comparator trips at an input of (0.6 V - 0.3 V) / A0, 49 uV at the fitted DC gain of the fast range, 0.10 of a step of 0.4765 mV, so the span that the logic confirms runs from +32.10 to -31.90 steps of the stage's offset at zero DAC current. No DAC state lies between, so the logic cannot make up for it. In the slow range the term is 0.023 of a step.
+- Not changed: a comparator threshold within 0.05 of a step of the op-amp's balance needs about 82 dB of DC gain in the trim. Both cases stay listed as misses.
+
+## 60 Logic testbench: slow-range cases near a level traced
+
+Section 52's slow-range misses (level_16_below, level_48_above) and span_minus_31.95 in the slow range end one code off or in fail.
+
+- Cause: the model comparator's time constant A0 / wu is 27,504 / 87.6 Mrad/s = 314 us (208 us before the refit of Section 52), and a residual of 0.05 of a step past a level needs about 0.65 of it, 205 us, from the far rail, against a wait of 4,000 cycles (200 us). Section 52's longer wait did not mend them because the kick was then fitted as -0.37 mV/V, the slow range's droop of about 0.02 mV/us taken for a tail, which slowed the model's comparator about 2.3 times. The kick fit now has a drift term, and the kick is about 0.8 uV/V (fast) and -0.3 uV/V (slow).
+- With WAIT_SLOW at 5,000 cycles in a scratch copy the two level cases pass, and span_minus_31.95 (13 uV past the threshold) passes at 7,000. All three lie inside the 0.06 mV decision band of the offset budget, so the wait is kept and the cases stay listed as misses.
+
+## 61 Trim bench: the release with two half units, and its time
+
+With the two half units the trim bench's power-up transient stopped on "timestep too small" at vcm in 2 of 40 samples at the trim release, and in 10 of 40 with half1 raised 2 us later.
+
+- Fix: the power-up transient stops in the search state at 60 us, before the release, and the hold points start from a converged operating point. The transient hold kept as the fallback raises half1 at 99.5 us.
+- Time: the later hold points start from the first one's node voltages and converge by Newton in about 0.4 s against 2 to 5 s, and gmin stepping runs with a factor of up to 1,000. The bench took 17.5 CPU minutes for its 40 runs on a loaded machine against 29.5 in CI before, with the same figures for the same samples (`signoff sim signoff/jesca.toml trim --corner tt -j 2`).
+
+## 62 No operating point at code 63 with the drawn DAC
+
+With the drawn DAC in the stage the dac bench found no operating point at code 63 in the slow range at tt, -10 C: dynamic and true gmin stepping and source stepping all failed, with KLU and with Sparse 1.3, while the same point converges with the DAC's schematic (a scratch deck of that point alone, `signoff sim` on a scratch configuration). Leaving out the extraction's 88 dummies did not help.
+
+- Cause: not traced. The extraction has the same topology as the schematic with each finger on its own, and it differs only in device count and junction areas.
+- Fix: the dac bench takes its four codes from one transient a range, starting from the operating point at code 0 and stepping to 31, 32 and 63 every 20 us, the method of the DAC's own dac_step bench. Each offset must move by less than 2 uV over the last 10 us of its step. At tt, 70 C the figures equal those of the operating points within 0.02 uV of the step (0.48388 and 0.48085 mV), and a run takes about 29 s against 32 to 38 s for eight operating points (`signoff sim signoff/jesca.toml dac --corner tt --samples 0 -j 2`).
