@@ -153,9 +153,9 @@ waveforms, CI was run on a clean clone, and its short benches were run at
 further crossings, which gave findings F1 to F10. The plan's revision for them
 was read once more, which gave E1 to E5. Each is listed with its failing case,
 its severity, the fix that the design carries, and the row, run or test that
-covers it. Findings of the trim DAC and its reference (F4 to F6, F8, E1 to
-E3) are open and stand on the pending list. Sections are those of JESCA design
-failures.
+covers it. The step's spread over mismatch samples (F4, E2) is still open
+and stands on the pending list with its budget. Sections are those of JESCA
+design failures.
 
 .. table:: Drawn-design findings F1 to F10 and E1 to E5
 
@@ -179,19 +179,31 @@ failures.
          carry: 351 CPU minutes, 404 MOS instances             answers (Section 45), stage run without the      from the CI run; the before-stop check of
          in the extracted op-amp                               hang (Section 44), dac points without the        the run folders
                                                                fallback (Sections 42 and 43)
-   F4    HBT pair of the DAC reference against the   high      Open: taken with the trim rework                 rows dac_*_mc, pending
-         kit's per-instance area mismatch
-   F5    Trim window measured from zero, so the      medium    Ends measured from the offset at zero            rows dac_trim_* at every corner; dac_*_mc
-         op-amp's offset moves it                              differential current, between codes 31 and 32    pending
-                                                               (Section 51). The reference's mismatch is still
-                                                               open
-   F6    The search reaches only part of the window  medium    Open: taken with the trim rework (two half       logic_bench, pending (offset_plus_15.0);
-         at one end                                            units)                                           trim_code_63, pending
+   F4    HBT pair of the DAC reference against the   high      Reference reworked from a mismatch budget of     rows dac_*_mc, pending with their figures;
+         kit's per-instance area mismatch                      each device (Section 58): npn13G2 pair of 32     the budget in JESCA trim DAC, Section 3
+                                                               and 256 instances, one long replica device a
+                                                               side, four vbp tail units, strong-inversion
+                                                               pass devices. Sigma 1.0 % (fast) and 1.8 %
+                                                               (slow) against 0.57 %, led by the 4 um2 vbp
+                                                               units of the op-amp tail and the replica tail
+   F5    Trim window measured from zero, so the      medium    Ends measured from the offset at zero            rows dac_trim_* at every corner, met;
+         op-amp's offset moves it                              differential current, between codes 31 and 32    dac_trim_*_mc pending for the step's
+                                                               (Section 51), and that offset printed on its     spread
+                                                               own (off_zero)
+   F6    The search reaches only part of the window  medium    Two half units (E1): the checks run at -32       logic_bench span cases; two fast-range
+         at one end                                            steps (code 0, halves 00) and +32 steps (code    cases stay listed misses from the
+                                                               63, halves 11)                                   comparator's 0.10-step threshold (Section
+                                                                                                                59)
    F7    The forcing loop's stability is not shown   medium    Loop bench of the forcing loop by Tian's         row dac_forcing_pm (45 degrees, both
                                                                method, and the start from zero in both ranges   ranges, every corner); row dac_flat_start
                                                                                                                 in both ranges; the dacref_loop lines of
                                                                                                                 the crossings table
-   F8    The drawn DAC is not in the settling rows   high      Open: taken with the trim rework                 trimdac_in_stage, pending
+   F8    The drawn DAC is not in the settling rows   high      Every stage bench simulates the extracted DAC    the settling, gain, dac, trim and stage
+                                                               beside the extracted op-amp. The stalled run     rows of the CI run, whose schematic cells
+                                                               was the fixed 0.1 ns step times a 6.6-fold cost  no longer include jesca_trimdac
+                                                               a point with the 404-MOS op-amp (Section 56);
+                                                               the dac bench reaches its codes by a transient
+                                                               (Section 62)
    F9    Skewed process fs, 1.08 V, 70 C: gain       high      Cascode legs and M4 at L 0.5 um, M7 at W 21 um   the crossings table at fs_hot_low,
          3.875, 60.2 dB, a cascode in triode                   (Section 48); the forcing loop converges at fs   fs_cold_low, sf_cold_high and sf_hot_low;
                                                                and sf at -10 C (Section 42)                     the fs_hot_low DC gain is a listed miss
@@ -199,11 +211,17 @@ failures.
          V, -10 C with wcs passives                            the core carries current (Section 40)            lines of the crossings table,
                                                                                                                 ff_cold_high_wcs included; startup prints
                                                                                                                 the branch's share
-   E1    One end of the held window cannot be        high      Open: taken with the trim rework                 trim_code_63, pending
-         reached with one half unit
-   E2    MOS matching of the replica and its         high      Open: taken with the trim rework                 rows dac_*_mc, pending
-         mirrors
-   E3    A large dV compresses with temperature      medium    Open: taken with the trim rework                 rows dac_lsb_* at -10 and 70 C
+   E1    One end of the held window cannot be        high      Two half units on half1 and half0: apart when    logic_bench span cases at 31.95 and 32.05
+         reached with one half unit                            held (a true zero, 31.5 steps each way), both    steps; rows dac_trim_*; the half-unit rows
+                                                               low in the search, both outward for the end      of the DAC's own configuration
+                                                               checks (32 steps)
+   E2    MOS matching of the replica and its         high      Long replica at M1's density (48 fingers of 10   rows dac_*_mc, pending; the budget in
+         mirrors                                               um at L 8 um), strong-inversion mirrors at L 40  JESCA trim DAC, Section 3
+                                                               and 64 um; the vbp units remain the largest
+                                                               terms (Section 58)
+   E3    A large dV compresses with temperature      medium    dV of 19.0 mV chosen with the replica at 16      rows dac_lsb_* at -10 and 70 C at every
+                                                               times M1's length, so the step holds over        corner, met
+                                                               temperature at every corner
    E4    Slow-range current with the sink's gate     medium    The gate line runs at a quarter of the sink      row idd_slow
          line                                                  current (four vbp units)
    E5    Trim bench time                             medium    RTL in Icarus against static answers, one full   rows offset_trimmed and offset_untrimmed;
