@@ -359,19 +359,20 @@ through Magic's IHP generators and wires them with plain boxes and vias. The
 mirror is one PMOS array of nine generator rows with a unit finger of W 8 um
 and L 10 um. Each slot holds one unit as two fingers, and neighbouring slots
 share their vdd source stripes. The seven active rows hold eleven slots each,
-with 73 units and four corner dummies.
+with 75 units and two dummies at opposite corners.
 
-Bit 0 sits at the centre with bit 1 on either side, and the half unit takes
-the two slots to their left, balanced by two bit-5 units. The other 66 slots
-form 33 pairs symmetric about the centre, dealt out nearest the centre first,
-each pair to whichever of the diode and bits 2 to 5 is furthest behind its
-share. The centroids of the diode and bits 0 to 4 fall on the array centre.
-Bit 5 is off by 0.16 slot (3.3 um) and the half unit by 2.5 slots (52 um).
-Every row ends in a dummy slot, and a full dummy row lies above and below the
-array, so 44 of the 117 slots are dummies with gate, source and drain on vdd.
-The steering switches and code inverters sit in three rows under the array,
-each device in its own guard ring, and every net runs to a Metal4 trunk on the
-left, where the ports are labelled.
+Bit 0 sits at the centre with bit 1 on either side. The two half units take
+two slots each, one in the row above bit 0 and one in the row below, each the
+mirror of the other through the centre and each one row and half a slot from
+it. Each half unit is two unit devices in series, the upper device's fingers
+outside and the lower one's inside. The other slots form pairs symmetric
+about the centre, dealt out nearest the centre first, so the centroids of the
+diode and of bits 0 to 5 fall on the array centre. Every row ends in a dummy
+slot, and a full dummy row lies above and below the array, so 42 of the 117
+slots are dummies with gate, source and drain on vdd. The steering switches
+and the code and half-unit inverters sit in rows under the array, each device
+in its own guard ring, and every net runs to a Metal4 trunk on the left,
+where the ports are labelled.
 
 .. figure:: jesca_trimdac_layout.png
 

@@ -16,11 +16,11 @@ JESCA is a switched-capacitor gain stage of +4 and ADC driver for the ECG and PP
         │   │ constant gm  │ idac            │ PMOS pair, NMOS      ├──┬────┼──► out ──► ADC (p2 switch, 4 pF)
         │   └──────┬───────┘     ┌──────────►│ cascode = buffer, Cc │  │    │
         │          └────────────►│ trimdac   │ PMOS second stage    │  │    │
- code[5:0] ─────────────────────►│ 6 bit + ½ │ trimp / trimn        │  │    │
+ code, half ────────────────────►│ 6 bit+2x½ │ trimp / trimn        │  │    │
         │                        └───────────┴──────────────────────┘  │    │
         │                                     AND (trim) ◄──────────────┘    │
         └──────────────────────────────────────────┬───────────────────────┘
-  jesca_trim (SystemVerilog, 20 MHz): cmp ──► code[5:0], trim, done, fail
+  jesca_trim (SystemVerilog, 20 MHz): cmp ──► code[5:0], half[1:0], trim, done, fail
 ```
 
 ## 2 Results
