@@ -60,8 +60,12 @@ class FitError(Exception):
 
 
 # ---------------------------------------------------------------- decks
-RANGES = {"fast": {"level": 1, "period": 400e-9, "periods": 7, "step": 0.1e-9, "largest": 0.5e-9},
-          "slow": {"level": 0, "period": 4e-6, "periods": 7, "step": 1e-9, "largest": 5e-9}}
+# The records end 10 ns (fast) and 100 ns (slow) into the seventh period, as
+# in the settle benches, since the seventh amplify phase is never read.
+RANGES = {"fast": {"level": 1, "period": 400e-9, "periods": 7, "stop": 2.41e-6, "step": 0.1e-9,
+                   "largest": 2e-9, "options": ""},
+          "slow": {"level": 0, "period": 4e-6, "periods": 7, "stop": 24.1e-6, "step": 1e-9,
+                   "largest": 10e-9, "options": ".option gminsteps=0"}}
 
 # The kit AND gate in front of cmp comes from the kit's standard cells, which
 # a command bench's header does not carry.
@@ -85,6 +89,7 @@ SETTLE_DECK = """* model fit: transistor settling, {name} range
 .include {netlist}
 .param tclk={period} fastlevel={level}
 .include {root}/bench/settle_common.spice
+{options}
 
 .tran {step} {stop} 0 {largest}
 .save v(clkin) v(xadc.s) v(p2)
@@ -110,8 +115,8 @@ def write_decks(folder, header, netlist):
         os.makedirs(settle, exist_ok=True)
         with open(os.path.join(settle, "deck.sp"), "w") as handle:
             handle.write(SETTLE_DECK.format(name=name, header=header, cells=STANDARD_CELLS, netlist=netlist, root=ROOT, level=setting["level"],
-                                            period=setting["period"], step=setting["step"], largest=setting["largest"],
-                                            stop=setting["period"] * setting["periods"]))
+                                            period=setting["period"], step=setting["step"], largest=setting["largest"], options=setting["options"],
+                                            stop=setting["stop"]))
         jobs.append(settle)
     return jobs
 
