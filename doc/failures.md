@@ -465,3 +465,11 @@ With the drawn DAC in the stage the dac bench found no operating point at code 6
 
 - Cause: not traced. The extraction has the same topology as the schematic with each finger on its own, and it differs only in device count and junction areas.
 - Fix: the dac bench takes its four codes from one transient a range, starting from the operating point at code 0 and stepping to 31, 32 and 63 every 20 us, the method of the DAC's own dac_step bench. Each offset must move by less than 2 uV over the last 10 us of its step. At tt, 70 C the figures equal those of the operating points within 0.02 uV of the step (0.48388 and 0.48085 mV), and a run takes about 29 s against 32 to 38 s for eight operating points (`signoff sim signoff/jesca.toml dac --corner tt --samples 0 -j 2`).
+
+## 63 CI with the drawn DAC and the reworked reference: model bench time-out and CPU
+
+The CI run of 7046b29 (clean clone beside the shared folder, empty HOME, 8 cores) ended its stage sign-off in ERROR after 45.6 min: the model bench had not finished after 30 minutes, so model_fast and model_slow got no figure. Its fast-range transistor settle run was still running (`build/signoff/jesca/spec/model/tt/settle_fast`), while the settle_fast bench on the same stage, with the same stimulus, steps and operating-point path, took about 3 CPU minutes a corner. The run of 6fb1bcc, with the model's former 0.5 ns steps, had run the same deck for 17 CPU minutes when it was stopped. The run was stopped during the planted faults, whose model fault reruns that bench.
+
+- Cause: not traced. The model's deck differs from the bench only in saving p2 and in including the kit's standard cells for the AND gate.
+- Workaround: the model bench stops after 3 minutes, and model_fast, model_slow and the model fault stand on the pending list.
+- CPU: the same run's stage benches used 164 CPU minutes before the model bench and the faults (trim 65.4, dac 31.5, stage 12.9, loop 11.0, settle_fast 9.7, settle_slow 9.3, startup 8.5, `python3 doc/cpu_table.py build/signoff`), against 120 for all of CI. Every stage bench now carries the drawn DAC's 262 MOS instances and the reference's 288 npn13G2 instances, about 1.9 times the device evaluations a point of the former stage. Fewer npn13G2 instances (Section 58 puts the 8 and 64 pair's Q1 at about 0.8 % of step sigma) and fewer dummies in the drawn DAC are the levers; neither was taken in this run.
