@@ -473,3 +473,11 @@ The CI run of 7046b29 (clean clone beside the shared folder, empty HOME, 8 cores
 - Cause: not traced. The model's deck differs from the bench only in saving p2 and in including the kit's standard cells for the AND gate.
 - Workaround: the model bench stops after 3 minutes, and model_fast, model_slow and the model fault stand on the pending list.
 - CPU: the same run's stage benches used 164 CPU minutes before the model bench and the faults (trim 65.4, dac 31.5, stage 12.9, loop 11.0, settle_fast 9.7, settle_slow 9.3, startup 8.5, `python3 doc/cpu_table.py build/signoff`), against 120 for all of CI. Every stage bench now carries the drawn DAC's 262 MOS instances and the reference's 288 npn13G2 instances, about 1.9 times the device evaluations a point of the former stage. Fewer npn13G2 instances (Section 58 puts the 8 and 64 pair's Q1 at about 0.8 % of step sigma) and fewer dummies in the drawn DAC are the levers; neither was taken in this run.
+
+## 64 CI run of 4a13951: not green
+
+The CI run of 4a13951 (clean clone beside the shared folder, empty HOME, 8 cores, 34 min of wall time) exited 1. Its CPU table gives 168.3 CPU minutes for the benches (trim 64.4, dac 29.8, stage 12.3, loop 10.2, startup 8.0 and 7.3 for its fault), against 120 for all of CI.
+
+- settle_fast at tt had not finished after 30 minutes, so settle_fast, gain and droop_fast got no figure there; in the run of 7046b29 the same run on the same stage finished in about 4 minutes. This is the hang of the model bench's fast-range settle run (Section 63), which uses the same deck, and its cause is not traced. Both settle benches also started an operating point from ngspice's transient fallback, which signoff notes.
+- The dac bench gave no figure in 9 of its 40 mismatch runs: in 7 the output still moved by more than 2 uV over the last 10 us of a code step, and in 2 the forcing loop was off balance (Section 62's transient method).
+- The trim DAC's own configuration stopped with SIGNOFF ERROR, because its output folder already held a DRC traceback (a missing extra.log of the KLayout deck) written at the start of the stage configuration's run, which now checks the drawn DAC as one of its cells.
