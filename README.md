@@ -25,7 +25,7 @@ JESCA is a switched-capacitor gain stage of +4 and ADC driver for the ECG and PP
 
 ## 2 Results
 
-The tables below are signoff's own results tables from the CI run of commit a42f513 (`.ci/run` in a clean clone beside the shared folder, with an empty HOME, 15 min 41 s of wall time and 116.2 CPU minutes on 8 cores, measured by `/usr/bin/time`), copied unchanged. The stage's configuration ended in SIGNOFF OPEN, every row and planted fault that it missed being on the pending list, and the configurations of the two drawn cells in SIGNOFF PASS. Three of the stage's four planted faults were caught (the start-up gate, six Cs units against the model, fail left out of the logic's reset). The fourth aims at the logic testbench row, which misses without it, so it cannot be judged. No operating point came from ngspice's transient fallback. The stage rows simulate the op-amp extracted from its layout, with the trim DAC and the other blocks from their schematics, so signoff's status column names the schematic. The model rows compare the real-number model with those transistors, the logic rows run the RTL in Icarus Verilog, and the flow rows time the routed gates of the stock flow. Every figure is the worst over the row's corners, temperatures and samples, and rows that are not met stand in signoff/pending with their reasons.
+The present design, with the two half units, the reworked DAC reference and the drawn DAC in every stage bench, does not yet pass CI: its run on commit 4a13951 exited 1 and used 168 CPU minutes (JESCA design failures, Sections 63 and 64). The tables below are signoff's own results tables from the CI run of commit a42f513, the design before them (`.ci/run` in a clean clone beside the shared folder, with an empty HOME, 15 min 41 s of wall time and 116.2 CPU minutes on 8 cores, measured by `/usr/bin/time`), copied unchanged. The stage's configuration ended in SIGNOFF OPEN, every row and planted fault that it missed being on the pending list, and the configurations of the two drawn cells in SIGNOFF PASS. Three of the stage's four planted faults were caught (the start-up gate, six Cs units against the model, fail left out of the logic's reset). The fourth aims at the logic testbench row, which misses without it, so it cannot be judged. No operating point came from ngspice's transient fallback. The stage rows simulate the op-amp extracted from its layout, with the trim DAC and the other blocks from their schematics, so signoff's status column names the schematic. The model rows compare the real-number model with those transistors, the logic rows run the RTL in Icarus Verilog, and the flow rows time the routed gates of the stock flow. Every figure is the worst over the row's corners, temperatures and samples, and rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
