@@ -479,5 +479,5 @@ The CI run of 7046b29 (clean clone beside the shared folder, empty HOME, 8 cores
 The CI run of 4a13951 (clean clone beside the shared folder, empty HOME, 8 cores, 34 min of wall time) exited 1. Its CPU table gives 168.3 CPU minutes for the benches (trim 64.4, dac 29.8, stage 12.3, loop 10.2, startup 8.0 and 7.3 for its fault), against 120 for all of CI.
 
 - settle_fast at tt had not finished after 30 minutes, so settle_fast, gain and droop_fast got no figure there; in the run of 7046b29 the same run on the same stage finished in about 4 minutes. This is the hang of the model bench's fast-range settle run (Section 63), which uses the same deck, and its cause is not traced. Both settle benches also started an operating point from ngspice's transient fallback, which signoff notes.
-- The dac bench gave no figure in 9 of its 40 mismatch runs: in 7 the output still moved by more than 2 uV over the last 10 us of a code step, and in 2 the forcing loop was off balance (Section 62's transient method).
+- The dac bench gave no figure in 9 of its 40 mismatch runs: in 7 the output still moved by more than 2 uV over the last 10 us of a code step (5.4 uV at code 63 in the slow range at -10 C, sample 1, read from the run's measurements, so the drawn DAC's step has a slow tail there), and in 2 the forcing loop was off balance (Section 62's transient method).
 - The trim DAC's own configuration stopped with SIGNOFF ERROR, because its output folder already held a DRC traceback (a missing extra.log of the KLayout deck) written at the start of the stage configuration's run, which now checks the drawn DAC as one of its cells.
