@@ -152,7 +152,8 @@ simulated with the bench sources behind real impedances (vin 500 ohm, vref
    * - vcm
      - 0.30 V
    * - Output range
-     - 0.25 V to vdd - 0.25 V (a 0.4 V step from 0.30 V to 0.70 V)
+     - 0.30 V to 0.70 V: the 0.4 V step from vcm on which Section 4 is
+       measured
    * - Load
      - ADC sampling switch (transmission gate on p2) and 4 pF cap_cmim,
        reset to vcm in p1
@@ -168,8 +169,39 @@ and sf at their hard extremes, each process with the opposite passives) were
 run outside CI, and their table is kept in the
 project's crossing corners record.
 
+The output range is the step on which the results were measured. The
+open-loop DC gain row of Section 4 is taken with the output at its rest
+level, vcm. At 1.08 V and 70 C, in the fast range, the op-amp's small-signal
+DC gain is below 66 dB at the top of the step (0.70 V), and lower above it:
+there the second stage's PMOS M7 has under 0.4 V across it, and both stages
+lose gain near the top of the swing.
+
 4 Electrical characteristics
 ============================
+
+The tables of this section, like the open items of Section 9, come from
+the CI run of a42f513, on the design before the two half units and the
+reworked DAC reference, when the stage rows still took the trim DAC from its
+schematic; every stage bench of the present design simulates the drawn DAC
+extracted, and the pending list (signoff/pending, printed by CI) holds the
+present open items.
+
+The open-loop DC gain row is taken with the output at its rest level, vcm;
+Section 3 gives how the gain falls at the top of the step at 1.08 V and
+70 C.
+
+The two offset rows, and Figure 4, come from the stage with the op-amp
+extracted, not from the schematic that the specification names for these
+runs, although signoff's status column reads "measured on the schematic". On
+the schematic the spread before trim is larger: the kit draws a width and a
+length deviation once per device instance, not scaled with area, and the
+extracted op-amp has every finger as an instance of its own, so those terms
+average out over its fingers.
+
+The noise row is an estimate from .noise of the amplify phase as a frozen
+circuit, with the reset of x as a noiseless resistor. It leaves out the
+op-amp noise sampled onto x at the end of each sample phase, which every
+amplify phase carries and which folds into the band.
 
 .. include:: datasheet_results.rst
 
@@ -209,7 +241,8 @@ Figure 4 shows the input offset of the 20 mismatch samples at tt before trim
 
 .. figure:: offset.png
 
-   Figure 4. Offset before and after trim (|RUN|).
+   Figure 4. Offset before and after trim, with the op-amp extracted, not on
+   the schematic, where the spread before trim is larger (|RUN|).
 
 Figure 5 compares the real-number model with the transistors on the same
 0.4 V step at tt.
@@ -250,8 +283,10 @@ kit-rule script measures LU.b and the wide-metal spacing rules on both.
 9 Open items
 ============
 
-A figure that is not yet met, and every part not yet built, stands in the
-project's pending list with its reason, and CI prints it. With this datasheet
-it holds the rows below, which the datasheet does not claim.
+The table below is the pending list at the CI run of a42f513, on the design
+before the two half units and the reworked DAC reference; the present open
+items are those of the pending list (signoff/pending), which CI prints. A
+figure that is not yet met, and every part not yet built, stands in that
+list with its reason, and the datasheet does not claim it.
 
 .. include:: datasheet_open.rst

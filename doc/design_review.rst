@@ -157,7 +157,7 @@ covers it. The step's spread over mismatch samples (F4, E2) is still open
 and stands on the pending list with its budget. Sections are those of JESCA
 design failures.
 
-.. table:: Drawn-design findings F1 to F10 and E1 to E5
+.. table:: Drawn-design findings F1 to F10, E1 to E5 and G1
 
    ====  ==========================================  ========  ===============================================  ==========================================
    Id    Failing case                                Severity  Fix                                              Covered by
@@ -227,4 +227,7 @@ design failures.
    E5    Trim bench time                             medium    RTL in Icarus against static answers, one full   rows offset_trimmed and offset_untrimmed;
                                                                transient search a range for the decision        the CPU table
                                                                timing (Section 45)
+   G1    The datasheet claims more than its runs     low       It states the DC gain's output level, the        JESCA datasheet, Sections 3, 4 and 9;
+         give                                                  offset rows' netlist, what the noise estimate    README Section 2
+                                                               omits, and its tables' design
    ====  ==========================================  ========  ===============================================  ==========================================
