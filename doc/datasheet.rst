@@ -193,7 +193,7 @@ Section 3 gives how the gain falls at the top of the step at 1.08 V and
 The two offset rows, and Figure 4, come from the stage with the op-amp
 extracted, not from the schematic that the specification names for these
 runs, although signoff's status column reads "measured on the schematic". On
-the schematic the spread before trim is larger: the kit draws a width and a
+that design's schematic the spread before trim is larger: the kit draws a width and a
 length deviation once per device instance, not scaled with area, and the
 extracted op-amp has every finger as an instance of its own, so those terms
 average out over its fingers.

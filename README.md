@@ -25,7 +25,7 @@ JESCA is a switched-capacitor gain stage of +4 and ADC driver for the ECG and PP
 
 ## 2 Results
 
-The present design, with the two half units, the reworked DAC reference and the drawn DAC in every stage bench, does not yet pass CI: its run on commit 4a13951 exited 1 and used 168 CPU minutes (JESCA design failures, Sections 63 and 64). The tables below are signoff's own results tables from the CI run of commit a42f513, the design before them (`.ci/run` in a clean clone beside the shared folder, with an empty HOME, 15 min 41 s of wall time and 116.2 CPU minutes on 8 cores, measured by `/usr/bin/time`), copied unchanged. The stage's configuration ended in SIGNOFF OPEN, every row and planted fault that it missed being on the pending list, and the configurations of the two drawn cells in SIGNOFF PASS. Three of the stage's four planted faults were caught (the start-up gate, six Cs units against the model, fail left out of the logic's reset). The fourth aims at the logic testbench row, which misses without it, so it cannot be judged. No operating point came from ngspice's transient fallback. The stage rows simulate the op-amp extracted from its layout, with the trim DAC and the other blocks from their schematics, so signoff's status column names the schematic. The open-loop DC gain row is taken with the output at its rest level, vcm; at 1.08 V and 70 C, in the fast range, the op-amp's small-signal DC gain is below 66 dB at the top of the 0.4 V step (0.70 V) and lower above it, so the datasheet gives the output range as that step (JESCA datasheet, Section 3). The two offset rows come from the stage with the op-amp extracted, not from the schematic that the specification names for these runs, although their status reads "measured on the schematic"; on the schematic the spread before trim is larger, because the kit draws a width and a length deviation once per device instance and the extracted op-amp has every finger as an instance of its own. The noise row is an estimate from .noise of the frozen amplify phase: it leaves out the op-amp noise sampled onto x at the end of each sample phase, which folds into the band. The model rows compare the real-number model with those transistors, the logic rows run the RTL in Icarus Verilog, and the flow rows time the routed gates of the stock flow. Every figure is the worst over the row's corners, temperatures and samples, and rows that are not met stand in signoff/pending with their reasons.
+The present design, with the two half units, the reworked DAC reference and the drawn DAC in every stage bench, passed CI in the run of commit b37abf7 (`.ci/run` in a clean clone beside the shared folder, with an empty HOME, exit 0, 37 min 21 s of wall time) with the stage's configuration in SIGNOFF OPEN, but used 218.8 CPU minutes against the project's 120 (pending row ci_cpu_minutes); its run on commit 4a13951 had exited 1 (JESCA design failures, Sections 63 and 64), and its results tables are not copied here yet. The tables below are signoff's own results tables from the CI run of commit a42f513, the design before them (`.ci/run` in a clean clone beside the shared folder, with an empty HOME, 15 min 41 s of wall time and 116.2 CPU minutes on 8 cores, measured by `/usr/bin/time`), copied unchanged. The stage's configuration ended in SIGNOFF OPEN, every row and planted fault that it missed being on the pending list, and the configurations of the two drawn cells in SIGNOFF PASS. Three of the stage's four planted faults were caught (the start-up gate, six Cs units against the model, fail left out of the logic's reset). The fourth aims at the logic testbench row, which misses without it, so it cannot be judged. No operating point came from ngspice's transient fallback. The stage rows simulate the op-amp extracted from its layout, with the trim DAC and the other blocks from their schematics, so signoff's status column names the schematic. The open-loop DC gain row is taken with the output at its rest level, vcm; at 1.08 V and 70 C, in the fast range, the op-amp's small-signal DC gain is below 66 dB at the top of the 0.4 V step (0.70 V) and lower above it, so the datasheet gives the output range as that step (JESCA datasheet, Section 3). The two offset rows come from the stage with the op-amp extracted, not from the schematic that the specification names for these runs, although their status reads "measured on the schematic"; on the schematic the spread before trim is larger, because the kit draws a width and a length deviation once per device instance and the extracted op-amp has every finger as an instance of its own. The noise row is an estimate from .noise of the frozen amplify phase: it leaves out the op-amp noise sampled onto x at the end of each sample phase, which folds into the band. The model rows compare the real-number model with those transistors, the logic rows run the RTL in Icarus Verilog, and the flow rows time the routed gates of the stock flow. Every figure is the worst over the row's corners, temperatures and samples, and rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
