@@ -169,8 +169,7 @@ and sf at their hard extremes, each process with the opposite passives) were
 run outside CI, and their table is kept in the
 project's crossing corners record.
 
-The output range is the step on which the results were measured. The
-open-loop DC gain row of Section 4 is taken with the output at its rest
+The open-loop DC gain row of Section 4 is taken with the output at its rest
 level, vcm. At 1.08 V and 70 C, in the fast range, the op-amp's small-signal
 DC gain is below 66 dB at the top of the step (0.70 V), and lower above it:
 there the second stage's PMOS M7 has under 0.4 V across it, and both stages
@@ -192,11 +191,11 @@ Section 3 gives how the gain falls at the top of the step at 1.08 V and
 
 The two offset rows, and Figure 4, come from the stage with the op-amp
 extracted, not from the schematic that the specification names for these
-runs, although signoff's status column reads "measured on the schematic". On
-that design's schematic the spread before trim is larger: the kit draws a width and a
-length deviation once per device instance, not scaled with area, and the
-extracted op-amp has every finger as an instance of its own, so those terms
-average out over its fingers.
+runs, although signoff's status column reads "measured on the schematic".
+On that design's schematic the spread before trim is larger: the kit draws a
+width and a length deviation once per device instance, not scaled with area,
+and the extracted op-amp has every finger as an instance of its own, so those
+terms average out over its fingers.
 
 The noise row is an estimate from .noise of the amplify phase as a frozen
 circuit, with the reset of x as a noiseless resistor. It leaves out the
